@@ -1,0 +1,78 @@
+* ankerbit_ctrl: read/write control of the periphery, gated periphery (VDDP).
+* CK is PCLK; CE, WE are the registered enables.
+*   CKd  = CK & delay(CK): self-timed, rises a replica delay after CK (register + decoder
+*          settle first), falls at once with CK (CK fall is the sensing edge).
+*   LE   = CKd & RD (RD = CE & !WE): opens the output latch for reads only (DR-2).
+*   RDEN = LE buffered: rises and falls only after LE, so at CK fall the latch closes
+*          before the read wordline falls (order by cause, DR-3).
+*   WREN = CKd & WR (WR = CE & WE); LE is 0 all through a write.
+*   PCB  = (CK & CE) | LE | RDEN | WREN: precharge off for an access from CK rise, and on
+*          again only once LE, RDEN and WREN are all low (DR-3). CE = 0: stays on.
+* Ports: CK CE WE PCB RDEN WREN LE VDDP VSS
+.subckt ankerbit_ctrl_inv Y A VDDP VSS
+XMP Y A VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ 1.5x nmos: near-equal edges at 0.65 V
+XMN Y A VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+.ends ankerbit_ctrl_inv
+.subckt ankerbit_ctrl_drv Y A VDDP VSS
+XMP Y A VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u  $ line driver: LE, RDEN, WREN each fan out to 16-32 gates (~20-40 fF)
+XMN Y A VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
+.ends ankerbit_ctrl_drv
+.subckt ankerbit_ctrl_nand2 Y A B VDDP VSS
+XMPA Y A VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
+XMPB Y B VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
+XMNA Y A n1   VSS  sg13_lv_nmos w=0.45u l=0.13u  $ series pair, 1.5x
+XMNB n1 B VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u
+.ends ankerbit_ctrl_nand2
+.subckt ankerbit_ctrl_nor3 Y A B C VDDP VSS
+XMPA Y  A n1 VDDP sg13_lv_pmos w=0.90u l=0.13u  $ three pmos in series: 2x the inverter's
+XMPB n1 B n2 VDDP sg13_lv_pmos w=0.90u l=0.13u
+XMPC n2 C VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u
+XMNA Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XMNB Y B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XMNC Y C VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+.ends ankerbit_ctrl_nor3
+* delay stage of the replica: a starved inverter (long channels) so that few stages give
+* nanoseconds and the delay follows the same sg13_lv devices as the register and decoder
+.subckt ankerbit_ctrl_dly Y A VDDP VSS
+XMP Y A VDDP VDDP sg13_lv_pmos w=0.30u l=0.50u  $ long L: ~4x the delay of a minimum stage
+XMN Y A VSS  VSS  sg13_lv_nmos w=0.20u l=0.50u
+.ends ankerbit_ctrl_dly
+
+.subckt ankerbit_ctrl CK CE WE PCB RDEN WREN LE VDDP VSS
+* decode of the registered enables
+XIWE WEB WE VDDP VSS ankerbit_ctrl_inv
+XNRD RDB CE WEB VDDP VSS ankerbit_ctrl_nand2
+XIRD RD RDB VDDP VSS ankerbit_ctrl_inv
+XNWR WRB CE WE VDDP VSS ankerbit_ctrl_nand2
+XIWR WR WRB VDDP VSS ankerbit_ctrl_inv
+* replica delay: NDLY starved stages, sized in the column bench to >= 1.5 x (t_cq + decoder)
+XD1  d1  CK  VDDP VSS ankerbit_ctrl_dly
+XD2  d2  d1  VDDP VSS ankerbit_ctrl_dly
+XD3  d3  d2  VDDP VSS ankerbit_ctrl_dly
+XD4  d4  d3  VDDP VSS ankerbit_ctrl_dly
+XD5  d5  d4  VDDP VSS ankerbit_ctrl_dly
+XD6  d6  d5  VDDP VSS ankerbit_ctrl_dly
+XD7  d7  d6  VDDP VSS ankerbit_ctrl_dly
+XD8  d8  d7  VDDP VSS ankerbit_ctrl_dly
+* CKd = CK & d8 (d8 = delayed CK, even number of stages)
+XNCD CKDB CK d8 VDDP VSS ankerbit_ctrl_nand2
+XICD CKD CKDB VDDP VSS ankerbit_ctrl_inv
+* LE = CKd & RD
+XNLE LEB CKD RD VDDP VSS ankerbit_ctrl_nand2
+XILE LE LEB VDDP VSS ankerbit_ctrl_drv
+* RDEN = LE, two inverters: follows LE on both edges (wordline after latch at CK fall)
+XIR1 RDENB LE VDDP VSS ankerbit_ctrl_inv
+XIR2 RDEN RDENB VDDP VSS ankerbit_ctrl_drv
+* WREN = CKd & WR
+XNWE WRENB CKD WR VDDP VSS ankerbit_ctrl_nand2
+XIWN WREN WRENB VDDP VSS ankerbit_ctrl_drv
+* PCB = (CK & CE) | LE | RDEN | WREN
+XNCE CKCEB CK CE VDDP VSS ankerbit_ctrl_nand2
+XNOR IDLE LE RDEN WREN VDDP VSS ankerbit_ctrl_nor3
+XNPC PCBI CKCEB IDLE VDDP VSS ankerbit_ctrl_nand2
+* PCB drives 16 precharge gates (16 x 0.5 um pmos, about 12 fF): two inverters
+XPB1 PCBB PCBI VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ first buffer stage
+XNB1 PCBB PCBI VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XPB2 PCB  PCBB VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u  $ ~4x: 12 fF in under 1 ns
+XNB2 PCB  PCBB VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
+.ends ankerbit_ctrl

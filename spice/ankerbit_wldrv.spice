@@ -1,0 +1,29 @@
+* ankerbit_wldrv: read and write wordline drivers of one row, with the power-down clamps.
+* RWL = SEL & RDEN, WWL = SEL & WREN (SEL = NOT SELB), each NAND2 + sized inverter on VDDP.
+* Two clamp nmos on the always-on CLAMP hold both wordlines at VSS in power-down and while
+* VDDP ramps at wake, whatever state the unpowered periphery left in the drivers.
+* Ports: SELB RDEN WREN CLAMP RWL WWL VDDP VSS
+.subckt ankerbit_wldrv SELB RDEN WREN CLAMP RWL WWL VDDP VSS
+XPS SEL SELB VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ row select inverter, drives two NAND2
+XNS SEL SELB VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+* read wordline: 16 RA gates (0.30/0.20 um) plus wire, about 15 fF
+XPR1 RWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ NAND2 pull-ups
+XPR2 RWLB RDEN VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
+XNR1 RWLB SEL  nr   VSS  sg13_lv_nmos w=0.60u l=0.13u  $ series pair, 2x: fast fall = fast RWL rise
+XNR2 nr   RDEN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
+XPR  RWL  RWLB VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u  $ RWL rise <= 2 ns (10-90 %) into 15 fF at ss, 0 C
+XNR  RWL  RWLB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u  $ fall: ends the read before precharge
+* write wordline: 32 pass-gate gates (0.30/0.13 um) plus wire, about 20 fF
+XPW1 WWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
+XPW2 WWLB WREN VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
+XNW1 WWLB SEL  nw   VSS  sg13_lv_nmos w=0.60u l=0.13u
+XNW2 nw   WREN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
+XPW  WWL  WWLB VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u  $ WWL rise <= 2 ns into 20 fF at ss, 0 C
+XNW  WWL  WWLB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
+* clamps: gate on the always-on CLAMP, at full VDD in power-down and through the wake ramp.
+* A driver pmos that an undefined input turns on has at most VDDP of gate drive and VDDP
+* behind it, so while VDDP is low the clamp (VDD on its gate) wins by far; once VDDP is up,
+* PCLK = 0 holds RDEN = WREN = 0 and the driver itself holds the wordline low.
+XCR RWL CLAMP VSS VSS sg13_lv_nmos w=1.00u l=0.13u  $ read wordline clamp
+XCW WWL CLAMP VSS VSS sg13_lv_nmos w=1.00u l=0.13u  $ write wordline clamp
+.ends ankerbit_wldrv

@@ -1,0 +1,84 @@
+# ankerbit design notes
+
+Each design failure met while building the macro, with its cause and fix, and what the
+waveforms of the runs showed. Figures name the run that made them.
+
+## Kit findings
+
+**Read-access length does not cut leakage in this kit (reverse short-channel effect).**
+The specification's technique lengthens the read-access device RA to cut RBL leakage.
+Measured here on sg13_lv_nmos, W = 0.3 um, 0.7 V (scratch operating-point sweep, ngspice,
+the kit's mos_tt and mos_ff sections): the off current rises with L up to about 1 um, and
+the on current rises too up to about 0.3 um.
+
+| L (um) | off, tt 27 C | off, ff 85 C | on, tt 27 C |
+|---|---|---|---|
+| 0.13 | 3.9 pA | 0.36 nA | 12.8 uA |
+| 0.20 | 11.9 pA | 1.26 nA | 18.6 uA |
+| 0.30 | 28.2 pA | 2.76 nA | 19.1 uA |
+| 0.50 | 51.4 pA | 4.29 nA | 15.6 uA |
+| 1.0 | 67.1 pA | - | 9.8 uA |
+
+Ion/Ioff falls monotonically with L. The first cut keeps L_RA = 0.20 um (longer than
+minimum, as the specification's technique asks) and leaves the choice to the length sweep
+(make lsweep, not built yet), which must measure the read stack itself. The pmos behaves
+normally: its off current falls with L (31 pA/um at 0.13 um to 2.2 pA/um at 1 um, tt 0.8 V).
+
+## Circuit failures
+
+**Bitcell write margin at sf_cold was 39 mV (DC).** Cause: pull-up 0.15/0.13 um against a
+0.30/0.13 um pass gate with WWL at VDD - 50 mV, slow nmos and fast pmos: the bitline had to
+fall within 39 mV of VSS before the cell flipped (snm bench, sf_cold, write_margin_mv).
+Fix: pull-up L 0.20 um (weaker, and it leaks less); the same bench then gave 66.9 mV at
+sf_cold, hold SNM 295 mV.
+
+**Sense trip higher than aimed.** The 0.15 um pmos / 0.60 um nmos inverter was meant to trip
+near 0.4 x VDD; the column bench at typ measured 355.5 mV with VDDP = 0.65 V, inside the
+architecture's 0.35-0.55 x VDD window but near its top (0.55 x 0.7 V = 385 mV). The read-1
+margin is still 305.8 mV at typ; the corners will tell whether the trip must come down.
+
+## Bench and tool failures
+
+**Column bench did not finish in 10 minutes.** Cause: `tran 0.05n` made 0.05 ns the largest
+step (about 71,000 points for 3.6 us of 2,900 PSP devices), and the operating point with .ic
+took about a minute (322 Newton iterations). Fix: `tran 1n 3700n 0 5n uic`: the cells start
+from .ic, every other node at 0 V settles in the idle first 50 ns, and the step follows the
+circuit (about 4 minutes at typ).
+
+**wrdata stopped with a syntax error on the node `le`.** Cause: `le` is an operator of
+ngspice's expressions. Fix: the bench names the latch-enable net lat_en.
+
+**Read-1 access not measured: Q never moved.** Cause: with `uic`, `.ic v(qc)=0` fixes only the
+output node at t = 0; the latch's loop nodes started at 0 V and settled to QC = 1, so the
+read-1 made no transition. Fix: the bench sets the latch's loop nodes by .ic too.
+
+**Macro bench stopped: 'timestep too small' at node xdut.sleep_m, t = 220-227 ns** (the first
+wake, VDDP ramping through the trickle finger), with gear integration at the default and at
+reltol 1e-4. The header's main-finger geometry (one ng = 20 device or m = 20 devices) made no
+difference. Fix: trapezoidal integration with reltol 1e-4, which ran through (scratch run of
+the first 600 ns: READY rose about 250 ns after PD fell).
+
+**pdcur: signoff took the sequencer's schematic view.** A bench run at another supply than
+its corner (pdcur at vdd = 0.8 V) asked for the sequencer's schematic, and the [[cell]] had
+only a netlist key. Fix: the same generated file is named as its schematic too.
+
+**Power-down current accuracy.** The sequencer alone read 2.44 nA at reltol 1e-4 with a false
+current into the CLK source, and 1.95 nA at 1e-5 and 1e-6 (helper run of the gate netlist,
+tt 0.8 V). Fix: the pdcur bench runs at reltol 1e-5.
+
+**seqpd counted every accepted access as cut short.** Cause: its post script required PCLK
+above VDD/2 2 ns after the CLK rise, but the kit and2 takes about 3 ns at slow_cold; the
+waveform showed PCLK high for the whole 50 ns phase. Fix: PCLK is judged 10 ns after the rise.
+
+**Sequencer synthesis and simulation** (from the sequencer's first cut): a Tcl error from
+`t:$*` in the Yosys script (fix: braced patterns); Icarus refused nets driven by cell
+outputs declared `logic` (fix: `wire`); CLK on the and2's bottom nmos (pin B) drew 3.06 nA
+against 1.95 nA on pin A, because the internal node is pushed below VSS each cycle (kept on
+A); the kit's Verilog cell library does not compile in Icarus 13 as a whole (a timing
+construct in unused cells), so an Icarus bench compiles only the used cells.
+
+**SNM post script** (first cut): a healthy lobe read 0 mV at slow_cold because the stable
+points sit at the sweep ends and only two crossings showed (fix: each lobe is the largest
+diagonal distance of its sign); a cell that the write sweep could not flip voided the hold
+row too (fix: sweep WBL to -0.1 x VDD, and leave write_margin_mv out with a note if it
+still does not flip).
