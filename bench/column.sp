@@ -144,7 +144,9 @@ STRIP ts rbl tc 0 swtrip
 
 * initial state by .ic with uic: the operating point of 2,900 devices costs a minute and the
 * storage nodes are set anyway; the other nodes settle in the idle first 50 ns
-.option method=gear
+* cshunt: 0.1 fF from every node to ground; without it 6 of 20 mismatch samples stopped on
+* 'timestep too small' at a clock or address node (design notes: convergence)
+.option method=gear cshunt=1e-16
 .control
 tran 1n 4600n 0 5n uic
 set wr_singlescale

@@ -243,10 +243,13 @@ def macro_deck():
     for i in range(0, len(ic), 4):
         L.append(".ic " + " ".join(ic[i:i + 4]))
     qs = " ".join(f"v(q{b})" for b in range(16))
-    sig = f"v(clk) v(pd) v(ready) v(xdut.vddp) i(vvdd) v(xdut.rden) v(xdut.wren) v(xdut.clamp) {qs}"
+    sig = (f"v(clk) v(pd) v(ready) v(xdut.vddp) i(vvdd) v(xdut.rden) v(xdut.wren) v(xdut.clamp) {qs}"
+           " v(xdut.pclk) v(xdut.sleep_t) v(xdut.sleep_m) v(xdut.rwl15) v(xdut.wwl15) v(xdut.rwl0)"
+           " v(xdut.wwl0) v(xdut.rbl0) v(xdut.rbl15)")
     L.append(f"""* uic: the state is the .ic above (every other node at 0 V), no operating point.
-* gear with reltol 1e-4, as the kit's notes advise for IHP MOS (design notes: macro bench convergence)
-.option method=gear reltol=1e-4
+* gear with reltol 1e-4, as the kit's notes advise for IHP MOS, and 0.1 fF on every node
+* (design notes: convergence)
+.option method=gear reltol=1e-4 cshunt=1e-16
 .control
 set wr_singlescale
 set wr_vecnames

@@ -28,7 +28,7 @@ CSM sleep_m vss 60f  $ header main gate, 40 um
 CCL clamp vss 40f    $ 32 clamp gates
 CQ0 q0 vss 5f
 .ic v(sleep_t)={vdd} v(sleep_m)={vdd} v(clamp)={vdd} v(xseq.asleep_n)=0
-.option method=gear
+.option method=gear cshunt=1e-16  $ 0.1 fF on every node, as the column bench (convergence)
 .control
 tran 0.1n 3850n 0 1n uic
 set wr_singlescale

@@ -32,10 +32,33 @@ fall within 39 mV of VSS before the cell flipped (snm bench, sf_cold, write_marg
 Fix: pull-up L 0.20 um (weaker, and it leaks less); the same bench then gave 66.9 mV at
 sf_cold, hold SNM 295 mV.
 
-**Sense trip higher than aimed.** The 0.15 um pmos / 0.60 um nmos inverter was meant to trip
-near 0.4 x VDD; the column bench at typ measured 355.5 mV with VDDP = 0.65 V, inside the
-architecture's 0.35-0.55 x VDD window but near its top (0.55 x 0.7 V = 385 mV). The read-1
-margin is still 305.8 mV at typ; the corners will tell whether the trip must come down.
+**Sense trip read high: a bench fault, not the circuit.** The first trip measurement ramped RBL
+through a switch over 100 ns and took the SO = RBL crossing; at slow_cold it gave 450.1 mV
+(full signoff run, column slow_cold), far above the DC trip of 289 mV that the latch's
+helper bench found. Cause: near threshold the inverter lags the ramp by many ns, and on a
+rising ramp the lag raises the crossing. Fix: the clock stops after the last cycle, RBL ramps
+up and down over 500 ns each, and the trip is the mean of the two crossings (the lag moves
+them in opposite directions); slow_cold then gave 291.5 mV and a read-1 margin of 370.4 mV
+(signoff sim column --corner slow_cold).
+
+**Sense output edge is slow.** From the latch's helper bench (slow_cold, RBL ramping at
+0.11 V/ns): SO crosses half the supply about 3 ns after RBL passes the trip, because the
+sense pmos is the kit minimum (0.15 um); RBL-at-trip to QC is 4.8 ns against the 4 ns that the
+architecture gives sense, latch and isolation together. Read access still meets its limit
+(23.2 ns at slow_cold, column bench); the budget miss is left for the corner work.
+
+**Register clock-to-Q over budget.** ankerbit_dff gives t_cq 2.85 ns (Q rising) and 3.17 ns
+(Q falling) at slow_cold against the 2 ns budget (helper bench: 22 flops on one kit and2_1
+PCLK gate, 5 fF a Q). Cause: near-threshold stages (Vth ~0.55 V at ss, 0 C, 0.65 V) and a
+2.1-2.3 ns PCLK edge from one and2_1 into 22 clock pins. A first cut with every clock device
+on a local two-inverter chain gave 4.3 ns; the slave pull-down now sits on CK directly, with
+skewed local inverters. A PCLK buffer on VDDP (the architecture budgets 1 ns for one) would
+bring t_cq to 2.1-2.3 ns; left for the corner work, since read access meets its limit.
+
+**Output latch first cut was slow.** SO to QC took 2.7 ns at slow_cold with three unskewed
+near-threshold stages; the read-0 path (input nmos 0.9 um, Y pmos 1.2 um, QC nmos 0.9 um) is
+now sized up and skewed: 1.33 ns with a clean SO, 1.95 ns behind the sense inverter (helper
+bench).
 
 ## Bench and tool failures
 
