@@ -88,11 +88,11 @@ def average(ts, ys, t0, t1):
 
 
 def cpu_seconds(run_dir):
-    """ngspice's analysis time of the run from run.log (the last, cumulative 'Total analysis
-    time' line), or None without the log."""
+    """ngspice's analysis time of the run from run.log: the sum of its 'Total analysis time'
+    lines (one after each analysis), or None without the log."""
     log = os.path.join(run_dir, "run.log")
     if not os.path.exists(log):
         return None
     times = [float(l.split("=")[1]) for l in open(log, errors="replace")
              if l.strip().startswith("Total analysis time (seconds)")]
-    return times[-1] if times else None
+    return sum(times) if times else None

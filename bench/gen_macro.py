@@ -52,8 +52,12 @@ P1_CYCLES = 55
 PD2_FALL = 149.0      # 1 ns before the CLK rise at 150 ns
 P2_END = 2025.0
 ph2 = {}
-k = 4                 # READY expected at the CLK fall at 400 ns (+ t_cq)
-for r in range(ROWS):
+# PD falls inside the synchroniser's window, so READY rises at the CLK fall at 300 ns or at
+# 400 ns (+ t_cq) depending on the corner. Reads run from cycle 3 (right after the early
+# READY); a read before READY is not carried out (READY = 0 at its edge), and row 0 is read
+# again last, so every word is read once after READY whichever edge it took.
+k = 3
+for r in list(range(ROWS)) + [0]:
     ph2[k] = (1, 0, r, carried(r)); k += 1
 P2_CYCLES = 21
 assert (P1_END + P2_END) / T <= 75, "the architecture's run table caps the macro bench at 75 cycles"
@@ -200,7 +204,8 @@ def macro_deck():
 *          data-dependent words (0x0001, 0x8000, 0x1234 ^ r*0x0F1D), VDDP sits at its
 *          power-down level vddp_pd, and every periphery net starts at a seeded random level
 *          between 0 and vddp_pd; wordlines start at 0 (clamped). PD falls 1 ns before the CLK
-*          rise at 150 ns; all 16 words are read, the first in the cycle after READY.
+*          rise at 150 ns, inside the synchroniser's window (READY at 300 or 400 ns); reads
+*          run from cycle 3, rows 0..15 and row 0 again, so every word is read after READY.
 * Each input pin is two PWL sources in series, one for each phase, scaled by p1 or p2.
 * The D pins take the complement of the last data during reads, so they toggle (DR-5).
 * bench/macro_post.py reads mac1.txt and mac2.txt and prints the figures.""")

@@ -2,12 +2,12 @@
 """Figures of the macro bench (bench/macro.sp), from mac1.txt (phase 1) and mac2.txt (phase 2).
 
 Prints, as 'name = number':
-  errors        words read wrong in both phases: a read whose READY was not 1 at its CLK rise,
-                or any Q pin on the wrong side of VDD/2 20 ns after the sensing edge; plus one
-                for each phase whose first access is not in the cycle right after READY
+  errors        in both phases: reads carried out (READY = 1 at their CLK rise) with any Q pin
+                on the wrong side of VDD/2 20 ns after the sensing edge; words of the schedule
+                never read after READY; accesses dropped after the first carried-out one; plus
+                one for each phase whose first carried-out access is not right after READY
   wake_ns       worst of the two wakes: PD falling to READY rising through VDD/2
-  wake_errors   words read wrong in phase 2 (the reads after the wake that carries data),
-                plus one if its first read is not in the cycle right after READY
+  wake_errors   the same count for phase 2 alone (the reads after the wake that carries data)
   access_ns     worst read: CLK rise to the last crossing of VDD/2 by any Q pin in that cycle
   inrush_ma     peak current drawn from VDD during either wake (PD falling to READY + 50 ns)
   vddp_min_mv   lowest VDDP while RDEN or WREN is above half of VDDP (wordline high)
@@ -47,23 +47,33 @@ def phase(fname, sched, pd_fall):
             bw.fail(WHO, f"{fname}: READY never rose after PD fell")
         wake = ready_up[0] - pd_fall * 1e-9
         errors, access = 0, []
-        reads = [(k, row, data) for k, (ce, we, row, data) in sched if ce and not we]
-        first = min(k for k, _ in sched)
-        # the first access must be in the cycle right after READY: READY high at its CLK
-        # rise and still low at the rise before it
-        order_ok = (bw.at(t, w["v(ready)"], rise(first)) > half
-                    and bw.at(t, w["v(ready)"], rise(first - 1)) < half)
-        for k, row, data in reads:
-            wrong = bw.at(t, w["v(ready)"], rise(k)) < half
+        acc = [k for k, _ in sched]
+        accepted = {k: bw.at(t, w["v(ready)"], rise(k)) > half for k in acc}
+        if not any(accepted.values()):
+            bw.fail(WHO, f"{fname}: READY was 0 at every access")
+        first = min(k for k in acc if accepted[k])
+        # the first carried-out access is in the cycle right after READY rose
+        order_ok = bw.at(t, w["v(ready)"], rise(first - 1)) < half
+        # once READY is 1 it stays 1: an access dropped after the first is an error
+        errors += sum(1 for k in acc if k > first and not accepted[k])
+        read_ok = {}
+        for k, (ce, we, row, data) in sched:
+            if we or not accepted[k]:
+                continue
+            wrong = False
             for b in range(16):
                 q = w[f"v(q{b})"]
                 if (bw.at(t, q, fall(k) + 20e-9) > half) != bool((data >> b) & 1):
                     wrong = True
             errors += wrong
+            read_ok[row] = read_ok.get(row, True) and not wrong
             last = [c for b in range(16)
                     for c in bw.crossings(t, w[f"v(q{b})"], half, rise(k), rise(k) + 100e-9)]
             if last:
                 access.append(max(last) - rise(k))
+        # every word that the schedule reads is read at least once after READY
+        rows_read = {row for k, (ce, we, row, data) in sched if ce and not we}
+        errors += len(rows_read - set(read_ok))
         i_vdd = [-i for i in w["i(vvdd)"]]
         inrush = max(bw.window(t, i_vdd, pd_fall * 1e-9, ready_up[0] + 50e-9))
         vp = w["v(xdut.vddp)"]

@@ -75,11 +75,27 @@ ngspice's expressions. Fix: the bench names the latch-enable net lat_en.
 output node at t = 0; the latch's loop nodes started at 0 V and settled to QC = 1, so the
 read-1 made no transition. Fix: the bench sets the latch's loop nodes by .ic too.
 
-**Macro bench stopped: 'timestep too small' at node xdut.sleep_m, t = 220-227 ns** (the first
-wake, VDDP ramping through the trickle finger), with gear integration at the default and at
-reltol 1e-4. The header's main-finger geometry (one ng = 20 device or m = 20 devices) made no
-difference. Fix: trapezoidal integration with reltol 1e-4, which ran through (scratch run of
-the first 600 ns: READY rose about 250 ns after PD fell).
+**Convergence: 'timestep too small' at small digital nodes.** Seen first in the macro bench at
+node xdut.sleep_m, t = 220-227 ns (the first wake, VDDP ramping through the trickle finger),
+then in 6 of the 20 mismatch samples of the column bench (nodes aq0, aq1, xrd.ckb and the kit
+and2's inner net4, at CLK edges). What was tried, on scratch copies of the failing runs:
+gear at default reltol and at 1e-4 failed the macro's first wake; trapezoidal integration at
+reltol 1e-4 passed it but rang (node voltages alternating in sign each step) and failed the
+second wake at 174 ns; trap with xmu 0.3, gmin 1e-11 and a header split into 20 devices
+failed too; removing the header's main device did not help, so the node, not the load,
+was the trouble. A 20 fF wire load on SLEEP_M (the gate line along the 20 fingers, which the
+schematic lacked) let gear at reltol 1e-4 through the first 800 ns of the macro; gear at
+default reltol still failed there with cshunt. For the column, cshunt = 0.1 fF on every node
+with gear at default reltol passed the failing sample (slow_cold sample 4) in 95 s for
+900 ns, where gear at reltol 1e-4 took 128 s. Fix: the header carries the SLEEP_M wire load;
+every bench sets cshunt = 1e-16; the macro and pdcur benches keep the tighter reltol.
+
+**Run times (DR-14).** The column bench takes about 5.5-7 CPU-minutes a run (cpu_s 332-406 s
+over the five corners in the first full signoff run), against the 3 minutes of the plan's run
+table; the macro bench at reltol 1e-4 takes more than 25 minutes at typ, against 12. The
+plan's total (200 CPU-minutes, 30 minutes on 8 cores) is therefore exceeded: about 26 x 6 for
+the column, 5 x 30 or more for the macro. Cutting it (a shorter write-pattern phase, a
+coarser reltol once convergence is understood) is work for the corners issue.
 
 **pdcur: signoff took the sequencer's schematic view.** A bench run at another supply than
 its corner (pdcur at vdd = 0.8 V) asked for the sequencer's schematic, and the [[cell]] had
@@ -105,3 +121,30 @@ points sit at the sweep ends and only two crossings showed (fix: each lobe is th
 diagonal distance of its sign); a cell that the write sweep could not flip voided the hold
 row too (fix: sweep WBL to -0.1 x VDD, and leave write_margin_mv out with a note if it
 still does not flip).
+
+## Waveforms read: one macro run at typ
+
+Read from the macro bench at typ of the full signoff run on 2026-12-23 (build/signoff/ankerbit/
+spec/macro/typ, mac1.txt, phase 1), at the points below; the figures of that run were
+errors 0, wake_ns 252.94, wake_errors 0, access_ns 10.389, inrush_ma 0.121, vddp_min_mv 680.3.
+
+- Wake from power-up, PD falling at 151 ns (1 ns after a CLK rise): asleep cannot clear while
+  CLK is high, so SLEEP_T falls at 200.6 ns, at the CLK fall. The trickle finger takes VDDP
+  from 0.09 V to 0.47 V in 4 ns and to 0.57 V by 230 ns, where the periphery, waking from
+  0 V, draws enough to hold it; SLEEP_M falls at 252.4 ns (first synchroniser edge) and VDDP
+  is at 0.70 V by 260 ns. CLAMP falls at 352.4 ns (second edge), a cycle after VDDP settled;
+  READY rises at 401.9 ns (the CLK fall after), 250.9 ns after PD. The first PCLK rise is at
+  450.9 ns and the first write wordline (row 0) is high from 457.4 to 504.1 ns. The peak VDD
+  current in the wake is 75 uA.
+- Read of row 0 (0x5555) at the CLK rise at 2050 ns: RWL0 is high from 2057.9 to 2104.4 ns
+  (it falls after the CLK fall, after the latch closed). RBL of column 0 (a stored 1) sags
+  from 0.700 V to 0.687 V over the phase and is precharged back by 2110 ns. Q0 rises to 1.
+  Q1 (a stored 0) first rises, because the latch opens while RBL is still precharged, then
+  falls once RBL1 crosses the trip: the read-0 glitch that the architecture's access
+  definition (last crossing of half the supply) allows for.
+- Worst-leakage read of row 15 (0xFFFF, rows 0-14 at 0x0000) at 5250 ns: RBL15 is pushed up
+  to 0.711 V by the read wordline's edge and is 0.709 V at the sensing edge: at typ the
+  leakage of the fifteen rows is not visible within the phase.
+- Power-down in idle cycle 53 (PD rising at 5360 ns, in the high phase): READY falls at
+  5401.96 ns (the CLK fall at 5400 ns plus the flop), SLEEP_T rises at 5404.1 ns and CLAMP at
+  5405.7 ns, in that order, after the access phase ended.
