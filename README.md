@@ -31,7 +31,42 @@ simulated whole in ngspice. No block is drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+Two runs made these figures, both on this machine on 2026-12-23, schematic netlists (no block
+is drawn yet), at the locked corners (typ tt 0.7 V 27 C; slow_cold ss 0.7 V 0 C; fast_hot
+ff 0.9 V 85 C, rows marked 0.7 V run it at 0.7 V; sf_cold sf 0.7 V 0 C; fs_hot fs 0.7 V 85 C):
+**[A]** the full `signoff run signoff/ankerbit.toml` of commit 1837a15 (what `make check` runs;
+its column, snm, pdcur and seqpd decks are unchanged since); **[B]** `signoff sim
+signoff/ankerbit.toml macro --corner typ,slow_cold,fast_hot,sf_cold,fs_hot` of commit 049ee80
+(the macro bench as it stands). Worst over the corners that ran; open items are in
+signoff/pending with their reasons.
+
+| row (specification) | limit | worst figure | where | run | state |
+|---|---|---|---|---|---|
+| function: macro words read wrong | 0 | 0 at typ, fast_hot, fs_hot | - | B | open: not measured at slow_cold, sf_cold (ngspice stops at the first wake) |
+| read1_margin (column, 0.7 V) | >= 100 mV | 266.0 mV | fast_hot | A | met |
+| read_access (column, 0.7 V) | <= 30 ns | 24.97 ns | slow_cold | A | met |
+| mc_misreads (10 samples each at fast_hot, slow_cold) | 0 | 0 in the 19 samples that ran | - | A | open: fast_hot sample 7 stopped (convergence) |
+| mc_write_fails | 0 | 0 in the 19 samples that ran | - | A | open: as mc_misreads |
+| mc_read1_margin | >= 30 mV | 247.8 mV | fast_hot sample | A | open: as mc_misreads |
+| hold_snm (schematic cell, 0.7 V) | >= 120 mV | 278.1 mV | fs_hot | A | met on the schematic |
+| pd_current (typ, 0.8 V) | <= 100 nA | 5.09 nA (VDDP rests at 29.2 mV) | typ | A | met |
+| wakeup | <= 500 ns | 252.95 ns | typ | B | open: not measured at slow_cold, sf_cold |
+| wakeup_data | 0 | 0 at typ, fast_hot, fs_hot | - | B | open: as wakeup |
+| model_agreement | <= 15 % | - | - | - | open: model not built |
+| logic_bench, logic_reset | 0 | - | - | - | open: not built |
+| flow_routed and the four flow slack rows | 0 / >= 0 ns | - | - | - | open: flow not built |
+| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads | typ | A | met (stretch) |
+| edge_order (project, DR-3) | 0 | 0 | every corner | A | met |
+| pd_accepted_access (project, second review case 1) | 0 | 0 at typ, slow_cold, sf_cold, fs_hot | - | A | open: fast_hot stopped (convergence) |
+
+Other figures of the same runs: macro access 10.35 ns at typ (B); inrush 1.739 mA at fast_hot
+(B, budget 2 mA); least VDDP while a wordline enable is high 675.5 mV at fs_hot (B, VDD - 24.5 mV);
+sense trip 259.8-343.7 mV over the corners (A); RBL droop in the read-1 at fast_hot 80.0 mV (A);
+write margin of the cell 66.9 mV at sf_cold (A); Q hold after the CLK fall when PD rises
+2.41 ns at fs_hot (A); run times: column 272-383 s, macro 1899-2257 s of ngspice analysis a run (A, B).
+The last line of [A] was `SIGNOFF FAIL`: the first full run predates the pending rows for the
+convergence stops, which are now listed; `make check` is expected to end `SIGNOFF OPEN`,
+not `SIGNOFF PASS`: this first cut is not signed off.
 
 ## Set-up and use
 

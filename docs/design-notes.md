@@ -90,12 +90,12 @@ with gear at default reltol passed the failing sample (slow_cold sample 4) in 95
 900 ns, where gear at reltol 1e-4 took 128 s. Fix: the header carries the SLEEP_M wire load;
 every bench sets cshunt = 1e-16; the macro and pdcur benches keep the tighter reltol.
 
-**Run times (DR-14).** The column bench takes about 5.5-7 CPU-minutes a run (cpu_s 332-406 s
-over the five corners in the first full signoff run), against the 3 minutes of the plan's run
-table; the macro bench at reltol 1e-4 takes more than 25 minutes at typ, against 12. The
-plan's total (200 CPU-minutes, 30 minutes on 8 cores) is therefore exceeded: about 26 x 6 for
-the column, 5 x 30 or more for the macro. Cutting it (a shorter write-pattern phase, a
-coarser reltol once convergence is understood) is work for the corners issue.
+**Run times (DR-14).** The column bench takes 272-383 s of ngspice analysis a run, against
+the 3 minutes of the plan's run table; the macro bench at reltol 1e-4 takes 1899-2257 s
+(32-38 minutes) where it ran, against 12 (the two runs named in the README's results). The
+whole `signoff run` on 8 cores took about 36 minutes of wall time (2096 s for the spec check),
+above the 30 minutes that CI aims at. Cutting it (a coarser reltol once the convergence stop
+is understood, fewer write cycles in the macro's first phase) is work for the corners issue.
 
 **pdcur: signoff took the sequencer's schematic view.** A bench run at another supply than
 its corner (pdcur at vdd = 0.8 V) asked for the sequencer's schematic, and the [[cell]] had
