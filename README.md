@@ -64,9 +64,11 @@ Other figures of the same runs: macro access 10.35 ns at typ (B); inrush 1.739 m
 sense trip 259.8-343.7 mV over the corners (A); RBL droop in the read-1 at fast_hot 80.0 mV (A);
 write margin of the cell 66.9 mV at sf_cold (A); Q hold after the CLK fall when PD rises
 2.41 ns at fs_hot (A); run times: column 272-383 s, macro 1899-2257 s of ngspice analysis a run (A, B).
-The last line of [A] was `SIGNOFF FAIL`: the first full run predates the pending rows for the
-convergence stops, which are now listed; `make check` is expected to end `SIGNOFF OPEN`,
-not `SIGNOFF PASS`: this first cut is not signed off.
+The last line of [A] was `SIGNOFF FAIL`: it predates the pending rows for the convergence
+stops. `bash .ci/run` on a clean clone of commit 049ee80 beside ../shared (2026-12-23, about
+39 minutes on 8 cores) gave the same figures for every bench as [A] and [B] and ended
+`SIGNOFF OPEN` (exit 0): everything that failed is on the pending list. It is not
+`SIGNOFF PASS`: this first cut is not signed off.
 
 ## Set-up and use
 
