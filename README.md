@@ -66,7 +66,8 @@ write margin of the cell 66.9 mV at sf_cold (A); Q hold after the CLK fall when 
 2.41 ns at fs_hot (A); run times: column 272-383 s, macro 1899-2257 s of ngspice analysis a run (A, B).
 The last line of [A] was `SIGNOFF FAIL`: it predates the pending rows for the convergence
 stops. `bash .ci/run` on a clean clone of commit 049ee80 beside ../shared (2026-12-23, about
-39 minutes on 8 cores) gave the same figures for every bench as [A] and [B] and ended
+39 minutes on 8 cores) gave the same figures as [A] and [B] in all 38 runs that print figures
+(cpu_s aside; compared file by file) and the same convergence stops, and ended
 `SIGNOFF OPEN` (exit 0): everything that failed is on the pending list. It is not
 `SIGNOFF PASS`: this first cut is not signed off.
 
