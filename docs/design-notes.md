@@ -30,11 +30,11 @@ normally: its off current falls with L (31 pA/um at 0.13 um to 2.2 pA/um at 1 um
 0.30/0.13 um pass gate with WWL at VDD - 50 mV, slow nmos and fast pmos: the bitline had to
 fall within 39 mV of VSS before the cell flipped (snm bench, sf_cold, write_margin_mv).
 Fix: pull-up L 0.20 um (weaker, and it leaks less); the same bench then gave 66.9 mV at
-sf_cold, hold SNM 295 mV.
+sf_cold, hold SNM 295 mV (also in the full signoff run of commit 1837a15).
 
 **Sense trip read high: a bench fault, not the circuit.** The first trip measurement ramped RBL
 through a switch over 100 ns and took the SO = RBL crossing; at slow_cold it gave 450.1 mV
-(full signoff run, column slow_cold), far above the DC trip of 289 mV that the latch's
+(a full signoff run of the uncommitted first cut, column slow_cold), far above the DC trip of 289 mV that the latch's
 helper bench found. Cause: near threshold the inverter lags the ramp by many ns, and on a
 rising ramp the lag raises the crossing. Fix: the clock stops after the last cycle, RBL ramps
 up and down over 500 ns each, and the trip is the mean of the two crossings (the lag moves
@@ -124,7 +124,7 @@ still does not flip).
 
 ## Waveforms read: one macro run at typ
 
-Read from the macro bench at typ of the full signoff run on 2026-12-23 (build/signoff/ankerbit/
+Read from the macro bench at typ of the full signoff run of commit 1837a15 (build/signoff/ankerbit/
 spec/macro/typ, mac1.txt, phase 1), at the points below; the figures of that run were
 errors 0, wake_ns 252.94, wake_errors 0, access_ns 10.389, inrush_ma 0.121, vddp_min_mv 680.3.
 
