@@ -75,13 +75,13 @@ VD d 0 pwl(0n 0 1600n 0 1600.5n {vdd} 1700n {vdd} 1700.5n 0 1800n 0 1800.5n {vdd
 * periphery clock: the sequencer's PCLK = CLK & EN gate (kit and2_1 on VDD), EN = 1
 XPCLK pclk clk vdd vdd vss sg13g2_and2_1
 * input registers
-XRCE ce pclk ceq vddp vss ankerbit_dff
-XRWE we pclk weq vddp vss ankerbit_dff
-XRA0 a0 pclk aq0 vddp vss ankerbit_dff
-XRA1 a1 pclk aq1 vddp vss ankerbit_dff
-XRA2 a2 pclk aq2 vddp vss ankerbit_dff
-XRA3 a3 pclk aq3 vddp vss ankerbit_dff
-XRD  d  pclk dq  vddp vss ankerbit_dff
+XRCE ce pclk ceq clamp vddp vss ankerbit_dff
+XRWE we pclk weq clamp vddp vss ankerbit_dff
+XRA0 a0 pclk aq0 clamp vddp vss ankerbit_dff
+XRA1 a1 pclk aq1 clamp vddp vss ankerbit_dff
+XRA2 a2 pclk aq2 clamp vddp vss ankerbit_dff
+XRA3 a3 pclk aq3 clamp vddp vss ankerbit_dff
+XRD  d  pclk dq clamp vddp vss ankerbit_dff
 XDEC aq3 aq2 aq1 aq0 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vddp vss ankerbit_decoder
 XWL0 selb0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
 XWL1 selb1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
@@ -121,7 +121,7 @@ XLD13 wwl13 rwl13 vdd vddp vss column_bench_rowload
 XLD14 wwl14 rwl14 vdd vddp vss column_bench_rowload
 XLD15 wwl15 rwl15 vdd vddp vss column_bench_rowload
 XWD dq wren wbl wblb vddp vss ankerbit_wdrv
-XLA so lat_en qc vddp vss ankerbit_latch
+XLA so lat_en qc clamp vddp vss ankerbit_latch
 * isolation AND of the sequencer (kit and2_1 on VDD), READY = 1
 XISO q qc vdd vdd vss sg13g2_and2_1
 CQ q vss 5f  $ output pin load

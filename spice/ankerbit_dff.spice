@@ -17,8 +17,12 @@
 * speed path is sized up and everything off it is kit minimum. Leakage (tt, 27 C,
 * 0.8 V): nmos ~19 pA/um, pmos ~32 pA/um. All L = 0.13 um: longer L leaks more
 * in this kit's lv devices (reverse short-channel effect) and is slower.
-* Ports: D CK Q VDDP VSS
-.subckt ankerbit_dff D CK Q VDDP VSS
+* Reset (R8): CLAMP, from the always-on sequencer, is high in power-down and through the wake
+* until the second synchroniser edge, i.e. until VDDP has settled and before the first PCLK
+* edge. While it is high the slave is forced to Q = 0, so no register rests near mid-rail
+* when VDDP comes up and the decoder and control see defined levels. CLAMP lands on one gate.
+* Ports: D CK Q CLAMP VDDP VSS
+.subckt ankerbit_dff D CK Q CLAMP VDDP VSS
 * local clocks
 XCB1N ckb CK  VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ skewed low trip: ckb falls early on the slow PCLK rise (Q-fall path)
 XCB1P ckb CK  VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u  $ minimum: ckb rising (CK falling) is not timing-critical; light CK pin
@@ -45,6 +49,10 @@ XS1N sn1 mb  VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ data device, as XS2N
 * slave loop inverter: sb = NOT s, feeds only the slave keeper
 XSIN sb  s   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum: loads s lightly, drives 0.3 um of keeper gate
 XSIP sb  s   VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u  $ minimum
+* reset: pulls sb to VSS while CLAMP is high (CK = 0 then, so the slave keeper is on and drives
+* s = NOT sb = 1, Q = 0). Its gate swings to the always-on VDD against XSIP's 0.15 um at most
+* VDDP of drive, so it wins at every corner; off (gate 0) it only leaks like a minimum device.
+XSR  sb  CLAMP VSS VSS  sg13_lv_nmos w=0.15u l=0.13u $ minimum: overpowers the minimum XSIP; off the CK-to-Q path
 * slave keeper: clocked inverter sb -> s, on while CK = 0
 XSK1P sk1 sb  VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u $ minimum: holds only; the brief overlap with XS2N at CK rising is a minimum-device fight
 XSK2P s   ckd sk1  VDDP sg13_lv_pmos w=0.15u l=0.13u $ minimum, clock device (on ckd, not CK: keeps the CK pin light)

@@ -15,8 +15,11 @@
 * Device data (ss, 0 C, 0.65 V): Vth ~0.55 V, nmos ~11 uA/um, pmos ~8 uA/um.
 * All L = 0.13 um: longer L leaks more in this kit's lv devices (reverse
 * short-channel effect).
-* Ports: SO LE QC VDDP VSS
-.subckt ankerbit_latch SO LE QC VDDP VSS
+* Reset (R8): while the always-on CLAMP is high (power-down and the wake until VDDP has
+* settled, LE = 0 then) X is pulled to VSS, so the keeper holds Y = 1 and QC = 0: no latch
+* rests near mid-rail when VDDP comes up. CLAMP lands on one gate.
+* Ports: SO LE QC CLAMP VDDP VSS
+.subckt ankerbit_latch SO LE QC CLAMP VDDP VSS
 * local enable inverter
 XLEN leb LE  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum: leb falling opens the input pmos while SO is still quiet
 XLEP leb LE  VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u  $ leb rising closes the input pmos at LE falling: 2x n for a clean close
@@ -33,6 +36,9 @@ XK1P kp1 Y   VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u  $ minimum: holds only, neve
 XK2P X   LE  kp1  VDDP sg13_lv_pmos w=0.15u l=0.13u  $ minimum, clock device
 XK2N X   leb kn1  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, clock device
 XK1N kn1 Y   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum
+* reset: X to VSS while CLAMP is high; beats the minimum keeper pmos (gate at VDD against at
+* most VDDP on the pmos). It adds one minimum drain to X, which falls on the read-0 path anyway.
+XXR  X   CLAMP VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u $ minimum
 * output inverter: QC = NOT Y; and2_1 input (~3 fF) + wire
 XQN  QC  Y   VSS  VSS  sg13_lv_nmos w=0.90u l=0.13u  $ read-0 path: QC falls into ~5 fF (and2_1 input + wire) in ~0.5 ns at ss, 0 C
 XQP  QC  Y   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u  $ QC rising (LE opening onto a 1) is off the access path
