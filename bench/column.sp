@@ -121,6 +121,11 @@ XLD13 wwl13 rwl13 vdd vddp vss column_bench_rowload
 XLD14 wwl14 rwl14 vdd vddp vss column_bench_rowload
 XLD15 wwl15 rwl15 vdd vddp vss column_bench_rowload
 XWD dq wren wbl wblb vddp vss ankerbit_wdrv
+* bitline wire loads, schematic only, until the extracted column stands in: 16 cells of about
+* 2.2 um pitch, ~35 um of metal at ~0.15 fF/um
+CWRBL  rbl  vss 5f
+CWWBL  wbl  vss 5f
+CWWBLB wblb vss 5f
 XLA so lat_en qc clamp vddp vss ankerbit_latch
 * isolation AND of the sequencer (kit and2_1 on VDD), READY = 1
 XISO q qc vdd vdd vss sg13g2_and2_1

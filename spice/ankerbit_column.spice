@@ -1,7 +1,8 @@
 * ankerbit_column: one bit of the array: 16 bitcells on shared WBL, WBLB and RBL, the RBL
 * precharge and the sense inverter. The cells keep the always-on VDD; precharge and sense
-* are on the gated VDDP. This is the core to be drawn; until then it carries wire-load
-* capacitors for its bitlines (removed once the extracted layout stands in).
+* are on the gated VDDP. This is the core to be drawn. It holds devices only, so that its
+* layout can be compared with it; the bitlines' wire capacitance sits in the levels above
+* (spice/ankerbit.spice, the column bench) until the extracted layout stands in.
 * Storage nodes are named Q<r>, QB<r> (row r) so that benches can probe them.
 * Ports: RWL0 .. RWL15 WWL0 .. WWL15 WBL WBLB RBL PCB SO VDD VDDP VSS
 .subckt ankerbit_column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -25,8 +26,4 @@ XC14 WWL14 RWL14 WBL WBLB RBL Q14 QB14 VDD VSS ankerbit_bitcell
 XC15 WWL15 RWL15 WBL WBLB RBL Q15 QB15 VDD VSS ankerbit_bitcell
 XPRE RBL PCB VDDP ankerbit_precharge
 XSEN RBL SO VDDP VSS ankerbit_sense
-* wire loads, schematic only: 16 cells of about 2.2 um pitch, ~35 um of metal at ~0.15 fF/um
-CWRBL  RBL  VSS 5f  $ read bitline wire
-CWWBL  WBL  VSS 5f  $ write bitline wire
-CWWBLB WBLB VSS 5f  $ write bitline wire
 .ends ankerbit_column
