@@ -1,21 +1,32 @@
-ankerbit column bench: one column with its periphery slice, worst-leakage read-1 and read-0
+ankerbit column bench: one column with its periphery slice, loaded as in the macro; writes, worst-leakage read-1, read-0, trips
 * The column (16 cells, precharge, sense) with the schematic periphery of one bit: input
-* registers (CE, WE, A3..A0, D), decoder, 16 wordline drivers each loaded by 15 more cells,
-* control, write driver, output latch and the always-on isolation AND.
+* registers (CE, WE, A3..A0, D), decoder, 16 wordline drivers, control, write driver, output
+* latch and the always-on isolation AND; each wordline carries fifteen more schematic cells.
 * Supplies: cells and AND on VDD = {vdd}; periphery on VDDP = {vdd} - 50 mV (header drop, DR-11).
-* Clock 10 MHz, high phase = access: rising edges at 50 + 100k ns, falling (sensing) edges at
-* 100 + 100k ns. Inputs change only at the falling edge (DR-4).
-* Sequence (cycle k, 36 cycles):
-*   k = 0       idle (CE = 0)
-*   k = 1..15   write rows 0..14 with D = 0 (QB = 1: fifteen leaking rows)
-*   k = 16      write row 15 with D = 1
-*   k = 17      read row 15: read-1 under worst leakage; D pin toggles (DR-5)
-*   k = 18..32  write rows 0..14 with D = 1
-*   k = 33      write row 15 with D = 0
-*   k = 34      read row 15: read-0; D pin toggles
-*   k = 35      idle
-* Every cell starts holding the complement of its first write, so every write flips a cell.
+* Pins (R2): every input pin, CLK included, is driven by the kit's buf_1 (bench/pins.sp) on its
+* own always-on supply VPIN = {vdd}, fed by an ideal PWL with 1 ns edges (0-100 %) centred on
+* the nominal edge time. Clock 10 MHz, high phase = access: the CLK pin rises at 50 + 100k ns and
+* falls (sensing edge) at 100 + 100k ns; inputs change only at CLK fall (DR-4). The post script
+* takes every edge time from the CLK pin itself, after the buffer.
+* Sequence (cycle k), R3 and the architecture's worst-leakage pattern:
+*   k = 0, 1    write row 14 with D = 0 and row 15 with D = 1 (alternating data in consecutive
+*               rows): with rows 0..13 preset to 0, rows 0..14 hold 0 (QB = 1), row 15 holds 1
+*   k = 2       read row 15: read-1 under worst leakage; the D pin toggles (DR-5)
+*   k = 3..17   write rows 0..14 with D = 1, k = 18 row 15 with D = 0: the complement
+*   k = 19      read row 15: read-0 (the other fifteen rows QB = 0); the D pin toggles
+*   k = 20      read row 15 with the clock held high (LE and RWL stay up): trip ramps, below
+* The cells start (.ic) with rows 0..13 at 0 (the read-1 pattern is preset rather than written
+* fourteen times over: run time), row 14 at 1 and row 15 at 0, so every write flips its cell.
+* After each write the post script checks Q and QB of all sixteen cells once WWL has fallen,
+* before the next CLK rise, against the expected array (R3). The periphery starts from .ic in
+* the state of its first cycle's inputs, so no idle cycle is spent settling it.
 * The output latch starts at QC = 0, so the read-1 must move Q up and the read-0 down.
+* Loads (R1): each block carries the next stage that it drives in the macro, and each long net
+* its estimated wire (metal at 0.2 fF/um, cell pitch about 2.2 um along the column and 3.6 um
+* along the row, until the layout replaces the estimates). Loads that only have to be there
+* (fifteen cells on a wordline, fifteen register clock pins, fifteen latches, fifteen precharge
+* gates) are subcircuit instances with a multiplier m: electrically the same devices in
+* parallel, one mismatch draw a group, a fraction of the device evaluations (R10, run time).
 * Figures come from bench/column_post.py, which reads col_tran.txt.
 .include $ROOT/spice/ankerbit_column.spice
 .include $ROOT/spice/ankerbit_dff.spice
@@ -24,57 +35,66 @@ ankerbit column bench: one column with its periphery slice, worst-leakage read-1
 .include $ROOT/spice/ankerbit_ctrl.spice
 .include $ROOT/spice/ankerbit_wdrv.spice
 .include $ROOT/spice/ankerbit_latch.spice
+.include $ROOT/bench/pins.sp
 
-* fifteen more cells on one row's wordlines: the load of the other fifteen columns.
-* Their bitlines sit at VDDP (precharged, write drivers idle high); their data alternate.
+* fifteen more cells on one row's wordlines: the other fifteen columns of that word, one instance
+* with m = 15. Their bitlines sit at VDDP (precharged, write drivers idle high). They hold 0
+* (QB = 1, RD on): RA's gate then sees its channel to a grounded source, the heavier RWL load,
+* and that is the data of rows 0..14 in the macro's worst-leakage word.
 .subckt column_bench_rowload WWL RWL VDD VDDP VSS
-XL0 WWL RWL VDDP VDDP VDDP q0 qb0 VDD VSS ankerbit_bitcell
-XL1 WWL RWL VDDP VDDP VDDP q1 qb1 VDD VSS ankerbit_bitcell
-XL2 WWL RWL VDDP VDDP VDDP q2 qb2 VDD VSS ankerbit_bitcell
-XL3 WWL RWL VDDP VDDP VDDP q3 qb3 VDD VSS ankerbit_bitcell
-XL4 WWL RWL VDDP VDDP VDDP q4 qb4 VDD VSS ankerbit_bitcell
-XL5 WWL RWL VDDP VDDP VDDP q5 qb5 VDD VSS ankerbit_bitcell
-XL6 WWL RWL VDDP VDDP VDDP q6 qb6 VDD VSS ankerbit_bitcell
-XL7 WWL RWL VDDP VDDP VDDP q7 qb7 VDD VSS ankerbit_bitcell
-XL8 WWL RWL VDDP VDDP VDDP q8 qb8 VDD VSS ankerbit_bitcell
-XL9 WWL RWL VDDP VDDP VDDP q9 qb9 VDD VSS ankerbit_bitcell
-XL10 WWL RWL VDDP VDDP VDDP q10 qb10 VDD VSS ankerbit_bitcell
-XL11 WWL RWL VDDP VDDP VDDP q11 qb11 VDD VSS ankerbit_bitcell
-XL12 WWL RWL VDDP VDDP VDDP q12 qb12 VDD VSS ankerbit_bitcell
-XL13 WWL RWL VDDP VDDP VDDP q13 qb13 VDD VSS ankerbit_bitcell
-XL14 WWL RWL VDDP VDDP VDDP q14 qb14 VDD VSS ankerbit_bitcell
-.ic v(q0)={vdd*0} v(qb0)={vdd*1} v(q1)={vdd*1} v(qb1)={vdd*0} v(q2)={vdd*0} v(qb2)={vdd*1} v(q3)={vdd*1} v(qb3)={vdd*0} v(q4)={vdd*0} v(qb4)={vdd*1} v(q5)={vdd*1} v(qb5)={vdd*0} v(q6)={vdd*0} v(qb6)={vdd*1} v(q7)={vdd*1} v(qb7)={vdd*0} v(q8)={vdd*0} v(qb8)={vdd*1} v(q9)={vdd*1} v(qb9)={vdd*0} v(q10)={vdd*0} v(qb10)={vdd*1} v(q11)={vdd*1} v(qb11)={vdd*0} v(q12)={vdd*0} v(qb12)={vdd*1} v(q13)={vdd*1} v(qb13)={vdd*0} v(q14)={vdd*0} v(qb14)={vdd*1}
+XL WWL RWL VDDP VDDP VDDP q qb VDD VSS ankerbit_bitcell m=15
+.ic v(q)=0 v(qb)={vdd}
 .ends column_bench_rowload
 
 VVDD  vdd  0 {vdd}
 VVDDP vddp 0 {vdd-0.05}
 VVSS  vss  0 0
-VCLK clk0 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-VCLKSTOP clk clk0 pulse(0 {-vdd} 3650n 0.2n 0.2n 49.8n 100n)  $ stops the clock after the last cycle
-VCE ce 0 pwl(0n 0 100n 0 100.5n {vdd} 3500n {vdd} 3500.5n 0)
-VWE we 0 pwl(0n 0 100n 0 100.5n {vdd} 1700n {vdd} 1700.5n 0 1800n 0 1800.5n {vdd} 3400n {vdd}
-+ 3400.5n 0)
-VA0 a0 0 pwl(0n 0 200n 0 200.5n {vdd} 300n {vdd} 300.5n 0 400n 0 400.5n {vdd} 500n {vdd} 500.5n 0
-+ 600n 0 600.5n {vdd} 700n {vdd} 700.5n 0 800n 0 800.5n {vdd} 900n {vdd} 900.5n 0 1000n 0 1000.5n
-+ {vdd} 1100n {vdd} 1100.5n 0 1200n 0 1200.5n {vdd} 1300n {vdd} 1300.5n 0 1400n 0 1400.5n {vdd} 1500n
-+ {vdd} 1500.5n 0 1600n 0 1600.5n {vdd} 1800n {vdd} 1800.5n 0 1900n 0 1900.5n {vdd} 2000n {vdd}
-+ 2000.5n 0 2100n 0 2100.5n {vdd} 2200n {vdd} 2200.5n 0 2300n 0 2300.5n {vdd} 2400n {vdd} 2400.5n 0
-+ 2500n 0 2500.5n {vdd} 2600n {vdd} 2600.5n 0 2700n 0 2700.5n {vdd} 2800n {vdd} 2800.5n 0 2900n 0
-+ 2900.5n {vdd} 3000n {vdd} 3000.5n 0 3100n 0 3100.5n {vdd} 3200n {vdd} 3200.5n 0 3300n 0 3300.5n
-+ {vdd})
-VA1 a1 0 pwl(0n 0 300n 0 300.5n {vdd} 500n {vdd} 500.5n 0 700n 0 700.5n {vdd} 900n {vdd} 900.5n 0
-+ 1100n 0 1100.5n {vdd} 1300n {vdd} 1300.5n 0 1500n 0 1500.5n {vdd} 1800n {vdd} 1800.5n 0 2000n 0
-+ 2000.5n {vdd} 2200n {vdd} 2200.5n 0 2400n 0 2400.5n {vdd} 2600n {vdd} 2600.5n 0 2800n 0 2800.5n
-+ {vdd} 3000n {vdd} 3000.5n 0 3200n 0 3200.5n {vdd})
-VA2 a2 0 pwl(0n 0 500n 0 500.5n {vdd} 900n {vdd} 900.5n 0 1300n 0 1300.5n {vdd} 1800n {vdd} 1800.5n
-+ 0 2200n 0 2200.5n {vdd} 2600n {vdd} 2600.5n 0 3000n 0 3000.5n {vdd})
-VA3 a3 0 pwl(0n 0 900n 0 900.5n {vdd} 1800n {vdd} 1800.5n 0 2600n 0 2600.5n {vdd})
-VD d 0 pwl(0n 0 1600n 0 1600.5n {vdd} 1700n {vdd} 1700.5n 0 1800n 0 1800.5n {vdd} 3300n {vdd}
-+ 3300.5n 0 3400n 0 3400.5n {vdd})
+VPIN  vpin 0 {vdd}
+VCLAMP clamp 0 0  $ the registers' and latches' reset (R8) stays low: no power-down here
 
+* ---- pin drivers (R2) ----
+* CLK: 1 ns edges centred on 50 + 100k (rise) and 100 + 100k ns (fall); from 2099.5 ns VCKH adds
+* the complement of the pulse, so the clock stays high through the trip ramps of cycle 20
+VCLK clk_s 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
+VCKH clk_h clk_s pulse(0 {vdd} 2099.5n 1n 1n 49n 100n)
+* CE, WE, A3..A0, D: 1 ns edges centred on the CLK fall before their cycle (100k ns)
+VCE ce_s 0 {vdd}  $ every cycle is an access
+VWE we_s 0 pwl(0n {vdd} 199.5n {vdd} 200.5n 0 299.5n 0 300.5n {vdd} 1899.5n {vdd} 1900.5n 0)
+VA0 a0_s 0 pwl(0n 0 99.5n 0 100.5n {vdd} 299.5n {vdd} 300.5n 0 399.5n 0 400.5n {vdd}
++ 499.5n {vdd} 500.5n 0 599.5n 0 600.5n {vdd} 699.5n {vdd} 700.5n 0 799.5n 0 800.5n {vdd}
++ 899.5n {vdd} 900.5n 0 999.5n 0 1000.5n {vdd} 1099.5n {vdd} 1100.5n 0 1199.5n 0 1200.5n {vdd}
++ 1299.5n {vdd} 1300.5n 0 1399.5n 0 1400.5n {vdd} 1499.5n {vdd} 1500.5n 0 1599.5n 0
++ 1600.5n {vdd} 1699.5n {vdd} 1700.5n 0 1799.5n 0 1800.5n {vdd})
+VA1 a1_s 0 pwl(0n {vdd} 299.5n {vdd} 300.5n 0 499.5n 0 500.5n {vdd} 699.5n {vdd} 700.5n 0
++ 899.5n 0 900.5n {vdd} 1099.5n {vdd} 1100.5n 0 1299.5n 0 1300.5n {vdd} 1499.5n {vdd} 1500.5n 0
++ 1699.5n 0 1700.5n {vdd})
+VA2 a2_s 0 pwl(0n {vdd} 299.5n {vdd} 300.5n 0 699.5n 0 700.5n {vdd} 1099.5n {vdd} 1100.5n 0
++ 1499.5n 0 1500.5n {vdd})
+VA3 a3_s 0 pwl(0n {vdd} 299.5n {vdd} 300.5n 0 1099.5n 0 1100.5n {vdd})
+VD d_s 0 pwl(0n 0 99.5n 0 100.5n {vdd} 199.5n {vdd} 200.5n 0 299.5n 0 300.5n {vdd} 1799.5n {vdd}
++ 1800.5n 0 1899.5n 0 1900.5n {vdd} 1999.5n {vdd} 2000.5n 0)
+XPCK clk_h clk vpin vss ankerbit_pin
+XPCE ce_s  ce  vpin vss ankerbit_pin
+XPWE we_s  we  vpin vss ankerbit_pin
+XPA0 a0_s  a0  vpin vss ankerbit_pin
+XPA1 a1_s  a1  vpin vss ankerbit_pin
+XPA2 a2_s  a2  vpin vss ankerbit_pin
+XPA3 a3_s  a3  vpin vss ankerbit_pin
+XPD  d_s   d   vpin vss ankerbit_pin
+* pin wires: CLK runs from its pad to the sequencer's PCLK gate, the others to their registers
+CWCLK clk vss 4f  $ ~20 um
+CWCE  ce  vss 2f  $ ~10 um
+CWWE  we  vss 2f
+CWA0  a0  vss 2f
+CWA1  a1  vss 2f
+CWA2  a2  vss 2f
+CWA3  a3  vss 2f
+CWD   d   vss 2f
+
+* ---- periphery ----
 * periphery clock: the sequencer's PCLK = CLK & EN gate (kit and2_1 on VDD), EN = 1
 XPCLK pclk clk vdd vdd vss sg13g2_and2_1
-* input registers
+* input registers of this slice
 XRCE ce pclk ceq clamp vddp vss ankerbit_dff
 XRWE we pclk weq clamp vddp vss ankerbit_dff
 XRA0 a0 pclk aq0 clamp vddp vss ankerbit_dff
@@ -82,6 +102,18 @@ XRA1 a1 pclk aq1 clamp vddp vss ankerbit_dff
 XRA2 a2 pclk aq2 clamp vddp vss ankerbit_dff
 XRA3 a3 pclk aq3 clamp vddp vss ankerbit_dff
 XRD  d  pclk dq clamp vddp vss ankerbit_dff
+* R1: the fifteen other data registers on PCLK (22 in all, as in the macro), D held low
+XRDUM vss pclk dq_dum clamp vddp vss ankerbit_dff m=15
+* PCLK wire: along the 16 data registers under the columns (~58 um), past the six address and
+* control registers beside the decoder (~30 um), and from the sequencer (~20 um): ~110 um
+CWPCLK pclk vss 22f
+* register outputs to the decoder and control: ~20 um each
+CWAQ0 aq0 vss 4f
+CWAQ1 aq1 vss 4f
+CWAQ2 aq2 vss 4f
+CWAQ3 aq3 vss 4f
+CWCEQ ceq vss 2f
+CWWEQ weq vss 2f
 XDEC aq3 aq2 aq1 aq0 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vddp vss ankerbit_decoder
 XWL0 selb0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
 XWL1 selb1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
@@ -99,7 +131,26 @@ XWL12 selb12 rden wren clamp rwl12 wwl12 vddp vss ankerbit_wldrv
 XWL13 selb13 rden wren clamp rwl13 wwl13 vddp vss ankerbit_wldrv
 XWL14 selb14 rden wren clamp rwl14 wwl14 vddp vss ankerbit_wldrv
 XWL15 selb15 rden wren clamp rwl15 wwl15 vddp vss ankerbit_wldrv
-VCLAMP clamp 0 0
+* SELB: decoder gate to its wordline driver, ~10 um each
+CWSB0 selb0 vss 2f
+CWSB1 selb1 vss 2f
+CWSB2 selb2 vss 2f
+CWSB3 selb3 vss 2f
+CWSB4 selb4 vss 2f
+CWSB5 selb5 vss 2f
+CWSB6 selb6 vss 2f
+CWSB7 selb7 vss 2f
+CWSB8 selb8 vss 2f
+CWSB9 selb9 vss 2f
+CWSB10 selb10 vss 2f
+CWSB11 selb11 vss 2f
+CWSB12 selb12 vss 2f
+CWSB13 selb13 vss 2f
+CWSB14 selb14 vss 2f
+CWSB15 selb15 vss 2f
+* RDEN, WREN: along the sixteen wordline drivers (~35 um) from the control (~10 um): ~45 um
+CWRDEN rden vss 9f
+CWWREN wren vss 9f
 XCTL pclk ceq weq pcb rden wren lat_en vddp vss ankerbit_ctrl
 XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -120,43 +171,128 @@ XLD12 wwl12 rwl12 vdd vddp vss column_bench_rowload
 XLD13 wwl13 rwl13 vdd vddp vss column_bench_rowload
 XLD14 wwl14 rwl14 vdd vddp vss column_bench_rowload
 XLD15 wwl15 rwl15 vdd vddp vss column_bench_rowload
+* wordline wires: the metal across the sixteen columns is in the drawn cells (the extracted
+* column and the extracted bitcells of the row loads carry it); what is left is the run from
+* the driver to the array's edge, ~5 um, 1 fF a line. (With schematic cells this was 12 fF.)
+CWRWL0 rwl0 vss 1f
+CWRWL1 rwl1 vss 1f
+CWRWL2 rwl2 vss 1f
+CWRWL3 rwl3 vss 1f
+CWRWL4 rwl4 vss 1f
+CWRWL5 rwl5 vss 1f
+CWRWL6 rwl6 vss 1f
+CWRWL7 rwl7 vss 1f
+CWRWL8 rwl8 vss 1f
+CWRWL9 rwl9 vss 1f
+CWRWL10 rwl10 vss 1f
+CWRWL11 rwl11 vss 1f
+CWRWL12 rwl12 vss 1f
+CWRWL13 rwl13 vss 1f
+CWRWL14 rwl14 vss 1f
+CWRWL15 rwl15 vss 1f
+CWWWL0 wwl0 vss 1f
+CWWWL1 wwl1 vss 1f
+CWWWL2 wwl2 vss 1f
+CWWWL3 wwl3 vss 1f
+CWWWL4 wwl4 vss 1f
+CWWWL5 wwl5 vss 1f
+CWWWL6 wwl6 vss 1f
+CWWWL7 wwl7 vss 1f
+CWWWL8 wwl8 vss 1f
+CWWWL9 wwl9 vss 1f
+CWWWL10 wwl10 vss 1f
+CWWWL11 wwl11 vss 1f
+CWWWL12 wwl12 vss 1f
+CWWWL13 wwl13 vss 1f
+CWWWL14 wwl14 vss 1f
+CWWWL15 wwl15 vss 1f
 XWD dq wren wbl wblb vddp vss ankerbit_wdrv
-* bitline wire loads, schematic only, until the extracted column stands in: 16 cells of about
-* 2.2 um pitch, ~35 um of metal at ~0.15 fF/um
-CWRBL  rbl  vss 5f
-CWWBL  wbl  vss 5f
-CWWBLB wblb vss 5f
+* R1: the fifteen other precharge gates on PCB, their RBL precharged (at VDDP)
+XPREDUM vddp pcb vddp ankerbit_precharge m=15
+* PCB wire: along the sixteen precharge devices (~58 um) from the control: ~70 um
+CWPCB pcb vss 14f
 XLA so lat_en qc clamp vddp vss ankerbit_latch
+* R1: the fifteen other output latches on LE, eight reading SO = 0 and seven SO = 1
+XLADUM0 vss  lat_en qc_d0 clamp vddp vss ankerbit_latch m=8
+XLADUM1 vddp lat_en qc_d1 clamp vddp vss ankerbit_latch m=7
+* LE wire: along the sixteen latches (~58 um) from the control: ~70 um
+CWLE lat_en vss 14f
+* QC wire to the sequencer's isolation AND, ~50 um
+CWQC qc vss 10f
 * isolation AND of the sequencer (kit and2_1 on VDD), READY = 1
 XISO q qc vdd vdd vss sg13g2_and2_1
 CQ q vss 5f  $ output pin load
 
-* trip of this very sense inverter (Vin = Vout), measured in the same run and sample: after
-* the last cycle the clock stops (a second pulse source cancels it from 3650 ns), a switch
-* closes (3560 ns) and VTS ramps RBL from 0 to VDD over 500 ns and back over 500 ns. The
-* post script averages the SO = RBL crossings of the two ramps, so the inverter's lag,
-* which raises one and lowers the other, cancels to first order. CE = 0: no wordline rises.
-VTS ts 0 pwl(0 0 3600n 0 4100n {vdd} 4600n 0)
-VTC tc 0 pwl(0 0 3560n 0 3561n 1)
+* ---- trip of this very sense inverter and of the latch behind it (R4) ----
+* In the last cycle (k = 20, a read of row 15) the clock stays high, so precharge stays off and
+* LE stays high (the latch is transparent). A switch closes at 2075 ns and VTS ramps RBL from 0
+* to VDD over 150 ns (2080-2230 ns) and back over 150 ns (to 2380 ns); the switch's 1 ohm
+* swamps the read stack's few uA. On the same ramps the post script takes:
+*   trip: the sense inverter's Vin = Vout (SO = RBL), the mean of the up- and down-ramp
+*         crossings, so the inverter's lag, which raises one and lowers the other, cancels to
+*         first order;
+*   the latch's own input trip: its input stage's Vin = Vout (X = SO), as SO and as the RBL
+*         level at which it happens, to set beside the sense trip.
+VTS ts 0 pwl(0 0 2080n 0 2230n {vdd} 2380n 0)
+VTC tc 0 pwl(0 0 2075n 0 2076n 1)
 STRIP ts rbl tc 0 swtrip
 .model swtrip sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
-* column cells: every cell holds the complement of its first write
-.ic v(xcol.q0)={vdd*1} v(xcol.qb0)=0 v(xcol.q1)={vdd*1} v(xcol.qb1)=0 v(xcol.q2)={vdd*1} v(xcol.qb2)=0 v(xcol.q3)={vdd*1} v(xcol.qb3)=0 v(xcol.q4)={vdd*1} v(xcol.qb4)=0 v(xcol.q5)={vdd*1} v(xcol.qb5)=0 v(xcol.q6)={vdd*1} v(xcol.qb6)=0 v(xcol.q7)={vdd*1} v(xcol.qb7)=0 v(xcol.q8)={vdd*1} v(xcol.qb8)=0 v(xcol.q9)={vdd*1} v(xcol.qb9)=0 v(xcol.q10)={vdd*1} v(xcol.qb10)=0 v(xcol.q11)={vdd*1} v(xcol.qb11)=0 v(xcol.q12)={vdd*1} v(xcol.qb12)=0 v(xcol.q13)={vdd*1} v(xcol.qb13)=0 v(xcol.q14)={vdd*1} v(xcol.qb14)=0
-.ic v(xcol.q15)=0 v(xcol.qb15)={vdd} v(qc)=0
-* output latch holding QC = 0: its loop nodes X = 0, Y = 1 (uic sets nodes, not states)
-.ic v(xla.x)=0 v(xla.y)={vdd-0.05}
+* ---- initial state: .ic with uic ----
+* column cells: rows 0..13 hold 0 (read-1 pattern), row 14 holds 1, row 15 holds 0
+.ic v(xcol.q0)=0 v(xcol.qb0)={vdd} v(xcol.q1)=0 v(xcol.qb1)={vdd} v(xcol.q2)=0 v(xcol.qb2)={vdd} v(xcol.q3)=0 v(xcol.qb3)={vdd}
+.ic v(xcol.q4)=0 v(xcol.qb4)={vdd} v(xcol.q5)=0 v(xcol.qb5)={vdd} v(xcol.q6)=0 v(xcol.qb6)={vdd} v(xcol.q7)=0 v(xcol.qb7)={vdd}
+.ic v(xcol.q8)=0 v(xcol.qb8)={vdd} v(xcol.q9)=0 v(xcol.qb9)={vdd} v(xcol.q10)=0 v(xcol.qb10)={vdd} v(xcol.q11)=0 v(xcol.qb11)={vdd}
+.ic v(xcol.q12)=0 v(xcol.qb12)={vdd} v(xcol.q13)=0 v(xcol.qb13)={vdd} v(xcol.q14)={vdd} v(xcol.qb14)=0 v(xcol.q15)=0 v(xcol.qb15)={vdd}
+* registers: Q = 0, CK = 0 and the master already holding the first cycle's input D (write row
+* 14, D = 0): m = NOT D, mb = D; slave s = 1, sb = 0. The wordline drivers' NAND outputs start
+* high, so no wordline pulses while the periphery settles (architecture amendment: periphery
+* state defined before the first PCLK edge).
+.ic v(xrce.m)=0 v(xrce.mb)={vdd-0.05} v(xrce.s)={vdd-0.05} v(xrce.sb)=0 v(ceq)=0
+.ic v(xrwe.m)=0 v(xrwe.mb)={vdd-0.05} v(xrwe.s)={vdd-0.05} v(xrwe.sb)=0 v(weq)=0
+.ic v(xra0.m)={vdd-0.05} v(xra0.mb)=0 v(xra0.s)={vdd-0.05} v(xra0.sb)=0 v(aq0)=0
+.ic v(xra1.m)=0 v(xra1.mb)={vdd-0.05} v(xra1.s)={vdd-0.05} v(xra1.sb)=0 v(aq1)=0
+.ic v(xra2.m)=0 v(xra2.mb)={vdd-0.05} v(xra2.s)={vdd-0.05} v(xra2.sb)=0 v(aq2)=0
+.ic v(xra3.m)=0 v(xra3.mb)={vdd-0.05} v(xra3.s)={vdd-0.05} v(xra3.sb)=0 v(aq3)=0
+.ic v(xrd.m)={vdd-0.05} v(xrd.mb)=0 v(xrd.s)={vdd-0.05} v(xrd.sb)=0 v(dq)=0
+.ic v(xrdum.m)={vdd-0.05} v(xrdum.mb)=0 v(xrdum.s)={vdd-0.05} v(xrdum.sb)=0 v(dq_dum)=0
+.ic v(xwl0.rwlb)={vdd-0.05} v(xwl0.wwlb)={vdd-0.05} v(xwl1.rwlb)={vdd-0.05} v(xwl1.wwlb)={vdd-0.05} v(xwl2.rwlb)={vdd-0.05} v(xwl2.wwlb)={vdd-0.05} v(xwl3.rwlb)={vdd-0.05} v(xwl3.wwlb)={vdd-0.05}
+.ic v(xwl4.rwlb)={vdd-0.05} v(xwl4.wwlb)={vdd-0.05} v(xwl5.rwlb)={vdd-0.05} v(xwl5.wwlb)={vdd-0.05} v(xwl6.rwlb)={vdd-0.05} v(xwl6.wwlb)={vdd-0.05} v(xwl7.rwlb)={vdd-0.05} v(xwl7.wwlb)={vdd-0.05}
+.ic v(xwl8.rwlb)={vdd-0.05} v(xwl8.wwlb)={vdd-0.05} v(xwl9.rwlb)={vdd-0.05} v(xwl9.wwlb)={vdd-0.05} v(xwl10.rwlb)={vdd-0.05} v(xwl10.wwlb)={vdd-0.05} v(xwl11.rwlb)={vdd-0.05} v(xwl11.wwlb)={vdd-0.05}
+.ic v(xwl12.rwlb)={vdd-0.05} v(xwl12.wwlb)={vdd-0.05} v(xwl13.rwlb)={vdd-0.05} v(xwl13.wwlb)={vdd-0.05} v(xwl14.rwlb)={vdd-0.05} v(xwl14.wwlb)={vdd-0.05} v(xwl15.rwlb)={vdd-0.05} v(xwl15.wwlb)={vdd-0.05}
+* output latches hold QC = 0: loop nodes X = 0, Y = 1 (uic sets nodes, not states)
+.ic v(xla.x)=0 v(xla.y)={vdd-0.05} v(qc)=0
+.ic v(xladum0.x)=0 v(xladum0.y)={vdd-0.05} v(xladum1.x)=0 v(xladum1.y)={vdd-0.05}
 
-* initial state by .ic with uic: the operating point of 2,900 devices costs a minute and the
-* storage nodes are set anyway; the other nodes settle in the idle first 50 ns
-* cshunt: 0.1 fF from every node to ground; without it 6 of 20 mismatch samples stopped on
-* 'timestep too small' at a clock or address node (design notes: convergence)
+* cshunt: 0.1 fF from every node to ground; without it 6 of 20 mismatch samples of the first cut
+* stopped on 'timestep too small' at a clock or address node (design notes: convergence)
+* Time steps from measured failures (design notes, R10 table): largest step 0.5 ns (at 5 ns fs_hot
+* stopped on 'timestep too small' at xpclk.net4, 756 ns, and typ at 0.6 V at xpck.net1, 309 ns;
+* access at slow_cold moved 0.33 ns between 2 and 10 ns); print step 0.1 ns, which sizes the
+* first step after each PWL corner (at 1 ns the steps grew 63-126-252 ps through a pin edge and
+* fast_hot sample 2 stopped at xpck.net1, 300.14 ns; at 0.1 ns it passed). Still stopping at
+* 3 ns: slow_cold samples 4 and 9 and typ at 0.6 V, at xpck.net1 or xpclk.net4 (both on the
+* CLK net); each passed its stop at 1 ns, sample 9 stopped again at 2 ns. At 1 ns the length
+* sweep's L_RA = 0.13 um run stopped at slow_cold (xpclk.net4, 1.067 us); 0.5 ns passed it
+* (cpu_s 193 against about 170 at 1 ns). So 0.5 ns.
 .option method=gear cshunt=1e-16
 .control
-tran 1n 4600n 0 5n uic
+* save only what the post script reads
+save clk vdd vddp q qc so rbl lat_en rden wren pcb xla.x rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5
++ wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 xcol.q0 xcol.q1 xcol.q2 xcol.q3
++ xcol.q4 xcol.q5 xcol.q6 xcol.q7 xcol.q8 xcol.q9 xcol.q10 xcol.q11 xcol.q12 xcol.q13 xcol.q14
++ xcol.q15 xcol.qb0 xcol.qb1 xcol.qb2 xcol.qb3 xcol.qb4 xcol.qb5 xcol.qb6 xcol.qb7 xcol.qb8
++ xcol.qb9 xcol.qb10 xcol.qb11 xcol.qb12 xcol.qb13 xcol.qb14 xcol.qb15
+tran 0.1n 2380n 0 3n uic
 set wr_singlescale
 set wr_vecnames
-wrdata col_tran.txt v(clk) v(vdd) v(vddp) v(q) v(qc) v(so) v(rbl) v(lat_en) v(rden) v(wren) v(pcb) v(rwl15) v(wwl15) v(xcol.q0) v(xcol.q1) v(xcol.q2) v(xcol.q3) v(xcol.q4) v(xcol.q5) v(xcol.q6) v(xcol.q7) v(xcol.q8) v(xcol.q9) v(xcol.q10) v(xcol.q11) v(xcol.q12) v(xcol.q13) v(xcol.q14) v(xcol.q15)
+wrdata col_tran.txt v(clk) v(vdd) v(vddp) v(q) v(qc) v(so) v(rbl) v(lat_en) v(rden) v(wren) v(pcb) v(xla.x)
++ v(rwl15) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10)
++ v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
++ v(xcol.q0) v(xcol.q1) v(xcol.q2) v(xcol.q3) v(xcol.q4) v(xcol.q5) v(xcol.q6) v(xcol.q7)
++ v(xcol.q8) v(xcol.q9) v(xcol.q10) v(xcol.q11) v(xcol.q12) v(xcol.q13) v(xcol.q14) v(xcol.q15)
++ v(xcol.qb0) v(xcol.qb1) v(xcol.qb2) v(xcol.qb3) v(xcol.qb4) v(xcol.qb5) v(xcol.qb6) v(xcol.qb7)
++ v(xcol.qb8) v(xcol.qb9) v(xcol.qb10) v(xcol.qb11) v(xcol.qb12) v(xcol.qb13) v(xcol.qb14) v(xcol.qb15)
 rusage time
 .endc
 .end

@@ -1,21 +1,31 @@
 #!/usr/bin/env python3
 """Figures of the column bench (bench/column.sp), read from what the deck wrote in its run folder.
 
-col_tran.txt: the 36-cycle transient, then slow ramps of RBL through a switch (up 3600-4100 ns,
-down 4100-4600 ns) that give the trip of the same sense inverter in the same run and sample.
-Cycle k: CLK rises at 50 + 100k ns (access), falls at 100 + 100k ns (sensing edge).
+col_tran.txt: the 20-cycle transient, then, with the clock held high in cycle 20 (a read, so LE
+stays high and precharge off), slow ramps of RBL through a switch (up 2080-2230 ns, down
+2230-2380 ns) that give the trips of the same sense inverter and latch in the same run and sample.
+Every edge time is taken from the CLK pin (after its buffer): cycle k rises near 50 + 100k ns
+(access) and falls near 100 + 100k ns (sensing edge).
 Prints, as 'name = number':
-  write_fails     writes whose cell does not hold the written value at the end of the write phase
-  misreads        reads whose Q pin (after the isolation AND) differs from the written data,
-                  20 ns after the sensing edge (latch closed)
-  access_ns       worst over the reads: CLK rise to the last crossing of VDD/2 by Q in that cycle
-  trip_mv         the sense inverter's trip (Vin = Vout): mean of the up- and down-ramp crossings
-  read1_margin_mv RBL at the sensing edge of the read-1 minus trip_mv
-  droop_mv        RBL when precharge turns off minus RBL at the sensing edge, read-1
-  order_faults    reads whose CLK-fall edges break the order: LE 50 % before RDEN 50 %,
-                  LE below 10 % before the read wordline leaves 90 %, precharge (PCB 50 %)
-                  only after LE, RDEN and WREN are below 50 %
-  cpu_s           ngspice analysis time of the run, when run.log is there to read
+  write_fails      writes after which any of the sixteen cells (Q and QB) differs from the
+                   expected array, checked once WWL has fallen (below 10 % of VDDP), 1 ns before
+                   the next CLK rise; a WWL still up there counts as a failed write too (R3)
+  write_ns         worst over the writes: the written row's WWL rising through VDDP/2 to its cell
+                   flipping (Q - QB changing sign); DR-12 asks <= 25 ns at sf_cold
+  misreads         reads whose Q pin (after the isolation AND) differs from the written data,
+                   20 ns after LE has fallen (latch closed)
+  access_ns        worst over the reads: CLK rise to the last crossing of VDD/2 by Q in that cycle
+  trip_mv          the sense inverter's trip (Vin = Vout): mean of the up- and down-ramp crossings
+  read1_margin_mv  RBL where LE falls (the latch closes) in the read-1, minus trip_mv (R4)
+  droop_mv         RBL when precharge turns off minus RBL where LE falls, read-1
+  latch_trip_mv    RBL level at which the latch's own input stage is at its trip (X = SO), mean of
+                   the two ramps: the read decision's real threshold, set beside trip_mv (R4)
+  latch_in_trip_mv the latch input stage's trip as an SO level (mean of the two ramps)
+  le_delay_ns      CLK pin fall to LE fall (50 %), read-1
+  order_faults     reads whose CLK-fall edges break the order: LE 50 % before RDEN 50 %,
+                   LE below 10 % before the read wordline leaves 90 %, precharge (PCB 50 %)
+                   only after LE, RDEN and WREN are below 50 %
+  cpu_s            ngspice analysis time of the run, when run.log is there to read
 Exits non-zero when a file is missing or unreadable, or a required crossing is not found.
 """
 import os
@@ -26,11 +36,14 @@ import benchwave as bw  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 ROWS = 16
-# the bench's sequence: (cycle, kind, row, data)
-WRITES = [(k, r, 0) for k, r in zip(range(1, 16), range(15))] + [(16, 15, 1)] \
-    + [(k, r, 1) for k, r in zip(range(18, 33), range(15))] + [(33, 15, 0)]
-READS = [(17, 15, 1), (34, 15, 0)]
-READ1 = 17
+# the bench's sequence, as in bench/column.sp: (cycle, row, data)
+WRITES = [(0, 14, 0), (1, 15, 1)] + [(3 + r, r, 1) for r in range(15)] + [(18, 15, 0)]
+READS = [(2, 15, 1), (19, 15, 0)]
+READ1 = 2
+TRIP = 20                      # read with the clock held high: the trip ramps
+INIT = [0] * 14 + [1, 0]       # .ic: rows 0..13 preset to the read-1 pattern, 14 and 15 flip
+RAMP_UP = (2080e-9, 2230e-9)
+RAMP_DOWN = (2230e-9, 2380e-9)
 
 
 def fail(msg):
@@ -58,55 +71,92 @@ def first(ts, ys, level, t0, t1, edge, what):
     return c[0]
 
 
+def ramp_mean(t, vin, vout, ref):
+    """Mean of ref at the vout = vin crossings of the up and down ramps (the lag cancels)."""
+    diff = [o - i for i, o in zip(vin, vout)]
+    up = crossings(t, diff, 0.0, RAMP_UP[0] + 5e-9, RAMP_UP[1])
+    down = crossings(t, diff, 0.0, RAMP_DOWN[0], RAMP_DOWN[1])
+    if not up or not down:
+        return None
+    return 0.5 * (at(t, ref, up[0]) + at(t, ref, down[-1]))
+
+
 def main():
     t, tr = load("col_tran.txt")
     v = lambda n: tr[f"v({n})"] if f"v({n})" in tr else fail(f"col_tran.txt has no v({n})")
     vdd = at(t, v("vdd"), 10e-9)
     vddp = at(t, v("vddp"), 10e-9)
-    rise = lambda k: (50 + 100 * k) * 1e-9
-    fall = lambda k: (100 + 100 * k) * 1e-9
+    clk = v("clk")
+    # CLK pin edges, cycle by cycle (the pin is a buffer's output: its edges are measured)
+    rises = crossings(t, clk, vdd / 2, 0, t[-1], "rise")
+    falls = crossings(t, clk, vdd / 2, 0, t[-1], "fall")
+    if len(rises) != TRIP + 1 or len(falls) != TRIP:
+        fail(f"CLK pin: {len(rises)} rises and {len(falls)} falls, expected {TRIP + 1} and {TRIP}")
+    rise = lambda k: rises[k]
+    fall = lambda k: falls[k]
 
-    write_fails = 0
+    # writes (R3): all sixteen cells, Q and QB, after WWL has fallen, before the next CLK rise
+    state = list(INIT)
+    write_fails, write_t = 0, []
     for k, r, d in WRITES:
-        q = at(t, v(f"xcol.q{r}"), fall(k) - 0.1e-9)
-        if (q > vdd / 2) != bool(d):
+        state[r] = d
+        wl = crossings(t, v(f"wwl{r}"), vddp / 2, rise(k), rise(k + 1), "rise")
+        qd = [a - b for a, b in zip(v(f"xcol.q{r}"), v(f"xcol.qb{r}"))]
+        flip = crossings(t, qd, 0.0, rise(k), rise(k + 1), "rise" if d else "fall")
+        write_t.append(flip[0] - wl[0] if wl and flip else None)
+        tc = rise(k + 1) - 1e-9
+        ok = at(t, v(f"wwl{r}"), tc) < 0.1 * vddp
+        for c in range(ROWS):
+            q, qb = at(t, v(f"xcol.q{c}"), tc), at(t, v(f"xcol.qb{c}"), tc)
+            if (q > vdd / 2) != bool(state[c]) or (qb > vdd / 2) == bool(state[c]):
+                ok = False
+        if not ok:
             write_fails += 1
 
-    misreads, access = 0, []
+    misreads, access, le_fall = 0, [], {}
     for k, r, d in READS:
-        q = at(t, v("q"), fall(k) + 20e-9)
+        le_fall[k] = first(t, v("lat_en"), vddp / 2, fall(k) - 1e-9, fall(k) + 30e-9, "fall",
+                           f"LE, cycle {k}")
+        q = at(t, v("q"), le_fall[k] + 20e-9)
         if (q > vdd / 2) != bool(d):
             misreads += 1
-        c = crossings(t, v("q"), vdd / 2, rise(k), rise(k) + 100e-9)
+        c = crossings(t, v("q"), vdd / 2, rise(k), rise(k + 1))
         access.append(c[-1] - rise(k) if c else None)
 
     order_faults = 0
     for k, r, d in READS:
         t0, t1 = fall(k) - 1e-9, fall(k) + 30e-9
-        le50 = first(t, v("lat_en"), vddp / 2, t0, t1, "fall", f"LE, cycle {k}")
+        le50 = le_fall[k]
         le10 = first(t, v("lat_en"), 0.1 * vddp, t0, t1, "fall", f"LE, cycle {k}")
         rd50 = first(t, v("rden"), vddp / 2, t0, t1, "fall", f"RDEN, cycle {k}")
-        rd10 = first(t, v("rden"), 0.1 * vddp, t0, t1, "fall", f"RDEN, cycle {k}")
         wl90 = first(t, v(f"rwl{r}"), 0.9 * vddp, t0, t1, "fall", f"RWL{r}, cycle {k}")
         pc50 = first(t, v("pcb"), vddp / 2, t0, t1, "fall", f"PCB, cycle {k}")
         wren_low = at(t, v("wren"), pc50) < vddp / 2
         if not (le50 < rd50 and le10 < wl90 and pc50 > max(le50, rd50) and wren_low):
             order_faults += 1
 
-    # read-1: RBL at the sensing edge, droop from precharge-off
+    # read-1: RBL where the latch closes (LE fall, R4), droop from precharge-off
     pcb_off = first(t, v("pcb"), vddp / 2, rise(READ1), fall(READ1), "rise", "PCB off, read-1")
-    rbl_sense = at(t, v("rbl"), fall(READ1))
+    rbl_sense = at(t, v("rbl"), le_fall[READ1])
     droop = at(t, v("rbl"), pcb_off) - rbl_sense
 
-    # trip: SO crossing RBL on the up ramp (3600-4100 ns) and the down ramp (4100-4600 ns)
-    diff = [o - i for i, o in zip(v("rbl"), v("so"))]
-    up = crossings(t, diff, 0.0, 3605e-9, 4100e-9, "fall")
-    down = crossings(t, diff, 0.0, 4100e-9, 4600e-9, "rise")
-    if not up or not down:
+    # trips on the ramps of the last cycle: the clock must still be high and LE up
+    if at(t, clk, RAMP_DOWN[1] - 1e-9) < vdd / 2 or at(t, v("lat_en"), RAMP_UP[0]) < vddp / 2:
+        fail("the clock or LE is not held high through the trip ramps")
+    trip = ramp_mean(t, v("rbl"), v("so"), v("rbl"))
+    if trip is None:
         fail("the sense inverter's Vin = Vout point was not found on both trip ramps")
-    trip = 0.5 * (at(t, v("rbl"), up[0]) + at(t, v("rbl"), down[-1]))
+    latch_rbl = ramp_mean(t, v("so"), v("xla.x"), v("rbl"))
+    latch_so = ramp_mean(t, v("so"), v("xla.x"), v("so"))
+    if latch_rbl is None or latch_so is None:
+        fail("the latch input stage's Vin = Vout point was not found on both trip ramps")
 
     print(f"write_fails = {write_fails}")
+    if all(w is not None for w in write_t):
+        print(f"write_ns = {max(write_t) * 1e9:.3f}")
+    else:
+        print("column_post: a written cell did not flip after its WWL rose; write_ns not printed",
+              file=sys.stderr)
     print(f"misreads = {misreads}")
     if all(a is not None for a in access):
         print(f"access_ns = {max(access) * 1e9:.3f}")
@@ -115,6 +165,9 @@ def main():
     print(f"trip_mv = {trip * 1e3:.1f}")
     print(f"read1_margin_mv = {(rbl_sense - trip) * 1e3:.1f}")
     print(f"droop_mv = {droop * 1e3:.2f}")
+    print(f"latch_trip_mv = {latch_rbl * 1e3:.1f}")
+    print(f"latch_in_trip_mv = {latch_so * 1e3:.1f}")
+    print(f"le_delay_ns = {(le_fall[READ1] - fall(READ1)) * 1e9:.3f}")
     print(f"order_faults = {order_faults}")
     cpu = bw.cpu_seconds(RUN)
     if cpu is not None:

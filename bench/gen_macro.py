@@ -14,6 +14,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEED = 20261223
 T = 100  # ns, 10 MHz; CLK rises at 50 + 100k ns, falls at 100k ns; inputs change at the fall
+EDGE = 1.0  # ns, 0-100 % edge of every ideal source at its pin driver's input (bench/pins.sp, R2)
 ROWS, BITS = 16, 16
 
 
@@ -86,10 +87,11 @@ def inputs(sched, ncyc):
 
 
 def pwl(levels, scale):
+    """Levels per cycle, changing at the CLK fall (T*c), with EDGE ns edges centred on it."""
     pts = [(0, levels[0])]
     for c in range(1, len(levels)):
         if levels[c] != levels[c - 1]:
-            pts += [(T * c, levels[c - 1]), (T * c + 0.5, levels[c])]
+            pts += [(T * c - EDGE / 2, levels[c - 1]), (T * c + EDGE / 2, levels[c])]
     return " ".join(f"{t:g}n {{vdd*{scale}}}" if v else f"{t:g}n 0" for t, v in pts)
 
 
@@ -183,6 +185,70 @@ HEAD_INCLUDES = """.include $ROOT/spice/ankerbit.spice
 """
 
 
+# ---- step bound, tolerance and the power-down level of VDDP: see the comments in the deck --
+RELTOL = "1e-4"
+TMAX1 = "5n"
+TMAX2 = "5n"
+# VDDP in power-down, measured by the pdcur deck at each corner at its own supply: the
+# operating point with PD = 1 (header and periphery leakage in equilibrium), which held to
+# 0.01 mV over the 6 us of CLK at typ, 0.8 V (28.58 mV, signoff sim pdcur --at vdd=0.8).
+# ngspice has no temper in .param expressions, so the deck finds its corner by the kit's own
+# process parameter sg13g2_lv_nmos_ctl (one value per section of cornerMOSlv.lib) and {vdd}.
+# process: (ctl of that section, {corner: (vdd, level in V)})
+VDDP_PD = {
+    "tt": (1.2080, {"typ": (0.7, 0.02527)}),
+    "ff": (1.4310, {"fast_hot": (0.9, 0.03016)}),
+    "fs": (1.3195, {"fs_hot": (0.7, 0.01565)}),
+    # stand-ins, not measured: pdcur's operating point at ss and sf, 0 C did not converge in
+    # 35 minutes (gmin stepping, scratch runs); the lowest measured level stands in (the deeper
+    # collapse, the longer trickle charge) until those runs are made
+    "ss": (0.4939, {"slow_cold": (0.7, 0.01565)}),
+    "sf": (0.8509, {"sf_cold": (0.7, 0.01565)}),
+}
+VDDP_PD_COMMENT = """* Power-down level of VDDP for phase 2 (the wake from a collapsed periphery supply): the level
+* that the pdcur deck finds at the same corner and supply (header and periphery leakage in
+* equilibrium; it held to 0.01 mV over 6 us at typ, 0.8 V). ngspice allows no temper in a
+* .param, so the deck knows its corner by the kit's process parameter sg13g2_lv_nmos_ctl (one
+* value per section of cornerMOSlv.lib) and {vdd}: the table is bench/gen_macro.py's VDDP_PD,
+* with the runs that measured it. A process and supply that it lacks give -1 V, and
+* macro_post.py then fails the run rather than judge a wake from a guessed level."""
+STEP_COMMENT = """* uic: the state is the .ic above (every other node at 0 V), no operating point.
+* Largest step and tolerance, from measured failures (design notes: macro step bound), with
+* gear as the kit's notes advise for IHP MOS and 0.1 fF on every node (design notes: convergence):
+*   reltol 1e-3, 5 ns: stopped ('timestep too small') at 206 ns at slow_cold (the trickle ramp of
+*     VDDP) and at 452.6 ns at typ (the first PCLK rise); 2 ns and itl4 = 100 stopped at the same
+*     452.6 ns at typ; 0.5 ns passed the slow_cold wake, but at over 200 points a cycle.
+*   reltol 1e-4, 5 ns: stopped at 288.9 ns (slow_cold) while the periphery powered up
+*     metastable; with the registers and latches reset by CLAMP (R8) phase 1 ran to its end at
+*     typ, slow_cold and sf_cold, and stopped at 3899.8 ns at fast_hot (a CLK fall, node
+*     xpclk.net1): fast_hot needs a smaller bound, not measured yet (design notes).
+* So reltol 1e-4 and a largest step of 5 ns."""
+# pdcur: CLK runs for PD_END ns; the post script averages over PD_T0..PD_END (>= 5 us, DR-13)
+PD_END, PD_T0, PD_TMAX = 6000.0, 1000.0, "5n"
+
+
+def pin_drivers(L, names):
+    """One kit buffer (bench/pins.sp) between each ideal source node NAME_s and the pin NAME."""
+    for n in names:
+        L.append(f"XP{n.upper()} {n}_s {n} vpin vss ankerbit_pin")
+
+
+def pin_ics(names, level):
+    """.ic of the pin nets and of their buffers' inner nodes at t = 0 (uic): level(n) in V."""
+    out = []
+    for n in names:
+        out.append(f"v({n})={{{level(n)}}} v(xp{n}.a)={{{level(n)}}} v(xp{n}.net1)={{vdd-({level(n)})}}")
+    return out
+
+
+def vddp_pd_expr():
+    terms = []
+    for proc, (ctl, rows) in sorted(VDDP_PD.items()):
+        for corner, (v, lvl) in sorted(rows.items()):
+            terms.append(f"(abs(sg13g2_lv_nmos_ctl-{ctl})<1e-3 && abs(vdd-{v})<0.01) ? {lvl}")
+    return "{" + " : ".join(terms) + " : -1}"
+
+
 def macro_deck():
     rnd = random.Random(SEED)
     subs = subckts()
@@ -193,6 +259,10 @@ def macro_deck():
     L.append("""* The whole macro, transistors throughout: array, periphery, header, and the sequencer as
 * its kit-cell gate netlist (ankerbit_seq). VDD = {vdd}, the corner's own supply. Clock 10 MHz:
 * rises at 50 + 100k ns, falls at 100k ns; inputs change at the fall (DR-4).
+* Pins (R2): every input pin, CLK and PD included, is driven by a kit buffer (ankerbit_pin, the
+* kit's sg13g2_buf_1, bench/pins.sp) on its own always-on supply VPIN = {vdd}; the ideal sources
+* feed the buffers with 1 ns edges centred on the nominal edge times. VPIN's current is not the
+* macro's: i(vvdd) is.
 * Two transients in one run (same sample), chosen by the parameter ph:
 *  ph = 1: power-up state: VDD up with PD = 1, the sequencer in its power-down state (header
 *          off, clamps on), VDDP and every periphery node at 0 V, cells holding seeded random
@@ -206,31 +276,41 @@ def macro_deck():
 *          between 0 and vddp_pd; wordlines start at 0 (clamped). PD falls 1 ns before the CLK
 *          rise at 150 ns, inside the synchroniser's window (READY at 300 or 400 ns); reads
 *          run from cycle 3, rows 0..15 and row 0 again, so every word is read after READY.
-* Each input pin is two PWL sources in series, one for each phase, scaled by p1 or p2.
+* Each input pin's source is two PWL sources in series, one for each phase, scaled by p1 or p2.
 * The D pins take the complement of the last data during reads, so they toggle (DR-5).
 * bench/macro_post.py reads mac1.txt and mac2.txt and prints the figures.""")
     L.append(HEAD_INCLUDES.rstrip())
+    L.append(".include $ROOT/bench/pins.sp")
     L.append(".param ph=1")
     L.append(".param p1={ph==1} p2={ph==2}")
-    L.append("* power-down level of VDDP for phase 2: 0.1 x VDD, above the equilibrium that the pdcur bench\n* measures (tens of mV), so the periphery starts partly powered in a random state")
-    L.append(".param vddp_pd={0.1*vdd}")
+    L.append(VDDP_PD_COMMENT)
+    L.append(f".param vddp_pd={vddp_pd_expr()}")
     L.append("VVDD vdd 0 {vdd}")
     L.append("VVSS vss 0 0")
-    L.append("VCLK clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)")
-    # PD
-    L.append(f"VPD1 pd_1 0 pwl(0 {{vdd*p1}} {PD1_FALL}n {{vdd*p1}} {PD1_FALL+0.5}n 0 {PD1_RISE}n 0 {PD1_RISE+0.5}n {{vdd*p1}})")
-    L.append(f"VPD2 pd pd_1 pwl(0 {{vdd*p2}} {PD2_FALL}n {{vdd*p2}} {PD2_FALL+0.5}n 0)")
+    L.append("VPIN vpin 0 {vdd}  $ the pin drivers' own always-on supply")
+    h = EDGE / 2
+    L.append(f"VCLK clk_s 0 pulse(0 {{vdd}} {50 - h:g}n {EDGE:g}n {EDGE:g}n {50 - EDGE:g}n 100n)")
+    L.append(f"VPD1 pd_s1 0 pwl(0 {{vdd*p1}} {PD1_FALL - h:g}n {{vdd*p1}} {PD1_FALL + h:g}n 0 "
+             f"{PD1_RISE - h:g}n 0 {PD1_RISE + h:g}n {{vdd*p1}})")
+    L.append(f"VPD2 pd_s pd_s1 pwl(0 {{vdd*p2}} {PD2_FALL - h:g}n {{vdd*p2}} {PD2_FALL + h:g}n 0)")
     i1, i2 = inputs(ph1, P1_CYCLES), inputs(ph2, P2_CYCLES)
     for pin in i1:
         n = pin.lower()
-        L.append(wrap(f"V{pin}_1 {n}_1 0 pwl({pwl(i1[pin], 'p1')})"))
-        L.append(wrap(f"V{pin}_2 {n} {n}_1 pwl({pwl(i2[pin], 'p2')})"))
-    L.append("XDUT " + TOPPINS.replace("vdd vss", "vdd vss") + " ankerbit")
+        L.append(wrap(f"V{pin}_1 {n}_s1 0 pwl({pwl(i1[pin], 'p1')})"))
+        L.append(wrap(f"V{pin}_2 {n}_s {n}_s1 pwl({pwl(i2[pin], 'p2')})"))
+    names = ["clk", "pd"] + [p.lower() for p in i1]
+    L.append("* pin drivers")
+    pin_drivers(L, names)
+    L.append("XDUT " + TOPPINS + " ankerbit")
     L.append("* output pins: 5 fF each")
     for b in range(16):
         L.append(f"CQ{b} q{b} vss 5f")
     # initial conditions
     ic = []
+    start = {"clk": "0", "pd": "vdd"}
+    for pin in i1:
+        start[pin.lower()] = f"vdd*(p1*{i1[pin][0]}+p2*{i2[pin][0]})"
+    ic += pin_ics(names, lambda n: start[n])
     for c in range(BITS):
         for r in range(ROWS):
             d1 = rnd.randint(0, 1)
@@ -244,26 +324,25 @@ def macro_deck():
         ic.append(f"v(xdut.rwl{r})=0 v(xdut.wwl{r})=0")
     # the sequencer in its power-down state in both phases: header off, clamps on
     ic.append("v(xdut.sleep_t)={vdd} v(xdut.sleep_m)={vdd} v(xdut.clamp)={vdd} v(xdut.xseq.asleep_n)=0")
-    L.append("* initial state: cells (phase 1 random, phase 2 the carried words), VDDP and periphery")
+    L.append("* initial state: pins at their first level, cells (phase 1 random, phase 2 the carried\n"
+             "* words), VDDP and periphery")
     for i in range(0, len(ic), 4):
         L.append(".ic " + " ".join(ic[i:i + 4]))
     qs = " ".join(f"v(q{b})" for b in range(16))
     sig = (f"v(clk) v(pd) v(ready) v(xdut.vddp) i(vvdd) v(xdut.rden) v(xdut.wren) v(xdut.clamp) {qs}"
            " v(xdut.pclk) v(xdut.sleep_t) v(xdut.sleep_m) v(xdut.rwl15) v(xdut.wwl15) v(xdut.rwl0)"
            " v(xdut.wwl0) v(xdut.rbl0) v(xdut.rbl15)")
-    L.append(f"""* uic: the state is the .ic above (every other node at 0 V), no operating point.
-* gear with reltol 1e-4, as the kit's notes advise for IHP MOS, and 0.1 fF on every node
-* (design notes: convergence)
-.option method=gear reltol=1e-4 cshunt=1e-16
-.control
+    L.append(STEP_COMMENT)
+    L.append(f".option method=gear reltol={RELTOL} cshunt=1e-16")
+    L.append(f""".control
 set wr_singlescale
 set wr_vecnames
-tran 1n {P1_END:g}n 0 5n uic
+tran 1n {P1_END:g}n 0 {TMAX1} uic
 wrdata mac1.txt {sig}
 rusage time
 alterparam ph=2
 reset
-tran 1n {P2_END:g}n 0 5n uic
+tran 1n {P2_END:g}n 0 {TMAX2} uic
 wrdata mac2.txt {sig}
 rusage time
 .endc
@@ -275,7 +354,7 @@ def schedule_py():
     """The schedule, for the post script (written beside the deck as bench/macro_sched.py)."""
     return (
         "# GENERATED by bench/gen_macro.py; do not edit by hand.\n"
-        f"PD1_FALL = {PD1_FALL}\nPD1_RISE = {PD1_RISE}\nPD2_FALL = {PD2_FALL}\n"
+        f"T = {T}\nPD1_FALL = {PD1_FALL}\nPD1_RISE = {PD1_RISE}\nPD2_FALL = {PD2_FALL}\n"
         f"PH1 = {sorted(ph1.items())!r}\nPH2 = {sorted(ph2.items())!r}\n")
 
 
@@ -284,23 +363,28 @@ def pdcur_deck():
     L = []
     L.append("ankerbit pdcur bench: power-down current with data retained, CLK running")
     L.append("* GENERATED by bench/gen_macro.py (edit that, then run it); do not edit by hand.")
-    L.append("""* The whole macro with PD = 1 from the operating point: every cell set by .nodeset to seeded
+    L.append(f"""* The whole macro with PD = 1 from the operating point: every cell set by .nodeset to seeded
 * random data (never its metastable point), the sequencer's asleep latch set. The operating
 * point puts VDDP at the equilibrium of header and periphery leakage. CLK runs at 10 MHz for
-* 6 us; bench/pdcur_post.py averages the VDD current over the last 5 us, only if VDDP moves
+* {PD_END / 1000:g} us; bench/pdcur_post.py averages the VDD current over the last {(PD_END - PD_T0) / 1000:g} us, only if VDDP moves
 * less than 0.2 mV/us there, and prints ipd_na, vddp_mv, the slope and the charge per CLK
-* period above the quiet current.""")
+* period above the quiet current (the middle of the CLK low phase).
+* Pins (R2): CLK, PD and every input through a kit buffer (ankerbit_pin, bench/pins.sp) on its
+* own supply VPIN = {{vdd}}, fed with 1 ns edges; VPIN's current is not the macro's.""")
     L.append(HEAD_INCLUDES.rstrip())
+    L.append(".include $ROOT/bench/pins.sp")
     L.append("VVDD vdd 0 {vdd}")
     L.append("VVSS vss 0 0")
-    L.append("VCLK clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)")
-    L.append("VPD pd 0 {vdd}")
+    L.append("VPIN vpin 0 {vdd}  $ the pin drivers' own always-on supply")
+    h = EDGE / 2
+    L.append(f"VCLK clk_s 0 pulse(0 {{vdd}} {50 - h:g}n {EDGE:g}n {EDGE:g}n {50 - EDGE:g}n 100n)")
+    L.append("VPD pd_s 0 {vdd}")
     L.append("* inputs held low (a driven input lands on gates only)")
-    L.append("VCE ce 0 0\nVWE we 0 0")
-    for b in range(4):
-        L.append(f"VA{b} a{b} 0 0")
-    for b in range(16):
-        L.append(f"VD{b} d{b} 0 0")
+    names = ["clk", "pd", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(16)]
+    for n in names[2:]:
+        L.append(f"V{n.upper()} {n}_s 0 0")
+    L.append("* pin drivers")
+    pin_drivers(L, names)
     L.append("XDUT " + TOPPINS + " ankerbit")
     ns = []
     for c in range(BITS):
@@ -310,11 +394,11 @@ def pdcur_deck():
     ns.append("v(xdut.sleep_t)={vdd} v(xdut.xseq.asleep_n)=0")
     for i in range(0, len(ns), 2):
         L.append(".nodeset " + " ".join(ns[i:i + 2]))
-    L.append("""* reltol 1e-5: at 1e-4 the sequencer alone read 2.44 nA against 1.95 nA at 1e-5 and 1e-6, with
+    L.append(f"""* reltol 1e-5: at 1e-4 the sequencer alone read 2.44 nA against 1.95 nA at 1e-5 and 1e-6, with
 * a false current into the CLK source (design notes: power-down current accuracy)
 .option method=gear reltol=1e-5
 .control
-tran 1n 6000n 0 5n
+tran 1n {PD_END:g}n 0 {PD_TMAX}
 set wr_singlescale
 set wr_vecnames
 wrdata pd_tran.txt v(clk) v(xdut.vddp) i(vvdd) v(xdut.sleep_t) v(ready)

@@ -8,9 +8,15 @@ Prints, as 'name = number':
                 one for each phase whose first carried-out access is not right after READY
   wake_ns       worst of the two wakes: PD falling to READY rising through VDD/2
   wake_errors   the same count for phase 2 alone (the reads after the wake that carries data)
-  access_ns     worst read: CLK rise to the last crossing of VDD/2 by any Q pin in that cycle
+  access_ns     worst read: CLK pin rising through VDD/2 to the last crossing of VDD/2 by any
+                Q pin in that cycle (the pins are driven through kit buffers, so the CLK pin's
+                own crossing is the reference, not the ideal source's)
   inrush_ma     peak current drawn from VDD during either wake (PD falling to READY + 50 ns)
-  vddp_min_mv   lowest VDDP while RDEN or WREN is above half of VDDP (wordline high)
+  vddp_min_mv   lowest VDDP over every sample while READY = 1, from READY's rise after the wake
+                (R6: every access that the macro accepts, whatever VDDP does; a collapse lowers
+                it, no level filter)
+  wake_pc       charge drawn from VDD over the phase-1 wake (PD falling to READY rising), in pC
+  wake_peak_ua  the same window's peak VDD current, in uA (inrush_ma is the worst of both wakes)
   cpu_s         ngspice analysis time of the run
 """
 import os
@@ -25,11 +31,20 @@ RUN = os.environ.get("SIGNOFF_DIR", ".")
 
 
 def rise(k):
+    """Nominal CLK rise of cycle k (the source's mid-edge)."""
     return (50 + 100 * k) * 1e-9
 
 
 def fall(k):
     return (100 + 100 * k) * 1e-9
+
+
+def pin_rise(t, clk, half, k):
+    """The CLK pin's own rise through VDD/2 in cycle k (behind its kit buffer)."""
+    c = bw.crossings(t, clk, half, rise(k) - 5e-9, rise(k) + 10e-9, "rise")
+    if not c:
+        raise ValueError(f"no CLK pin rise near {rise(k) * 1e9:.1f} ns")
+    return c[0]
 
 
 def phase(fname, sched, pd_fall):
@@ -67,25 +82,37 @@ def phase(fname, sched, pd_fall):
                     wrong = True
             errors += wrong
             read_ok[row] = read_ok.get(row, True) and not wrong
+            t_clk = pin_rise(t, w["v(clk)"], half, k)
             last = [c for b in range(16)
-                    for c in bw.crossings(t, w[f"v(q{b})"], half, rise(k), rise(k) + 100e-9)]
+                    for c in bw.crossings(t, w[f"v(q{b})"], half, t_clk, t_clk + 100e-9)]
             if last:
-                access.append(max(last) - rise(k))
+                access.append(max(last) - t_clk)
         # every word that the schedule reads is read at least once after READY
         rows_read = {row for k, (ce, we, row, data) in sched if ce and not we}
         errors += len(rows_read - set(read_ok))
         i_vdd = [-i for i in w["i(vvdd)"]]
         inrush = max(bw.window(t, i_vdd, pd_fall * 1e-9, ready_up[0] + 50e-9))
+        wake_peak = max(bw.window(t, i_vdd, pd_fall * 1e-9, ready_up[0]))
+        wake_q = bw.average(t, i_vdd, pd_fall * 1e-9, ready_up[0]) * wake
+        # every sample while READY is 1 from its rise after the wake (R6): no level filter, so a
+        # collapse shows; the samples before that rise are left out because READY, not set by
+        # .ic, glitches above VDD/2 for ~1 ns at t = 0 from the all-zero start (sf_cold, phase 1)
         vp = w["v(xdut.vddp)"]
-        vpw = [v for v, a, b in zip(vp, w["v(xdut.rden)"], w["v(xdut.wren)"])
-               if max(a, b) > 0.5 * v and v > half]
+        vpw = [v for x, v, r in zip(t, vp, w["v(ready)"]) if x >= ready_up[0] and r > half]
     except ValueError as e:
         bw.fail(WHO, f"{fname}: {e}")
     return dict(wake=wake, errors=errors, access=access, inrush=inrush,
+                wake_peak=wake_peak, wake_q=wake_q,
                 vddp_min=min(vpw) if vpw else None, order_ok=order_ok)
 
 
 def main():
+    # phase 2 starts VDDP at the pdcur level of this temperature and supply; -1 V means that the
+    # deck's table has none (bench/gen_macro.py, VDDP_PD)
+    t2, w2 = bw.load(WHO, os.path.join(RUN, "mac2.txt"))
+    if w2["v(xdut.vddp)"][0] < 0:
+        bw.fail(WHO, "phase 2 started VDDP at -1 V: the deck has no power-down level for this "
+                     "temperature and supply (bench/gen_macro.py, VDDP_PD)")
     p1 = phase("mac1.txt", ms.PH1, ms.PD1_FALL)
     p2 = phase("mac2.txt", ms.PH2, ms.PD2_FALL)
     wake_errors = p2["errors"] + (0 if p2["order_ok"] else 1)
@@ -99,12 +126,16 @@ def main():
     if acc:
         print(f"access_ns = {max(acc) * 1e9:.3f}")
     print(f"inrush_ma = {max(p1['inrush'], p2['inrush']) * 1e3:.3f}")
+    print(f"wake_peak_ua = {p1['wake_peak'] * 1e6:.1f}")
+    print(f"wake_pc = {p1['wake_q'] * 1e12:.3f}")
     vmins = [v for v in (p1["vddp_min"], p2["vddp_min"]) if v is not None]
-    if vmins:
-        print(f"vddp_min_mv = {min(vmins) * 1e3:.1f}")
+    if len(vmins) < 2:
+        bw.fail(WHO, "READY was never 1 in a phase: no vddp_min")
+    print(f"vddp_min_mv = {min(vmins) * 1e3:.1f}")
     cpu = bw.cpu_seconds(RUN)
-    if cpu is not None:
-        print(f"cpu_s = {cpu:.1f}")
+    if cpu is None:
+        bw.fail(WHO, "run.log holds no analysis time: no cpu_s")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,10 @@
 The average VDD current is taken over 1-6 us, only if VDDP moves less than 0.2 mV/us over
 that window (DR-13); otherwise the script fails and prints no current.
 Prints: ipd_na, vddp_mv, vddp_slope_mv_per_us, q_clk_fc (charge drawn from VDD per CLK
-period above the current of the quiet middle of the low phase), asleep_v, cpu_s.
+period above the current of the quiet middle of the CLK low phase), asleep_v, cpu_s.
+CLK (its source's mid-edges) rises at 50 + 100k ns and falls at 100k ns: the low phase of
+period k runs from 100k to 100k + 50 ns, and the quiet window is its middle 30 ns,
+100k + 10 to 100k + 40 ns, clear of the pin buffer's and the sequencer's edge currents (R6).
 """
 import os
 import sys
@@ -28,11 +31,11 @@ def main():
         slope = (vp1 - vp0) / ((T1 - T0 - 100e-9) * 1e6) * 1e3   # mV/us
         i_vdd = [-i for i in w["i(vvdd)"]]
         ipd = bw.average(t, i_vdd, T0, T1)
-        # quiet current: the middle 30 ns of each low phase, averaged over the window
+        # quiet current: the middle 30 ns of each CLK low phase (100k + 10 .. 100k + 40 ns)
         quiet = []
-        k = int(T0 / 100e-9) + 1
-        while (k + 1) * 100e-9 < T1:
-            quiet.append(bw.average(t, i_vdd, k * 100e-9 - 40e-9, k * 100e-9 - 10e-9))
+        k = int(round(T0 / 100e-9))
+        while k * 100e-9 + 40e-9 <= T1:
+            quiet.append(bw.average(t, i_vdd, k * 100e-9 + 10e-9, k * 100e-9 + 40e-9))
             k += 1
         iq = sorted(quiet)[len(quiet) // 2]
         q_clk = (ipd - iq) * 100e-9
@@ -47,8 +50,9 @@ def main():
     print(f"ipd_na = {ipd * 1e9:.2f}")
     print(f"q_clk_fc = {q_clk * 1e15:.3f}")
     cpu = bw.cpu_seconds(RUN)
-    if cpu is not None:
-        print(f"cpu_s = {cpu:.1f}")
+    if cpu is None:
+        bw.fail(WHO, "run.log holds no analysis time: no cpu_s")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

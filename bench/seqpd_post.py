@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Figures of the seqpd bench (bench/seqpd.sp), from seqpd.txt.
 
+Times are taken at the pins (the kit buffers' outputs): t_k is the CLK pin's rise through VDD/2
+next to the nominal edge, and the CLK fall is the pin's next fall through VDD/2.
 For each event (PD rising near the CLK rise t_k): if READY was above VDD/2 at t_k, the access
 was accepted and must be carried out whole: PCLK must be above VDD/2 10 ns after t_k and stay there
 until the CLK fall (t_k + 50 ns), and CLAMP and SLEEP_M must stay below VDD/2 until that CLK fall.
   accepted_cut  accepted accesses cut short (must be 0)
   accepted      accepted accesses among the events (information)
-  q_hold_ns     time from the CLK fall after PD rose (event 6, a read) to Q0 falling through
-                VDD/2: the hold time of Q after the sensing edge when PD rises
+  q_hold_ns     time from the CLK pin's fall after PD rose (event 6, a read) to Q0 falling
+                through VDD/2: the hold time of Q after the sensing edge when PD rises
+  pd_offset_min_ns, pd_offset_max_ns  the least and largest PD-rise-to-CLK-rise offset of events
+                1-4 as seen at the pins (the nominal 3, 2, 1 and 0.3 ns before the edge)
   cpu_s         ngspice analysis time
 """
 import os
@@ -24,14 +28,25 @@ EVENTS = [(647, 650), (1248, 1250), (1849, 1850), (2449.7, 2450), (3051, 3050), 
 
 def main():
     t, w = bw.load(WHO, os.path.join(RUN, "seqpd.txt"))
-    for n in ("v(clk)", "v(pclk)", "v(ready)", "v(clamp)", "v(sleep_m)", "v(q0)"):
+    for n in ("v(clk)", "v(pd)", "v(pclk)", "v(ready)", "v(clamp)", "v(sleep_m)", "v(q0)"):
         if n not in w:
             bw.fail(WHO, f"seqpd.txt has no {n}")
     half = max(w["v(clk)"]) / 2
     cut = accepted = 0
+    offsets = []
+
+    def pin_edge(sig, t0, edge, what):
+        c = bw.crossings(t, w[sig], half, t0, t0 + 10e-9, edge)
+        if not c:
+            bw.fail(WHO, f"no {edge} of {what} through VDD/2 within 10 ns of {t0 * 1e9:.1f} ns")
+        return c[0]
+
     try:
         for pd_rise, tk in EVENTS:
-            tr, tf = tk * 1e-9, (tk + 50) * 1e-9
+            tr = pin_edge("v(clk)", (tk - 2) * 1e-9, "rise", "CLK")
+            tf = pin_edge("v(clk)", tr + 45e-9, "fall", "CLK")
+            if pd_rise < tk:
+                offsets.append(tr - pin_edge("v(pd)", (pd_rise - 2) * 1e-9, "rise", "PD"))
             if bw.at(t, w["v(ready)"], tr) < half:
                 continue
             accepted += 1
@@ -42,10 +57,11 @@ def main():
             if pclk_low or clamp_up or main_off or bw.at(t, w["v(pclk)"], tr + 10e-9) < half:
                 cut += 1
         tk = EVENTS[-1][1]
-        qf = bw.crossings(t, w["v(q0)"], half, (tk + 50) * 1e-9, (tk + 150) * 1e-9, "fall")
+        tf = pin_edge("v(clk)", (tk + 45) * 1e-9, "fall", "CLK")
+        qf = bw.crossings(t, w["v(q0)"], half, tf, tf + 100e-9, "fall")
         if not qf:
             bw.fail(WHO, "Q0 did not fall after the power-down request of event 6")
-        q_hold = qf[0] - (tk + 50) * 1e-9
+        q_hold = qf[0] - tf
     except ValueError as e:
         bw.fail(WHO, str(e))
     if accepted == 0:
@@ -53,6 +69,8 @@ def main():
     print(f"accepted = {accepted}")
     print(f"accepted_cut = {cut}")
     print(f"q_hold_ns = {q_hold * 1e9:.2f}")
+    print(f"pd_offset_min_ns = {min(offsets) * 1e9:.2f}")
+    print(f"pd_offset_max_ns = {max(offsets) * 1e9:.2f}")
     cpu = bw.cpu_seconds(RUN)
     if cpu is not None:
         print(f"cpu_s = {cpu:.1f}")

@@ -41,5 +41,6 @@ set numdgt=7
 run
 * columns: x  Q(A) QB(A) Q(B) QB(B) WBL(W) Q(W) QB(W)
 wrdata snm.dat v(qa) v(qba) v(qbq) v(qbf) v(wblw) v(qw) v(qbw)
+rusage time
 .endc
 .end

@@ -29,6 +29,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchwave  # noqa: E402
+
 COLS = ["v(qa)", "v(qba)", "v(qbq)", "v(qbf)", "v(wblw)", "v(qw)", "v(qbw)"]
 
 
@@ -160,6 +163,10 @@ def main():
     print("hold_mv = %.2f" % (1e3 * min(lobe0, lobe1)))
     if wm is not None:
         print("write_margin_mv = %.2f" % (1e3 * wm))
+    cpu = benchwave.cpu_seconds(folder)
+    if cpu is None:
+        fail("no analysis time in run.log")
+    print("cpu_s = %.2f" % cpu)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,115 @@
 =====================================================
-ankerbit: cases from the second review of the plan
+ankerbit: design review table
 =====================================================
 
-Cases found by reading the plan and the specification, and what the design does with each.
-The tests named here are run by ``make check``.
+Every finding of the project's design reviews, with the test or run that shows it handled, or
+the item of signoff/pending that keeps it open. Tests named "CI" are run by ``make check``
+(``signoff run`` on each configuration in signoff/); the others are make targets whose
+results are recorded under results/. Figures name the run that made them (the README's
+results table names the runs).
+
+Sources: "ankerbit -- design review of the plan" (findings DR-1 to DR-15 and, in its section
+"After the first cut", R1 to R10) and the second review of the plan (cases 1 and 2, filed as
+an issue).
+
+Review of the plan (DR-1 to DR-15)
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - DR
+     - failing case, in short
+     - test or run that shows it handled
+     - state
+   * - DR-1
+     - read data inverted (polarity chain)
+     - CI, macro bench: phase 2 reads data-dependent words (0x0001, 0x8000, 0x1234 xor
+       r*0x0F1D) and compares every Q pin with the written word; phase 1 reads a
+       checkerboard; figure macro.errors (rows function, function_typ, every corner)
+     - handled
+   * - DR-2
+     - Q overwritten in write and idle cycles
+     - LE = CKd and RD in the control block; the modes bench that reads 0s, then writes and
+       idles and watches every Q pin is not built yet (pending: modes-bench)
+     - open
+   * - DR-3
+     - CLK-fall edges ordered by matched delays
+     - CI, column bench at every corner and in every mismatch sample: LE falls before RDEN,
+       LE is below 10 % before the read wordline leaves 90 %, PCB falls only once LE, RDEN
+       and WREN are low; figure column.order_faults, project row edge_order
+     - handled
+   * - DR-4
+     - no input window at the registers
+     - every bench drives CE, WE, A, D at the CLK fall, through a kit buffer (R2); make dffsh
+       (bench/dffsh.sp) bisects the setup and hold of the input register at the macro's pins
+       at slow_cold and fast_hot, results/dffsh.md, and the README's pin table states the
+       window; macro errors with inputs at CLK fall + 20 ns are not run yet (pending:
+       dff-setup-hold)
+     - sweep done; second half open
+   * - DR-5
+     - write bitlines swing during a read
+     - the write driver holds WBL = WBLB = 1 while WREN = 0; CI, column bench toggles the D
+       pin at both reads, so read1_margin_mv includes any coupling; the macro bench toggles
+       all D pins in reads
+     - handled
+   * - DR-6
+     - PD rising mid-write clamps the write wordline
+     - asleep changes only while CLK = 0 and only once EN = 0 (rtl/ankerbit_seq.sv); CI,
+       seqpd bench counts accepted accesses cut short (project row pd_accepted_access, every
+       corner); the whole-macro modes bench is not built yet (pending: modes-bench)
+     - handled on the sequencer; macro case open
+   * - DR-7
+     - PD falling while CLK is high
+     - asleep clears only while CLK = 0; CI, macro bench wakes with PD falling 1 ns after a
+       CLK rise (phase 1) and 1 ns before one (phase 2); figures macro.wake_ns, macro.errors
+       at every corner
+     - handled
+   * - DR-8
+     - EN and READY from different edges
+     - READY = EN from one flop at CLK fall, PCLK = CLK and EN; the modes bench that drives
+       writes before READY is not built yet (pending: modes-bench)
+     - open
+   * - DR-9
+     - a clock gate toggling in power-down
+     - explicit dont_touch kit gates as the only CLK loads; CI, pdcur prints q_clk_fc, the
+       charge per CLK period above the quiet current; the routed-netlist check comes with the
+       flow (pending: flow)
+     - figure printed; routed check open
+   * - DR-10
+     - QC buffered by the flow
+     - each QC lands only on its isolation AND in the synthesised netlist; the routed-netlist
+       check and pdcur with QC at half the supply come with the flow (pending: flow,
+       pdcur-qc-half)
+     - open
+   * - DR-11
+     - header drop not in the budgets
+     - CI, column bench runs the periphery at VDD - 50 mV; macro bench prints vddp_min_mv
+       (least VDDP while a wordline enable is high, every sample counted, R6) and inrush_ma
+     - handled
+   * - DR-12
+     - sf_cold writes with mismatch never simulated
+     - make mc runs the column bench with mismatch at sf_cold too (results/mc.md)
+     - see results/mc.md
+   * - DR-13
+     - wake from a charged VDDP; pdcur on a moving VDDP
+     - CI, macro phase 2 starts from VDDP at its power-down level with every periphery net at
+       a seeded random level; pdcur takes ipd_na only while VDDP moves less than 0.2 mV/us
+     - handled
+   * - DR-14
+     - CI time did not add up
+     - every bench prints cpu_s; the README gives each bench's CPU time and the wall time of
+       the last whole CI run
+     - see the README
+   * - DR-15
+     - the wake took four cycles
+     - header trickle at asleep clear, main fingers at the first synchroniser edge, READY at
+       the CLK fall after the second; CI, macro.wake_ns at every corner (row wakeup)
+     - handled
+
+Second review of the plan
+=========================
 
 1. PD rising just before CLK rise cuts short a write that READY accepted
 --------------------------------------------------------------------------
@@ -12,18 +118,16 @@ The case held for the plan: ``asleep`` could start to set a few ns before the CL
 READY and EN would then fall after that edge through the reset chain, leaving a short PCLK
 pulse, or a clamp cutting the write wordline mid-write.
 
-Handled in the sequencer as the review suggested: PD clears READY and EN only through their
-own flop, clocked at the CLK fall (D = not PD), and ``asleep`` is set only when PD = 1,
-CLK = 0 and EN = 0. A PD rise before the CLK rise therefore leaves the whole access, and
-the power-down starts after the following CLK fall.
+Handled in the sequencer: PD clears READY and EN only through their own flop, clocked at the
+CLK fall (D = not PD), and ``asleep`` is set only when PD = 1, CLK = 0 and EN = 0. A PD rise
+before the CLK rise therefore leaves the whole access, and the power-down starts after the
+following CLK fall.
 
-Test: the seqpd bench (sequencer gate netlist, every corner) raises PD 3, 2, 1 and 0.3 ns
-before a CLK rise and 1 ns after one, and counts accepted accesses whose PCLK ends early or
-whose clamps or header switch before the CLK fall; the project row pd_accepted_access
-holds that count at 0. In the first full signoff run it was 0 at typ, slow_cold, sf_cold and
-fs_hot (all six accesses accepted and carried out whole); the fast_hot run stopped on an
-ngspice convergence failure and is on the pending list. The modes bench with the whole macro (a write that flips every bit)
-is not built yet and is listed as pending.
+Test (CI): the seqpd bench (sequencer gate netlist, CLK and PD through kit buffers, every
+corner) raises PD 3, 2, 1 and 0.3 ns before a CLK rise and 1 ns after one, and counts
+accepted accesses whose PCLK ends early or whose clamps or header switch before the CLK fall;
+the project row pd_accepted_access holds that count at 0. The modes bench with the whole
+macro is not built yet (pending: modes-bench).
 
 2. Power-down clears the data of an accepted read before the next CLK rise
 ----------------------------------------------------------------------------
@@ -32,9 +136,69 @@ The case holds: Q is forced to 0 as READY falls, and READY falls a flop delay af
 fall that follows a PD rise. A user that takes Q at the next CLK rise reads 0 if PD rose
 during or just after the read.
 
-Handled as the review suggested: the pin table (README) states that Q must be captured by
-the read's own CLK fall, within the hold time that follows it; the seqpd bench prints that
-hold time as q_hold_ns (CLK fall to Q falling through half the supply, PD having risen
-inside the read's high phase): 2.41 ns at fs_hot, 2.82 ns at typ, 3.41 ns at sf_cold and
-5.51 ns at slow_cold in the first full signoff run. The model and the modes bench, which are to check it too,
-are not built yet and are listed as pending.
+Handled as the review suggested: the pin table (README) states that Q must be captured by the
+read's own CLK fall, within the hold time that follows it; the seqpd bench prints that hold
+time as q_hold_ns at every corner, and the README gives the least of them (R5). The model and
+the modes bench, which are to check it too, are not built yet (pending: model, modes-bench).
+
+Review of the first cut (R1 to R10)
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - R
+     - failing case, in short
+     - test or run that shows it handled
+     - state
+   * - R1
+     - column bench under-loads PCLK, LE, PCB and the wordlines; no wire capacitance
+     - CI, column bench: each block carries the next stage it drives in the macro (the other
+       register clock pins, latches and precharge gates) and each long net its estimated wire;
+       figure column.access_ns at every corner
+     - handled
+   * - R2
+     - ideal sources with 0.2-0.5 ns edges on CLK and the pins
+     - every deck (column, macro, pdcur, seqpd, dffsh, colcore) drives its pins through a kit
+       buffer on an always-on supply, fed by 1 ns edges
+     - handled
+   * - R3
+     - write check on one cell while WWL is high; no wrong-row write seen
+     - CI, column bench: Q and QB of all sixteen cells checked after WWL has fallen, before
+       the next CLK rise, after every write; every write flips its cell, so a write into
+       another row leaves two cells wrong; figure column.write_fails; make mc at sf_cold
+     - handled
+   * - R4
+     - read-1 margin taken at the CLK pin's fall, not at LE's fall
+     - CI, column bench: read1_margin_mv is RBL at LE's fall less the sense trip; the latch's
+       own input trip is printed beside it (design notes)
+     - handled
+   * - R5
+     - Q hold after the CLK fall published from the slowest corners
+     - CI, seqpd bench at every corner (q_hold_ns); the README gives the least value
+     - handled
+   * - R6
+     - pdcur's quiet window in the CLK high phase; macro's vddp_min_mv blind to a collapse
+     - CI, pdcur_post.py takes the quiet window in the CLK low phase; macro_post.py counts every
+       sample with a wordline enable high
+     - handled
+   * - R7
+     - two documents folders and two review tables
+     - doc/ only; this table
+     - handled
+   * - R8
+     - macro stops at slow_cold and sf_cold: periphery metastable after wake
+     - the input registers and output latches reset while CLAMP is high (spice/ankerbit_dff,
+       spice/ankerbit_latch); CI, macro bench at all five corners; the wake current with and
+       without the reset is in the design notes
+     - handled
+   * - R9
+     - asleep's set term without CLK must not toggle in power-down
+     - belongs to the logic work (pending: logic-bench, logic_reset)
+     - open
+   * - R10
+     - a step bound from a rule of thumb cost run time
+     - each deck's largest step set from measured failures (tables in the design notes); CI
+       prints each bench's cpu_s
+     - handled

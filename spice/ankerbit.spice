@@ -134,54 +134,4 @@ XCOL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + WBL15 WBLB15 RBL15 PCB SO15 VDD VDDP VSS ankerbit_column
 XWD15 DQ15 WREN WBL15 WBLB15 VDDP VSS ankerbit_wdrv
 XLA15 SO15 LE QC15 CLAMP VDDP VSS ankerbit_latch
-* bitline wire loads of the sixteen columns, schematic only, until the extracted column
-* stands in: 16 cells of about 2.2 um pitch, ~35 um of metal at ~0.15 fF/um, 5 fF a line
-CWRBL0 RBL0 VSS 5f
-CWWBL0 WBL0 VSS 5f
-CWWBLB0 WBLB0 VSS 5f
-CWRBL1 RBL1 VSS 5f
-CWWBL1 WBL1 VSS 5f
-CWWBLB1 WBLB1 VSS 5f
-CWRBL2 RBL2 VSS 5f
-CWWBL2 WBL2 VSS 5f
-CWWBLB2 WBLB2 VSS 5f
-CWRBL3 RBL3 VSS 5f
-CWWBL3 WBL3 VSS 5f
-CWWBLB3 WBLB3 VSS 5f
-CWRBL4 RBL4 VSS 5f
-CWWBL4 WBL4 VSS 5f
-CWWBLB4 WBLB4 VSS 5f
-CWRBL5 RBL5 VSS 5f
-CWWBL5 WBL5 VSS 5f
-CWWBLB5 WBLB5 VSS 5f
-CWRBL6 RBL6 VSS 5f
-CWWBL6 WBL6 VSS 5f
-CWWBLB6 WBLB6 VSS 5f
-CWRBL7 RBL7 VSS 5f
-CWWBL7 WBL7 VSS 5f
-CWWBLB7 WBLB7 VSS 5f
-CWRBL8 RBL8 VSS 5f
-CWWBL8 WBL8 VSS 5f
-CWWBLB8 WBLB8 VSS 5f
-CWRBL9 RBL9 VSS 5f
-CWWBL9 WBL9 VSS 5f
-CWWBLB9 WBLB9 VSS 5f
-CWRBL10 RBL10 VSS 5f
-CWWBL10 WBL10 VSS 5f
-CWWBLB10 WBLB10 VSS 5f
-CWRBL11 RBL11 VSS 5f
-CWWBL11 WBL11 VSS 5f
-CWWBLB11 WBLB11 VSS 5f
-CWRBL12 RBL12 VSS 5f
-CWWBL12 WBL12 VSS 5f
-CWWBLB12 WBLB12 VSS 5f
-CWRBL13 RBL13 VSS 5f
-CWWBL13 WBL13 VSS 5f
-CWWBLB13 WBLB13 VSS 5f
-CWRBL14 RBL14 VSS 5f
-CWWBL14 WBL14 VSS 5f
-CWWBLB14 WBLB14 VSS 5f
-CWRBL15 RBL15 VSS 5f
-CWWBL15 WBL15 VSS 5f
-CWWBLB15 WBLB15 VSS 5f
 .ends ankerbit

@@ -3,8 +3,10 @@
 *   CKd  = CK & delay(CK): self-timed, rises a replica delay after CK (register + decoder
 *          settle first), falls at once with CK (CK fall is the sensing edge).
 *   LE   = CKd & RD (RD = CE & !WE): opens the output latch for reads only (DR-2).
-*   RDEN = LE buffered: rises and falls only after LE, so at CK fall the latch closes
-*          before the read wordline falls (order by cause, DR-3).
+*   RDEN = (CKd & RD) | LE: rises with LE (in parallel with LE's driver, not behind it) and
+*          falls only once LE is low too, so at CK fall the latch closes before the read
+*          wordline falls (order by cause, DR-3). The first cut had RDEN = LE through two
+*          inverters, which put LE's 16-latch load in the access path (design notes).
 *   WREN = CKd & WR (WR = CE & WE); LE is 0 all through a write.
 *   PCB  = (CK & CE) | LE | RDEN | WREN: precharge off for an access from CK rise, and on
 *          again only once LE, RDEN and WREN are all low (DR-3). CE = 0: stays on.
@@ -17,12 +19,28 @@ XMN Y A VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
 XMP Y A VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u  $ line driver: LE, RDEN, WREN each fan out to 16-32 gates (~20-40 fF)
 XMN Y A VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
 .ends ankerbit_ctrl_drv
+.subckt ankerbit_ctrl_drvwl Y A VDDP VSS
+XMP Y A VDDP VDDP sg13_lv_pmos w=2.40u l=0.13u  $ RDEN: 16 read-wordline NAND2 inputs (0.6 um nmos + 0.45 um pmos each) and ~60 um of wire, ~35 fF
+XMN Y A VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u  $ its fall is not timing-critical (it follows LE)
+.ends ankerbit_ctrl_drvwl
 .subckt ankerbit_ctrl_nand2 Y A B VDDP VSS
 XMPA Y A VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
 XMPB Y B VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
 XMNA Y A n1   VSS  sg13_lv_nmos w=0.45u l=0.13u  $ series pair, 1.5x
 XMNB n1 B VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u
 .ends ankerbit_ctrl_nand2
+.subckt ankerbit_ctrl_nand2x Y A B VDDP VSS
+XMPA Y A VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ LEB: drives LE's driver (2 um of gate) and RDEN's first inverter
+XMPB Y B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ as XMPA
+XMNA Y A n1   VSS  sg13_lv_nmos w=0.90u l=0.13u  $ series pair: LEB falling starts the read (LE, RDEN rising)
+XMNB n1 B VSS  VSS  sg13_lv_nmos w=0.90u l=0.13u  $ as XMNA
+.ends ankerbit_ctrl_nand2x
+.subckt ankerbit_ctrl_nor2 Y A B VDDP VSS
+XMPA Y  A n1 VDDP sg13_lv_pmos w=0.90u l=0.13u  $ two pmos in series: RDENB rising (RDEN falling, after LE) is not timing-critical
+XMPB n1 B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ as XMPA
+XMNA Y A VSS VSS sg13_lv_nmos w=0.45u l=0.13u  $ RDENB falling (RDEN rising) is the access path: 1.5x the inverter's nmos
+XMNB Y B VSS VSS sg13_lv_nmos w=0.45u l=0.13u  $ as XMNA
+.ends ankerbit_ctrl_nor2
 .subckt ankerbit_ctrl_nor3 Y A B C VDDP VSS
 XMPA Y  A n1 VDDP sg13_lv_pmos w=0.90u l=0.13u  $ three pmos in series: 2x the inverter's
 XMPB n1 B n2 VDDP sg13_lv_pmos w=0.90u l=0.13u
@@ -58,11 +76,13 @@ XD8  d8  d7  VDDP VSS ankerbit_ctrl_dly
 XNCD CKDB CK d8 VDDP VSS ankerbit_ctrl_nand2
 XICD CKD CKDB VDDP VSS ankerbit_ctrl_inv
 * LE = CKd & RD
-XNLE LEB CKD RD VDDP VSS ankerbit_ctrl_nand2
+XNLE LEB CKD RD VDDP VSS ankerbit_ctrl_nand2x
 XILE LE LEB VDDP VSS ankerbit_ctrl_drv
-* RDEN = LE, two inverters: follows LE on both edges (wordline after latch at CK fall)
-XIR1 RDENB LE VDDP VSS ankerbit_ctrl_inv
-XIR2 RDEN RDENB VDDP VSS ankerbit_ctrl_drv
+* RDEN = (CKd & RD) | LE: rises with CKd & RD, in parallel with LE's driver, and falls only
+* once LE is low too (order by cause at CK fall, DR-3)
+XIRA RDA LEB VDDP VSS ankerbit_ctrl_inv  $ RDA = CKd & RD, light: one NOR input
+XNRE RDENB RDA LE VDDP VSS ankerbit_ctrl_nor2
+XIR2 RDEN RDENB VDDP VSS ankerbit_ctrl_drvwl
 * WREN = CKd & WR
 XNWE WRENB CKD WR VDDP VSS ankerbit_ctrl_nand2
 XIWN WREN WRENB VDDP VSS ankerbit_ctrl_drv

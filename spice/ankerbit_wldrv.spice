@@ -6,12 +6,13 @@
 .subckt ankerbit_wldrv SELB RDEN WREN CLAMP RWL WWL VDDP VSS
 XPS SEL SELB VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ row select inverter, drives two NAND2
 XNS SEL SELB VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
-* read wordline: 16 RA gates (0.30/0.20 um) plus wire, about 15 fF
+* read wordline: 16 RA gates (0.30/0.20 um) plus ~45 um of metal across the 16 drawn cells,
+* about 25 fF (the extracted bitcell carries its share of the wordline metal)
 XPR1 RWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ NAND2 pull-ups
 XPR2 RWLB RDEN VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
-XNR1 RWLB SEL  nr   VSS  sg13_lv_nmos w=0.60u l=0.13u  $ series pair, 2x: fast fall = fast RWL rise
-XNR2 nr   RDEN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
-XPR  RWL  RWLB VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u  $ RWL rise <= 2 ns (10-90 %) into 15 fF at ss, 0 C
+XNR1 RWLB SEL  nr   VSS  sg13_lv_nmos w=0.90u l=0.13u  $ series pair, 3x: fast fall = fast RWL rise (the read's access path)
+XNR2 nr   RDEN VSS  VSS  sg13_lv_nmos w=0.90u l=0.13u  $ as XNR1
+XPR  RWL  RWLB VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u  $ RWL rise into ~25 fF at ss, 0 C: 1.2 um gave RDEN-to-RWL 4.2 ns, 2.0 um with the 0.9 um NAND 2.7 ns (column bench, extracted column)
 XNR  RWL  RWLB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u  $ fall: ends the read before precharge
 * write wordline: 32 pass-gate gates (0.30/0.13 um) plus wire, about 20 fF
 XPW1 WWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u

@@ -19,9 +19,9 @@ the on current rises too up to about 0.3 um.
 | 0.50 | 51.4 pA | 4.29 nA | 15.6 uA |
 | 1.0 | 67.1 pA | - | 9.8 uA |
 
-Ion/Ioff falls monotonically with L. The first cut keeps L_RA = 0.20 um (longer than
-minimum, as the specification's technique asks) and leaves the choice to the length sweep
-(make lsweep, not built yet), which must measure the read stack itself. The pmos behaves
+Ion/Ioff falls monotonically with L. The first cut kept L_RA = 0.20 um and left the choice
+to the length sweep; make lsweep now measures the read stack and the column itself and sets
+L_RA = 0.25 um (section "Read-access length, settled by make lsweep" below). The pmos behaves
 normally: its off current falls with L (31 pA/um at 0.13 um to 2.2 pA/um at 1 um, tt 0.8 V).
 
 ## Circuit failures
@@ -148,3 +148,196 @@ errors 0, wake_ns 252.94, wake_errors 0, access_ns 10.389, inrush_ma 0.121, vddp
 - Power-down in idle cycle 53 (PD rising at 5360 ns, in the high phase): READY falls at
   5401.96 ns (the CLK fall at 5400 ns plus the flop), SLEEP_T rises at 5404.1 ns and CLAMP at
   5405.7 ns, in that order, after the access phase ended.
+
+## Corners, mismatch, run time and the drawn core (second round)
+
+Figures below name their runs: `signoff sim` commands at the corner named, on the tree of this
+round, on a machine loaded with up to nine simulations at once (so cpu_s runs high), unless a
+README run is named.
+
+### Read-access length, settled by make lsweep
+
+make lsweep (scripts/lsweep.py) runs, for L_RA = 0.13, 0.15, 0.18, 0.20, 0.25, 0.30, 0.50 and
+1.0 um, a scratch copy of the project with only XRA's length changed: the read stack's on current
+(slow_cold, RWL = RBL = VDDP, QB = 1) and one unselected row's RBL leakage (fast_hot), and the
+column bench's read1_margin_mv at fast_hot and access_ns at slow_cold, all at 0.7 V. The drawn
+cells hold one length, so the sweep simulates the schematic cells and puts the drawn column's
+wiring back as capacitors (RBL 15.8 fF, WBL 19.8 fF, WBLB 21.0 fF from the column's extraction,
+and 12 fF of wordline metal a line). results/lsweep.csv and doc/lsweep.png hold the figures:
+
+| L_RA (um) | 0.13 | 0.15 | 0.18 | 0.20 | 0.25 | 0.30 | 0.50 | 1.0 |
+|---|---|---|---|---|---|---|---|---|
+| stack on current, slow_cold (uA) | 1.86 | 2.24 | 2.66 | 2.84 | 3.12 | 3.25 | 3.32 | 2.99 |
+| one row's RBL leakage, fast_hot (nA) | 0.35 | 0.53 | 0.92 | 1.22 | 1.98 | 2.67 | 4.17 | 4.43 |
+| read-1 margin, fast_hot (mV) | 308.5 | 302.5 | 289.8 | 280.1 | 255.6 | 234.3 | 188.9 | 180.6 |
+| read access, slow_cold (ns) | 29.65 | 28.72 | 27.56 | 27.09 | 26.65 | 26.46 | 26.38 | 27.43 |
+
+Rule: the shortest length (least leakage, largest read-1 margin) whose slow_cold read access
+keeps 10 % of the 30 ns limit in hand (at most 27 ns): L_RA = 0.25 um. In this kit the longer
+device buys read current (the reverse short-channel effect lowers its threshold up to about
+0.5 um) and so access time; it costs leakage and read-1 margin, the opposite of what the
+technique does in the 65 nm paper. The 0.13 um slow_cold point stopped on 'timestep too small'
+at 1 ns largest step and was rerun at 0.5 ns (see the column step table). An earlier sweep on
+the first-cut control block, before the access repairs below, gave 31.4 ns at 0.13 um and chose
+0.25 um by a 29.5 ns rule; a sweep on the repaired control block with the schematic column's
+lighter RBL (no wiring) chose 0.13 um, which then read in 30.4 ns with the extracted column:
+the wiring has to be in the sweep.
+
+### Column bench repaired (R1 to R4)
+
+- R1, under-loaded control lines. Each block now carries the next stage it drives in the macro,
+  as subcircuit instances with m (fifteen more registers on PCLK, latches on LE, precharge gates
+  on PCB, fifteen cells on each wordline: the same devices in parallel, one mismatch draw a
+  group), and each long net its estimated wire at 0.2 fF/um (PCLK 22 fF, LE 14, PCB 14, RDEN 9,
+  WREN 9, SELB 2, register outputs 2-4, QC 10, pins 2-4). With these loads the first cut read in
+  30.46 ns at slow_cold, over the limit (column helper run).
+- Sense too slow for a read-0: the minimum 0.15 um sense pmos raised SO 2.4 ns after RBL crossed
+  the trip. Scratch sweep at ss, 0 C (RBL at 0.29 V to QC): 4.13 ns at 0.15/0.60 um, 3.27 at
+  0.45/0.90, 2.99 at 0.60/0.60; DC trips 289, 313, 328 mV. Fix: 0.60/0.60 um.
+- R2: every pin, CLK included, through the kit's buf_1 (bench/pins.sp) on its own supply,
+  fed by a 1 ns ramp through 10 kOhm into 20 fF.
+- R3: after every write Q and QB of all sixteen cells are checked once WWL is below 10 % and
+  before the next CLK rise; every write flips its cell (rows 0..13 are preset to 0, rows 14 and
+  15 written with alternating data, then the complement written into all sixteen rows), so a
+  write into another row leaves two cells wrong. Write-0 is exercised on rows 14 and 15 only.
+- R4: read1_margin_mv is RBL at LE's fall less the sense trip. The latch's own input trip,
+  measured on RBL in the same run (the clock held high and RBL ramped), lies 1.5 to 4 mV above
+  the sense inverter's: the sense's gain makes the two coincide.
+
+### Read access over the limit with the extracted column
+
+The column bench with the R1 loads, the pin buffers, the 0.60 um sense pmos and the extracted
+column (first integration, slow_cold) gave access_ns 33.85 ns against 30. Edges of the read-0
+from the CLK pin (ns): LE +14.3, RDEN +18.9, RWL15 +23.1, RBL at the trip +27.8, SO +30.6,
+QC +32.5, Q +33.8. Causes: RDEN followed LE through two inverters, so LE's sixteen-latch load
+sat in the access path (4.6 ns); the RDEN and read-wordline drivers were sized for the
+schematic's lighter wordline (4.2 ns from RDEN to RWL); the extracted RBL is 21.6 fF where the
+schematic carried 5 fF of wire. Fixes, each measured in the same bench at slow_cold (L_RA 0.20):
+RDEN = (CKd & RD) | LE, rising beside LE and falling only once LE is low (31.51 ns, order_faults
+0); RDEN driver 2.4/1.2 um, read-wordline NAND nmos 0.9 um and driver pmos 2.0 um (29.45 ns); the
+bench's wordline wire estimate cut to the driver-to-array run, since the drawn cells now carry
+the wordline metal (27.96 ns); the LEB NAND at 0.9 um (27.43 ns).
+
+### Column subcircuit could not be compared with its layout
+
+It carried three ideal wire capacitors, which LVS refuses. Fix: the column holds devices only;
+the bitline wire estimates moved to the levels above (top cell, column bench) and left them when
+the extracted column came in.
+
+### Convergence at the pin ramps (every bench)
+
+With R2 every bench stopped now and then on 'timestep too small' at a node of the CLK pin's
+buffer or of the kit and2 behind it (xpck.net1, xpclk.net1, xpclk.net4, xbclk.net1), at a corner
+of the stimulus ramp, whatever the largest step:
+
+| bench | largest step | corner, sample | result |
+|---|---|---|---|
+| seqpd | 1 ns | slow_cold | stopped at xbclk.net1, 2.055 us (a CLK rise) |
+| seqpd | 0.5 ns | every corner | passed, about 42 s a run |
+| column | 5 ns | fs_hot | stopped at xpclk.net4, 756.5 ns |
+| column | 5 and 5/0.1 ns print | typ 0.6 V | stopped at xpck.net1, 308.7 ns |
+| column | 3 ns | fast_hot sample 2 | stopped at xpck.net1, 300.14 ns, inside a pin edge |
+| column | 3 ns | slow_cold samples 4, 9 | stopped at xpck.net1 (367.8 ns), xpclk.net4 (1267.5 ns) |
+| column | 2 ns | slow_cold sample 9 | stopped at 1071 ns |
+| column | 1 ns | lsweep L_RA 0.13, slow_cold | stopped at xpclk.net4, 1.067 us |
+| column | 0.5 ns | lsweep L_RA 0.13, slow_cold | passed, cpu_s 193 |
+| macro | 5 ns, reltol 1e-4 | fast_hot | stopped at xpclk.net1, 3899.8 ns (phase 1) and 1699.8 ns (phase 2) |
+
+Cause: the ideal source's ramp has corners (a step in its slope) that the buffer's first stage
+turns into a kink the integrator cannot follow once it has taken a long step up to the corner.
+Fix: the stimulus reaches each pin buffer through 10 kOhm into 20 fF (a 0.2 ns time constant
+against the 1 ns ramp), which rounds the corners as a real driver's output is rounded; the pin
+still sees the kit buffer's own edge. With it the seqpd bench passed every corner at 5 ns
+largest step in 22-31 s (against 42 s at 0.5 ns without it).
+
+### Macro: the periphery reset at wake (R8)
+
+The registers' slave (XSR, on sb) and the output latches (XXR, on X) are forced while the
+always-on CLAMP is high, which covers power-down and the wake until the second synchroniser
+edge, after VDDP has settled and before the first PCLK edge. Scratch comparison at slow_cold,
+phase 1 to 700 ns, 0.5 ns largest step, reltol 1e-4, with and without the two devices (macro
+helper runs):
+
+| | with reset | without reset |
+|---|---|---|
+| register slave nodes at 286 ns | 0.70 V (Q = 0) | 0.37-0.38 V |
+| register outputs (decoder inputs) at 286 ns | 0 V | 0.33-0.36 V |
+| SELB0 at 286 ns | 0 V | 0.54 V |
+| VDD current at 286 ns | 0.03 uA | 2.76 uA (crowbar until about 300-350 ns) |
+| peak current, PD fall to READY | 145.9 uA at 256.3 ns | 107.0 uA at 256.1 ns |
+| charge, PD fall to READY | 1.027 pC | 1.040 pC |
+| wake | 252.58 ns | 252.58 ns |
+
+The peak comes as SLEEP_M falls; it is higher with the reset because VDDP sits lower just before
+the main fingers close (0.514 V against 0.543 V at 250 ns): the reset periphery no longer pulls
+VDDP's trickle charge into a mid-rail crowbar, so the main fingers see more of the step.
+
+### Macro: step and tolerance (R10)
+
+All with gear (macro helper runs; "new" is the deck with pin buffers and the reset):
+
+| reltol, largest step | corner, deck | result |
+|---|---|---|
+| 1e-4, 5 ns | slow_cold, first cut, no reset | stopped at 288.9 ns (metastable periphery) |
+| 1e-4, 0.5 ns | slow_cold, first cut, phase 1 to 700 ns | passed with and without reset (316 / 335 s) |
+| 1e-3, 5 ns | slow_cold, new | stopped at 206.0 ns in both phases, xpclk.net1 |
+| 1e-3, 0.5 ns | slow_cold, new, phase 1 to 700 ns | passed, about 215 points a cycle |
+| 1e-4, 5 ns | typ, new, phase 1 to 1000 ns | passed, 169 points a write cycle |
+| 1e-3 at 5 and 2 ns; 1e-3 with itl4 = 100; 1e-4 with trtol = 70 | typ, new | stopped at 452.6 ns (first PCLK rise), xpclk.net1 |
+| 1e-4, 5 ns | typ, new | whole run passed: errors 0, wake 253.59 ns, access 9.203 ns, cpu_s 4,075 |
+
+About 140 of the 169 points of a cycle sit within about 10 ns of the two CLK edges. The stops at
+xpclk.net1 are those of the pin ramps above; the deck keeps reltol 1e-4 and 5 ns.
+
+### Macro: the phase-2 VDDP level
+
+Phase 2 starts VDDP at the level that the pdcur deck's operating point finds at the same
+process and supply (header and periphery leakage in equilibrium): typ 25.27 mV, fast_hot
+30.16 mV, fs_hot 15.65 mV (scratch runs of the pdcur deck; the same scratch at typ 0.8 V gave
+28.55 mV against 28.5 mV from signoff). ngspice has no temper in a .param, so the deck finds its
+corner from the kit's process parameter sg13g2_lv_nmos_ctl and {vdd}. At ss and sf, 0 C the
+operating point did not converge in 35 minutes (gmin stepping): the lowest measured level,
+15.65 mV, stands in there (the deeper the collapse, the longer the trickle charge), and the
+pending list keeps the row.
+
+### R6: measuring windows
+
+pdcur_post.py's quiet window (for the charge per CLK period) lay in the CLK high phase; it now
+lies in the middle of the low phase (100k + 10 to 100k + 40 ns). macro_post.py dropped every
+sample with VDDP below half the supply from vddp_min_mv; it now takes every sample while
+READY = 1 after the wake. A READY glitch of about 1 ns at t = 0 from the all-zero start was seen
+at sf_cold (READY has no .ic); it lies before the window.
+
+### seqpd and dffsh benches
+
+- seqpd's largest step: see the convergence table; the deck runs at 5 ns with the rounded ramps.
+- The dffsh bench (DR-4) first took 17 s a run: it set the data edge by alterparam, which needs
+  reset, and reset reads the kit's model files again. Fix: the data source is changed by alter
+  on its PWL vector, with no reset; the bench's state lives in control variables, which every
+  plot sees. A second fault: `if $kind = setup` compares vectors, not strings, so both
+  bisections ran the hold test; the kind is now a number.
+
+### Drawn core (layout/ankerbit_layout.py)
+
+- Bitcell first DRC run: Gat.c (the 0.20 um gate's step sat 0.105 um below the channel; now
+  0.18 um), V1.c1 (via landings had 0.01 um on three sides; now a 0.05 um end-cap pair), pSD.c1
+  (a 0.46 um tie had 0.02 um of pSD around it; the tie is now 0.44 um), M1.b in nine places
+  (contact end caps faced WWL/RWL and the gate-line poly contacts were 0.16 um from the Q/QB
+  wires: contacts turned, poly contacts moved to +-0.25 um, the N strip raised 0.02 um).
+- Column foot DRC: pSD.i (pSD drawn 0.18 um instead of 0.30 um around the gates), V1.c1 and M1.d
+  at the RBL landings, M1.b between the PCB and VDDP Metal1, an M2.b notch. All fixed.
+- RBL capacitance: 32.9 fF at typ (colcore) with RBL on Metal2 between shields 0.21 um away, 27.4
+  fF of it wiring, over the 30 fF budget. Fix: RBL on Metal3 midway between a VSS and a VDD line:
+  21.5-21.6 fF at all five corners.
+- WBL/WBLB imbalance: 20.1 against 26.5 fF with a VDD Metal2 track between RBL's slot and WBLB.
+  Fix: VDD at both edges and VSS at the centre: 19.8 against 21.0 fF.
+- Sense trip from a current ramp read 22 mV (50 nA ramp) and 7 mV (12.5 nA) low against a DC
+  sweep at typ: the colcore bench takes the trip from a DC sweep.
+- RBL landing at L_RA = 0.13 um failed M1.d (minimum area) in a sweep copy; fixed.
+- colcore largest step: at 2 ns and 0.5 ns read0_ns came out 0.10 ns short of a 0.1 ns run; at
+  0.05 ns it matched within 0.006 ns; the deck uses 0.1 ns. rbl_cap_ff was the same at all four.
+- Bitcell area: the pitch is 2.83 x 2.97 um = 8.41 um2 against the architecture's 8 um2 (width
+  set by the N strip and the bitline via landings, height by four Metal1 rows and two
+  cross-coupling tracks). Tried: Metal1 rails narrowed to 0.21 um and the P-strip contacts'
+  end caps turned (height 3.02 to 2.97 um, kept); jogged gate poly worked out on paper at best
+  8.003 um2, not drawn. Listed as a budget miss.
