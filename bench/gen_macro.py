@@ -237,7 +237,7 @@ def pin_ics(names, level):
     """.ic of the pin nets and of their buffers' inner nodes at t = 0 (uic): level(n) in V."""
     out = []
     for n in names:
-        out.append(f"v({n})={{{level(n)}}} v(xp{n}.a)={{{level(n)}}} v(xp{n}.net1)={{vdd-({level(n)})}}")
+        out.append(f"v({n})={{{level(n)}}} v(xp{n}.ain)={{{level(n)}}} v(xp{n}.net1)={{vdd-({level(n)})}}")
     return out
 
 

@@ -16,10 +16,10 @@
 * (design notes: convergence at the pin ramps). The pin itself sees the buffer's own edge.
 * Ports: A X VPIN VSS
 .subckt ankerbit_pin A X VPIN VSS
-RIN A a 10k    $ source resistance of the stimulus, with CIN rounds the ramp's corners
-CIN a VSS 20f  $ 0.2 ns time constant against the 1 ns ramp
-XN0 net1 a VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 ad=1.87e-13 as=1.87e-13 pd=1.78e-06 ps=1.78e-06 m=1  $ kit buf_1, first stage
+RIN A ain 10k    $ source resistance of the stimulus, with CIN rounds the ramp's corners
+CIN ain VSS 20f  $ 0.2 ns time constant against the 1 ns ramp
+XN0 net1 ain VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 ad=1.87e-13 as=1.87e-13 pd=1.78e-06 ps=1.78e-06 m=1  $ kit buf_1, first stage
 XN1 X net1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1  $ kit buf_1, output pull-down
 XP1 X net1 VPIN VPIN sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1  $ kit buf_1, output pull-up
-XP0 net1 a VPIN VPIN sg13_lv_pmos w=840.00n l=130.00n ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36e-06 ps=2.36e-06 m=1  $ kit buf_1, first stage
+XP0 net1 ain VPIN VPIN sg13_lv_pmos w=840.00n l=130.00n ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36e-06 ps=2.36e-06 m=1  $ kit buf_1, first stage
 .ends ankerbit_pin
