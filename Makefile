@@ -32,7 +32,7 @@ include layout/Makefile.layout
 
 .PHONY: typ check decks decks-check corners crossings dffsh mc lsweep clean
 
-typ: netlist
+typ: netlist layout
 	$(SIGNOFF) sim signoff/ankerbit.toml macro --corner typ
 
 decks:

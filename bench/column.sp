@@ -266,15 +266,14 @@ STRIP ts rbl tc 0 swtrip
 
 * cshunt: 0.1 fF from every node to ground; without it 6 of 20 mismatch samples of the first cut
 * stopped on 'timestep too small' at a clock or address node (design notes: convergence)
-* Time steps from measured failures (design notes, R10 table): largest step 0.5 ns (at 5 ns fs_hot
-* stopped on 'timestep too small' at xpclk.net4, 756 ns, and typ at 0.6 V at xpck.net1, 309 ns;
-* access at slow_cold moved 0.33 ns between 2 and 10 ns); print step 0.1 ns, which sizes the
-* first step after each PWL corner (at 1 ns the steps grew 63-126-252 ps through a pin edge and
-* fast_hot sample 2 stopped at xpck.net1, 300.14 ns; at 0.1 ns it passed). Still stopping at
-* 3 ns: slow_cold samples 4 and 9 and typ at 0.6 V, at xpck.net1 or xpclk.net4 (both on the
-* CLK net); each passed its stop at 1 ns, sample 9 stopped again at 2 ns. At 1 ns the length
-* sweep's L_RA = 0.13 um run stopped at slow_cold (xpclk.net4, 1.067 us); 0.5 ns passed it
-* (cpu_s 193 against about 170 at 1 ns). So 0.5 ns.
+* Time steps from measured failures (design notes: convergence at the pin ramps): largest step
+* 0.5 ns, print step 0.1 ns (it sizes the first step after each PWL corner). Larger steps
+* stopped on 'timestep too small' at a node of the CLK pin's buffer or of the kit and2 behind it
+* (xpck.net1, xpck.ain, xpclk.net4, xpd.net1): at 5 ns fs_hot (756.5 ns) and typ at 0.6 V; at
+* 3 ns fast_hot sample 2, slow_cold samples 3, 4, 5 and 9 and the fast_hot nominal run; at 2 ns
+* slow_cold sample 9; at 1 ns the length sweep's 0.13 um run at slow_cold. At 0.5 ns the five
+* corners, typ at 0.6 V and most mismatch samples pass; fast_hot samples 4 and 6 still stop at
+* xpclk.net4 (listed in signoff/pending). Access at slow_cold moved 0.33 ns between 2 and 10 ns.
 .option method=gear cshunt=1e-16
 .control
 * save only what the post script reads
@@ -283,7 +282,7 @@ save clk vdd vddp q qc so rbl lat_en rden wren pcb xla.x rwl15 wwl0 wwl1 wwl2 ww
 + xcol.q4 xcol.q5 xcol.q6 xcol.q7 xcol.q8 xcol.q9 xcol.q10 xcol.q11 xcol.q12 xcol.q13 xcol.q14
 + xcol.q15 xcol.qb0 xcol.qb1 xcol.qb2 xcol.qb3 xcol.qb4 xcol.qb5 xcol.qb6 xcol.qb7 xcol.qb8
 + xcol.qb9 xcol.qb10 xcol.qb11 xcol.qb12 xcol.qb13 xcol.qb14 xcol.qb15
-tran 0.1n 2380n 0 3n uic
+tran 0.1n 2380n 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata col_tran.txt v(clk) v(vdd) v(vddp) v(q) v(qc) v(so) v(rbl) v(lat_en) v(rden) v(wren) v(pcb) v(xla.x)

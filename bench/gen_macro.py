@@ -227,10 +227,10 @@ STEP_COMMENT = """* uic: the state is the .ic above (every other node at 0 V), n
 PD_END, PD_T0, PD_TMAX = 6000.0, 1000.0, "5n"
 
 
-def pin_drivers(L, names):
+def pin_drivers(L, names, cell="ankerbit_pin"):
     """One kit buffer (bench/pins.sp) between each ideal source node NAME_s and the pin NAME."""
     for n in names:
-        L.append(f"XP{n.upper()} {n}_s {n} vpin vss ankerbit_pin")
+        L.append(f"XP{n.upper()} {n}_s {n} vpin vss {cell}")
 
 
 def pin_ics(names, level):
@@ -369,8 +369,8 @@ def pdcur_deck():
 * {PD_END / 1000:g} us; bench/pdcur_post.py averages the VDD current over the last {(PD_END - PD_T0) / 1000:g} us, only if VDDP moves
 * less than 0.2 mV/us there, and prints ipd_na, vddp_mv, the slope and the charge per CLK
 * period above the quiet current (the middle of the CLK low phase).
-* Pins (R2): CLK, PD and every input through a kit buffer (ankerbit_pin, bench/pins.sp) on its
-* own supply VPIN = {{vdd}}, fed with 1 ns edges; VPIN's current is not the macro's.""")
+* Pins (R2): CLK, PD and every input through a kit buffer (ankerbit_pin_bare, bench/pins.sp) on
+* its own supply VPIN = {{vdd}}, fed with bare 1 ns ramps; VPIN's current is not the macro's.""")
     L.append(HEAD_INCLUDES.rstrip())
     L.append(".include $ROOT/bench/pins.sp")
     L.append("VVDD vdd 0 {vdd}")
@@ -383,8 +383,9 @@ def pdcur_deck():
     names = ["clk", "pd", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(16)]
     for n in names[2:]:
         L.append(f"V{n.upper()} {n}_s 0 0")
-    L.append("* pin drivers")
-    pin_drivers(L, names)
+    L.append("* pin drivers: the bare kit buffer (bench/pins.sp, ankerbit_pin_bare: the rounding RC's node")
+    L.append("* stopped this deck on 'timestep too small')")
+    pin_drivers(L, names, "ankerbit_pin_bare")
     L.append("XDUT " + TOPPINS + " ankerbit")
     ns = []
     for c in range(BITS):

@@ -23,3 +23,14 @@ XN1 X net1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-
 XP1 X net1 VPIN VPIN sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1  $ kit buf_1, output pull-up
 XP0 net1 ain VPIN VPIN sg13_lv_pmos w=840.00n l=130.00n ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36e-06 ps=2.36e-06 m=1  $ kit buf_1, first stage
 .ends ankerbit_pin
+
+* ankerbit_pin_bare: the same kit buf_1 fed by the bare ramp, without the rounding RC. Used by
+* the pdcur deck alone: there the rounding node itself stopped the run ('timestep too small' at
+* xpclk.ain, 204 ns at a 5 ns largest step and 4.3 ns at 1 ns, typ 0.8 V), while the bare buffer
+* ran the whole 6 us (design notes: convergence at the pin ramps). In pdcur only CLK moves.
+.subckt ankerbit_pin_bare A X VPIN VSS
+XN0 net1 A VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 ad=1.87e-13 as=1.87e-13 pd=1.78e-06 ps=1.78e-06 m=1  $ kit buf_1, first stage
+XN1 X net1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1  $ kit buf_1, output pull-down
+XP1 X net1 VPIN VPIN sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1  $ kit buf_1, output pull-up
+XP0 net1 A VPIN VPIN sg13_lv_pmos w=840.00n l=130.00n ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36e-06 ps=2.36e-06 m=1  $ kit buf_1, first stage
+.ends ankerbit_pin_bare

@@ -90,8 +90,11 @@ Review of the plan (DR-1 to DR-15)
      - handled
    * - DR-12
      - sf_cold writes with mismatch never simulated
-     - make mc runs the column bench with mismatch at sf_cold too (results/mc.md)
-     - see results/mc.md
+     - make mc runs the column bench with mismatch at sf_cold too and writes results/mc.md;
+       in this round it ran only on an earlier state (L_RA 0.13 um, schematic column:
+       5 samples, 0 write failures, worst write 1.96 ns), not on the one committed (pending:
+       make-mc); the snm bench prints write_margin_mv at every corner
+     - open
    * - DR-13
      - wake from a charged VDDP; pdcur on a moving VDDP
      - CI, macro phase 2 starts from VDDP at its power-down level with every periphery net at
@@ -161,13 +164,16 @@ Review of the first cut (R1 to R10)
    * - R2
      - ideal sources with 0.2-0.5 ns edges on CLK and the pins
      - every deck (column, macro, pdcur, seqpd, dffsh, colcore) drives its pins through a kit
-       buffer on an always-on supply, fed by 1 ns edges
+       buffer on an always-on supply, fed by a 1 ns ramp through 10 kOhm into 20 fF (dffsh: a
+       bare 1 ns ramp into the buffer, as pdcur; design notes: convergence at the pin ramps)
      - handled
    * - R3
      - write check on one cell while WWL is high; no wrong-row write seen
      - CI, column bench: Q and QB of all sixteen cells checked after WWL has fallen, before
-       the next CLK rise, after every write; every write flips its cell, so a write into
-       another row leaves two cells wrong; figure column.write_fails; make mc at sf_cold
+       the next CLK rise, after every write; every write flips its cell (rows 0..13 preset to
+       0, rows 14 and 15 written with alternating data, then the complement written into all
+       sixteen rows), so a write into another row leaves two cells wrong; figure
+       column.write_fails; write-0 is exercised on rows 14 and 15 only
      - handled
    * - R4
      - read-1 margin taken at the CLK pin's fall, not at LE's fall

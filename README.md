@@ -3,12 +3,21 @@
 ankerbit is a 256-bit 8T SRAM hard macro, 16 words of 16 bits, on IHP SG13G2 sg13_lv devices:
 the always-on frame-statistics buffer of a low-power image sensor. It reads its worst pattern
 correctly at 0.7 V, keeps its data in power-down at no more than 100 nA, and wakes in no more
-than 500 ns. It runs from 0.7 to 0.9 V (nominal 0.8 V), 0 to 85 C, on a 10 MHz clock. Its
-read port uses channel-length biasing: the read-access transistor is longer than the kit
-minimum (0.20 um in this first cut; see the design notes on what the kit does with longer L).
+than 500 ns. It runs from 0.7 to 0.9 V (nominal 0.8 V), 0 to 85 C, on a 10 MHz clock.
 
-This is the first cut: every block as hand-written transistors, the sequencer as kit cells,
-simulated whole in ngspice. No block is drawn yet.
+Its read port uses the specification's channel-length biasing: the read-access transistor RA is
+longer than the kit minimum, L_RA = 0.25 um. What that does in this kit, plainly: sg13_lv_nmos has
+a reverse short-channel effect, so a longer RA leaks more, not less (one unselected row's RBL
+leakage at fast_hot, 0.7 V: 0.35 nA at 0.13 um, 1.98 nA at 0.25 um, 4.17 nA at 0.50 um), and
+carries more read current up to about 0.5 um (1.86 uA at 0.13 um, 3.12 uA at 0.25 um at
+slow_cold). The longer device therefore buys read access time and costs read-1 margin, the
+opposite of the 65 nm paper's trade. make lsweep measured it (results/lsweep.csv,
+doc/lsweep.png), and its rule, the shortest length that keeps 10 % of the 30 ns access limit in
+hand at slow_cold, gives 0.25 um (design notes: read-access length).
+
+The bitcell and one full column (sixteen cells, the RBL precharge and the sense) are drawn in a
+short klayout.db script and pass the kit's DRC and LVS; every bench simulates their extracted
+netlists. The periphery is hand-written transistors (schematic), the sequencer kit cells.
 
 ## Block diagram
 
@@ -18,10 +27,10 @@ simulated whole in ngspice. No block is drawn yet.
  │ ankerbit_seq (kit cells) ├──────►│ ankerbit_header   ├─► VDDP to every P block
  │ asleep (static, CLK low),│ _T _M │ trickle + main    │
  │ reset synchroniser, EN,  │       └───────────────────┘
- │ clock gates, isolation   │ CLAMP ─────────────────────────────────┐
- └─▲───▲─────▲───────┬──┬───┘                                        ▼
+ │ clock gates, isolation   │ CLAMP ──────────────┬──────────────────┐ (also resets dff and latch)
+ └─▲───▲─────▲───────┬──┬───┘                     ▼                  ▼
    PD  CLK   │       │  │ PCLK = CLK∧EN   ┌─────────┐  A  ┌──────────────────┐ RWL, WWL ┌───────────────────┐
-             │       │  └────────────────►│ dff ×22 ├────►│ decoder, wldrv×16├─────────►│ column ×16        │
+             │       │  └────────────────►│ dff ×22 ├────►│ decoder, wldrv×16├─────────►│ column ×16 (drawn)│
              │       │  CE WE A D ───────►│         │     │ (+ clamps)       │          │  16 bitcells      │
              │       │                    └──┬───┬──┘     └──────────────────┘          │  precharge, sense │
              │       ▼                       │   └── D ─► wdrv ×16 ── WBL, WBLB ───────►│                   │
@@ -29,64 +38,99 @@ simulated whole in ngspice. No block is drawn yet.
              └────── QC[15:0] ◄────── latch ×16 (inverting) ◄────── SO ◄───────────────┴───────────────────┘
 ```
 
+The input registers and the output latches are forced to 0 while CLAMP is high (power-down and
+the wake until VDDP has settled), so no periphery node rests near mid-rail when VDDP comes up.
+
 ## Results
 
-Two runs made these figures, both on this machine on 2026-12-23, schematic netlists (no block
-is drawn yet), at the locked corners (typ tt 0.7 V 27 C; slow_cold ss 0.7 V 0 C; fast_hot
-ff 0.9 V 85 C, rows marked 0.7 V run it at 0.7 V; sf_cold sf 0.7 V 0 C; fs_hot fs 0.7 V 85 C):
-**[A]** the full `signoff run signoff/ankerbit.toml` of commit 1837a15 (what `make check` runs;
-its column, snm, pdcur and seqpd decks are unchanged since); **[B]** `signoff sim
-signoff/ankerbit.toml macro --corner typ,slow_cold,fast_hot,sf_cold,fs_hot` of commit 049ee80
-(the macro bench as it stands). Worst over the corners that ran; open items are in
-signoff/pending with their reasons.
+Runs on this machine on 2026-12-24, all at the locked corners (typ tt 0.7 V 27 C; slow_cold ss
+0.7 V 0 C; fast_hot ff 0.9 V 85 C, rows marked 0.7 V run it at 0.7 V; sf_cold sf 0.7 V 0 C;
+fs_hot fs 0.7 V 85 C), with the extracted bitcell and column and the schematic periphery:
+
+- **[A]** `make check` (`signoff run` whole on signoff/ankerbit.toml, bitcell.toml and
+  column.toml) on commit 0efda18: macro, seqpd, snm, bitcell and column configurations. Its
+  column runs used a 3 ns largest step, since replaced (see [B]); its pdcur run stopped (see [C]).
+- **[B]** `signoff sim signoff/ankerbit.toml column --corner typ,slow_cold,fast_hot,sf_cold,fs_hot
+  --samples 0` and `... column --corner fast_hot,slow_cold --samples 10 --at vdd=0.7`, in a
+  scratch copy of commit 0efda18 with the column deck's largest step at 0.5 ns, which is the
+  committed column deck.
+- **[C]** the committed pdcur deck (bare pin ramps) at typ, 0.8 V, run as a scratch bench
+  (`signoff sim ... --corner typ --at vdd=0.8`) in a scratch copy of commit 0efda18; [A]'s pdcur
+  run, with the rounded ramps, had stopped on 'timestep too small' (design notes).
+- **[L]** make lsweep (results/lsweep.csv), **[S]** make dffsh (results/dffsh.md).
+
+The last line of [A] for signoff/ankerbit.toml was `SIGNOFF FAIL`: its column runs at the old
+3 ns step (the fast_hot run among them) and its pdcur run stopped on 'timestep too small', which
+the pending list did not hold. The committed decks are those of [B] and [C]; signoff/pending now
+lists what they leave open. bitcell.toml and column.toml ended `SIGNOFF PASS` in [A]. Nothing
+here is `SIGNOFF PASS` for the macro: it is not signed off.
 
 | row (specification) | limit | worst figure | where | run | state |
 |---|---|---|---|---|---|
-| function: macro words read wrong | 0 | 0 at typ, fast_hot, fs_hot | - | B | open: not measured at slow_cold, sf_cold (ngspice stops at the first wake) |
-| read1_margin (column, 0.7 V) | >= 100 mV | 266.0 mV | fast_hot | A | met |
-| read_access (column, 0.7 V) | <= 30 ns | 24.97 ns | slow_cold | A | met |
-| mc_misreads (10 samples each at fast_hot, slow_cold) | 0 | 0 in the 19 samples that ran | - | A | open: fast_hot sample 7 stopped (convergence) |
-| mc_write_fails | 0 | 0 in the 19 samples that ran | - | A | open: as mc_misreads |
-| mc_read1_margin | >= 30 mV | 247.8 mV | fast_hot sample | A | open: as mc_misreads |
-| hold_snm (schematic cell, 0.7 V) | >= 120 mV | 278.1 mV | fs_hot | A | met on the schematic |
-| pd_current (typ, 0.8 V) | <= 100 nA | 5.09 nA (VDDP rests at 29.2 mV) | typ | A | met |
-| wakeup | <= 500 ns | 252.95 ns | typ | B | open: not measured at slow_cold, sf_cold |
-| wakeup_data | 0 | 0 at typ, fast_hot, fs_hot | - | B | open: as wakeup |
-| model_agreement | <= 15 % | - | - | - | open: model not built |
-| logic_bench, logic_reset | 0 | - | - | - | open: not built |
-| flow_routed and the four flow slack rows | 0 / >= 0 ns | - | - | - | open: flow not built |
-| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads | typ | A | met (stretch) |
-| edge_order (project, DR-3) | 0 | 0 | every corner | A | met |
-| pd_accepted_access (project, second review case 1) | 0 | 0 at typ, slow_cold, sf_cold, fs_hot | - | A | open: fast_hot stopped (convergence) |
+| function: macro words read wrong (every corner) | 0 | 0 at all five corners | - | A | met |
+| function_typ | 0 | 0 | typ | A | met |
+| wakeup | <= 500 ns | 256.07 ns | slow_cold | A | met |
+| wakeup_data | 0 | 0 at all five corners | - | A | met |
+| read1_margin (column, 0.7 V) | >= 100 mV | 256.8 mV | fast_hot | B | met (extracted column) |
+| read_access (column, 0.7 V) | <= 30 ns | 25.97 ns | slow_cold | B | met (extracted column) |
+| mc_misreads (10 samples at fast_hot and at slow_cold) | 0 | 0 in the 17 samples that ran | - | B | open: fast_hot samples 4, 6, 10 stop on 'timestep too small' |
+| mc_write_fails | 0 | 0 in the 17 samples that ran | - | B | open: as mc_misreads |
+| mc_read1_margin | >= 30 mV | 241.9 mV | fast_hot sample 8 | B | open: as mc_misreads |
+| hold_snm (extracted cell, 0.7 V) | >= 120 mV | 278.1 mV | fs_hot | A | met |
+| pd_current (typ, 0.8 V) | <= 100 nA | 5.13 nA (VDDP rests at 26 mV) | typ | C | met |
+| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads | typ | B | met (stretch) |
+| edge_order (project, DR-3) | 0 | 0 | every corner | B | met |
+| pd_accepted_access (project, second review case 1) | 0 | 0 | every corner | A | met |
+| rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.26 fF | slow_cold | A | met; DRC 0 errors, LVS match |
+| hold_snm (bitcell configuration) | >= 120 mV | 278.1 mV | fs_hot | A | met; DRC 0 errors, LVS match |
+| model_agreement, logic_bench, logic_reset, the flow rows | | - | - | - | open: not built yet (next issue) |
 
-Other figures of the same runs: macro access 10.35 ns at typ (B); inrush 1.739 mA at fast_hot
-(B, budget 2 mA); least VDDP while a wordline enable is high 675.5 mV at fs_hot (B, VDD - 24.5 mV);
-sense trip 259.8-343.7 mV over the corners (A); RBL droop in the read-1 at fast_hot 80.0 mV (A);
-write margin of the cell 66.9 mV at sf_cold (A); Q hold after the CLK fall when PD rises
-2.41 ns at fs_hot (A); run times: column 272-383 s, macro 1899-2257 s of ngspice analysis a run (A, B).
-The last line of [A] was `SIGNOFF FAIL`: it predates the pending rows for the convergence
-stops. `bash .ci/run` on a clean clone of commit 049ee80 beside ../shared (2026-12-23, about
-39 minutes on 8 cores) gave the same figures as [A] and [B] in all 38 runs that print figures
-(cpu_s aside; compared file by file) and the same convergence stops, and ended
-`SIGNOFF OPEN` (exit 0): everything that failed is on the pending list. It is not
-`SIGNOFF PASS`: this first cut is not signed off.
+Other figures of the same runs: sense trip 295.7-361.3 mV over the corners (B); RBL droop in the
+read-1 at fast_hot 64.2 mV (B); the latch's input trip (on RBL) 1.5-4 mV above the sense trip (B);
+write of a cell 2.36 ns at slow_cold (B; sf_cold 1.58 ns; DR-12 budget 25 ns); read access at
+typ 0.6 V 28.11 ns (B); Q hold after the CLK fall 0.76 ns at least, at fast_hot (A, seqpd);
+register window at the pins: setup 0 ns, hold 1.8 ns (S); cell write margin 66.9 mV at sf_cold (A,
+snm); macro access 18.45 ns at slow_cold (A, CLK pin to the last
+Q crossing); inrush 1.33 mA at fast_hot (A, budget 2 mA); least VDDP while READY = 1 673.1 mV at
+fs_hot (A, VDD - 26.9 mV); wake-current peak 283.6 uA and charge 1.66 pC at fast_hot (A);
+power-down charge per CLK period 0.018 fC (C, budget 0.2 fC).
+
+Run time (cpu_s, ngspice analysis time a run, with the machine fully loaded): column 230-395 s
+(B, 0.5 ns largest step), macro 4,840-5,225 s (A), pdcur 2,122 s (C), seqpd 40-53 s (A), snm 1-3 s
+(A), colcore about 24 s, dffsh 650-710 s a corner (S, outside CI). The whole run [A] took about 90 minutes of
+wall time on 8 cores, with other runs on the machine at the same time: over the specification's
+30-minute aim (signoff/pending, ci-time). A clean-clone `bash .ci/run` of the final commit was
+not run in this session: [A] is `make check` on the work tree, and the commits after it change
+the column's and pdcur's step and pin drivers to the states that [B] and [C] ran, docs, the
+pending list and the Makefile.
 
 ## Set-up and use
 
 Two commands do all the set-up and the work on a fresh machine of the project's kind (chip:
-ngspice, Yosys, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`):
+ngspice, Yosys, KLayout's Python module, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off
+command `signoff`):
 
-    make typ      # the main job: the whole-macro bench at the typical corner
-    make check    # the tests: the sequencer netlist from source, then `signoff run` whole on
-                  # each configuration in signoff/, then the list of open items
+    make typ      # the main job: the drawn core, then the whole-macro bench at the typical corner
+    make check    # the tests: the sequencer netlist and the drawn core from source, the layout
+                  # rule script's tests, `signoff run` whole on each configuration in signoff/,
+                  # then the list of open items
 
-`.ci/run` installs what the project's own scripts use and calls `make check`.
+`.ci/run` installs what the project's own scripts use and calls `make check`. Records made
+outside CI, each written with the command and commit that made it:
+
+    make lsweep     # read-access length sweep   -> results/lsweep.csv, doc/lsweep.png
+    make dffsh      # register setup and hold    -> results/dffsh.md
+    make mc         # 50 mismatch samples of the column at fast_hot, slow_cold, sf_cold -> results/mc.md
+    make corners    # every bench at every corner -> results/corners.md
+    make crossings  # each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V
+    make layout     # the drawn bitcell and column (build/layout/*.gds, doc/column_layout.png)
+    make pex        # DRC, LVS, extraction and the row of each drawn block
 
 **signoff** is the project's sign-off: a tool on this machine that the project needs and does
-not contain. It runs the benches at the locked corners and holds each figure to the
-specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed is listed in signoff/pending, the list of what is not met
-or not built yet, which `make check` prints.
+not contain. It runs the benches at the locked corners, runs DRC, LVS and extraction on the
+drawn blocks, and holds each figure to the specification's limits. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, the list of what is not met or not built yet, which `make check` prints.
 
 ## Pins
 
@@ -95,21 +139,48 @@ or not built yet, which `make check` prints.
 | VDD, VSS | supply | always-on supply 0.7-0.9 V, the only supply pin |
 | CLK | in | 10 MHz; high phase (50 ns) = access, low phase = precharge |
 | CE, WE | in | access enable; 1 = write, 0 = read; sampled at CLK rise |
-| A[3:0], D[15:0] | in | word address and write data, sampled at CLK rise; drive inputs at CLK fall |
-| Q[15:0] | out | read data, valid t_acc after the CLK rise of a read, held through later write and idle cycles; 0 while READY = 0. If PD rises during or after a read, Q is cleared a flop delay after the next CLK fall: capture Q by the read's own CLK fall (hold time: the seqpd bench's q_hold_ns) |
+| A[3:0], D[15:0] | in | word address and write data, sampled at CLK rise. Drive them at CLK fall. Window at the pins (make dffsh, results/dffsh.md, slow_cold and fast_hot only): setup 0 ns (measured -0.73 ns at slow_cold, -0.18 ns at fast_hot: the register's clock comes through the PCLK gate, later than the pin), hold 1.8 ns (measured 1.77 ns at slow_cold, 0.29 ns at fast_hot) |
+| Q[15:0] | out | read data, valid t_acc after the CLK rise of a read, held through later write and idle cycles; 0 while READY = 0. If PD rises during or after a read, Q is cleared a flop delay after the next CLK fall: capture Q by the read's own CLK fall. Hold after that fall: 0.76 ns at least (seqpd q_hold_ns, fast_hot; 5.88 ns at slow_cold) |
 | PD | in | 1 = power down, asynchronous; held 1 while VDD comes up |
 | READY | out | 1 = the access sampled at this CLK rise is carried out |
+
+## Area of the drawn core
+
+From `signoff run signoff/bitcell.toml` and `signoff/column.toml` (LVS, run [A]): the bitcell's
+pitch is 2.83 x 2.97 um = 8.41 um2 (its bounding box with the shared rails, ties and well
+overhang, as signoff gives area_um2: 11.51 um2; the architecture's budget is 8 um2, missed by
+5 %); the column, sixteen cells with the precharge and sense at the foot, is 3.12 x 50.74 um =
+158.3 um2, with 104 fF of extracted wiring (RBL 15.8 fF, WBL 19.8 fF, WBLB 21.0 fF). Two of the
+kit's rules that the kit's deck does not cover this way are measured on the drawn GDS by
+scripts/layout_rules.py (make layout): LU.b, every N+ area outside a well within 20 um of a
+substrate tie (largest distance 2.54 um), and the spacing beside wide Metal1 to TopMetal2 lines
+(0 violations); its tests (make layout-test) give 12 passed, 0 failed. doc/column_layout.png
+shows the column.
+
+## What is not checked
+
+- No feedback amplifier or self-biased block exists, so there is no stability or start-up case.
+- The periphery (registers, decoder, wordline drivers, control, write drivers, latches, header)
+  is not drawn: its wiring is estimated (column bench) or absent (macro).
+- The mismatch rows run 10 samples at fast_hot and slow_cold in CI; the 50-sample make mc and
+  its sf_cold run (DR-12) were not run on this state (signoff/pending).
+- The flow, the model, the logic bench and the reset test are not built yet (signoff/pending).
 
 ## Files
 
 - spice/: one block a file: ankerbit_bitcell, _precharge, _sense, _column, _dff, _decoder,
   _wldrv, _ctrl, _wdrv, _latch, _header and the top ankerbit.
+- layout/ankerbit_layout.py: the drawn bitcell and column (klayout.db); layout/Makefile.layout
+  (make layout, pex, layout-test); scripts/layout_rules.py (LU.b and wide-metal spacing).
 - rtl/ankerbit_seq.sv: the power-down and wake-up sequencer; flow/synth.tcl and
   scripts/v2spice.py turn it into build/logic/ankerbit_seq.spice (make netlist, not committed).
-- bench/: the ngspice decks and their post scripts: column, snm, macro, pdcur, seqpd.
+- bench/: the ngspice decks and their post scripts: column, snm, macro, pdcur, seqpd, dffsh,
+  colcore (the drawn column alone), lsweep_stack; bench/pins.sp, the pin driver of every bench.
   bench/macro.sp, bench/pdcur.sp and bench/macro_sched.py are generated by bench/gen_macro.py.
-- signoff/: ankerbit.toml (the configuration), ankerbit.limits.toml (the locked limits, an
-  equal copy), pending (open items).
-- docs/: design-notes.md (design failures, causes and fixes, what the waveforms showed),
-  review.md (each finding of the plan's design review and the test that shows it handled).
-  doc/design_review.rst: the cases of the second review of the plan.
+- signoff/: ankerbit.toml (the macro's configuration), ankerbit.limits.toml (the locked limits,
+  an equal copy), bitcell.toml and column.toml (the drawn blocks, kind analog), pending.
+- scripts/: lsweep.py, mc.py, records.py (corners, crossings), the records' generators.
+- results/: recorded sweeps (lsweep.csv, dffsh.md). tests/: the layout rule cases' generator
+  (tests/cases/layout) and the planted layout fault (tests/faults).
+- doc/: design-notes.md (design failures, causes and fixes, the step and lsweep tables),
+  design_review.rst (every review finding with the test that shows it handled), the PNG plots.

@@ -242,13 +242,33 @@ of the stimulus ramp, whatever the largest step:
 | column | 1 ns | lsweep L_RA 0.13, slow_cold | stopped at xpclk.net4, 1.067 us |
 | column | 0.5 ns | lsweep L_RA 0.13, slow_cold | passed, cpu_s 193 |
 | macro | 5 ns, reltol 1e-4 | fast_hot | stopped at xpclk.net1, 3899.8 ns (phase 1) and 1699.8 ns (phase 2) |
+| macro, rounded ramps | 5 ns, reltol 1e-4 | all five corners | passed (run [A] of the README) |
+| column, rounded ramps | 3 ns | fast_hot nominal; fast_hot sample 4; slow_cold samples 3, 5 | stopped at xpd.net1 (1.156 us), xpclk.net4, xpck.ain (run [A]) |
+| column, rounded ramps | 0.5 ns | five corners, typ 0.6 V, slow_cold samples 1-10, fast_hot samples 1-3, 5, 7-9 | passed (run [B]) |
+| column, rounded ramps | 0.5 ns | fast_hot samples 4, 6, 10 | stopped at xpclk.net4 (155.9, 455.7 ns), xpck.net1 (1855.8 ns): open |
+| pdcur, rounded ramps | 5 ns and 1 ns, reltol 1e-5 | typ 0.8 V | stopped at xpclk.ain, 204 ns and 4.3 ns |
+| pdcur, bare ramps | 5 ns, reltol 1e-5 | typ 0.8 V | passed: ipd_na 5.13, cpu_s 2,122 (run [C]) |
 
 Cause: the ideal source's ramp has corners (a step in its slope) that the buffer's first stage
 turns into a kink the integrator cannot follow once it has taken a long step up to the corner.
-Fix: the stimulus reaches each pin buffer through 10 kOhm into 20 fF (a 0.2 ns time constant
+Partial fix: the stimulus reaches each pin buffer through 10 kOhm into 20 fF (a 0.2 ns time constant
 against the 1 ns ramp), which rounds the corners as a real driver's output is rounded; the pin
 still sees the kit buffer's own edge. With it the seqpd bench passed every corner at 5 ns
-largest step in 22-31 s (against 42 s at 0.5 ns without it).
+largest step in 22-31 s (against 42 s at 0.5 ns without it), and the macro passed all five
+corners at 5 ns, fast_hot included. It is no cure: in pdcur the rounding node itself became the
+stopping node, so pdcur keeps the bare buffer, and the column still stops in three of ten
+fast_hot mismatch samples at 0.5 ns. The stops move between neighbouring nodes of the CLK path
+as the step, the sample and the stimulus change, which points at the integrator meeting the
+kit cells' fast internal edges rather than at one circuit fault; they stay listed as open.
+
+A slip on the way: the first version of the rounding in bench/pins.sp named its inner node `a`,
+which SPICE reads as the port `A` (names are case-blind), so the resistor was shorted and only a
+20 fF capacitor hung on the ideal source; the macro deck's .ic on `xpclk.a` then stopped every
+macro run at parse ('IC on non-existent node', '.ic syntax error'). Fix: the node is `ain`. The
+column runs made with the slip (five corners and ten slow_cold samples at a 3 ns largest step,
+all passing, slow_cold samples 4 and 9 among them) therefore show that 3 ns passes with bare
+ramps on the column as it now stands (extracted column, L_RA 0.25 um, the repaired control
+block); the rounding is kept there for the same reason as elsewhere.
 
 ### Macro: the periphery reset at wake (R8)
 
