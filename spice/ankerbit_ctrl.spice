@@ -20,7 +20,7 @@ XMP Y A VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u  $ line driver: LE, RDEN, WREN ea
 XMN Y A VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
 .ends ankerbit_ctrl_drv
 .subckt ankerbit_ctrl_drvwl Y A VDDP VSS
-XMP Y A VDDP VDDP sg13_lv_pmos w=2.40u l=0.13u  $ RDEN: 16 read-wordline NAND2 inputs (0.6 um nmos + 0.45 um pmos each) and ~60 um of wire, ~35 fF
+XMP Y A VDDP VDDP sg13_lv_pmos w=2.40u l=0.13u  $ RDEN: 16 read-wordline NAND2 inputs (0.9 um nmos + 0.45 um pmos each) and ~45 um of wire, ~40 fF
 XMN Y A VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u  $ its fall is not timing-critical (it follows LE)
 .ends ankerbit_ctrl_drvwl
 .subckt ankerbit_ctrl_nand2 Y A B VDDP VSS
