@@ -273,8 +273,11 @@ STRIP ts rbl tc 0 swtrip
 * 3 ns fast_hot sample 2, slow_cold samples 3, 4, 5 and 9 and the fast_hot nominal run; at 2 ns
 * slow_cold sample 9; at 1 ns the length sweep's 0.13 um run at slow_cold. At 0.5 ns the five
 * corners, typ at 0.6 V and most mismatch samples pass; fast_hot samples 4 and 6 still stop at
-* xpclk.net4 (listed in signoff/pending). Access at slow_cold moved 0.33 ns between 2 and 10 ns.
-.option method=gear cshunt=1e-16
+* xpclk.net4. Access at slow_cold moved 0.33 ns between 2 and 10 ns.
+* Integration: trap, not gear. With gear fast_hot samples 4, 6 and 10 stopped at 0.5 ns; with trap
+* at 0.5 ns the five corners, typ at 0.6 V and all twenty mismatch samples ran through (design
+* notes: column integration method), in about the same time.
+.option method=trap cshunt=1e-16
 .control
 * save only what the post script reads
 save clk vdd vddp q qc so rbl lat_en rden wren pcb xla.x rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5

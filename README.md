@@ -57,11 +57,16 @@ fs_hot fs 0.7 V 85 C), with the extracted bitcell and column and the schematic p
 - **[C]** the committed pdcur deck (bare pin ramps) at typ, 0.8 V, run as a scratch bench
   (`signoff sim ... --corner typ --at vdd=0.8`) in a scratch copy of commit 0efda18; [A]'s pdcur
   run, with the rounded ramps, had stopped on 'timestep too small' (design notes).
+- **[D]** the committed column deck (trap, 0.5 ns largest step) on a scratch copy of commit
+  1b64815: `signoff sim signoff/ankerbit.toml column --corner typ,slow_cold,fast_hot,sf_cold,fs_hot
+  --at vdd=0.7`, `... column --corner fast_hot --samples 10 --at vdd=0.7`, `... column --corner
+  slow_cold --samples 10 --at vdd=0.7` and `... column --corner typ --at vdd=0.6`. Every run went
+  through. Worst access among the samples: 26.68 ns (slow_cold sample 6).
 - **[L]** make lsweep (results/lsweep.csv), **[S]** make dffsh (results/dffsh.md).
 
 The last line of [A] for signoff/ankerbit.toml was `SIGNOFF FAIL`: its column runs at the old
 3 ns step (the fast_hot run among them) and its pdcur run stopped on 'timestep too small', which
-the pending list did not hold. The committed decks are those of [B] and [C]; signoff/pending now
+the pending list did not hold. The committed decks are those of [C] and [D] (the column deck of [B] with trap in place of gear); signoff/pending now
 lists what they leave open. bitcell.toml and column.toml ended `SIGNOFF PASS` in [A]. Nothing
 here is `SIGNOFF PASS` for the macro: it is not signed off.
 
@@ -71,15 +76,15 @@ here is `SIGNOFF PASS` for the macro: it is not signed off.
 | function_typ | 0 | 0 | typ | A | met |
 | wakeup | <= 500 ns | 256.07 ns | slow_cold | A | met |
 | wakeup_data | 0 | 0 at all five corners | - | A | met |
-| read1_margin (column, 0.7 V) | >= 100 mV | 256.8 mV | fast_hot | B | met (extracted column) |
-| read_access (column, 0.7 V) | <= 30 ns | 25.97 ns | slow_cold | B | met (extracted column) |
-| mc_misreads (10 samples at fast_hot and at slow_cold) | 0 | 0 in the 17 samples that ran | - | B | open: fast_hot samples 4, 6, 10 stop on 'timestep too small' |
-| mc_write_fails | 0 | 0 in the 17 samples that ran | - | B | open: as mc_misreads |
-| mc_read1_margin | >= 30 mV | 241.9 mV | fast_hot sample 8 | B | open: as mc_misreads |
+| read1_margin (column, 0.7 V) | >= 100 mV | 256.8 mV | fast_hot | D | met (extracted column) |
+| read_access (column, 0.7 V) | <= 30 ns | 24.86 ns (gear in [B]: 25.97 ns) | slow_cold | D | met (extracted column) |
+| mc_misreads (10 samples at fast_hot and at slow_cold) | 0 | 0 in all 20 samples | - | D | met (extracted column) |
+| mc_write_fails | 0 | 0 in all 20 samples | - | D | met (extracted column) |
+| mc_read1_margin | >= 30 mV | 235.2 mV | fast_hot sample 6 | D | met (extracted column) |
 | hold_snm (extracted cell, 0.7 V) | >= 120 mV | 278.1 mV | fs_hot | A | met |
 | pd_current (typ, 0.8 V) | <= 100 nA | 5.13 nA (VDDP rests at 26 mV) | typ | C | met |
-| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads | typ | B | met (stretch) |
-| edge_order (project, DR-3) | 0 | 0 | every corner | B | met |
+| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads | typ | D | met (stretch) |
+| edge_order (project, DR-3) | 0 | 0 | every corner | D | met |
 | pd_accepted_access (project, second review case 1) | 0 | 0 | every corner | A | met |
 | rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.26 fF | slow_cold | A | met; DRC 0 errors, LVS match |
 | hold_snm (bitcell configuration) | >= 120 mV | 278.1 mV | fs_hot | A | met; DRC 0 errors, LVS match |
@@ -95,14 +100,13 @@ Q crossing); inrush 1.33 mA at fast_hot (A, budget 2 mA); least VDDP while READY
 fs_hot (A, VDD - 26.9 mV); wake-current peak 283.6 uA and charge 1.66 pC at fast_hot (A);
 power-down charge per CLK period 0.018 fC (C, budget 0.2 fC).
 
-Run time (cpu_s, ngspice analysis time a run, with the machine fully loaded): column 230-395 s
-(B, 0.5 ns largest step), macro 4,840-5,225 s (A), pdcur 2,122 s (C), seqpd 40-53 s (A), snm 1-3 s
-(A), colcore about 24 s, dffsh 650-710 s a corner (S, outside CI). The whole run [A] took about 90 minutes of
-wall time on 8 cores, with other runs on the machine at the same time: over the specification's
-30-minute aim (signoff/pending, ci-time). A clean-clone `bash .ci/run` of the final commit was
-not run in this session: [A] is `make check` on the work tree, and the commits after it change
-the column's and pdcur's step and pin drivers to the states that [B] and [C] ran, docs, the
-pending list and the Makefile.
+Run time (cpu_s, ngspice analysis time a run, with the machine fully loaded): column 177-257 s
+(D, trap, 0.5 ns largest step), macro 4,840-5,225 s (A), pdcur 2,122 s (C), seqpd 40-53 s (A), snm 1-3 s
+(A), colcore about 24 s, dffsh 650-710 s a corner (S, outside CI). The last whole CI run (`bash .ci/run` on the submission of commit 1b64815) took 6,466 s of wall
+time on 8 cores: over the specification's 30-minute aim (signoff/pending, ci-time), with the macro
+bench as the long pole (design notes: what the macro's time points cost). The commit after it
+changes the column deck's integration method to trap (run [D]); no whole CI run of that commit
+was made in the session that made it.
 
 ## Set-up and use
 

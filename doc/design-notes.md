@@ -245,7 +245,8 @@ of the stimulus ramp, whatever the largest step:
 | macro, rounded ramps | 5 ns, reltol 1e-4 | all five corners | passed (run [A] of the README) |
 | column, rounded ramps | 3 ns | fast_hot nominal; fast_hot sample 4; slow_cold samples 3, 5 | stopped at xpd.net1 (1.156 us), xpclk.net4, xpck.ain (run [A]) |
 | column, rounded ramps | 0.5 ns | five corners, typ 0.6 V, slow_cold samples 1-10, fast_hot samples 1-3, 5, 7-9 | passed (run [B]) |
-| column, rounded ramps | 0.5 ns | fast_hot samples 4, 6, 10 | stopped at xpclk.net4 (155.9, 455.7 ns), xpck.net1 (1855.8 ns): open |
+| column, rounded ramps | 0.5 ns | fast_hot samples 4, 6, 10 | stopped at xpclk.net4 (155.9, 455.7 ns), xpck.net1 (1855.8 ns) |
+| column, rounded ramps, trap | 0.5 ns | five corners, typ 0.6 V, slow_cold and fast_hot samples 1-10 | passed (run [D] of the README) |
 | pdcur, rounded ramps | 5 ns and 1 ns, reltol 1e-5 | typ 0.8 V | stopped at xpclk.ain, 204 ns and 4.3 ns |
 | pdcur, bare ramps | 5 ns, reltol 1e-5 | typ 0.8 V | passed: ipd_na 5.13, cpu_s 2,122 (run [C]) |
 
@@ -269,6 +270,17 @@ column runs made with the slip (five corners and ten slow_cold samples at a 3 ns
 all passing, slow_cold samples 4 and 9 among them) therefore show that 3 ns passes with bare
 ramps on the column as it now stands (extracted column, L_RA 0.25 um, the repaired control
 block); the rounding is kept there for the same reason as elsewhere.
+
+### Column integration method: trap
+
+The three fast_hot mismatch samples that stopped with gear (4, 6 and 10) ran through with trap at
+the same 0.5 ns largest step, and so did every other column run of CI's set (run [D]: five
+corners, typ at 0.6 V, ten samples at fast_hot and ten at slow_cold), in 177-257 s a run against
+230-395 s with gear (both on loaded machines). The figures agree with gear's where both ran
+except the slow_cold access: 24.86 ns with trap against 25.97 ns with gear (run [B]); the
+read-1 margin at fast_hot is 256.8 mV in both. Where the 1.1 ns comes from was not traced
+(the two methods integrate the slow read edges at ss, 0 C differently); both lie under the 30 ns limit, and the gear figure is
+kept beside the trap one in the README. Trap did not carry over to the macro (below: what its time points cost).
 
 ### Macro: the periphery reset at wake (R8)
 
@@ -308,6 +320,38 @@ All with gear (macro helper runs; "new" is the deck with pin buffers and the res
 
 About 140 of the 169 points of a cycle sit within about 10 ns of the two CLK edges. The stops at
 xpclk.net1 are those of the pin ramps above; the deck keeps reltol 1e-4 and 5 ns.
+
+### Macro: what its time points cost (third round)
+
+Run [A]'s macro at typ took 3,924 s for phase 1 (10,200 points, 0.38 s a point) and 989 s for
+phase 2 (3,946 points): about 3,700 PSP devices through OSDI, whose evaluation sets the cost of
+a point. Scratch copies of run [A]'s typ run folder, phase 1 cut at 1,500 ns (the wake and
+eleven access cycles), each on one thread of an otherwise idle machine:
+
+| variant | points | analysis (s) | result |
+|---|---|---|---|
+| A: gear, reltol 1e-4, 5 ns (the deck of run [A]) | 2,391 | 592.6 | passed |
+| B: A, saving only the written nodes | 2,391 | 589.7 | no lever |
+| C: gear, reltol 1e-3 with trtol 0.7 (the same truncation bound, a looser Newton test) | 2,399 | 565.4 | 5 %: the Newton test is no lever |
+| D: A with trtol 20 | - | - | stopped at 658.1 ns, node xpclk.ain |
+| F: trap, reltol 1e-4, 5 ns | 1,722 | 449.6 | passed, 24 % less time |
+| G: gear with maxord = 1 | 7,162 | 2,264.6 | passed, four times the time |
+| H: F with each pin buffer replaced by 2 kOhm from the rounded ramp (no kit buffer) | 1,610 | 488.8 (loaded machine) | 6.5 % fewer points than F: the pin buffers are no lever, kept (R2) |
+| I: A with the same resistive pins | 2,248 | 667.6 (loaded machine) | 6 % fewer points than A |
+
+Where the points sit (A, cycles 5 to 14): about 56 in the 10 ns after each CLK fall (the pin
+buffers, the registers' masters and the write path), about 85 in the 10 ns after each rise (the
+access itself), and 15 in the remaining 80 ns. The points follow the circuit's own edges at
+0.7 V, so the truncation bound is the lever and the Newton tolerance is not; loosening the bound
+(D) stops the run at the pin drivers as in the tables above.
+
+trap on the whole macro (`signoff sim signoff/ankerbit.toml macro` at the five corners, gear
+replaced by trap in bench/gen_macro.py, this round): slow_cold stopped at 1,063.0 ns in phase 1
+and 1,064.8 ns in phase 2, sf_cold at 558.0 ns in phase 1, each on 'timestep too small' at node
+xpclk.ain (the CLK pin's rounding node); the other three corners were stopped unfinished once
+the two had failed. The macro deck therefore keeps gear, reltol 1e-4 and 5 ns, and its time
+stays at about 4,900 s a corner: no step or tolerance lever that converges at every corner has
+been found, and the cycles are the specification's patterns (ci-time stays listed).
 
 ### Macro: the phase-2 VDDP level
 
