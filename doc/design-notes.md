@@ -247,6 +247,7 @@ of the stimulus ramp, whatever the largest step:
 | column, rounded ramps | 0.5 ns | five corners, typ 0.6 V, slow_cold samples 1-10, fast_hot samples 1-3, 5, 7-9 | passed (run [B]) |
 | column, rounded ramps | 0.5 ns | fast_hot samples 4, 6, 10 | stopped at xpclk.net4 (155.9, 455.7 ns), xpck.net1 (1855.8 ns) |
 | column, rounded ramps, trap | 0.5 ns | five corners, typ 0.6 V, slow_cold and fast_hot samples 1-10 | passed (run [D] of the README) |
+| column, rounded ramps, trap | 0.5 ns | fast_hot samples 11-50 (make mc) | 10 of 40 stopped at xpclk.net4 or xpck.net1: open |
 | pdcur, rounded ramps | 5 ns and 1 ns, reltol 1e-5 | typ 0.8 V | stopped at xpclk.ain, 204 ns and 4.3 ns |
 | pdcur, bare ramps | 5 ns, reltol 1e-5 | typ 0.8 V | passed: ipd_na 5.13, cpu_s 2,122 (run [C]) |
 
@@ -281,6 +282,11 @@ except the slow_cold access: 24.86 ns with trap against 25.97 ns with gear (run 
 read-1 margin at fast_hot is 256.8 mV in both. Where the 1.1 ns comes from was not traced
 (the two methods integrate the slow read edges at ss, 0 C differently); both lie under the 30 ns limit, and the gear figure is
 kept beside the trap one in the README. Trap did not carry over to the macro (below: what its time points cost).
+Nor is it a cure for the column: make mc at fast_hot (50 samples, results/mc.md, clean clone of
+commit 110174f) stopped in 10 of samples 11-50 on 'timestep too small' at xpclk.net4 or
+xpck.net1, the nodes where gear stopped; the 40 that ran gave 0 misreads, 0 write failures and a
+worst read-1 margin of 226.8 mV. CI's ten samples (1-10) all run; the convergence at the CLK
+path's kit cells stays open (make-mc in signoff/pending).
 
 ### Macro: the periphery reset at wake (R8)
 
