@@ -62,6 +62,9 @@ fs_hot fs 0.7 V 85 C), with the extracted bitcell and column and the schematic p
   --at vdd=0.7`, `... column --corner fast_hot --samples 10 --at vdd=0.7`, `... column --corner
   slow_cold --samples 10 --at vdd=0.7` and `... column --corner typ --at vdd=0.6`. Every run went
   through. Worst access among the samples: 26.68 ns (slow_cold sample 6).
+- **[M]** make mc at fast_hot only (results/mc.md, clean clone of commit 110174f): 50 samples, 40
+  measured (0 misreads, 0 write failures, worst read-1 margin 226.8 mV), 10 of samples 11-50
+  stopped on 'timestep too small' (signoff/pending, make-mc); slow_cold and sf_cold not run.
 - **[L]** make lsweep (results/lsweep.csv), **[S]** make dffsh (results/dffsh.md).
 
 The last line of [A] for signoff/ankerbit.toml was `SIGNOFF FAIL`: its column runs at the old
