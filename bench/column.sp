@@ -275,8 +275,9 @@ STRIP ts rbl tc 0 swtrip
 * corners, typ at 0.6 V and most mismatch samples pass; fast_hot samples 4 and 6 still stop at
 * xpclk.net4. Access at slow_cold moved 0.33 ns between 2 and 10 ns.
 * Integration: trap, not gear. With gear fast_hot samples 4, 6 and 10 stopped at 0.5 ns; with trap
-* at 0.5 ns the five corners, typ at 0.6 V and all twenty mismatch samples ran through (design
-* notes: column integration method), in about the same time.
+* at 0.5 ns the five corners, typ at 0.6 V and CI's twenty mismatch samples ran through, in about
+* the same time; it is no cure: make mc at fast_hot still stopped in 10 of samples 11-50 (design
+* notes: column integration method; signoff/pending, make-mc).
 .option method=trap cshunt=1e-16
 .control
 * save only what the post script reads

@@ -58,7 +58,7 @@ fs_hot fs 0.7 V 85 C), with the extracted bitcell and column and the schematic p
   (`signoff sim ... --corner typ --at vdd=0.8`) in a scratch copy of commit 0efda18; [A]'s pdcur
   run, with the rounded ramps, had stopped on 'timestep too small' (design notes).
 - **[D]** the committed column deck (trap, 0.5 ns largest step) on a scratch copy of commit
-  1b64815: `signoff sim signoff/ankerbit.toml column --corner typ,slow_cold,fast_hot,sf_cold,fs_hot
+  1b64815 with the deck's method line set to trap: `signoff sim signoff/ankerbit.toml column --corner typ,slow_cold,fast_hot,sf_cold,fs_hot
   --at vdd=0.7`, `... column --corner fast_hot --samples 10 --at vdd=0.7`, `... column --corner
   slow_cold --samples 10 --at vdd=0.7` and `... column --corner typ --at vdd=0.6`. Every run went
   through. Worst access among the samples: 26.68 ns (slow_cold sample 6).
@@ -107,9 +107,9 @@ Run time (cpu_s, ngspice analysis time a run, with the machine fully loaded): co
 (D, trap, 0.5 ns largest step), macro 4,840-5,225 s (A), pdcur 2,122 s (C), seqpd 40-53 s (A), snm 1-3 s
 (A), colcore about 24 s, dffsh 650-710 s a corner (S, outside CI). The last whole CI run (`bash .ci/run` on the submission of commit 1b64815) took 6,466 s of wall
 time on 8 cores: over the specification's 30-minute aim (signoff/pending, ci-time), with the macro
-bench as the long pole (design notes: what the macro's time points cost). The commit after it
-changes the column deck's integration method to trap (run [D]); no whole CI run of that commit
-was made in the session that made it.
+bench as the long pole (design notes: what the macro's time points cost). The commits after it
+change the column deck's integration method to trap (run [D]) and add the make mc record [M];
+no whole CI run of them was made in the session that made them.
 
 ## Set-up and use
 

@@ -279,8 +279,8 @@ the same 0.5 ns largest step, and so did every other column run of CI's set (run
 corners, typ at 0.6 V, ten samples at fast_hot and ten at slow_cold), in 177-257 s a run against
 230-395 s with gear (both on loaded machines). The figures agree with gear's where both ran
 except the slow_cold access: 24.86 ns with trap against 25.97 ns with gear (run [B]); the
-read-1 margin at fast_hot is 256.8 mV in both. Where the 1.1 ns comes from was not traced
-(the two methods integrate the slow read edges at ss, 0 C differently); both lie under the 30 ns limit, and the gear figure is
+read-1 margin at fast_hot is 256.8 mV in both. Where the 1.1 ns comes from was not traced;
+both lie under the 30 ns limit, and the gear figure is
 kept beside the trap one in the README. Trap did not carry over to the macro (below: what its time points cost).
 Nor is it a cure for the column: make mc at fast_hot (50 samples, results/mc.md, clean clone of
 commit 110174f) stopped in 10 of samples 11-50 on 'timestep too small' at xpclk.net4 or
@@ -332,7 +332,8 @@ xpclk.net1 are those of the pin ramps above; the deck keeps reltol 1e-4 and 5 ns
 Run [A]'s macro at typ took 3,924 s for phase 1 (10,200 points, 0.38 s a point) and 989 s for
 phase 2 (3,946 points): about 3,700 PSP devices through OSDI, whose evaluation sets the cost of
 a point. Scratch copies of run [A]'s typ run folder, phase 1 cut at 1,500 ns (the wake and
-eleven access cycles), each on one thread of an otherwise idle machine:
+eleven access cycles), each on one thread; A to G ran six at once on the 8-core machine, H and I
+beside the five-corner macro runs (loaded):
 
 | variant | points | analysis (s) | result |
 |---|---|---|---|
