@@ -266,18 +266,17 @@ STRIP ts rbl tc 0 swtrip
 
 * cshunt: 0.1 fF from every node to ground; without it 6 of 20 mismatch samples of the first cut
 * stopped on 'timestep too small' at a clock or address node (design notes: convergence)
-* Time steps from measured failures (design notes: convergence at the pin ramps): largest step
-* 0.5 ns, print step 0.1 ns (it sizes the first step after each PWL corner). Larger steps
-* stopped on 'timestep too small' at a node of the CLK pin's buffer or of the kit and2 behind it
-* (xpck.net1, xpck.ain, xpclk.net4, xpd.net1): at 5 ns fs_hot (756.5 ns) and typ at 0.6 V; at
-* 3 ns fast_hot sample 2, slow_cold samples 3, 4, 5 and 9 and the fast_hot nominal run; at 2 ns
-* slow_cold sample 9; at 1 ns the length sweep's 0.13 um run at slow_cold. At 0.5 ns the five
-* corners, typ at 0.6 V and most mismatch samples pass; fast_hot samples 4 and 6 still stop at
-* xpclk.net4. Access at slow_cold moved 0.33 ns between 2 and 10 ns.
-* Integration: trap, not gear. With gear fast_hot samples 4, 6 and 10 stopped at 0.5 ns; with trap
-* at 0.5 ns the five corners, typ at 0.6 V and CI's twenty mismatch samples ran through, in about
-* the same time; it is no cure: make mc at fast_hot still stopped in 10 of samples 11-50 (design
-* notes: column integration method; signoff/pending, make-mc).
+* Time steps from measured failures (design notes: convergence at the pin ramps; column
+* integration method): largest step 0.25 ns, print step 0.1 ns (it sizes the first step after
+* each PWL corner). Larger steps stopped now and then on 'timestep too small' at a node of the
+* CLK pin's buffer or of the kit and2 behind it (xpck.net1, xpck.ain, xpclk.net4, xpd.net1), most
+* often in a write cycle 5.5-6 ns after the CLK rise (in the one waveform read, fast_hot sample 13,
+* as WREN rises, with trap ringing on CLK and PCLK after the edge): at 5 ns fs_hot and typ at 0.6 V; at
+* 3 ns fast_hot sample 2 and slow_cold samples 3, 4, 5 and 9; at 1 ns the length sweep's 0.13 um
+* run; at 0.5 ns fast_hot samples 4, 6 and 10 with gear and 10 of make mc's fast_hot samples 11-50
+* with trap. At 0.25 ns those thirteen samples all ran through, with trap and with gear (scratch
+* runs, design notes), at about 1.5 times the time of 0.5 ns; access moved by 0.3 ns or less.
+* Integration: trap (gear gave the same figures at 0.25 ns within 0.07 ns).
 .option method=trap cshunt=1e-16
 .control
 * save only what the post script reads
@@ -286,7 +285,7 @@ save clk vdd vddp q qc so rbl lat_en rden wren pcb xla.x rwl15 wwl0 wwl1 wwl2 ww
 + xcol.q4 xcol.q5 xcol.q6 xcol.q7 xcol.q8 xcol.q9 xcol.q10 xcol.q11 xcol.q12 xcol.q13 xcol.q14
 + xcol.q15 xcol.qb0 xcol.qb1 xcol.qb2 xcol.qb3 xcol.qb4 xcol.qb5 xcol.qb6 xcol.qb7 xcol.qb8
 + xcol.qb9 xcol.qb10 xcol.qb11 xcol.qb12 xcol.qb13 xcol.qb14 xcol.qb15
-tran 0.1n 2380n 0 0.5n uic
+tran 0.1n 2380n 0 0.25n uic
 set wr_singlescale
 set wr_vecnames
 wrdata col_tran.txt v(clk) v(vdd) v(vddp) v(q) v(qc) v(so) v(rbl) v(lat_en) v(rden) v(wren) v(pcb) v(xla.x)

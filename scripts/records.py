@@ -7,17 +7,22 @@
                         at 0.9 V (the corner's own process and temperature, the supply forced by
                         --at) -> results/crossings.md
 
-Each bench is one `signoff sim` command with its own output folder under build/records/, and
-the file writes that command above its table: a line a corner (and supply), every figure that
+Each bench is one `signoff sim` command with its own output folder under build/records/MODE/,
+and the file writes that command above its table: a line a corner (and supply), every figure that
 the bench printed there, and for a run that failed the reason signoff gave. A failed run is
 written down, never left out; the script exits non-zero if any run failed, after writing the
 file. The file names the commit and the date of the run that made it.
+
+The benches run side by side, one `signoff sim` each with one job a corner (and supply), since
+the long macro runs would otherwise leave the cores idle behind them; each ngspice run is still
+one thread. JOBS caps the jobs of one bench (default: the number of cores).
 """
 import datetime
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/ankerbit.toml"
@@ -36,8 +41,8 @@ def benches():
     return names
 
 
-def run(bench, corners, at, jobs):
-    out = os.path.join("build", "records", bench)
+def run(bench, corners, at, jobs, mode):
+    out = os.path.join("build", "records", mode, bench)
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
            "--out", out, "-j", str(jobs)]
     if at:
@@ -67,8 +72,8 @@ def parse(bench, text):
     return res
 
 
-def table(bench, about, corners, at, jobs):
-    cmd, rc, text = run(bench, corners, at, jobs)
+def table(bench, about, corners, at, jobs, mode):
+    cmd, rc, text = run(bench, corners, at, jobs, mode)
     res = parse(bench, text)
     lines = [f"## {bench}" + (f" ({about})" if about else ""), "",
              f"Run: `{cmd}` (exit {rc})", ""]
@@ -111,12 +116,15 @@ def main(argv):
            " mismatch rows left out (make mc). Each table is one `signoff sim` run, named above it.", ""]
     failed = 0
     if mode == "corners":
-        for b in benches():
-            lines, f = table(b, "", CORNERS, None, jobs)
-            out += lines; failed += f
+        todo = [(b, "", CORNERS, None) for b in benches()]
     else:
-        for b, about in CROSSING_BENCHES:
-            lines, f = table(b, about, ["slow_cold", "fast_hot"], "vdd=0.7,0.9", jobs)
+        todo = [(b, about, ["slow_cold", "fast_hot"], "vdd=0.7,0.9") for b, about in CROSSING_BENCHES]
+    with ThreadPoolExecutor(max_workers=len(todo)) as pool:
+        futs = [pool.submit(table, b, about, cs, at,
+                            min(jobs, len(cs) * (len(at.split("=")[1].split(",")) if at else 1)), mode)
+                for b, about, cs, at in todo]
+        for fu in futs:                      # in the configuration's order, whatever ends first
+            lines, f = fu.result()
             out += lines; failed += f
     os.makedirs(os.path.join(ROOT, "results"), exist_ok=True)
     path = os.path.join("results", f"{mode}.md")
