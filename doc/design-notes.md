@@ -248,6 +248,13 @@ of the stimulus ramp, whatever the largest step:
 | column, rounded ramps | 0.5 ns | fast_hot samples 4, 6, 10 | stopped at xpclk.net4 (155.9, 455.7 ns), xpck.net1 (1855.8 ns) |
 | column, rounded ramps, trap | 0.5 ns | five corners, typ 0.6 V, slow_cold and fast_hot samples 1-10 | passed (run [D] of the README) |
 | column, rounded ramps, trap | 0.5 ns | fast_hot samples 11-50 (make mc) | 10 of 40 stopped at xpclk.net4 or xpck.net1: open |
+| column, rounded ramps, trap, itl4 100 or gmin 1e-10 | 0.5 ns | fast_hot samples 13, 16 (to 700 / 400 ns) | stopped as before, at the same time to six digits |
+| column, rounded ramps, gear, itl4 100 | 0.5 ns | the 13 fast_hot samples that stopped (4, 6, 10, 13, 14, 16, 17, 24, 26, 27, 36, 44, 45) | 5 stopped (4, 6, 17, 36, 44) |
+| column, rounded ramps, trap, xmu 0.4 | 0.5 ns | the same 13 | 3 stopped (4 at xpck.ain, 10 and 17 at xpclk.net4) |
+| column, rounded ramps, trap, 1 fF on each pin buffer's net1 and on the PCLK and2's net4 | 0.5 ns | the same 13, with 1 and 2 | 3 stopped (14, 17, 24) |
+| column, rounded ramps, trap, cshunt 1 fF on every node | 0.5 ns | the same 13, with 1 and 2 | all passed, but access 1.2-1.5 ns slower and read-1 margin 16-17 mV lower: an added load, not kept |
+| column, rounded ramps, trap | 0.25 ns | the same 13 | all passed (kept: the committed deck) |
+| column, rounded ramps, gear | 0.25 ns | 4, 6, 10, 14, 17, 24, 36, 44 | all passed; figures within 0.07 ns and 0.1 mV of trap's |
 | pdcur, rounded ramps | 5 ns and 1 ns, reltol 1e-5 | typ 0.8 V | stopped at xpclk.ain, 204 ns and 4.3 ns |
 | pdcur, bare ramps | 5 ns, reltol 1e-5 | typ 0.8 V | passed: ipd_na 5.13, cpu_s 2,122 (run [C]) |
 
@@ -285,8 +292,35 @@ kept beside the trap one in the README. Trap did not carry over to the macro (be
 Nor is it a cure for the column: make mc at fast_hot (50 samples, results/mc.md, clean clone of
 commit 110174f) stopped in 10 of samples 11-50 on 'timestep too small' at xpclk.net4 or
 xpck.net1, the nodes where gear stopped; the 40 that ran gave 0 misreads, 0 write failures and a
-worst read-1 margin of 226.8 mV. CI's ten samples (1-10) all run; the convergence at the CLK
-path's kit cells stays open (make-mc in signoff/pending).
+worst read-1 margin of 226.8 mV. CI's ten samples (1-10) all run.
+
+### Column: the stops of make mc at fast_hot, and the 0.25 ns step (fourth round)
+
+The thirteen fast_hot samples that had stopped at a 0.5 ns largest step (4, 6 and 10 with gear;
+13, 14, 16, 17, 24, 26, 27, 36, 44 and 45 with trap) were rerun from their own run folders (clean
+clone of commit 110174f), one ngspice thread each, with one change at a time (table above:
+convergence at the pin ramps). What they showed:
+
+- Every stop lies 5.5 to 6 ns after a CLK rise in a write cycle (156, 356, 456, 656, 856, 1156,
+  1256, 1856 ns). The one waveform read (sample 13 to its stop at 656.05 ns, every node saved)
+  has CLK, the and2's net4 and net2 and the pin buffer's net1 ringing from point to point after
+  the CLK edge (net4 -30, +28, -11, +12, -4, +4 mV on successive points, decaying), the trapezoidal
+  rule's ringing on stiff nodes, and WREN rising (0.24 to 0.57 V) at the stop.
+- The Newton limits are no lever: itl4 = 100 or gmin = 1e-10 stopped at the same time to six
+  digits. Damping the trapezoidal rule (xmu 0.4) or switching to gear each leave some samples
+  stopping; so does 1 fF on the stopping nodes alone.
+- cshunt = 1 fF on every node passed all thirteen, but it is a load, not a cure: access at
+  fast_hot 8.9-9.2 ns against 7.3-7.9 ns and the read-1 margin 16-17 mV lower (samples 1, 2, 4,
+  6, 10). Not kept.
+- A 0.25 ns largest step passed all thirteen with trap, and eight of them with gear too (the
+  others were not run with gear), with figures that agree between the two methods to 0.07 ns and
+  0.1 mV (samples 4, 6, 10), where at 0.5 ns trap's access differed from them by up to 0.34 ns
+  (sample 6: 7.81 against 7.48 ns). It costs about 1.5 times the time: 840-875 s a run with 21
+  runs on 8 cores, against 396-431 s at 0.5 ns with 15 runs (about 330 s and 215 s a run alone,
+  estimated from the load).
+
+Fix: the column deck's largest step is 0.25 ns (commit 08741e9), with trap. make mc at all three
+corners was then run on a clean clone of that commit (results/mc.md; README run [M]).
 
 ### Macro: the periphery reset at wake (R8)
 
