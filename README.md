@@ -52,26 +52,30 @@ fs_hot fs 0.7 V 85 C), with the extracted bitcell and column and the schematic p
   column runs used a 3 ns largest step, since replaced (see [B]); its pdcur run stopped (see [C]).
 - **[B]** `signoff sim signoff/ankerbit.toml column --corner typ,slow_cold,fast_hot,sf_cold,fs_hot
   --samples 0` and `... column --corner fast_hot,slow_cold --samples 10 --at vdd=0.7`, in a
-  scratch copy of commit 0efda18 with the column deck's largest step at 0.5 ns, which is the
-  committed column deck.
+  scratch copy of commit 0efda18 with the column deck's largest step at 0.5 ns (gear; since
+  replaced, see [D] and [M]).
 - **[C]** the committed pdcur deck (bare pin ramps) at typ, 0.8 V, run as a scratch bench
   (`signoff sim ... --corner typ --at vdd=0.8`) in a scratch copy of commit 0efda18; [A]'s pdcur
   run, with the rounded ramps, had stopped on 'timestep too small' (design notes).
-- **[D]** the committed column deck (trap, 0.5 ns largest step) on a scratch copy of commit
+- **[D]** the column deck with trap and a 0.5 ns largest step (commit 110174f) on a scratch copy of commit
   1b64815 with the deck's method line set to trap: `signoff sim signoff/ankerbit.toml column --corner typ,slow_cold,fast_hot,sf_cold,fs_hot
   --at vdd=0.7`, `... column --corner fast_hot --samples 10 --at vdd=0.7`, `... column --corner
   slow_cold --samples 10 --at vdd=0.7` and `... column --corner typ --at vdd=0.6`. Every run went
   through. Worst access among the samples: 26.68 ns (slow_cold sample 6).
-- **[M]** make mc at fast_hot only (results/mc.md, clean clone of commit 110174f): 50 samples, 40
-  measured (0 misreads, 0 write failures, worst read-1 margin 226.8 mV), 10 of samples 11-50
-  stopped on 'timestep too small' (signoff/pending, make-mc); slow_cold and sf_cold not run.
+- **[M]** make mc (results/mc.md, clean clone of commit 08741e9, the column deck at a 0.25 ns
+  largest step): 50 samples each at fast_hot, slow_cold and sf_cold, 0.7 V: MC_SUMMARY. The
+  same signoff runs gave the nominal column at those three corners: NOMINAL_SUMMARY.
 - **[L]** make lsweep (results/lsweep.csv), **[S]** make dffsh (results/dffsh.md).
 
 The last line of [A] for signoff/ankerbit.toml was `SIGNOFF FAIL`: its column runs at the old
 3 ns step (the fast_hot run among them) and its pdcur run stopped on 'timestep too small', which
-the pending list did not hold. The committed decks are those of [C] and [D] (the column deck of [B] with trap in place of gear); signoff/pending now
-lists what they leave open. bitcell.toml and column.toml ended `SIGNOFF PASS` in [A]. Nothing
-here is `SIGNOFF PASS` for the macro: it is not signed off.
+the pending list did not hold. The committed decks are those of [C] and [M]: the column deck of
+[D] with its largest step at 0.25 ns, which carried the thirteen fast_hot mismatch samples that
+had stopped at 0.5 ns (design notes: the stops of make mc at fast_hot). The whole CI run on the
+submission of commit be38ab1 (the decks of [C] and [D]) passed in 5,122 s: `make check`, which fails
+when a configuration's `signoff run` fails, exited 0; its output was not kept.
+signoff/pending lists what is open. Nothing here is `SIGNOFF PASS` for the macro: it is not
+signed off.
 
 | row (specification) | limit | worst figure | where | run | state |
 |---|---|---|---|---|---|

@@ -122,6 +122,21 @@ diagonal distance of its sign); a cell that the write sweep could not flip voide
 row too (fix: sweep WBL to -0.1 x VDD, and leave write_margin_mv out with a note if it
 still does not flip).
 
+**Records on a loaded machine** (fourth round). make mc, make crossings and make corners were
+started together on a clean clone of commit 08741e9, about fifty ngspice runs on 8 cores, since
+records.py then started every bench at once. signoff's time limit of a bench is wall time, so 8 of
+make mc's 50 fast_hot samples (limit 15 minutes) and 9 of the 20 crossing runs (column; dffsh at
+0.7 V, 30 minutes; pdcur, 60 minutes) stopped on it: a load fault, not the circuit's. One crossing
+stop was the circuit's numerics: pdcur at fast_hot, 0.9 V, 'timestep too small' at 1.45174 us,
+node xpclk.net1 (the CLK pin's buffer; pdcur keeps the bare pin ramps). The three records were
+thrown away (make mc and make corners stopped unfinished). Fix: records.py runs one `signoff sim` a bench and corner with one job,
+at most JOBS (the cores) at a time, the macro and pdcur first; make mc was then rerun (-j 8); make
+crossings beside it (JOBS=2) was stopped after 11 minutes to let
+make mc finish in the session (a column run at 0.25 ns took about 490 s with ten runs on 8 cores). The crossing runs that had finished are valid figures (the load changes time, not
+results): snm at slow_cold and fast_hot, 0.7 and 0.9 V (hold SNM 279.8 to 408.3 mV, write margin
+83.8 to 297.9 mV), seqpd at the same four (6 accepted, 0 cut, Q hold 0.76 to 5.88 ns), and dffsh at
+0.9 V (slow_cold: setup -0.34 ns, hold 0.62 ns, t_cq 1.28 / 1.31 ns).
+
 ## Waveforms read: one macro run at typ
 
 Read from the macro bench at typ of the full signoff run of commit 1837a15 (build/signoff/ankerbit/
@@ -319,8 +334,14 @@ convergence at the pin ramps). What they showed:
   runs on 8 cores, against 396-431 s at 0.5 ns with 15 runs (about 330 s and 215 s a run alone,
   estimated from the load).
 
-Fix: the column deck's largest step is 0.25 ns (commit 08741e9), with trap. make mc at all three
-corners was then run on a clean clone of that commit (results/mc.md; README run [M]).
+Fix, partial: the column deck's largest step is 0.25 ns (commit 08741e9), with trap. make mc at
+all three corners was then run on a clean clone of that commit (results/mc.md; README run [M]).
+At fast_hot 49 of 50 samples ran through; sample 48, which had run through at 0.5 ns, stopped at
+1.10227 us on 'timestep too small' at xpck.ain (the CLK pin's rounding node, 1.8 ns after a CLK
+fall, as the four address pins switch). So the step moves the stops rather than ending them, as
+at every step before; the stops stay listed (make-mc in signoff/pending), with the attempts in
+the table above. Not tried yet: a kit buffer of larger drive or a real wire between the pin
+buffers and the clock gate, and a stimulus whose edges are smooth (no PWL corners) at all pins.
 
 ### Macro: the periphery reset at wake (R8)
 
