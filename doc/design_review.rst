@@ -91,10 +91,11 @@ Review of the plan (DR-1 to DR-15)
    * - DR-12
      - sf_cold writes with mismatch never simulated
      - make mc runs the column bench with mismatch at sf_cold too and writes results/mc.md;
-       in this round it ran only on an earlier state (L_RA 0.13 um, schematic column:
-       5 samples, 0 write failures, worst write 1.96 ns), not on the one committed (pending:
-       make-mc); the snm bench prints write_margin_mv at every corner
-     - open
+       its run on commit 08741e9 (50 samples, README run [M]) found a write of 1 that leaves
+       the cell at 0 in 2 of 50 of the sf_cold samples (pending: mc-sf-cold-write; design notes:
+       write of a 1 fails at sf_cold with mismatch); the snm bench prints write_margin_mv at
+       every corner (66.9 mV at sf_cold, nominal)
+     - open: the finding stands, the fix is not made
    * - DR-13
      - wake from a charged VDDP; pdcur on a moving VDDP
      - CI, macro phase 2 starts from VDDP at its power-down level with every periphery net at

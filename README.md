@@ -63,8 +63,22 @@ fs_hot fs 0.7 V 85 C), with the extracted bitcell and column and the schematic p
   slow_cold --samples 10 --at vdd=0.7` and `... column --corner typ --at vdd=0.6`. Every run went
   through. Worst access among the samples: 26.68 ns (slow_cold sample 6).
 - **[M]** make mc (results/mc.md, clean clone of commit 08741e9, the column deck at a 0.25 ns
-  largest step): 50 samples each at fast_hot, slow_cold and sf_cold, 0.7 V: MC_SUMMARY. The
-  same signoff runs gave the nominal column at those three corners: NOMINAL_SUMMARY.
+  largest step): 50 samples each at fast_hot, slow_cold and sf_cold, 0.7 V: fast_hot 49 of 50
+  measured (stopped: sample 48), 0 misreads, 0 write failures, worst read-1 margin 226.9 mV
+  (sample 38), worst access 7.73 ns (sample 15), worst write 0.56 ns (sample 36); slow_cold 50 of
+  50 measured, 0 misreads, 0 write failures, worst read-1 margin 315.5 mV (sample 35), worst
+  access 28.40 ns (sample 15), worst write 4.80 ns (sample 19); sf_cold 50 of 50 measured, 0
+  misreads, write failures in 2 samples (9, 19), worst read-1 margin 276.9 mV (sample 38), worst
+  access 15.89 ns (sample 15), worst write 11.38 ns (sample 27). The same signoff runs gave the
+  nominal column at those three corners: fast_hot access 7.48 ns, read-1 margin 256.8 mV, write
+  0.41 ns, 0 misreads, 0 write failures; slow_cold access 24.90 ns, read-1 margin 334.4 mV, write
+  2.39 ns, 0 misreads, 0 write failures; sf_cold access 14.21 ns, read-1 margin 296.5 mV, write
+  1.57 ns, 0 misreads, 0 write failures.
+- **[E]** `signoff sim signoff/ankerbit.toml column --corner typ,fs_hot --at vdd=0.7` and `...
+  column --corner typ --at vdd=0.6` on a clean clone of commit 7a169c8 (the column deck of [M]):
+  the runs of CI's column set that [M] does not hold. typ: access 12.64 ns, margin 328.4 mV;
+  fs_hot: 11.26 ns, 334.1 mV; typ at 0.6 V: 0 misreads, 27.19 ns; cpu_s 487-517 (eleven runs on
+  8 cores).
 - **[L]** make lsweep (results/lsweep.csv), **[S]** make dffsh (results/dffsh.md).
 
 The last line of [A] for signoff/ankerbit.toml was `SIGNOFF FAIL`: its column runs at the old
@@ -83,15 +97,16 @@ signed off.
 | function_typ | 0 | 0 | typ | A | met |
 | wakeup | <= 500 ns | 256.07 ns | slow_cold | A | met |
 | wakeup_data | 0 | 0 at all five corners | - | A | met |
-| read1_margin (column, 0.7 V) | >= 100 mV | 256.8 mV | fast_hot | D | met (extracted column) |
-| read_access (column, 0.7 V) | <= 30 ns | 24.86 ns (gear in [B]: 25.97 ns) | slow_cold | D | met (extracted column) |
-| mc_misreads (10 samples at fast_hot and at slow_cold) | 0 | 0 in all 20 samples | - | D | met (extracted column) |
-| mc_write_fails | 0 | 0 in all 20 samples | - | D | met (extracted column) |
-| mc_read1_margin | >= 30 mV | 235.2 mV | fast_hot sample 6 | D | met (extracted column) |
+| read1_margin (column, 0.7 V) | >= 100 mV | 256.8 mV | fast_hot | M | met (extracted column) |
+| read_access (column, 0.7 V) | <= 30 ns | 24.90 ns (0.5 ns step: 24.86 ns trap [D], 25.97 ns gear [B]) | slow_cold | M | met (extracted column) |
+| mc_misreads (10 samples at fast_hot and at slow_cold) | 0 | 0 in all 20 samples (samples 1-10 of [M]) | - | M | met (extracted column) |
+| mc_write_fails | 0 | 0 in all 20 samples | - | M | met (extracted column) |
+| mc_read1_margin | >= 30 mV | 235.2 mV | fast_hot sample 6 | M | met (extracted column) |
+| make mc, 50 samples a corner (DR-12) | as the three rows above | fast_hot: 0 misreads, 0 write failures, 226.9 mV; slow_cold: 0, 0, 315.5 mV; sf_cold: write failures in 2 of 50 samples | - | M | not met: sf_cold writes (pending mc-sf-cold-write) |
 | hold_snm (extracted cell, 0.7 V) | >= 120 mV | 278.1 mV | fs_hot | A | met |
 | pd_current (typ, 0.8 V) | <= 100 nA | 5.13 nA (VDDP rests at 26 mV) | typ | C | met |
-| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads | typ | D | met (stretch) |
-| edge_order (project, DR-3) | 0 | 0 | every corner | D | met |
+| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads (access 27.19 ns) | typ | E | met (stretch) |
+| edge_order (project, DR-3) | 0 | 0 | every corner | M, E | met |
 | pd_accepted_access (project, second review case 1) | 0 | 0 | every corner | A | met |
 | rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.26 fF | slow_cold | A | met; DRC 0 errors, LVS match |
 | hold_snm (bitcell configuration) | >= 120 mV | 278.1 mV | fs_hot | A | met; DRC 0 errors, LVS match |
@@ -100,20 +115,23 @@ signed off.
 Other figures of the same runs: sense trip 295.7-361.3 mV over the corners (B); RBL droop in the
 read-1 at fast_hot 64.2 mV (B); the latch's input trip (on RBL) 1.5-4 mV above the sense trip (B);
 write of a cell 2.36 ns at slow_cold (B; sf_cold 1.58 ns; DR-12 budget 25 ns); read access at
-typ 0.6 V 28.11 ns (B); Q hold after the CLK fall 0.76 ns at least, at fast_hot (A, seqpd);
+typ 0.6 V 28.11 ns (B; 27.19 ns at 0.25 ns, E); Q hold after the CLK fall 0.76 ns at least, at fast_hot (A, seqpd);
 register window at the pins: setup 0 ns, hold 1.8 ns (S); cell write margin 66.9 mV at sf_cold (A,
 snm); macro access 18.45 ns at slow_cold (A, CLK pin to the last
 Q crossing); inrush 1.33 mA at fast_hot (A, budget 2 mA); least VDDP while READY = 1 673.1 mV at
 fs_hot (A, VDD - 26.9 mV); wake-current peak 283.6 uA and charge 1.66 pC at fast_hot (A);
 power-down charge per CLK period 0.018 fC (C, budget 0.2 fC).
 
-Run time (cpu_s, ngspice analysis time a run, with the machine fully loaded): column 177-257 s
-(D, trap, 0.5 ns largest step), macro 4,840-5,225 s (A), pdcur 2,122 s (C), seqpd 40-53 s (A), snm 1-3 s
-(A), colcore about 24 s, dffsh 650-710 s a corner (S, outside CI). The last whole CI run (`bash .ci/run` on the submission of commit 1b64815) took 6,466 s of wall
-time on 8 cores: over the specification's 30-minute aim (signoff/pending, ci-time), with the macro
-bench as the long pole (design notes: what the macro's time points cost). The commits after it
-change the column deck's integration method to trap (run [D]) and add the make mc record [M];
-no whole CI run of them was made in the session that made them.
+Run time (cpu_s, ngspice analysis time a run, with the machine fully loaded): column 326-514 s at
+slow_cold and 274-504 s at fast_hot (M, trap, 0.25 ns largest step, eight to eleven runs on 8
+cores; 177-257 s at 0.5 ns in [D]), macro 4,840-5,225 s (A), pdcur 2,122 s (C), seqpd 40-53 s (A),
+snm 1-3 s (A), colcore about 24 s, dffsh 650-710 s a corner (S, outside CI). The last whole CI run
+(`bash .ci/run` on the submission of commit be38ab1) passed in 5,122 s of wall time on 8 cores:
+over the specification's 30-minute aim (signoff/pending, ci-time), with the macro bench as the
+long pole (design notes: what the macro's time points cost). The commits after it set the column
+deck's largest step to 0.25 ns, which is expected to add about ten minutes to CI (26 column runs
+of about 180 s more each, on 8 cores), and record [M] and [E]; no whole CI run of them was made in
+the session that made them.
 
 ## Set-up and use
 
@@ -173,8 +191,12 @@ shows the column.
 - No feedback amplifier or self-biased block exists, so there is no stability or start-up case.
 - The periphery (registers, decoder, wordline drivers, control, write drivers, latches, header)
   is not drawn: its wiring is estimated (column bench) or absent (macro).
-- The mismatch rows run 10 samples at fast_hot and slow_cold in CI; the 50-sample make mc and
-  its sf_cold run (DR-12) were not run on this state (signoff/pending).
+- The mismatch rows run 10 samples at fast_hot and slow_cold in CI; make mc runs 50 at fast_hot,
+  slow_cold and sf_cold outside CI ([M]). At sf_cold it found writes of a 1 that fail under
+  mismatch (2 of 50 samples): DR-12 is open and the cell's write is to be strengthened
+  (signoff/pending, mc-sf-cold-write). One fast_hot sample stops on 'timestep too small'
+  (make-mc).
+- make corners and make crossings were not recorded on this state (signoff/pending).
 - The flow, the model, the logic bench and the reset test are not built yet (signoff/pending).
 
 ## Files

@@ -32,6 +32,20 @@ fall within 39 mV of VSS before the cell flipped (snm bench, sf_cold, write_marg
 Fix: pull-up L 0.20 um (weaker, and it leaks less); the same bench then gave 66.9 mV at
 sf_cold, hold SNM 295 mV (also in the full signoff run of commit 1837a15).
 
+**Write of a 1 fails at sf_cold with mismatch (make mc, fourth round): open.** make mc at
+sf_cold, 0.7 V (run [M] of the README, clean clone of commit 08741e9) found cells that a write
+of 1 leaves at 0: samples 9, 19. In each, found by replaying the post script's write check cycle by cycle
+on the sample's waveform: sample 9, row 1, cycle 4 and sample 19, row 11, cycle 14 end their
+write cycle with Q = 0 V, QB = 0.70 V, and every later write of that run counts as failed too
+(the check compares all sixteen cells with the expected state). The nominal sf_cold column
+writes every cell (CI), and the DC write margin there is 66.9 mV, the least of all corners (snm
+bench): the write ratio of the 0.30/0.13 um pass gate, with WWL at VDDP, against the
+0.15/0.20 um pull-up has too little room for the mismatch of these small devices at slow nmos,
+fast pmos and 0 C. The waveform inside the failing writes was not read yet. Fix, not made yet:
+a stronger write (wider pass gates, or WWL from the always-on VDD instead of VDDP) or a weaker
+pull-up, which moves the drawn bitcell, then every bench; listed in signoff/pending
+(mc-sf-cold-write) and under DR-12 in the review table.
+
 **Sense trip read high: a bench fault, not the circuit.** The first trip measurement ramped RBL
 through a switch over 100 ns and took the SO = RBL crossing; at slow_cold it gave 450.1 mV
 (a full signoff run of the uncommitted first cut, column slow_cold), far above the DC trip of 289 mV that the latch's
@@ -124,18 +138,19 @@ still does not flip).
 
 **Records on a loaded machine** (fourth round). make mc, make crossings and make corners were
 started together on a clean clone of commit 08741e9, about fifty ngspice runs on 8 cores, since
-records.py then started every bench at once. signoff's time limit of a bench is wall time, so 8 of
-make mc's 50 fast_hot samples (limit 15 minutes) and 9 of the 20 crossing runs (column; dffsh at
-0.7 V, 30 minutes; pdcur, 60 minutes) stopped on it: a load fault, not the circuit's. One crossing
-stop was the circuit's numerics: pdcur at fast_hot, 0.9 V, 'timestep too small' at 1.45174 us,
-node xpclk.net1 (the CLK pin's buffer; pdcur keeps the bare pin ramps). The three records were
-thrown away (make mc and make corners stopped unfinished). Fix: records.py runs one `signoff sim` a bench and corner with one job,
-at most JOBS (the cores) at a time, the macro and pdcur first; make mc was then rerun (-j 8); make
-crossings beside it (JOBS=2) was stopped after 11 minutes to let
-make mc finish in the session (a column run at 0.25 ns took about 490 s with ten runs on 8 cores). The crossing runs that had finished are valid figures (the load changes time, not
-results): snm at slow_cold and fast_hot, 0.7 and 0.9 V (hold SNM 279.8 to 408.3 mV, write margin
-83.8 to 297.9 mV), seqpd at the same four (6 accepted, 0 cut, Q hold 0.76 to 5.88 ns), and dffsh at
-0.9 V (slow_cold: setup -0.34 ns, hold 0.62 ns, t_cq 1.28 / 1.31 ns).
+records.py then started every bench at once. signoff's time limit of a bench is wall time, so 8
+of make mc's 50 fast_hot samples (limit 15 minutes) and 9 of the 20 crossing runs (column; dffsh
+at 0.7 V, 30 minutes; pdcur, 60 minutes) stopped on it: a load fault, not the circuit's. One
+crossing stop was the circuit's numerics: pdcur at fast_hot, 0.9 V, 'timestep too small' at
+1.45174 us, node xpclk.net1 (the CLK pin's buffer; pdcur keeps the bare pin ramps). The three
+records were thrown away (make mc and make corners stopped unfinished). Fix: records.py runs one
+`signoff sim` a bench and corner with one job, at most JOBS (the cores) at a time, the macro and
+pdcur first; make mc was then rerun (-j 8); make crossings beside it (JOBS=2) was stopped after
+11 minutes to let make mc finish in the session (a column run at 0.25 ns took about 490 s with
+ten runs on 8 cores). The crossing runs that had finished are valid figures (the load changes
+time, not results): snm at slow_cold and fast_hot, 0.7 and 0.9 V (hold SNM 279.8 to 408.3 mV,
+write margin 83.8 to 297.9 mV), seqpd at the same four (6 accepted, 0 cut, Q hold 0.76 to 5.88
+ns), and dffsh at 0.9 V (slow_cold: setup -0.34 ns, hold 0.62 ns, t_cq 1.28 / 1.31 ns).
 
 ## Waveforms read: one macro run at typ
 
@@ -270,6 +285,7 @@ of the stimulus ramp, whatever the largest step:
 | column, rounded ramps, trap, cshunt 1 fF on every node | 0.5 ns | the same 13, with 1 and 2 | all passed, but access 1.2-1.5 ns slower and read-1 margin 16-17 mV lower: an added load, not kept |
 | column, rounded ramps, trap | 0.25 ns | the same 13 | all passed (kept: the committed deck) |
 | column, rounded ramps, gear | 0.25 ns | 4, 6, 10, 14, 17, 24, 36, 44 | all passed; figures within 0.07 ns and 0.1 mV of trap's |
+| column, rounded ramps, trap | 0.25 ns | make mc: 50 samples at fast_hot, slow_cold and sf_cold (run [M]) | fast_hot sample 48 stopped at xpck.ain, 1.10227 us; slow_cold and sf_cold: none: open |
 | pdcur, rounded ramps | 5 ns and 1 ns, reltol 1e-5 | typ 0.8 V | stopped at xpclk.ain, 204 ns and 4.3 ns |
 | pdcur, bare ramps | 5 ns, reltol 1e-5 | typ 0.8 V | passed: ipd_na 5.13, cpu_s 2,122 (run [C]) |
 
