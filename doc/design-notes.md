@@ -34,17 +34,17 @@ sf_cold, hold SNM 295 mV (also in the full signoff run of commit 1837a15).
 
 **Write of a 1 fails at sf_cold with mismatch (make mc, fourth round): open.** make mc at
 sf_cold, 0.7 V (run [M] of the README, clean clone of commit 08741e9) found cells that a write
-of 1 leaves at 0: samples 9, 19. In each, found by replaying the post script's write check cycle by cycle
-on the sample's waveform: sample 9, row 1, cycle 4 and sample 19, row 11, cycle 14 end their
-write cycle with Q = 0 V, QB = 0.70 V, and every later write of that run counts as failed too
-(the check compares all sixteen cells with the expected state). The nominal sf_cold column
+of 1 leaves at 0: samples 9, 19. In each, found by replaying the post script's write check cycle
+by cycle on the sample's waveform: sample 9, row 1, cycle 4 and sample 19, row 11, cycle 14 end
+their write cycle with Q = 0 V, QB = 0.70 V, and every later write of that run counts as failed
+too (the check compares all sixteen cells with the expected state). The nominal sf_cold column
 writes every cell (CI), and the DC write margin there is 66.9 mV, the least of all corners (snm
-bench): the write ratio of the 0.30/0.13 um pass gate, with WWL at VDDP, against the
-0.15/0.20 um pull-up has too little room for the mismatch of these small devices at slow nmos,
-fast pmos and 0 C. The waveform inside the failing writes was not read yet. Fix, not made yet:
-a stronger write (wider pass gates, or WWL from the always-on VDD instead of VDDP) or a weaker
-pull-up, which moves the drawn bitcell, then every bench; listed in signoff/pending
-(mc-sf-cold-write) and under DR-12 in the review table.
+bench), which points at the write ratio of the 0.30/0.13 um pass gate, with WWL at VDDP, against
+the 0.15/0.20 um pull-up under the mismatch of these small devices at slow nmos, fast pmos and 0
+C; this cause is not traced further: the waveform inside the failing writes was not read yet.
+Fix, not made yet: a stronger write (wider pass gates, or WWL from the always-on VDD instead of
+VDDP) or a weaker pull-up, which moves the drawn bitcell, then every bench; listed in
+signoff/pending (mc-sf-cold-write) and under DR-12 in the review table.
 
 **Sense trip read high: a bench fault, not the circuit.** The first trip measurement ramped RBL
 through a switch over 100 ns and took the SO = RBL crossing; at slow_cold it gave 450.1 mV
@@ -285,7 +285,7 @@ of the stimulus ramp, whatever the largest step:
 | column, rounded ramps, trap, cshunt 1 fF on every node | 0.5 ns | the same 13, with 1 and 2 | all passed, but access 1.2-1.5 ns slower and read-1 margin 16-17 mV lower: an added load, not kept |
 | column, rounded ramps, trap | 0.25 ns | the same 13 | all passed (kept: the committed deck) |
 | column, rounded ramps, gear | 0.25 ns | 4, 6, 10, 14, 17, 24, 36, 44 | all passed; figures within 0.07 ns and 0.1 mV of trap's |
-| column, rounded ramps, trap | 0.25 ns | make mc: 50 samples at fast_hot, slow_cold and sf_cold (run [M]) | fast_hot sample 48 stopped at xpck.ain, 1.10227 us; slow_cold and sf_cold: none: open |
+| column, rounded ramps, trap | 0.25 ns | make mc: 50 samples at fast_hot, slow_cold and sf_cold (run [M]) | fast_hot sample 48 stopped at xpck.ain, 1.10227 us; none at slow_cold and sf_cold: open |
 | pdcur, rounded ramps | 5 ns and 1 ns, reltol 1e-5 | typ 0.8 V | stopped at xpclk.ain, 204 ns and 4.3 ns |
 | pdcur, bare ramps | 5 ns, reltol 1e-5 | typ 0.8 V | passed: ipd_na 5.13, cpu_s 2,122 (run [C]) |
 
