@@ -271,11 +271,12 @@ STRIP ts rbl tc 0 swtrip
 * each PWL corner). Larger steps stopped now and then on 'timestep too small' at a node of the
 * CLK pin's buffer or of the kit and2 behind it (xpck.net1, xpck.ain, xpclk.net4, xpd.net1), most
 * often in a write cycle 5.5-6 ns after the CLK rise (in the one waveform read, fast_hot sample 13,
-* as WREN rises, with trap ringing on CLK and PCLK after the edge): at 5 ns fs_hot and typ at 0.6 V; at
+* as WREN rises, with trap ringing on CLK and the clock gate's inner nodes after the edge): at
+* 5 ns fs_hot and typ at 0.6 V; at
 * 3 ns fast_hot sample 2 and slow_cold samples 3, 4, 5 and 9; at 1 ns the length sweep's 0.13 um
 * run; at 0.5 ns fast_hot samples 4, 6 and 10 with gear and 10 of make mc's fast_hot samples 11-50
 * with trap. At 0.25 ns those thirteen samples all ran through, with trap and with gear (scratch
-* runs, design notes), at about 1.5 times the time of 0.5 ns; access moved by 0.3 ns or less.
+* runs, design notes), at about 1.5 times the time of 0.5 ns; access moved by 0.34 ns or less.
 * Integration: trap (gear gave the same figures at 0.25 ns within 0.07 ns).
 .option method=trap cshunt=1e-16
 .control

@@ -10,14 +10,14 @@
 Each corner (and supply) of a bench is one `signoff sim` command with its own output folder
 under build/records/MODE/BENCH/, and the file lists those commands above the bench's table: a
 line a corner (and supply), every figure that the bench printed there, and for a run that failed
-the reason signoff gave. A failed run is
-written down, never left out; the script exits non-zero if any run failed, after writing the
-file. The file names the commit and the date of the run that made it.
+the reason signoff gave. A failed run is written down, never left out; the script exits non-zero
+if any run failed, after writing the file. The file names the commit and the date of the run
+that made it.
 
-Every such run has one job, so that at most
-JOBS ngspice runs (default: the number of cores), each one thread, are ever running together:
-signoff's time limit of a bench is wall time, and runs made beside many others missed it (design
-notes: records on a loaded machine). The longest benches (macro, pdcur) are started first.
+Every such run has one job, so that at most JOBS ngspice runs (default: the number of cores),
+each one thread, are ever running together: signoff's time limit of a bench is wall time, and
+runs made beside many others missed it (design notes: records on a loaded machine). The longest
+benches (macro, pdcur) are started first.
 """
 import datetime
 import os

@@ -38,13 +38,14 @@ of 1 leaves at 0: samples 9, 19. In each, found by replaying the post script's w
 by cycle on the sample's waveform: sample 9, row 1, cycle 4 and sample 19, row 11, cycle 14 end
 their write cycle with Q = 0 V, QB = 0.70 V, and every later write of that run counts as failed
 too (the check compares all sixteen cells with the expected state). The nominal sf_cold column
-writes every cell (CI), and the DC write margin there is 66.9 mV, the least of all corners (snm
-bench), which points at the write ratio of the 0.30/0.13 um pass gate, with WWL at VDDP, against
-the 0.15/0.20 um pull-up under the mismatch of these small devices at slow nmos, fast pmos and 0
-C; this cause is not traced further: the waveform inside the failing writes was not read yet.
-Fix, not made yet: a stronger write (wider pass gates, or WWL from the always-on VDD instead of
-VDDP) or a weaker pull-up, which moves the drawn bitcell, then every bench; listed in
-signoff/pending (mc-sf-cold-write) and under DR-12 in the review table.
+writes every cell (CI at 0.5 ns, and [M]'s nominal sf_cold run at 0.25 ns), and the DC write
+margin there is 66.9 mV, the least of all corners (snm bench), which points at the write ratio
+of the 0.30/0.13 um pass gate, with WWL at VDDP, against the 0.15/0.20 um pull-up under the
+mismatch of these small devices at slow nmos, fast pmos and 0 C; this cause is not traced
+further: the waveform inside the failing writes was not read yet. Fix, not made yet: a stronger
+write (wider pass gates, or WWL from the always-on VDD instead of VDDP) or a weaker pull-up,
+which moves the drawn bitcell, then every bench; listed in signoff/pending (mc-sf-cold-write)
+and under DR-12 in the review table.
 
 **Sense trip read high: a bench fault, not the circuit.** The first trip measurement ramped RBL
 through a switch over 100 ns and took the SO = RBL crossing; at slow_cold it gave 450.1 mV
@@ -146,11 +147,11 @@ crossing stop was the circuit's numerics: pdcur at fast_hot, 0.9 V, 'timestep to
 records were thrown away (make mc and make corners stopped unfinished). Fix: records.py runs one
 `signoff sim` a bench and corner with one job, at most JOBS (the cores) at a time, the macro and
 pdcur first; make mc was then rerun (-j 8); make crossings beside it (JOBS=2) was stopped after
-11 minutes to let make mc finish in the session (a column run at 0.25 ns took about 490 s with
-ten runs on 8 cores). The crossing runs that had finished are valid figures (the load changes
-time, not results): snm at slow_cold and fast_hot, 0.7 and 0.9 V (hold SNM 279.8 to 408.3 mV,
-write margin 83.8 to 297.9 mV), seqpd at the same four (6 accepted, 0 cut, Q hold 0.76 to 5.88
-ns), and dffsh at 0.9 V (slow_cold: setup -0.34 ns, hold 0.62 ns, t_cq 1.28 / 1.31 ns).
+about 12 minutes to let make mc finish in the session (a column run at 0.25 ns took about 490 s
+with ten runs on 8 cores). The crossing runs that had finished are valid figures (the load
+changes time, not results): snm at slow_cold and fast_hot, 0.7 and 0.9 V (hold SNM 279.8 to
+408.3 mV, write margin 83.8 to 297.9 mV), seqpd at the same four (6 accepted, 0 cut, Q hold 0.76
+to 5.88 ns), and dffsh at 0.9 V (slow_cold: setup -0.34 ns, hold 0.62 ns, t_cq 1.28 / 1.31 ns).
 
 ## Waveforms read: one macro run at typ
 
@@ -353,11 +354,12 @@ convergence at the pin ramps). What they showed:
 Fix, partial: the column deck's largest step is 0.25 ns (commit 08741e9), with trap. make mc at
 all three corners was then run on a clean clone of that commit (results/mc.md; README run [M]).
 At fast_hot 49 of 50 samples ran through; sample 48, which had run through at 0.5 ns, stopped at
-1.10227 us on 'timestep too small' at xpck.ain (the CLK pin's rounding node, 1.8 ns after a CLK
-fall, as the four address pins switch). So the step moves the stops rather than ending them, as
-at every step before; the stops stay listed (make-mc in signoff/pending), with the attempts in
-the table above. Not tried yet: a kit buffer of larger drive or a real wire between the pin
-buffers and the clock gate, and a stimulus whose edges are smooth (no PWL corners) at all pins.
+1.10227 us on 'timestep too small' at xpck.ain (the CLK pin's rounding node, 1.8 ns after the
+end of a CLK fall, which the four address pins' ramps share, 1099.5-1100.5 ns). So the step
+moves the stops rather than ending them, as at every step before; the stops stay listed (make-mc
+in signoff/pending), with the attempts in the table above. Not tried yet: a kit buffer of larger
+drive or a real wire between the pin buffers and the clock gate, and a stimulus whose edges are
+smooth (no PWL corners) at all pins.
 
 ### Macro: the periphery reset at wake (R8)
 
