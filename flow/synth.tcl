@@ -38,9 +38,9 @@ opt_clean
 
 # The gate netlist may hold only kit cells.
 select -assert-none {t:$*} {t:$_*}
-# DR-9: CLK reaches only the set NOR4, the reset NOR2 and the two clock ANDs.
-select -assert-count 4 w:CLK %co1 c:* %i
-select -assert-none w:CLK %co1 c:* %i c:u_set c:u_rst c:u_cks_gate c:u_pclk_gate %u %u %u %d
+# DR-9: CLK reaches only the reset NOR2 and the two clock ANDs.
+select -assert-count 3 w:CLK %co1 c:* %i
+select -assert-none w:CLK %co1 c:* %i c:u_rst c:u_cks_gate c:u_pclk_gate %u %u %d
 # DR-10: the QC bus reaches only the 16 isolation ANDs.
 select -assert-count 16 w:QC %co1 c:* %i
 select -assert-none w:QC %co1 c:* %i c:g_iso* %d

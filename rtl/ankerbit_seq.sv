@@ -6,9 +6,9 @@
 //
 // Ports (SPICE order): CLK PD QC0..QC15 PCLK SLEEP_T SLEEP_M CLAMP READY Q0..Q15
 //
-//   asleep   static SR latch (two NOR2), changes only while CLK = 0:
-//            set   S = PD & ~CLK & ~EN & ~asleep  (only once EN = 0, so an access
-//                                                  that READY accepted finishes)
+//   asleep   static SR latch (two NOR2):
+//            set   S = PD & ~EN    (only once EN = 0, so an access that READY
+//                                   accepted finishes; EN falls only at CLK fall)
 //            reset R = ~PD & ~CLK
 //   CKS      = CLK & ~asleep        sequencer clock, constant 0 in power-down
 //   s1, s2   reset synchroniser on CKS rising, reset while asleep: s1 <= 1, s2 <= s1
@@ -20,8 +20,11 @@
 //   Q[i]     = QC[i] & READY        output isolation
 //
 // Power-down state: asleep = 1, s1 = s2 = EN = 0. With PD steady high no gate
-// output toggles although CLK runs: CLK reaches only the NOR4 (S), the NOR2 (R)
-// and the two AND2 clock gates, all of whose outputs are held by a static input.
+// output toggles although CLK runs: CLK reaches only the NOR2 (R) and the two
+// AND2 clock gates, all of whose outputs are held by a static input.
+// Power-up: PD = 1 alone brings every output to a known state. The first CLK
+// fall clocks EN to ~PD = 0 whatever s2 holds, then S = 1 sets asleep and
+// asleep resets s1 and s2; nothing needs a preset.
 // Wake, worst case (PD falls just after CLK rises): asleep clears at CLK low
 // (+50 ns), s1 at +100 ns, s2 at +200 ns, READY at +250 ns + t_cq.
 
@@ -56,12 +59,14 @@ module ankerbit_seq (
   (* keep, dont_touch = "true" *)
   sg13g2_inv_1 u_pd_inv (.Y(pd_n), .A(PD));
 
-  // S = ~(~PD | CLK | EN | asleep): set only in CLK low, only once EN = 0, and
-  // held 0 by asleep itself, so with PD steady high S does not follow CLK.
-  // CLK on B: in power-down its PMOS sits between on devices on the VDD side
-  // and the off asleep PMOS, so the stack nodes stay near VDD.
+  // S = ~(~PD | EN) = PD & ~EN. No CLK and no asleep in the set term: it is
+  // constant in power-down, so CLK loses a load that would toggle, and it
+  // resolves from PD alone once EN is known. EN falls only at a CLK fall, so
+  // an access that READY accepted still finishes (DR-6). A PD rise in the high
+  // phase of a wake cycle (EN = 0, nothing in flight) sets asleep while CLK is
+  // high; that only resets flops that are already 0.
   (* keep, dont_touch = "true" *)
-  sg13g2_nor4_1 u_set (.Y(set_s), .A(pd_n), .B(CLK), .C(en), .D(asleep));
+  sg13g2_nor2_1 u_set (.Y(set_s), .A(pd_n), .B(en));
 
   // R = ~(PD | CLK): clear in CLK low once PD is low; held 0 while PD = 1.
   (* keep, dont_touch = "true" *)
