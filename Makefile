@@ -15,11 +15,12 @@
 #   make layout     the drawn bitcell and column (GDS under build/, doc/column_layout.png)
 #   make pex        DRC, LVS and extraction of the drawn blocks (their analog configurations)
 #   make netlist    the sequencer's kit-cell gate netlist (build/logic/ankerbit_seq.spice)
+#   make flow       the sequencer through the kit's stock OpenROAD flow (build/flow/)
+#   make model      the model bench at every corner               -> results/model.csv
+#   make logic      the sequencer's testbench around the model and its reset test (Icarus)
+#   make datasheet  tables and plots of the last `make check`     -> doc/datasheet.md, doc/*.png
 #   make decks      regenerate bench/macro.sp and bench/pdcur.sp from bench/gen_macro.py
 #   make clean
-#
-# Targets of the specification not built yet (model, logic, datasheet) are listed in
-# signoff/pending.
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
@@ -29,8 +30,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include flow/Makefile.logic
 include layout/Makefile.layout
+-include model/Makefile.model
 
-.PHONY: typ check decks decks-check corners crossings dffsh mc lsweep clean
+.PHONY: typ check decks decks-check corners crossings dffsh mc lsweep logic datasheet clean
 
 typ: netlist layout
 	$(SIGNOFF) sim signoff/ankerbit.toml macro --corner typ
@@ -66,6 +68,16 @@ dffsh:
 	  $(SIGNOFF) sim signoff/ankerbit.toml dffsh --corner slow_cold,fast_hot; \
 	  echo '```'; } > results/dffsh.md.tmp && mv results/dffsh.md.tmp results/dffsh.md
 	@cat results/dffsh.md
+
+logic: netlist
+	$(PYTHON) tb/run_tb.py logic
+	$(PYTHON) tb/run_tb.py reset
+
+# the plots need matplotlib: installed from PyPI when missing
+DATASHEET_RUN ?= make check on commit $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet.py --run build/signoff --label "$(DATASHEET_RUN)"
 
 check: netlist decks-check layout layout-test
 	@set -o pipefail; rc=0; \

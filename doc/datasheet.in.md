@@ -1,0 +1,142 @@
+# ankerbit datasheet
+
+ankerbit is a 256-bit SRAM hard macro, 16 words of 16 bits, built from 8T cells on the IHP
+SG13G2 sg13_lv devices. It is meant as the always-on buffer of a low-power image sensor. You
+can read and write it at 10 MHz from 0.7 to 0.9 V and 0 to 85 C. It keeps its data in
+power-down at a few nA, and it is ready again within 300 ns of the power-down release.
+
+The array and the power-down sequencer sit on the always-on supply VDD. The periphery
+(registers, decoder, wordline drivers, control, write drivers, sense and output latches) runs
+on VDDP, which a PMOS header switches off in power-down. Clamps on VDD hold every wordline low
+while VDDP is off or ramping, so no cell is disturbed.
+
+Every figure in this sheet comes from @RUN@, unless another run is named beside it.
+
+## Pins
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| VDD, VSS | supply | always-on supply, 0.7 to 0.9 V, the only supply pin |
+| CLK | input | 10 MHz clock; the high phase (50 ns) is the access, the low phase the precharge |
+| CE | input | access enable, sampled at the CLK rise |
+| WE | input | 1 = write, 0 = read, sampled at the CLK rise |
+| A[3:0] | input | word address, sampled at the CLK rise |
+| D[15:0] | input | write data, sampled at the CLK rise |
+| Q[15:0] | output | read data; 0 while READY = 0 |
+| PD | input | 1 = power down, asynchronous; hold it at 1 while VDD comes up |
+| READY | output | 1 = the access sampled at the next CLK rise is carried out |
+
+Every input lands on transistor gates only, so a driven input draws no current from a
+powered-down periphery.
+
+## Operation
+
+Drive CE, WE, A and D at the CLK fall before the access. The macro samples them at the CLK
+rise. A write stores D in word A during the high phase. A read puts the word on Q within the
+access time and holds it through later write and idle cycles until the next read. Capture Q
+by the read's own CLK fall.
+
+```
+CLK     ____/‾‾‾‾‾‾‾‾‾‾\__________/‾‾‾‾‾‾‾‾‾‾\__________/‾‾‾‾‾‾‾‾‾‾\____
+CE,WE,A ==X== write ========X== read =========X== idle =========X=====
+          |<-setup->|<-hold->|
+Q       ==================( old )=====X== word read ====================
+                                 |<- t_acc ->|        held to the next read
+```
+
+Power-down and wake follow the power-down pin alone:
+
+```
+PD      ‾‾‾‾‾‾‾\____________________________________________/‾‾‾‾‾‾‾‾‾‾
+CLK     _/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾
+READY   ___________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+               |<------ t_wake ----->|first access at the next rise  | Q cleared
+```
+
+A PD rise takes effect at the next CLK fall, so an access that READY accepted is finished
+whole, even when PD rises just before its CLK rise or during its high phase. READY and Q fall
+a flop delay after that CLK fall. The wake clears the power-down state at the first CLK-low
+moment after the PD fall, turns on the header, releases the wordline clamps at the second
+CLK rise and raises READY at the CLK fall after it. Accesses driven while READY = 0 are not
+carried out. Q is 0 until the first read after a wake.
+
+## Timing
+
+| Parameter | Figure | Source |
+|---|---|---|
+| Setup of CE, WE, A, D to the CLK rise | 0 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
+| Hold of CE, WE, A, D after the CLK rise | 1.8 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
+@TIMING@
+
+## Operating range
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 0.7 to 0.9 V, nominal 0.8 V |
+| Temperature | 0 to 85 C |
+| Clock | 10 MHz, 50 % duty |
+| Process corners checked | typ (tt, 0.7 V, 27 C), slow_cold (ss, 0.7 V, 0 C), fast_hot (ff, 0.9 V, 85 C), sf_cold (sf, 0.7 V, 0 C), fs_hot (fs, 0.7 V, 85 C) |
+
+The macro has no trim. Rows marked 0.7 V run fast_hot at 0.7 V too.
+
+## Results
+
+The table gives every row of the specification and of the project, with its limit and the
+worst figure at each corner. The mismatch rows run 10 fixed-seed samples at fast_hot and
+slow_cold. The View column says what was simulated. The model rows come from the timed
+real-number model, the circuit rows from ngspice on the transistors (the drawn bitcell and
+column extracted, the rest schematic or the routed kit-cell netlist), and the flow rows from
+the kit's stock OpenROAD flow.
+
+@RESULTS@
+
+## Power-down current
+
+In power-down the array keeps VDD, the header is off and VDDP settles at the level where the
+header's leakage balances the periphery's. The pdcur bench averages the VDD current with CLK
+still running, at typ, 27 C, 0.8 V, once VDDP has settled. The pd_current row above gives the
+figure against the limit of 100 nA. The sequencer's clock gates and asleep latch see CLK on
+cells whose outputs stay constant in power-down, so CLK adds almost nothing.
+
+## Area
+
+| Block | Size | Source |
+|---|---|---|
+| Bitcell pitch | 2.83 x 2.97 um (8.41 um2) | make layout, doc/column_layout.png |
+| Column (16 cells, precharge, sense) | 3.12 x 50.74 um (158.3 um2) | make layout |
+
+The periphery is not drawn yet.
+
+## Plots
+
+The read of a 1 under the worst leakage at fast_hot (fifteen rows hold QB = 1, the read row
+QB = 0). The read-1 margin is the distance from RBL to the sense trip at the sensing edge.
+
+![read-1 at fast_hot](read1_fast_hot.png)
+
+The hold butterfly curves of the extracted cell at each corner:
+
+![butterfly](butterfly.png)
+
+The read-access length sweep (make lsweep, results/lsweep.csv):
+
+![length sweep](lsweep.png)
+
+The wake from power-down at slow_cold (macro bench, phase 2):
+
+![wake](wake_slow_cold.png)
+
+The drawn column (make layout):
+
+![column layout](column_layout.png)
+
+## What is not checked
+
+- No feedback amplifier or self-biased block exists, so stability and start-up have nothing to
+  show.
+- The kit's stock OpenROAD flow's own LVS fails as installed, and no LVS of the routed
+  sequencer is made. The benches simulate its routed netlist as kit-cell SPICE.
+- The periphery is not drawn, so its wiring is estimated in the column bench and absent in the
+  macro bench.
+- The kit's Liberty covers about 1.2 V only. The flow's slack is taken there, and the
+  sequencer's timing at 0.7 to 0.9 V comes from its transistor benches.
