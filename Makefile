@@ -30,7 +30,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include flow/Makefile.logic
 include layout/Makefile.layout
--include model/Makefile.model
+include model/Makefile.model
 
 .PHONY: typ check decks decks-check corners crossings dffsh mc lsweep logic datasheet clean
 

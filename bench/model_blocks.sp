@@ -1,0 +1,287 @@
+* ankerbit model bench: block characterisation
+* Each block is driven by a kit pin buffer or by the block before it, and carries its own next
+* stage as load. One edge at 10 ns; the leakage parts are averaged from 45 to 60 ns.
+* Parameters from the bench script: i_test (the read stack's current at the trip), c_rwl_row,
+* c_wwl_row.
+VVDD  vdd  0 {vdd}
+VVDDP vddp 0 {vdd-0.05}
+VVSS  vss  0 0
+VPIN  vpin 0 {vdd}
+VPINP vpinp 0 {vdd-0.05}
+VCLAMP clamp_s 0 pwl(0 {vdd} 2.5n {vdd} 3.5n 0)
+RCLAMP clamp_s clamp 1k
+VEDGE edge_s 0 pwl(0 0 9.5n 0 10.5n {vdd})
+VEDGEB edgeb_s 0 pwl(0 {vdd} 9.5n {vdd} 10.5n 0)
+
+* ---- clock gate, registers, decoder, control: PCLK as in the macro ----
+* Registers reset by CLAMP to address 0; all four address bits rise at the PCLK edge.
+* The control's CE and WE are held at a read, as in a read that follows a read.
+XPCK1 edge_s clk1 vpin vss ankerbit_pin
+CWCLK1 clk1 vss 4f
+XPCLK1 pclk1 clk1 vdd vdd vss sg13g2_and2_1
+CWPCLK1 pclk1 vss 22f
+XRA0 vddp pclk1 aq0 clamp vddp vss ankerbit_dff
+CWAQ0 aq0 vss 4f
+XRA1 vddp pclk1 aq1 clamp vddp vss ankerbit_dff
+CWAQ1 aq1 vss 4f
+XRA2 vddp pclk1 aq2 clamp vddp vss ankerbit_dff
+CWAQ2 aq2 vss 4f
+XRA3 vddp pclk1 aq3 clamp vddp vss ankerbit_dff
+CWAQ3 aq3 vss 4f
+XRDUM0 vss pclk1 dqd0 clamp vddp vss ankerbit_dff
+XRDUM1 vss pclk1 dqd1 clamp vddp vss ankerbit_dff
+XRDUM2 vss pclk1 dqd2 clamp vddp vss ankerbit_dff
+XRDUM3 vss pclk1 dqd3 clamp vddp vss ankerbit_dff
+XRDUM4 vss pclk1 dqd4 clamp vddp vss ankerbit_dff
+XRDUM5 vss pclk1 dqd5 clamp vddp vss ankerbit_dff
+XRDUM6 vss pclk1 dqd6 clamp vddp vss ankerbit_dff
+XRDUM7 vss pclk1 dqd7 clamp vddp vss ankerbit_dff
+XRDUM8 vss pclk1 dqd8 clamp vddp vss ankerbit_dff
+XRDUM9 vss pclk1 dqd9 clamp vddp vss ankerbit_dff
+XRDUM10 vss pclk1 dqd10 clamp vddp vss ankerbit_dff
+XRDUM11 vss pclk1 dqd11 clamp vddp vss ankerbit_dff
+XRDUM12 vss pclk1 dqd12 clamp vddp vss ankerbit_dff
+XRDUM13 vss pclk1 dqd13 clamp vddp vss ankerbit_dff
+XRDUM14 vss pclk1 dqd14 clamp vddp vss ankerbit_dff
+XRDUM15 vss pclk1 dqd15 clamp vddp vss ankerbit_dff
+XRDUM16 vss pclk1 dqd16 clamp vddp vss ankerbit_dff
+XRDUM17 vss pclk1 dqd17 clamp vddp vss ankerbit_dff
+XDEC1 aq3 aq2 aq1 aq0 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vddp vss ankerbit_decoder
+* select loads: the sixteen wordline drivers' select inputs, enables held low
+XSL0 selb0 vss vss clamp srwl0 swwl0 vddp vss ankerbit_wldrv
+CWSB0 selb0 vss 2f
+XSL1 selb1 vss vss clamp srwl1 swwl1 vddp vss ankerbit_wldrv
+CWSB1 selb1 vss 2f
+XSL2 selb2 vss vss clamp srwl2 swwl2 vddp vss ankerbit_wldrv
+CWSB2 selb2 vss 2f
+XSL3 selb3 vss vss clamp srwl3 swwl3 vddp vss ankerbit_wldrv
+CWSB3 selb3 vss 2f
+XSL4 selb4 vss vss clamp srwl4 swwl4 vddp vss ankerbit_wldrv
+CWSB4 selb4 vss 2f
+XSL5 selb5 vss vss clamp srwl5 swwl5 vddp vss ankerbit_wldrv
+CWSB5 selb5 vss 2f
+XSL6 selb6 vss vss clamp srwl6 swwl6 vddp vss ankerbit_wldrv
+CWSB6 selb6 vss 2f
+XSL7 selb7 vss vss clamp srwl7 swwl7 vddp vss ankerbit_wldrv
+CWSB7 selb7 vss 2f
+XSL8 selb8 vss vss clamp srwl8 swwl8 vddp vss ankerbit_wldrv
+CWSB8 selb8 vss 2f
+XSL9 selb9 vss vss clamp srwl9 swwl9 vddp vss ankerbit_wldrv
+CWSB9 selb9 vss 2f
+XSL10 selb10 vss vss clamp srwl10 swwl10 vddp vss ankerbit_wldrv
+CWSB10 selb10 vss 2f
+XSL11 selb11 vss vss clamp srwl11 swwl11 vddp vss ankerbit_wldrv
+CWSB11 selb11 vss 2f
+XSL12 selb12 vss vss clamp srwl12 swwl12 vddp vss ankerbit_wldrv
+CWSB12 selb12 vss 2f
+XSL13 selb13 vss vss clamp srwl13 swwl13 vddp vss ankerbit_wldrv
+CWSB13 selb13 vss 2f
+XSL14 selb14 vss vss clamp srwl14 swwl14 vddp vss ankerbit_wldrv
+CWSB14 selb14 vss 2f
+XSL15 selb15 vss vss clamp srwl15 swwl15 vddp vss ankerbit_wldrv
+CWSB15 selb15 vss 2f
+XCTL1 pclk1 vddp vss pcb1 rden1 wren1 le1 vddp vss ankerbit_ctrl
+* control loads: sixteen unselected wordline drivers, sixteen latches, sixteen precharge gates
+CWRDEN1 rden1 vss 9f
+CWWREN1 wren1 vss 9f
+CWLE1 le1 vss 14f
+CWPCB1 pcb1 vss 14f
+XPCL1 pcb1 vddp model_pcbload
+XPCL2 pcb1 vddp vddp vddp sg13_lv_pmos w=0.50u l=0.13u
+XEL0 vddp rden1 wren1 clamp erwl0 ewwl0 vddp vss ankerbit_wldrv
+XEL1 vddp rden1 wren1 clamp erwl1 ewwl1 vddp vss ankerbit_wldrv
+XEL2 vddp rden1 wren1 clamp erwl2 ewwl2 vddp vss ankerbit_wldrv
+XEL3 vddp rden1 wren1 clamp erwl3 ewwl3 vddp vss ankerbit_wldrv
+XEL4 vddp rden1 wren1 clamp erwl4 ewwl4 vddp vss ankerbit_wldrv
+XEL5 vddp rden1 wren1 clamp erwl5 ewwl5 vddp vss ankerbit_wldrv
+XEL6 vddp rden1 wren1 clamp erwl6 ewwl6 vddp vss ankerbit_wldrv
+XEL7 vddp rden1 wren1 clamp erwl7 ewwl7 vddp vss ankerbit_wldrv
+XEL8 vddp rden1 wren1 clamp erwl8 ewwl8 vddp vss ankerbit_wldrv
+XEL9 vddp rden1 wren1 clamp erwl9 ewwl9 vddp vss ankerbit_wldrv
+XEL10 vddp rden1 wren1 clamp erwl10 ewwl10 vddp vss ankerbit_wldrv
+XEL11 vddp rden1 wren1 clamp erwl11 ewwl11 vddp vss ankerbit_wldrv
+XEL12 vddp rden1 wren1 clamp erwl12 ewwl12 vddp vss ankerbit_wldrv
+XEL13 vddp rden1 wren1 clamp erwl13 ewwl13 vddp vss ankerbit_wldrv
+XEL14 vddp rden1 wren1 clamp erwl14 ewwl14 vddp vss ankerbit_wldrv
+XEL15 vddp rden1 wren1 clamp erwl15 ewwl15 vddp vss ankerbit_wldrv
+XLL0 vss le1 lqc0 clamp vddp vss ankerbit_latch
+XLL1 vss le1 lqc1 clamp vddp vss ankerbit_latch
+XLL2 vss le1 lqc2 clamp vddp vss ankerbit_latch
+XLL3 vss le1 lqc3 clamp vddp vss ankerbit_latch
+XLL4 vss le1 lqc4 clamp vddp vss ankerbit_latch
+XLL5 vss le1 lqc5 clamp vddp vss ankerbit_latch
+XLL6 vss le1 lqc6 clamp vddp vss ankerbit_latch
+XLL7 vss le1 lqc7 clamp vddp vss ankerbit_latch
+XLL8 vss le1 lqc8 clamp vddp vss ankerbit_latch
+XLL9 vss le1 lqc9 clamp vddp vss ankerbit_latch
+XLL10 vss le1 lqc10 clamp vddp vss ankerbit_latch
+XLL11 vss le1 lqc11 clamp vddp vss ankerbit_latch
+XLL12 vss le1 lqc12 clamp vddp vss ankerbit_latch
+XLL13 vss le1 lqc13 clamp vddp vss ankerbit_latch
+XLL14 vss le1 lqc14 clamp vddp vss ankerbit_latch
+XLL15 vss le1 lqc15 clamp vddp vss ankerbit_latch
+
+* ---- wordline driver: RDEN from the control's own RDEN driver, row 15 selected ----
+XPRD edgeb_s rdenb4 vpinp vss ankerbit_pin
+XDRV4 rden4 rdenb4 vddp vss ankerbit_ctrl_drvwl
+CWRDEN4 rden4 vss 9f
+XWL0 vddp rden4 vss clamp rwl0 wwl0 vddp vss ankerbit_wldrv
+XWL1 vddp rden4 vss clamp rwl1 wwl1 vddp vss ankerbit_wldrv
+XWL2 vddp rden4 vss clamp rwl2 wwl2 vddp vss ankerbit_wldrv
+XWL3 vddp rden4 vss clamp rwl3 wwl3 vddp vss ankerbit_wldrv
+XWL4 vddp rden4 vss clamp rwl4 wwl4 vddp vss ankerbit_wldrv
+XWL5 vddp rden4 vss clamp rwl5 wwl5 vddp vss ankerbit_wldrv
+XWL6 vddp rden4 vss clamp rwl6 wwl6 vddp vss ankerbit_wldrv
+XWL7 vddp rden4 vss clamp rwl7 wwl7 vddp vss ankerbit_wldrv
+XWL8 vddp rden4 vss clamp rwl8 wwl8 vddp vss ankerbit_wldrv
+XWL9 vddp rden4 vss clamp rwl9 wwl9 vddp vss ankerbit_wldrv
+XWL10 vddp rden4 vss clamp rwl10 wwl10 vddp vss ankerbit_wldrv
+XWL11 vddp rden4 vss clamp rwl11 wwl11 vddp vss ankerbit_wldrv
+XWL12 vddp rden4 vss clamp rwl12 wwl12 vddp vss ankerbit_wldrv
+XWL13 vddp rden4 vss clamp rwl13 wwl13 vddp vss ankerbit_wldrv
+XWL14 vddp rden4 vss clamp rwl14 wwl14 vddp vss ankerbit_wldrv
+XWL15 vss rden4 vss clamp rwl15 wwl15 vddp vss ankerbit_wldrv
+XCOL4 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ vddp vddp rbl4 vss so4 vdd vddp vss ankerbit_column
+XLA4 so4 vss qc4 clamp vddp vss ankerbit_latch
+XLD0 wwl0 rwl0 vdd vddp vss model_rowload
+CWRWL0 rwl0 vss 1f
+CWWWL0 wwl0 vss 1f
+XLD1 wwl1 rwl1 vdd vddp vss model_rowload
+CWRWL1 rwl1 vss 1f
+CWWWL1 wwl1 vss 1f
+XLD2 wwl2 rwl2 vdd vddp vss model_rowload
+CWRWL2 rwl2 vss 1f
+CWWWL2 wwl2 vss 1f
+XLD3 wwl3 rwl3 vdd vddp vss model_rowload
+CWRWL3 rwl3 vss 1f
+CWWWL3 wwl3 vss 1f
+XLD4 wwl4 rwl4 vdd vddp vss model_rowload
+CWRWL4 rwl4 vss 1f
+CWWWL4 wwl4 vss 1f
+XLD5 wwl5 rwl5 vdd vddp vss model_rowload
+CWRWL5 rwl5 vss 1f
+CWWWL5 wwl5 vss 1f
+XLD6 wwl6 rwl6 vdd vddp vss model_rowload
+CWRWL6 rwl6 vss 1f
+CWWWL6 wwl6 vss 1f
+XLD7 wwl7 rwl7 vdd vddp vss model_rowload
+CWRWL7 rwl7 vss 1f
+CWWWL7 wwl7 vss 1f
+XLD8 wwl8 rwl8 vdd vddp vss model_rowload
+CWRWL8 rwl8 vss 1f
+CWWWL8 wwl8 vss 1f
+XLD9 wwl9 rwl9 vdd vddp vss model_rowload
+CWRWL9 rwl9 vss 1f
+CWWWL9 wwl9 vss 1f
+XLD10 wwl10 rwl10 vdd vddp vss model_rowload
+CWRWL10 rwl10 vss 1f
+CWWWL10 wwl10 vss 1f
+XLD11 wwl11 rwl11 vdd vddp vss model_rowload
+CWRWL11 rwl11 vss 1f
+CWWWL11 wwl11 vss 1f
+XLD12 wwl12 rwl12 vdd vddp vss model_rowload
+CWRWL12 rwl12 vss 1f
+CWWWL12 wwl12 vss 1f
+XLD13 wwl13 rwl13 vdd vddp vss model_rowload
+CWRWL13 rwl13 vss 1f
+CWWWL13 wwl13 vss 1f
+XLD14 wwl14 rwl14 vdd vddp vss model_rowload
+CWRWL14 rwl14 vss 1f
+CWWWL14 wwl14 vss 1f
+XLD15 wwl15 rwl15 vdd vddp vss model_rowload
+CWRWL15 rwl15 vss 1f
+CWWWL15 wwl15 vss 1f
+
+* ---- RBL capacitance, sense, latch, isolation ----
+* Precharge off, every wordline low; the test current (the read stack's at the trip) pulls RBL
+* down from VDDP from 10 ns, so the sense sees the real slope at its trip. The latch is open and
+* the isolation AND passes, as in a read.
+XCOL6 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vddp vddp rbl6 vddp so6 vdd vddp vss ankerbit_column
+* The current fades out within about 50 mV of VSS, so RBL comes to rest there instead of being
+* driven below it.
+BTEST rbl6 vss I={i_test}*min(max((time-9.95n)/0.1n, 0), 1)*tanh(max(v(rbl6), 0)/0.02)
+XLA6 so6 vddp qc6 vss vddp vss ankerbit_latch
+CWQC6 qc6 vss 10f
+XISO6 q6 qc6 vdd vdd vss sg13g2_and2_1
+CQ6 q6 vss 5f
+CWLE6 vddp vss 1f
+
+* ---- power-down leakage: array, header, clamps, sequencer, each on its own VDD ----
+* VDDP collapsed to VSS, every wordline clamped, CLK stopped low after one pulse.
+VVDDA vdda 0 {vdd}
+XCOLL vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss rbll vss sol vdda vss vss ankerbit_column
+VVDDH vddh 0 {vdd}
+XHDRL vddh vddh vss vddh ankerbit_header
+VCLL cll 0 {vdd}
+XCLL0 vss vss vss cll lrwl0 lwwl0 vss vss ankerbit_wldrv
+XCLL1 vss vss vss cll lrwl1 lwwl1 vss vss ankerbit_wldrv
+XCLL2 vss vss vss cll lrwl2 lwwl2 vss vss ankerbit_wldrv
+XCLL3 vss vss vss cll lrwl3 lwwl3 vss vss ankerbit_wldrv
+XCLL4 vss vss vss cll lrwl4 lwwl4 vss vss ankerbit_wldrv
+XCLL5 vss vss vss cll lrwl5 lwwl5 vss vss ankerbit_wldrv
+XCLL6 vss vss vss cll lrwl6 lwwl6 vss vss ankerbit_wldrv
+XCLL7 vss vss vss cll lrwl7 lwwl7 vss vss ankerbit_wldrv
+XCLL8 vss vss vss cll lrwl8 lwwl8 vss vss ankerbit_wldrv
+XCLL9 vss vss vss cll lrwl9 lwwl9 vss vss ankerbit_wldrv
+XCLL10 vss vss vss cll lrwl10 lwwl10 vss vss ankerbit_wldrv
+XCLL11 vss vss vss cll lrwl11 lwwl11 vss vss ankerbit_wldrv
+XCLL12 vss vss vss cll lrwl12 lwwl12 vss vss ankerbit_wldrv
+XCLL13 vss vss vss cll lrwl13 lwwl13 vss vss ankerbit_wldrv
+XCLL14 vss vss vss cll lrwl14 lwwl14 vss vss ankerbit_wldrv
+XCLL15 vss vss vss cll lrwl15 lwwl15 vss vss ankerbit_wldrv
+VVDDS vdds 0 {vdd}
+VCKL ckl_s 0 pwl(0 0 4.5n 0 5.5n {vdd} 14.5n {vdd} 15.5n 0)
+XPCKL ckl_s ckl vpin vss ankerbit_pin
+XSEQL ckl vdds vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss lpclk lst lsm lclamp lready lq0 lq1 lq2 lq3 lq4 lq5 lq6 lq7 lq8 lq9 lq10 lq11 lq12 lq13 lq14 lq15 vdds vss ankerbit_seq
+
+* ---- header trickle finger: VDDP held at half the supply ----
+VVDDT vddt 0 {vdd}
+VVPT vpt 0 {vdd/2}
+XHDRT vss vddt vpt vddt ankerbit_header
+
+* cells: rows 0..7 hold 0, rows 8..15 hold 1 (array leakage); every cell of the other columns
+* holds 1, and row 15 of the wordline driver's column holds 0 (QB = 1 under the selected RA)
+.ic v(xcol4.q0)={vdd} v(xcol4.qb0)=0 v(xcol4.q1)={vdd} v(xcol4.qb1)=0 v(xcol4.q2)={vdd} v(xcol4.qb2)=0 v(xcol4.q3)={vdd} v(xcol4.qb3)=0
+.ic v(xcol4.q4)={vdd} v(xcol4.qb4)=0 v(xcol4.q5)={vdd} v(xcol4.qb5)=0 v(xcol4.q6)={vdd} v(xcol4.qb6)=0 v(xcol4.q7)={vdd} v(xcol4.qb7)=0
+.ic v(xcol4.q8)={vdd} v(xcol4.qb8)=0 v(xcol4.q9)={vdd} v(xcol4.qb9)=0 v(xcol4.q10)={vdd} v(xcol4.qb10)=0 v(xcol4.q11)={vdd} v(xcol4.qb11)=0
+.ic v(xcol4.q12)={vdd} v(xcol4.qb12)=0 v(xcol4.q13)={vdd} v(xcol4.qb13)=0 v(xcol4.q14)={vdd} v(xcol4.qb14)=0 v(xcol4.q15)=0 v(xcol4.qb15)={vdd}
+.ic v(xcol6.q0)={vdd} v(xcol6.qb0)=0 v(xcol6.q1)={vdd} v(xcol6.qb1)=0 v(xcol6.q2)={vdd} v(xcol6.qb2)=0 v(xcol6.q3)={vdd} v(xcol6.qb3)=0
+.ic v(xcol6.q4)={vdd} v(xcol6.qb4)=0 v(xcol6.q5)={vdd} v(xcol6.qb5)=0 v(xcol6.q6)={vdd} v(xcol6.qb6)=0 v(xcol6.q7)={vdd} v(xcol6.qb7)=0
+.ic v(xcol6.q8)={vdd} v(xcol6.qb8)=0 v(xcol6.q9)={vdd} v(xcol6.qb9)=0 v(xcol6.q10)={vdd} v(xcol6.qb10)=0 v(xcol6.q11)={vdd} v(xcol6.qb11)=0
+.ic v(xcol6.q12)={vdd} v(xcol6.qb12)=0 v(xcol6.q13)={vdd} v(xcol6.qb13)=0 v(xcol6.q14)={vdd} v(xcol6.qb14)=0 v(xcol6.q15)={vdd} v(xcol6.qb15)=0
+.ic v(xcoll.q0)=0 v(xcoll.qb0)={vdd} v(xcoll.q1)=0 v(xcoll.qb1)={vdd} v(xcoll.q2)=0 v(xcoll.qb2)={vdd} v(xcoll.q3)=0 v(xcoll.qb3)={vdd}
+.ic v(xcoll.q4)=0 v(xcoll.qb4)={vdd} v(xcoll.q5)=0 v(xcoll.qb5)={vdd} v(xcoll.q6)=0 v(xcoll.qb6)={vdd} v(xcoll.q7)=0 v(xcoll.qb7)={vdd}
+.ic v(xcoll.q8)={vdd} v(xcoll.qb8)=0 v(xcoll.q9)={vdd} v(xcoll.qb9)=0 v(xcoll.q10)={vdd} v(xcoll.qb10)=0 v(xcoll.q11)={vdd} v(xcoll.qb11)=0
+.ic v(xcoll.q12)={vdd} v(xcoll.qb12)=0 v(xcoll.q13)={vdd} v(xcoll.qb13)=0 v(xcoll.q14)={vdd} v(xcoll.qb14)=0 v(xcoll.q15)={vdd} v(xcoll.qb15)=0
+.ic v(rbl6)={vdd-0.05} v(rbl4)={vdd-0.05}
+
+* ---- EN flop: CLK fall to READY, as in the sequencer (clock gate, inverter, flop) ----
+* The flop takes D = 1 at the CLK fall at 30 ns and D = 0 at the one at 50 ns; READY carries
+* the sixteen isolation ANDs.
+VCKE cke_s 0 pwl(0 0 19.5n 0 20.5n {vdd} 29.5n {vdd} 30.5n 0 39.5n 0 40.5n {vdd} 49.5n {vdd} 50.5n 0)
+VDE  de 0 pwl(0 {vdd} 39n {vdd} 40n 0)
+XPCKE cke_s cke vpin vss ankerbit_pin
+XGE cks cke vdd vdd vss sg13g2_and2_1
+XIE cksn cks vdd vss sg13g2_inv_1
+XFE readye cksn de vdd vdd vss sg13g2_dfrbpq_1
+XRDYL0 qe0 vss readye vdd vss sg13g2_and2_1
+XRDYL1 qe1 vss readye vdd vss sg13g2_and2_1
+XRDYL2 qe2 vss readye vdd vss sg13g2_and2_1
+XRDYL3 qe3 vss readye vdd vss sg13g2_and2_1
+XRDYL4 qe4 vss readye vdd vss sg13g2_and2_1
+XRDYL5 qe5 vss readye vdd vss sg13g2_and2_1
+XRDYL6 qe6 vss readye vdd vss sg13g2_and2_1
+XRDYL7 qe7 vss readye vdd vss sg13g2_and2_1
+XRDYL8 qe8 vss readye vdd vss sg13g2_and2_1
+XRDYL9 qe9 vss readye vdd vss sg13g2_and2_1
+XRDYL10 qe10 vss readye vdd vss sg13g2_and2_1
+XRDYL11 qe11 vss readye vdd vss sg13g2_and2_1
+XRDYL12 qe12 vss readye vdd vss sg13g2_and2_1
+XRDYL13 qe13 vss readye vdd vss sg13g2_and2_1
+XRDYL14 qe14 vss readye vdd vss sg13g2_and2_1
+XRDYL15 qe15 vss readye vdd vss sg13g2_and2_1
+CRDY readye vss 10f
