@@ -485,3 +485,33 @@ at sf_cold (READY has no .ic); it lies before the window.
   cross-coupling tracks). Tried: Metal1 rails narrowed to 0.21 um and the P-strip contacts'
   end caps turned (height 3.02 to 2.97 um, kept); jogged gate poly worked out on paper at best
   8.003 um2, not drawn. Listed as a budget miss.
+
+## Model, logic, flow and mode changes (third round)
+
+### Sequencer set term (R9)
+
+The asleep latch's set term was S = NOR4(~PD, CLK, EN, asleep). In a 4-state simulation that
+starts with every flop and latch unknown, S stays x while CLK is low (one input x, the others
+0), so asleep, the synchroniser and every output stayed x: the reset test on the first cut's
+RTL gave 9 unknown outputs (scratch Icarus run of tb/ankerbit_seq_reset_tb.sv on the parent
+commit's RTL). Fix: S = PD & ~EN, a NOR2 of ~PD and EN. The first CLK fall clocks EN to
+~PD = 0, S rises, asleep sets and resets s1 and s2, and every output is known from PD alone
+(reset test: 0 unknown outputs on the RTL and on the gate netlist). CLK now reaches three cells
+(the reset NOR2 and the two clock ANDs), one fewer than before. seqpd after the change
+(`signoff sim signoff/ankerbit.toml seqpd`, every corner, commit 1164698): accepted_cut 0 at
+every corner, q_hold_ns 2.92 (typ), 5.80 (slow_cold), 0.74 (fast_hot), 3.54 (sf_cold), 2.35
+(fs_hot). The fast_hot hold fell from 0.76 to 0.74 ns, because EN now drives a NOR2 instead of
+a NOR4. The logic testbench checks Q 0.74 ns after the clearing CLK fall.
+
+### Model bench and the narrow read wordline driver
+
+The planted fault tests/faults/rwl_driver_narrow.patch draws the RWL pull-up at 0.20 um instead
+of 2.00 um. In a scratch copy of commit b9541b5 with the patch, the column bench at slow_cold
+(`signoff sim ... column --corner slow_cold --samples 0`) gave access_ns 38.24 against the
+limit of 30 ns (25 ns without the fault), so read_access catches it. The model bench in the same
+copy at slow_cold fitted t_wl_ns 9.92 (2.45 without the fault) and gave model access 32.41 ns
+(24.94) against a transistor reference of 38.76 ns (24.78), an error of 16.4 %. The model sums
+the wordline stage at its 50 % point, then discharges RBL at the full read current, while the
+slow wordline ramp leaves the read stack partly on for several ns. The fitted parameters and
+the model's access move with the fault, and the error shows where the model's step-wordline
+assumption ends.
