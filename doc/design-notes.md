@@ -506,10 +506,10 @@ a NOR4. The logic testbench checks Q 0.74 ns after the clearing CLK fall.
 ### Model bench and the narrow read wordline driver
 
 The planted fault tests/faults/rwl_driver_narrow.patch draws the RWL pull-up at 0.20 um instead
-of 2.00 um. In a scratch copy of commit b9541b5 with the patch, the column bench at slow_cold
+of 2.00 um. In a scratch copy of commit 1164698 with the patch, the column bench at slow_cold
 (`signoff sim ... column --corner slow_cold --samples 0`) gave access_ns 38.24 against the
 limit of 30 ns (25 ns without the fault), so read_access catches it. The model bench in the same
-copy at slow_cold fitted t_wl_ns 9.92 (2.45 without the fault) and gave model access 32.41 ns
+copy, with the model's files as committed in a2028d6, at slow_cold fitted t_wl_ns 9.92 (2.45 without the fault) and gave model access 32.41 ns
 (24.94) against a transistor reference of 38.76 ns (24.78), an error of 16.4 %. The model sums
 the wordline stage at its 50 % point, then discharges RBL at the full read current, while the
 slow wordline ramp leaves the read stack partly on for several ns. The fitted parameters and
