@@ -34,7 +34,7 @@ include model/Makefile.model
 
 .PHONY: typ check decks decks-check corners crossings dffsh mc lsweep logic datasheet clean
 
-typ: netlist layout
+typ: flow layout
 	$(SIGNOFF) sim signoff/ankerbit.toml macro --corner typ
 
 decks:
@@ -44,17 +44,17 @@ decks:
 decks-check:
 	$(PYTHON) bench/gen_macro.py --check
 
-corners: netlist layout
+corners: flow layout
 	$(PYTHON) scripts/records.py corners
 
-crossings: netlist layout
+crossings: flow layout
 	$(PYTHON) scripts/records.py crossings
 
-mc: netlist layout
+mc: flow layout
 	$(PYTHON) scripts/mc.py --samples 50 --corners fast_hot,slow_cold,sf_cold -j $$(nproc)
 
 # the plot needs matplotlib: installed from PyPI when missing
-lsweep: netlist
+lsweep: flow
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/lsweep.py -j $$(nproc)
 
@@ -69,7 +69,7 @@ dffsh:
 	  echo '```'; } > results/dffsh.md.tmp && mv results/dffsh.md.tmp results/dffsh.md
 	@cat results/dffsh.md
 
-logic: netlist
+logic: flow
 	$(PYTHON) tb/run_tb.py logic
 	$(PYTHON) tb/run_tb.py reset
 
@@ -79,7 +79,7 @@ datasheet:
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/datasheet.py --run build/signoff --label "$(DATASHEET_RUN)"
 
-check: netlist decks-check layout layout-test
+check: flow decks-check layout layout-test
 	@set -o pipefail; rc=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
