@@ -515,3 +515,45 @@ the wordline stage at its 50 % point, then discharges RBL at the full read curre
 slow wordline ramp leaves the read stack partly on for several ns. The fitted parameters and
 the model's access move with the fault, and the error shows where the model's step-wordline
 assumption ends.
+
+### Gate-netlist writer: Yosys write_spice
+
+The hand-written Verilog-to-SPICE parser (scripts/v2spice.py) is replaced by Yosys's own
+write_spice (flow/spice.tcl), which writes both the synthesised netlist (make netlist) and the
+routed one (make flow). write_spice orders a cell's pins as its module declares them, so the
+script first writes a blackbox stub of every kit cell with the pins in the order of the kit's
+.subckt line, reads the gate netlist against those stubs, and drops the fill cells, which hold
+no devices. Two things needed a workaround. The Verilog of the routed netlist and the slang
+front end order the top's ports their own way, so the netlist is flattened into a wrapper with
+the benches' port order. The gate netlists have no supply nets, so every cell's VDD and VSS pins
+are tied to the top's supply ports before writing. write_spice could do it, so no parser of the
+project's own remains.
+
+### Sequencer through the stock OpenROAD flow
+
+flow/flow.sh runs the kit's ORFS flow (platform ihp-sg13g2) on rtl/ankerbit_seq.sv with the
+slow and fast Liberty corners, a 5 % derate in the SDC, clocks defined at the clock gates'
+outputs, DONT_BUFFER_PORTS = 1 and the 24 explicit kit cells and their nets dont_touch
+(flow/preserve.tcl). Points met on the way:
+
+- The RTL's dont_touch attribute is the string "true", which OpenROAD reads as an integer and
+  stops on. flow/canonicalize.tcl rewrites it to 1 before synthesis.
+- The power ring needs a core of at least 100 um, so the die is 140 x 140 um for 30 cells
+  (2,494 fill_2 and 7 fill_1 cells fill it). The fill uses fill cells only, since decap cells
+  leak in power-down.
+- No clock tree is built: CLK reaches three dont_touch gates and each gated clock at most three
+  pins. CTS is given the one-sink net cks_n, which it skips, and the clock nets stay as
+  synthesised.
+- The platform's tracks miss the cells' grid. flow/tracks.tcl sets 0.48 x 0.42 um pitches on
+  Metal1 to Metal5 and flow/fastroute.tcl a layer adjustment of 0.3, as the tool's notes give.
+
+Result (make flow in /work/main at commit 3f47bd7, 50 s wall, 25 s of flow CPU by its stage
+logs): 0 detailed-routing violations; worst slack with the derate: setup 0.7835 ns and hold
+0.1350 ns at the slow corner, setup 0.9127 ns and hold 0.0558 ns at the fast corner. The hold
+slack at the fast corner is below the flow's 0.1 ns HOLD_SLACK_MARGIN but positive, and the
+flow added no buffer: the routed netlist has the same 30 cells as the synthesised one. Its
+check (flow/check_routed.tcl, run by make flow on the routed database) found CLK on u_cks_gate,
+u_pclk_gate and u_rst only (DR-9) and each QC on its one isolation gate (DR-10). The benches
+simulate this routed netlist (build/flow/ankerbit_seq.spice); with it the logic bench gave 0
+failures in 1,246 checks, the reset test 0 unknowns in 38 checks, and the model bench at typ an
+error of 0.86 %, all as with the synthesised netlist.
