@@ -557,3 +557,40 @@ u_pclk_gate and u_rst only (DR-9) and each QC on its one isolation gate (DR-10).
 simulate this routed netlist (build/flow/ankerbit_seq.spice); with it the logic bench gave 0
 failures in 1,246 checks, the reset test 0 unknowns in 38 checks, and the model bench at typ an
 error of 0.86 %, all as with the synthesised netlist.
+
+### Model and its bench
+
+model/ankerbit.sv sums the read access from its stages: CLK pin to PCLK, register clock-to-Q,
+decoder, the self-timed delay to RDEN (the later of the select and the self-timed path starts
+the wordline), wordline rise, RBL discharge C·ΔV/I from VDDP to the sense trip, sense, latch and
+isolation. The wake is the sequencer's cycles (its RTL on the kit's cell models) plus the
+trickle finger's charge time C·ΔV/I of VDDP, and the power-down current is the sum of array,
+header, clamp and sequencer leakage. bench/model_fit.py fits each parameter at the corner from
+three block decks (model_stack.sp, model_blocks.sp, model_ref.sp), runs the model in Icarus and
+compares its access with the transistor read of a column slice at the same corner.
+
+| corner | model access (ns) | transistor access (ns) | error (%) | model wake (ns) | model ipd (nA) | cpu_s |
+|---|---|---|---|---|---|---|
+| typ | 12.691 | 12.582 | 0.86 | 251.01 | 5.14 | 101.5 |
+| slow_cold | 24.942 | 24.783 | 0.64 | 252.40 | 0.855 | 379.7 |
+| fast_hot | 4.281 | 4.214 | 1.60 | 249.59 | 552.34 | 111.6 |
+| sf_cold | 14.487 | 14.195 | 2.06 | 251.30 | 2.80 | 98.0 |
+| fs_hot | 11.185 | 11.259 | 0.66 | 250.68 | 95.49 | 91.8 |
+
+(make model on the working tree at commit 3415dcc with the model's files of a2028d6,
+results/model.csv; the five corners ran two at a time beside other runs. The model's wake and
+ipd are at 0.7 V, fast_hot at 0.9 V, while the pd_current row is taken at typ, 0.8 V.) The slow_cold
+run takes about four times the CPU of the others, most of it in the block deck; the cause is not
+traced (pending: ci-time).
+
+Failures met while the bench was built:
+
+- The read-stack deck first took the stack's current with a test current into RBL, which drove
+  RBL below VSS once the stack could not carry it. RBL is now a voltage source swept over the
+  read's swing, and the current is read from it.
+- Q was unknown at power-up in the model: the kit cells settle in time step 0, after the model's
+  own blocks had sampled the sequencer's pins. The model now takes the pins' first values after
+  that step.
+- The model cleared Q at the CLK fall itself, ahead of the seqpd bench's hold time, because the
+  kit's cell models carry no delay. The EN flop delay (t_en, 2.01 ns at typ) and the isolation
+  AND (t_iso, 0.47 ns) are now fitted from the block deck and added at the pins.
