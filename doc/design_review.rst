@@ -73,10 +73,12 @@ Review of the plan (DR-1 to DR-15)
      - open
    * - DR-9
      - a clock gate toggling in power-down
-     - explicit dont_touch kit gates as the only CLK loads; CI, pdcur prints q_clk_fc, the
-       charge per CLK period above the quiet current; the routed-netlist check comes with the
-       flow (pending: flow)
-     - figure printed; routed check open
+     - explicit dont_touch kit gates as the only CLK loads; make flow (also in CI, before
+       ``signoff run``) checks on the routed database that CLK reaches only u_cks_gate,
+       u_pclk_gate and u_rst (flow/check_routed.tcl), and the flow bench fails unless that
+       check passed and the benches simulate the routed netlist; CI, pdcur prints q_clk_fc, the
+       charge per CLK period above the quiet current
+     - handled
    * - DR-10
      - QC buffered by the flow
      - each QC lands only on its isolation AND in the synthesised netlist; the routed-netlist
@@ -202,8 +204,11 @@ Review of the first cut (R1 to R10)
      - handled
    * - R9
      - asleep's set term without CLK must not toggle in power-down
-     - belongs to the logic work (pending: logic-bench, logic_reset)
-     - open
+     - S = PD & ~EN (a NOR2 of ~PD and EN), constant in power-down; CI, reset test (Icarus,
+       RTL and routed netlist, nothing preset or forced): 0 unknown outputs after the pin
+       table's power-up (row logic_reset); seqpd after the change at every corner (design
+       notes: sequencer set term)
+     - handled
    * - R10
      - a step bound from a rule of thumb cost run time
      - each deck's largest step set from measured failures (tables in the design notes); CI

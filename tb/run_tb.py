@@ -159,7 +159,7 @@ def main():
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "tb"))
     workdir.mkdir(parents=True, exist_ok=True)
-    netlist = os.environ.get("SIGNOFF_NETLIST", str(ROOT / "build/logic/ankerbit_seq.spice"))
+    netlist = os.environ.get("SIGNOFF_NETLIST", str(ROOT / "build/flow/ankerbit_seq.spice"))
     gates = workdir / "ankerbit_seq_gates.v"
     gates_from_spice(netlist, gates)
 
