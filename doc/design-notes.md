@@ -571,17 +571,19 @@ compares its access with the transistor read of a column slice at the same corne
 
 | corner | model access (ns) | transistor access (ns) | error (%) | model wake (ns) | model ipd (nA) | cpu_s |
 |---|---|---|---|---|---|---|
-| typ | 12.691 | 12.582 | 0.86 | 251.01 | 5.14 | 101.5 |
-| slow_cold | 24.942 | 24.783 | 0.64 | 252.40 | 0.855 | 379.7 |
-| fast_hot | 4.281 | 4.214 | 1.60 | 249.59 | 552.34 | 111.6 |
-| sf_cold | 14.487 | 14.195 | 2.06 | 251.30 | 2.80 | 98.0 |
-| fs_hot | 11.185 | 11.259 | 0.66 | 250.68 | 95.49 | 91.8 |
+| typ | 12.691 | 12.582 | 0.86 | 251.01 | 5.17 | 94.6 |
+| slow_cold | 24.942 | 24.783 | 0.64 | 252.40 | 0.856 | 403.7 |
+| fast_hot | 4.281 | 4.214 | 1.60 | 249.59 | 554.44 | 101.7 |
+| sf_cold | 14.487 | 14.195 | 2.06 | 251.30 | 3.553 | 223.6 |
+| fs_hot | 11.185 | 11.259 | 0.66 | 250.68 | 96.27 | 110.8 |
 
-(make model on the working tree at commit 3415dcc with the model's files of a2028d6,
-results/model.csv; the five corners ran two at a time beside other runs. The model's wake and
-ipd are at 0.7 V, fast_hot at 0.9 V, while the pd_current row is taken at typ, 0.8 V.) The slow_cold
-run takes about four times the CPU of the others, most of it in the block deck; the cause is not
-traced (pending: ci-time).
+(make model on a clean clone of commit e1c4982, results/model.csv, the routed sequencer; the five
+corners ran two at a time beside two helpers' ngspice runs, so the machine was loaded. The
+model's wake and ipd are at the corner's supply, 0.7 V and fast_hot 0.9 V, while the pd_current
+row is taken at typ, 0.8 V. A run on the synthesised netlist at commit 3415dcc gave the same
+access figures, and ipd 5.14, 0.855, 552.34, 2.80 and 95.49 nA.) The slow_cold run takes about
+four times the CPU of typ, most of it in the block deck; the cause is not traced (pending:
+ci-time).
 
 Failures met while the bench was built:
 
