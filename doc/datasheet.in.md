@@ -3,7 +3,7 @@
 ankerbit is a 256-bit SRAM hard macro, 16 words of 16 bits, built from 8T cells on the IHP
 SG13G2 sg13_lv devices. It is meant as the always-on buffer of a low-power image sensor. You
 can read and write it at 10 MHz from 0.7 to 0.9 V and 0 to 85 C. It keeps its data in
-power-down at a few nA, and it is ready again within 300 ns of the power-down release.
+power-down at about 5 nA (typ, 0.8 V), and it is ready again within 300 ns of the power-down release.
 
 The array and the power-down sequencer sit on the always-on supply VDD. The periphery
 (registers, decoder, wordline drivers, control, write drivers, sense and output latches) runs
@@ -97,6 +97,20 @@ header's leakage balances the periphery's. The pdcur bench averages the VDD curr
 still running, at typ, 27 C, 0.8 V, once VDDP has settled. The pd_current row above gives the
 figure against the limit of 100 nA. The sequencer's clock gates and asleep latch see CLK on
 cells whose outputs stay constant in power-down, so CLK adds almost nothing.
+
+The limit applies at typ. Leakage rises steeply with temperature and at the fast corners. The
+model bench's sum of array, header, clamp and sequencer leakage (make model, results/model.csv,
+at each corner's own supply) gives:
+
+| Corner | Supply | Power-down current |
+|---|---|---|
+| typ | 0.7 V | 5.2 nA |
+| slow_cold | 0.7 V | 0.9 nA |
+| sf_cold | 0.7 V | 3.6 nA |
+| fs_hot | 0.7 V | 96 nA |
+| fast_hot | 0.9 V | 554 nA |
+
+Plan the always-on budget for the hot corners from these figures.
 
 ## Area
 
