@@ -31,9 +31,11 @@ Review of the plan (DR-1 to DR-15)
      - handled
    * - DR-2
      - Q overwritten in write and idle cycles
-     - LE = CKd and RD in the control block; the modes bench that reads 0s, then writes and
-       idles and watches every Q pin is not built yet (pending: modes-bench)
-     - open
+     - LE = CKd and RD in the control block; CI, modes bench (routed sequencer with a column
+       slice, every corner): after a read of 0s, Q and LE stay low through a write and an idle
+       cycle (LE peaks at 2.3-3.6 mV); the logic bench checks Q held through later write and
+       idle cycles on the RTL and the routed netlist (row logic_bench); project row modes
+     - handled
    * - DR-3
      - CLK-fall edges ordered by matched delays
      - CI, column bench at every corner and in every mismatch sample: LE falls before RDEN,
@@ -58,8 +60,10 @@ Review of the plan (DR-1 to DR-15)
      - PD rising mid-write clamps the write wordline
      - asleep changes only while CLK = 0 and only once EN = 0 (rtl/ankerbit_seq.sv); CI,
        seqpd bench counts accepted accesses cut short (project row pd_accepted_access, every
-       corner); the whole-macro modes bench is not built yet (pending: modes-bench)
-     - handled on the sequencer; macro case open
+       corner); CI, modes bench: PD rises 5 ns after the CLK rise of a write, the write
+       wordline completes and the read after the next wake returns the new data (project row
+       modes, every corner); the logic bench raises PD 5 ns into a write (row logic_bench)
+     - handled
    * - DR-7
      - PD falling while CLK is high
      - asleep clears only while CLK = 0; CI, macro bench wakes with PD falling 1 ns after a
@@ -68,9 +72,11 @@ Review of the plan (DR-1 to DR-15)
      - handled
    * - DR-8
      - EN and READY from different edges
-     - READY = EN from one flop at CLK fall, PCLK = CLK and EN; the modes bench that drives
-       writes before READY is not built yet (pending: modes-bench)
-     - open
+     - READY = EN from one flop at CLK fall, PCLK = CLK and EN; CI, modes bench drives eight
+       writes before READY after three wakes, none lands (PCLK, WWL and RWL stay low) and the
+       first write after READY does (project row modes, every corner); the logic bench counts
+       accesses before READY and checks that none is carried out (row logic_bench)
+     - handled
    * - DR-9
      - a clock gate toggling in power-down
      - explicit dont_touch kit gates as the only CLK loads; make flow (also in CI, before
@@ -82,7 +88,7 @@ Review of the plan (DR-1 to DR-15)
    * - DR-10
      - QC buffered by the flow
      - each QC lands only on its isolation AND in the synthesised netlist; the routed-netlist
-       check and pdcur with QC at half the supply come with the flow (pending: flow,
+       check and pdcur with QC at half the supply come with the flow (pending:
        pdcur-qc-half)
      - open
    * - DR-11
@@ -132,8 +138,12 @@ following CLK fall.
 Test (CI): the seqpd bench (sequencer gate netlist, CLK and PD through kit buffers, every
 corner) raises PD 3, 2, 1 and 0.3 ns before a CLK rise and 1 ns after one, and counts
 accepted accesses whose PCLK ends early or whose clamps or header switch before the CLK fall;
-the project row pd_accepted_access holds that count at 0. The modes bench with the whole
-macro is not built yet (pending: modes-bench).
+the project row pd_accepted_access holds that count at 0. The modes bench (CI, routed
+sequencer with a column slice, every corner) raises PD 1 ns before the CLK rise of an accepted
+write: PCLK gives its whole pulse, the write wordline rises and the cell flips, and READY,
+CLAMP and the header move only after the CLK fall (project row modes). The logic bench raises
+PD just before, at and just after the CLK rise of accepted writes and reads around the model
+(row logic_bench).
 
 2. Power-down clears the data of an accepted read before the next CLK rise
 ----------------------------------------------------------------------------
@@ -144,8 +154,11 @@ during or just after the read.
 
 Handled as the review suggested: the pin table (README) states that Q must be captured by the
 read's own CLK fall, within the hold time that follows it; the seqpd bench prints that hold
-time as q_hold_ns at every corner, and the README gives the least of them (R5). The model and
-the modes bench, which are to check it too, are not built yet (pending: model, modes-bench).
+time as q_hold_ns at every corner, and the README gives the least of them (R5). The modes bench
+raises PD 0.3 ns before the CLK rise of an accepted read and checks Q at that read's CLK fall
+(hold after it: 1.74 ns at fast_hot to 6.41 ns at slow_cold, project row modes); the logic bench
+captures Q at the read's own CLK fall with the seqpd hold time around the model (row
+logic_bench).
 
 Review of the first cut (R1 to R10)
 ===================================

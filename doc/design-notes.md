@@ -596,3 +596,53 @@ Failures met while the bench was built:
 - The model cleared Q at the CLK fall itself, ahead of the seqpd bench's hold time, because the
   kit's cell models carry no delay. The EN flop delay (t_en, 2.01 ns at typ) and the isolation
   AND (t_iso, 0.47 ns) are now fitted from the block deck and added at the pins.
+
+### Modes bench
+
+bench/modes.sp runs the routed sequencer with a column slice (registers, decoder, sixteen
+wordline drivers, control, write driver, the drawn column and its latch) through seventeen
+cycles: writes before READY after each of three wakes, PD rising 1 ns before the CLK rise of an
+accepted write and 0.3 ns before that of an accepted read, PD rising 5 ns after the CLK rise of
+a write, and a read of 0s followed by a write and an idle cycle. Every run at 0.7 V gave 0
+failed checks (`signoff sim build/h-modes/ankerbit.toml modes`, a private copy of the
+configuration, on the working tree after commit 9367d03, one or two corners at a time on a
+loaded machine):
+
+| corner | failures | cpu_s | Q hold after the case 2 read (ns) | PD lead, case 1 / case 2 (ns) | PD lag, DR-6 (ns) |
+|---|---|---|---|---|---|
+| typ | 0 | 76.2-105.7 (three runs) | 3.20 | 1.01 / 0.41 | 5.01 |
+| slow_cold | 0 | 87.1-90.3 | 6.41 | 1.15 / 0.38 | 4.91 |
+| fast_hot | 0 | 79.7-101.6 | 1.74 | 1.04 / 0.35 | 5.00 |
+| sf_cold | 0 | 108.0 | 3.93 | 1.02 / 0.36 | 4.99 |
+| fs_hot | 0 | 98.6 | 2.63 | 0.98 / 0.38 | 4.95 |
+
+A 0.25 ns largest step at typ gave the same checks at 2.2 times the CPU time (the Q hold 0.3 ns
+shorter), and KLU took 81 s against 76 s for Sparse 1.3, so the deck keeps Sparse.
+
+The planted fault tests/faults/le_undelayed_clock.patch (LE from PCLK instead of CKd) was run on
+a scratch copy of the same tree at the five corners: 4 failed checks at typ, slow_cold and
+fs_hot (the old row's read wordline rises to 438 mV at typ in the write after a read, LE pulses
+about 1.7 ns to 526 mV in a write, and two read wordlines reach 687-703 mV), 5 at fast_hot and
+sf_cold, where Q also rises to 712-731 mV after the read of 0s.
+
+Bench failures met while it was built:
+
+- benchwave.load interleaves two columns of one name without a word (seen with v(pclk) saved
+  twice in a scratch deck), and it accepts nan and inf, against which a comparison passes.
+  modes_post.py checks each column's length, rejects non-finite values and a time column that
+  does not rise, and checks VDD against SIGNOFF_VDD and each CLK edge against its nominal time.
+  Run on sixteen broken files (missing, empty, short, cut, nan, inf, a dropped or repeated
+  column, reversed time, no CLK, PD or Q), it exited non-zero or gave failures > 0 on each.
+- The sequencer's asleep_n node now starts at 0 from .ic, as in the seqpd bench, so no run
+  starts from the latch's metastable point.
+
+Seen in the waveforms, not failures:
+
+- When PD ends an access, CLAMP rises before the wordline has fallen through VDDP/2: 1.4 ns
+  before the write wordline and 2.3 ns before the read wordline at slow_cold, about 0.8 ns at
+  sf_cold. The wordlines fall 8 to 14 ns after the CLK fall, behind LE, while CLAMP comes 3 to
+  11 ns after it. The cell was written tens of ns before and LE has closed, so the only cost is
+  a short fight between the wordline driver's pull-up and the clamp.
+- In an idle cycle PCB rises for about 1 ns to 0.53 V at typ: the CK & CE term sees the
+  previous cycle's registered CE until the register updates. RBL stays precharged and no
+  wordline rises.
