@@ -605,7 +605,8 @@ cycles: writes before READY after each of three wakes, PD rising 1 ns before the
 accepted write and 0.3 ns before that of an accepted read, PD rising 5 ns after the CLK rise of
 a write, and a read of 0s followed by a write and an idle cycle. Every run at 0.7 V gave 0
 failed checks (`signoff sim build/h-modes/ankerbit.toml modes`, a private copy of the
-configuration, on the working tree after commit 9367d03, one or two corners at a time on a
+configuration, on the working tree of this round before the bench was committed, with the routed
+sequencer of commit 3f47bd7, one or two corners at a time on a
 loaded machine):
 
 | corner | failures | cpu_s | Q hold after the case 2 read (ns) | PD lead, case 1 / case 2 (ns) | PD lag, DR-6 (ns) |
