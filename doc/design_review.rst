@@ -87,10 +87,11 @@ Review of the plan (DR-1 to DR-15)
      - handled
    * - DR-10
      - QC buffered by the flow
-     - each QC lands only on its isolation AND in the synthesised netlist; the routed-netlist
-       check and pdcur with QC at half the supply come with the flow (pending:
-       pdcur-qc-half)
-     - open
+     - each QC lands only on its isolation AND; make flow (also in CI) checks on the routed
+       database that each QC has exactly that one load (flow/check_routed.tcl); a recorded
+       pdcur run at typ, 0.8 V with every QC held at half the supply: ipd 5.11 against
+       5.11 nA, 11.4 pA more in the quiet windows (design notes: QC at half the supply)
+     - handled
    * - DR-11
      - header drop not in the budgets
      - CI, column bench runs the periphery at VDD - 50 mV; macro bench prints vddp_min_mv

@@ -647,3 +647,40 @@ Seen in the waveforms, not failures:
 - In an idle cycle PCB rises for about 1 ns to 0.53 V at typ: the CK & CE term sees the
   previous cycle's registered CE until the register updates. RBL stays precharged and no
   wordline rises.
+
+### pdcur: a metastable array, and QC at half the supply (DR-10)
+
+The pdcur deck as committed before this change (`signoff sim signoff/ankerbit.toml pdcur
+--corner typ`, 0.8 V, on the working tree of commit 3f47bd7) stopped on 'timestep too small' at
+253 ns at node xpclk.net1 and measured nothing. Its operating point had needed dynamic gmin
+stepping and ended with all 256 cells at q = qb = 0.3885 V although each was set by .nodeset,
+and VDD drew 50.7 uA of crowbar current through the array. A scratch copy stopped at the same
+time to six digits. With the same values given by .ic instead (the sequencer's two .nodeset
+values kept), the deck ran the whole 6 us at a 5 ns and at a 2 ns largest step. The cause of
+the stop is therefore taken to be the metastable array rather than the pin buffer, though that
+was not proven. Since the last CI run that passed pdcur (commit e5cd1ed), the sequencer's set term
+changed (R9) and the routed netlist replaced the synthesised one; which change sent the
+operating point into gmin stepping was not traced. Fix: bench/gen_macro.py holds every cell by .ic while the
+operating point is found.
+
+DR-10 asks that a QC floating near mid-rail in power-down costs no crowbar current. Scratch
+copies of the same run folder at typ, 0.8 V (one thread each, 3 to 5 other ngspice runs on the
+machine), with the .ic start above; in the QC-half runs the sixteen latch outputs are renamed
+and a source of vdd/2 drives each of the sequencer's QC inputs, so the latches' own current
+does not enter the VDD figure:
+
+| run | largest step | ipd_na | vddp_mv | q_clk_fc | cpu_s |
+|---|---|---|---|---|---|
+| unchanged | 5 ns | 5.11 | 25.1 | -0.008 | 915.1 |
+| every QC at vdd/2 | 5 ns | 5.11 | 24.6 | -0.010 | 958.4 |
+| unchanged | 2 ns | 5.11 | 25.1 | -0.008 | 1042.8 |
+| every QC at vdd/2 | 2 ns | 5.12 | 24.6 | -0.009 | 1103.5 |
+
+The median current of the quiet CLK-low windows rises from 5.1955 to 5.2069 nA (5 ns step) and
+from 5.1954 to 5.2067 nA (2 ns): QC at half the supply adds 11.4 pA. Each QC's one load in the
+routed netlist is the A input of an and2_1 whose B input (READY) is 0 in power-down, so its
+output stays at 0 and only the input stack's leakage changes. A DC sweep of one and2_1 with
+B = 0 gives +0.66 pA from A = 0.013 V to 0.4 V, 10.5 pA for sixteen, and the two operating
+points differ by the same 10.5 pA. With the sources on QC and the latches still attached, each
+source pushed 23 nA into its latch and raised VDDP to 282 mV, so that arrangement measures the
+latches, not the isolation gates.
