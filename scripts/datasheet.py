@@ -111,8 +111,8 @@ def timing_table(run):
     """Access, Q hold and wake figures of the run"""
     values = read_values(run, "ankerbit")
     lines = []
-    for row, label, bench in (("read_access", "Access, CLK rise to Q", "column bench"),
-                              ("wakeup", "Wake, PD fall to READY", "macro bench")):
+    for row, label, bench in (("read_access", "Access t_acc, CLK rise to Q", "column bench"),
+                              ("wakeup", "Wake t_wake, PD fall to READY", "macro bench")):
         found = {c: max(v) for c, v in values.get(row, {}).items()}
         if not found:
             fail(f"row {row} has no figure in the run")
@@ -120,7 +120,7 @@ def timing_table(run):
         lines.append(f"| {label} | {found[corner]:.1f} ns at most ({corner}) | {bench} |")
     holds = {c: printed(run_folder(run, "seqpd", c, at_vdd=False), "q_hold_ns") for c in CORNERS}
     corner = min(holds, key=holds.get)
-    lines.append(f"| Q hold after the CLK fall that clears it | {holds[corner]:.2f} ns at least "
+    lines.append(f"| Q hold t_qh after the CLK fall that clears Q | {holds[corner]:.2f} ns at least "
                  f"({corner}) | seqpd bench |")
     return "\n".join(lines)
 
@@ -187,21 +187,28 @@ def plot_butterfly(run, out):
 
 
 def plot_wake(run, out):
-    """Wake from power-down at slow_cold: PD, VDDP, CLAMP, READY and the supply current"""
+    """Wake from power-down at slow_cold: CLK, PD, VDDP, CLAMP, READY and the supply current"""
     folder = run_folder(run, "macro", "slow_cold", at_vdd=False)
     time, wave = benchwave.load(WHO, str(folder / "mac2.txt"))
-    keep = [i for i, t in enumerate(time) if t <= 600e-9]
+
+    # Skip the bench's start from its seeded random levels
+    keep = [i for i, t in enumerate(time) if 100e-9 <= t <= 500e-9]
     ns = [time[i] * 1e9 for i in keep]
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
-    for name, label in (("v(clk)", "CLK"), ("v(pd)", "PD"), ("v(xdut.vddp)", "VDDP"),
-                        ("v(xdut.clamp)", "CLAMP"), ("v(ready)", "READY")):
-        top.plot(ns, [wave[name][i] for i in keep], label=label, lw=0.9)
-    top.set_ylabel("V")
-    top.legend(fontsize=7, ncol=5, loc="upper right")
-    top.set_title("Wake from power-down, slow_cold, 0.7 V (macro bench, phase 2)")
-    bottom.plot(ns, [-wave["i(vvdd)"][i] * 1e6 for i in keep], color="black", lw=0.8)
-    bottom.set_ylabel("I(VDD) (uA)")
-    bottom.set_xlabel("time (ns)")
+    traces = (("v(clk)", "CLK"), ("v(pd)", "PD"), ("v(xdut.vddp)", "VDDP"),
+              ("v(xdut.clamp)", "CLAMP"), ("v(ready)", "READY"))
+    fig, axes = plt.subplots(len(traces) + 1, 1, figsize=(6, 5.4), dpi=100, sharex=True,
+                             gridspec_kw={"height_ratios": [1] * len(traces) + [2]})
+    for ax, (name, label) in zip(axes, traces):
+        ax.plot(ns, [wave[name][i] for i in keep], lw=0.9)
+        ax.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
+        ax.set_ylim(-0.1, 0.8)
+        ax.set_yticks([0, 0.7])
+        ax.tick_params(labelsize=7)
+    axes[0].set_title("Wake from power-down, slow_cold, 0.7 V (macro bench, phase 2)", fontsize=9)
+    axes[-1].plot(ns, [-wave["i(vvdd)"][i] * 1e6 for i in keep], color="black", lw=0.8)
+    axes[-1].set_ylabel("I(VDD)\n(uA)", rotation=0, ha="right", va="center", fontsize=8)
+    axes[-1].tick_params(labelsize=7)
+    axes[-1].set_xlabel("time (ns)")
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)

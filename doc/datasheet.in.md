@@ -50,7 +50,8 @@ Power-down and wake follow the power-down pin alone:
 PD      ‾‾‾‾‾‾‾\____________________________________________/‾‾‾‾‾‾‾‾‾‾
 CLK     _/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾
 READY   ___________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
-               |<------ t_wake ----->|first access at the next rise  | Q cleared
+               |<------ t_wake ----->|first access at the next rise
+                                                          t_qh after this CLK fall, Q is 0
 ```
 
 A PD rise takes effect at the next CLK fall, so an access that READY accepted is finished
@@ -64,8 +65,8 @@ carried out. Q is 0 until the first read after a wake.
 
 | Parameter | Figure | Source |
 |---|---|---|
-| Setup of CE, WE, A, D to the CLK rise | 0 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
-| Hold of CE, WE, A, D after the CLK rise | 1.8 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
+| Setup of CE, WE, A, D to the CLK rise (setup) | 0 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
+| Hold of CE, WE, A, D after the CLK rise (hold) | 1.8 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
 @TIMING@
 
 ## Operating range
@@ -148,8 +149,8 @@ The drawn column (make layout):
 
 - No feedback amplifier or self-biased block exists, so stability and start-up have nothing to
   show.
-- The kit's stock OpenROAD flow's own LVS fails as installed, and no LVS of the routed
-  sequencer is made. The benches simulate its routed netlist as kit-cell SPICE.
+- The kit's stock OpenROAD flow runs no LVS on this platform as installed (its `make lvs`
+  reports "LVS not supported on this platform"), so the routed sequencer has no LVS. The benches simulate its routed netlist as kit-cell SPICE.
 - The periphery is not drawn, so its wiring is estimated in the column bench and absent in the
   macro bench.
 - The kit's Liberty covers about 1.2 V only. The flow's slack is taken there, and the

@@ -547,16 +547,19 @@ outputs, DONT_BUFFER_PORTS = 1 and the 24 explicit kit cells and their nets dont
 - The platform's tracks miss the cells' grid. flow/tracks.tcl sets 0.48 x 0.42 um pitches on
   Metal1 to Metal5 and flow/fastroute.tcl a layer adjustment of 0.3, as the tool's notes give.
 
-Result (make flow in /work/main at commit 3f47bd7, 50 s wall, 25 s of flow CPU by its stage
-logs): 0 detailed-routing violations; worst slack with the derate: setup 0.7835 ns and hold
-0.1350 ns at the slow corner, setup 0.9127 ns and hold 0.0558 ns at the fast corner. The hold
-slack at the fast corner is below the flow's 0.1 ns HOLD_SLACK_MARGIN but positive, and the
-flow added no buffer: the routed netlist has the same 30 cells as the synthesised one. Its
-check (flow/check_routed.tcl, run by make flow on the routed database) found CLK on u_cks_gate,
-u_pclk_gate and u_rst only (DR-9) and each QC on its one isolation gate (DR-10). The benches
-simulate this routed netlist (build/flow/ankerbit_seq.spice); with it the logic bench gave 0
-failures in 1,246 checks, the reset test 0 unknowns in 38 checks, and the model bench at typ an
-error of 0.86 %, all as with the synthesised netlist.
+Result (make flow on the working tree that became commit 3f47bd7, 50 s wall, 25 s of flow CPU
+by its stage logs; run [CI] gave the same figures): 0 detailed-routing violations; worst slack
+with the derate: setup 0.7835 ns and hold 0.1350 ns at the slow corner, setup 0.9127 ns and
+hold 0.0558 ns at the fast corner. The hold slack at the fast corner is below the flow's 0.1 ns
+HOLD_SLACK_MARGIN but positive, and the flow added no buffer: the routed netlist has the same
+30 cells as the synthesised one. The routed-netlist check (flow/check_routed.tcl, run by make
+flow on the routed database) found CLK on u_cks_gate, u_pclk_gate and u_rst only (DR-9) and
+each QC on its one isolation gate (DR-10). The benches simulate this routed netlist
+(build/flow/ankerbit_seq.spice); with it the logic bench gave 0 failures in 1,246 checks, the
+reset test 0 unknowns in 38 checks, and the model bench at typ an error of 0.86 %, all as with
+the synthesised netlist. The stock flow's `make lvs`, run once on the same build, exited 0
+after writing only "LVS not supported on this platform" into 6_lvs.lvsdb, so the routed
+sequencer has no LVS.
 
 ### Model and its bench
 
