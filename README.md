@@ -103,7 +103,7 @@ Other figures of run [CI]:
 | least VDDP while READY = 1 | 673.1 mV (fs_hot, VDD - 26.9 mV) | macro bench |
 | wake current peak and charge | 308.1 uA and 1.66 pC (fast_hot) | macro bench |
 | power-down charge per CLK period | -0.008 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
-| sense trip | 323.5 mV (slow_cold) to 361.4 mV (sf_cold) | column bench |
+| sense trip at 0.7 V | 295.6 mV (fs_hot) to 361.4 mV (sf_cold) | column bench |
 | write of a cell | 2.39 ns (slow_cold), 1.57 ns (sf_cold) | column bench |
 | cell write margin (DC) | 66.9 mV (sf_cold) | snm bench |
 
