@@ -8,9 +8,9 @@ the item of signoff/pending that keeps it open. Tests named "CI" are run by ``ma
 results are recorded under results/. Figures name the run that made them (the README's
 results table names the runs).
 
-Sources: "ankerbit -- design review of the plan" (findings DR-1 to DR-15 and, in its section
-"After the first cut", R1 to R10) and the second review of the plan (cases 1 and 2, filed as
-an issue).
+Sources: "ankerbit -- design review of the plan" (findings DR-1 to DR-15, in its section
+"After the first cut" R1 to R10, and in its section "Third review" R11 to R19) and the second
+review of the plan (cases 1 and 2, filed as an issue).
 
 Review of the plan (DR-1 to DR-15)
 ==================================
@@ -228,3 +228,64 @@ Review of the first cut (R1 to R10)
      - each deck's largest step set from measured failures (tables in the design notes); CI
        prints each bench's cpu_s
      - handled
+
+Third review (R11 to R19)
+=========================
+
+None of these is handled yet. Each stays open under the item of signoff/pending named beside
+it, and the repairs are planned in the order the issues give: R12 to R14 and R16 to R19 with the
+CI run-time and bench work, R11 and R15 with the circuit work after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - R
+     - failing case, in short
+     - test or run that is to show it handled
+     - state
+   * - R11
+     - the self-timed delay covers only 0.85 times the select path at slow_cold
+     - column bench to print CKd - PCLK against PCLK to the new SEL, and the least gap from the
+       old row's SEL to WREN and RDEN, held by a project row (pending: select-race)
+     - open
+   * - R12
+     - the column's write check cannot see a write into the previously addressed row
+     - alternating data, all-bit address changes, stray wordlines counted as write failures,
+       and a planted fault that holds the old select (pending: column-write-check)
+     - open
+   * - R13
+     - m= on the project's own subcircuits in the column bench
+     - repeated instances or kit-device loads, compared side by side with fifteen instances
+       (pending: column-bench-m)
+     - open
+   * - R14
+     - WREN in the column bench drives one write driver, not sixteen
+     - the fifteen loads and the wire, write_ns and CLK fall to PCB against the macro
+       (pending: column-wren-load)
+     - open
+   * - R15
+     - writes of a 1 fail at sf_cold under mismatch
+     - a stronger write, make mc at sf_cold, a project row on write_margin_mv (pending:
+       mc-sf-cold-write)
+     - open
+   * - R16
+     - the post scripts and benchwave.py have no tests
+     - tests on synthetic waveform files under tests/cases/, run by make check (pending:
+       post-script-tests)
+     - open
+   * - R17
+     - CI far over its 30-minute aim
+     - the levers measured side by side, the README's run time (pending: ci-time; the last CI
+       run took 56 minutes)
+     - open
+   * - R18
+     - the length-sweep record holds one length of eight
+     - make lsweep rerun with every length and its plot (pending: lsweep-record)
+     - open
+   * - R19
+     - the macro deck's supplies have no initial condition under uic, so VDDP starts well above
+       the state each phase claims
+     - every supply and pin node given its t = 0 value, VDDP at each PD release printed and
+       held by a project row (pending: macro-supply-ic)
+     - open

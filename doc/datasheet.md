@@ -166,7 +166,10 @@ The read-access length sweep (make lsweep, results/lsweep.csv):
 
 ![length sweep](lsweep.png)
 
-The wake from power-down at slow_cold (macro bench, phase 2):
+The wake from power-down at slow_cold (macro bench, phase 2). Note that the bench's VDDP
+starts at about 108 mV here, not at its 15.65 mV power-down level, because the deck gives its
+supplies no initial state (review finding R19, open), so the trickle charge starts higher than
+it will on silicon.
 
 ![wake](wake_slow_cold.png)
 

@@ -568,9 +568,14 @@ decoder, the self-timed delay to RDEN (the later of the select and the self-time
 the wordline), wordline rise, RBL discharge C·ΔV/I from VDDP to the sense trip, sense, latch and
 isolation. The wake is the sequencer's cycles (its RTL on the kit's cell models) plus the
 trickle finger's charge time C·ΔV/I of VDDP, and the power-down current is the sum of array,
-header, clamp and sequencer leakage. bench/model_fit.py fits each parameter at the corner from
-three block decks (model_stack.sp, model_blocks.sp, model_ref.sp), runs the model in Icarus and
-compares its access with the transistor read of a column slice at the same corner.
+header, clamp and sequencer leakage. bench/model_fit.py fits the timing and current parameters
+at the corner from three block decks (model_stack.sp, model_blocks.sp, model_ref.sp), runs the
+model in Icarus and compares its access with the transistor read of a column slice at the same
+corner. Three parameters are not fitted and keep the values in the model's source at every
+corner: the cell's write time after WWL rises (1.0 ns), the periphery capacitance on VDDP
+(1.5 pF, an estimate) and VDDP's power-down level (26 mV, the typ level of the macro deck). None
+enters the access time. The last two set the trickle charge time (about 39 ns at typ), which
+ends well before the clamp release, so the model's wake is set by the sequencer's cycles.
 
 | corner | model access (ns) | transistor access (ns) | error (%) | model wake (ns) | model ipd (nA) | cpu_s |
 |---|---|---|---|---|---|---|
