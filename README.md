@@ -13,7 +13,9 @@ carries more read current up to about 0.5 um (1.86 uA at 0.13 um, 3.12 uA at 0.2
 slow_cold). The longer device therefore buys read access time and costs read-1 margin, the
 opposite of the 65 nm paper's trade. make lsweep measured it (results/lsweep.csv,
 doc/lsweep.png), and its rule, the shortest length that keeps 10 % of the 30 ns access limit in
-hand at slow_cold, gives 0.25 um (design notes: read-access length).
+hand at slow_cold, gives 0.25 um (design notes: read-access length). Note that the committed
+record holds only the 0.13 um row, so the figures above at other lengths have no committed run
+behind them until make lsweep is rerun (signoff/pending, lsweep-record).
 
 The bitcell and one full column (sixteen cells, the RBL precharge and the sense) are drawn in a
 short klayout.db script and pass the kit's DRC and LVS; every bench simulates their extracted
