@@ -127,7 +127,10 @@ so an always-on budget must take it from this table.
 
 Run [CI] took 3,363 s of wall time (56 minutes) on 8 cores, on an otherwise idle machine, and
 21,717 s of CPU time in all (user and system, every process). That is over the specification's
-aim of 30 minutes (signoff/pending, ci-time). CPU time of each bench's analysis, as it prints
+aim of 30 minutes (signoff/pending, ci-time). The last whole CI run, `bash .ci/run` on a clean
+clone of commit fab9b81 (only documents and the pending list changed since 98a5180), again ended
+`SIGNOFF PASS` on each configuration, in 3,467 s of wall time (58 minutes) and 22,109 s of CPU
+time, on the same otherwise idle machine. CPU time of each bench's analysis, as it prints
 cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
