@@ -2,8 +2,10 @@
 #
 #   make typ        the main job: the whole-macro bench at the typical corner (signoff sim)
 #   make check      what CI runs: build from source, the generated decks up to date, the
-#                   layout rule script's tests, then `signoff run` whole on each configuration
-#                   in signoff/, and the pending list
+#                   layout rule script's tests and the post scripts' tests, then `signoff run`
+#                   whole on each configuration in signoff/, and the pending list
+#   make post-test  the bench post scripts on synthetic waveforms (tests/post_tests.py, cases
+#                   written by tests/cases/post/make_cases.py)
 #   make corners    every bench at every corner          -> results/corners.md
 #   make crossings  each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V
 #                                                        -> results/crossings.md
@@ -32,7 +34,7 @@ include flow/Makefile.logic
 include layout/Makefile.layout
 include model/Makefile.model
 
-.PHONY: typ check decks decks-check corners crossings dffsh mc lsweep logic datasheet clean
+.PHONY: typ check decks decks-check post-test corners crossings dffsh mc lsweep logic datasheet clean
 
 typ: flow layout
 	$(SIGNOFF) sim signoff/ankerbit.toml macro --corner typ
@@ -43,6 +45,9 @@ decks:
 # the committed generated decks must equal what their generator writes now
 decks-check:
 	$(PYTHON) bench/gen_macro.py --check
+
+post-test:
+	$(PYTHON) tests/post_tests.py
 
 corners: flow layout
 	$(PYTHON) scripts/records.py corners
@@ -79,7 +84,7 @@ datasheet:
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/datasheet.py --run build/signoff --label "$(DATASHEET_RUN)"
 
-check: flow decks-check layout layout-test
+check: flow decks-check layout layout-test post-test
 	@set -o pipefail; rc=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

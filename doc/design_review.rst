@@ -232,8 +232,8 @@ Review of the first cut (R1 to R10)
 Third review (R11 to R19)
 =========================
 
-None of these is handled yet. Each stays open under the item of signoff/pending named beside
-it, and the repairs are planned in the order the issues give: R12 to R14 and R16 to R19 with the
+R16 is handled. The others stay open, each under the item of signoff/pending named beside it,
+and the repairs are planned in the order the issues give: R12 to R14 and R17 to R19 with the
 CI run-time and bench work, R11 and R15 with the circuit work after it.
 
 .. list-table::
@@ -271,9 +271,11 @@ CI run-time and bench work, R11 and R15 with the circuit work after it.
      - open
    * - R16
      - the post scripts and benchwave.py have no tests
-     - tests on synthetic waveform files under tests/cases/, run by make check (pending:
-       post-script-tests)
-     - open
+     - make post-test (tests/post_tests.py, also in make check): 114 cases on synthetic
+       waveform files (tests/cases/post, written by make_cases.py) with known figures, the worst
+       first and last, missing events, and missing, short and garbled inputs that must fail; the
+       faults found are fixed or listed in tests/cases/post/misses.txt
+     - handled
    * - R17
      - CI far over its 30-minute aim
      - the levers measured side by side, the README's run time (pending: ci-time; the last CI

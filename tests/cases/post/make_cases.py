@@ -1,0 +1,992 @@
+#!/usr/bin/env python3
+"""Synthetic cases of the post-script tests"""
+import os
+import re
+import shutil
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
+BENCH = os.path.join(ROOT, "bench")
+sys.path.insert(0, BENCH)
+
+import column_post  # noqa: E402
+import macro_post  # noqa: E402
+import macro_sched  # noqa: E402
+import modes_post  # noqa: E402
+import pdcur_post  # noqa: E402
+import seqpd_post  # noqa: E402
+import snm_post  # noqa: E402
+
+# Signals are piecewise linear and every figure follows by hand from the breakpoints named
+# beside it. Windows, event times and schedules are taken from the scripts and
+# bench/macro_sched.py, and the column lists from the decks' wrdata lines, so that a rerun
+# follows a change of those.
+NS = 1e-9
+EDGE = 0.2          # ns, every synthetic edge: a crossing of the half level lies 0.1 ns in
+VDD = 1.0
+CASES = {}
+
+
+# piecewise-linear traces and the files written from them
+
+class Trace:
+    """A signal as (time in ns, level) breakpoints, held flat after the last one."""
+
+    def __init__(self, level=0.0):
+        self.points = [(0.0, level)]
+
+    def level(self):
+        return self.points[-1][1]
+
+    def to(self, t, level):
+        """A straight line from the last breakpoint to (t, level)."""
+        if t < self.points[-1][0]:
+            raise ValueError(f"breakpoint at {t} ns before {self.points[-1][0]} ns")
+        self.points.append((t, level))
+        return self
+
+    def hold(self, t):
+        return self.to(t, self.level())
+
+    def edge(self, t, level, width=EDGE):
+        """Hold until t, then ramp to level over width; the midpoint is at t + width / 2."""
+        if level != self.level():
+            self.hold(t).to(t + width, level)
+        return self
+
+    def pulse(self, t0, t1, level, width=EDGE):
+        base = self.level()
+        return self.edge(t0, level, width).edge(t1, base, width)
+
+    def at(self, t):
+        pts = self.points
+        if t <= pts[0][0]:
+            return pts[0][1]
+        for (t0, y0), (t1, y1) in zip(pts, pts[1:]):
+            if t0 <= t <= t1:
+                return y0 if t1 == t0 else y0 + (y1 - y0) * (t - t0) / (t1 - t0)
+        return pts[-1][1]
+
+
+def number(x):
+    text = f"{x:.10g}"
+    return "0" if text in ("0", "-0") else text
+
+
+def wave_text(scale, traces, end, times=None, unit=NS):
+    """A wrdata file (wr_singlescale, wr_vecnames): the union of the breakpoints as rows."""
+    if times is None:
+        times = sorted({t for tr in traces.values() for t, _ in tr.points if t <= end} | {0.0, end})
+    lines = [" ".join([scale] + list(traces))]
+    for t in times:
+        lines.append(" ".join([number(t * unit)] + [number(tr.at(t)) for tr in traces.values()]))
+    return "\n".join(lines) + "\n"
+
+
+def run_log(*seconds, extra=""):
+    text = "Circuit: synthetic\n" + extra
+    for s in seconds:
+        text += f"\nNo. of Data Rows : 100\nTotal analysis time (seconds) = {s}\n"
+    return text
+
+
+def deck_columns(deck, name):
+    """The vectors of a deck's wrdata line for file name (continuation lines joined)."""
+    with open(os.path.join(BENCH, deck)) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0] == "wrdata" and words[1] == name:
+            return [w.lower() for w in words[2:]]
+    raise SystemExit(f"make_cases: no 'wrdata {name}' in bench/{deck}")
+
+
+def ordered(deck, name, traces):
+    """The traces in the deck's column order; a column without a trace of its own stays at 0."""
+    columns = deck_columns(deck, name)
+    unknown = set(traces) - set(columns)
+    if unknown:
+        raise SystemExit(f"make_cases: {name} of bench/{deck} has no {' '.join(sorted(unknown))}")
+    return {c: traces.get(c, Trace()) for c in columns}
+
+
+# garbled copies of a good file
+
+def data_lines(text):
+    return text.splitlines()
+
+
+def garble_field(text, row, column, word="x1.0"):
+    lines = data_lines(text)
+    fields = lines[row].split()
+    fields[column] = word
+    lines[row] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def drop_field(text, row):
+    lines = data_lines(text)
+    lines[row] = " ".join(lines[row].split()[:-1])
+    return "\n".join(lines) + "\n"
+
+
+def drop_column(text, name):
+    lines = data_lines(text)
+    index = lines[0].split().index(name)
+    out = [" ".join(w for i, w in enumerate(line.split()) if i != index) for line in lines]
+    return "\n".join(out) + "\n"
+
+
+def short(text):
+    return "\n".join(data_lines(text)[:2]) + "\n"
+
+
+def add(script, case, note, files, status=0, figures=(), absent=(), command=None):
+    """One case: files {name: text}; figures (name, value, tolerance); status 0 or 'fail'."""
+    CASES[(script, case)] = dict(note=note, files=files, status=status, figures=list(figures),
+                                 absent=list(absent),
+                                 command=command or f"bench/{script}.py")
+
+
+def add_broken(script, name, good, log, row, column, extra=None, command=None, nan=True):
+    """The cases that every script must fail: the file missing, short, and garbled.
+
+    nan: a nan field too, for the scripts with a reader of their own (the others read through
+    benchwave.load, whose nan case is benchwave's own)."""
+    other = dict(extra or {}, **{"run.log": log})
+    cases = [("missing_file", f"{name} is not there", None),
+             ("short_file", f"{name} holds its header and one data line", short(good)),
+             ("garbled_number", f"{name} has a field that is no number in data line {row}",
+              garble_field(good, row, column)),
+             ("garbled_fields", f"{name} has a field too few in data line {row}",
+              drop_field(good, row))]
+    if nan:
+        cases.append(("garbled_nan", f"{name} has nan in data line {row}",
+                      garble_field(good, row, column, "nan")))
+    for case, note, text in cases:
+        files = dict(other) if text is None else dict(other, **{name: text})
+        add(script, case, note, files, "fail", command=command)
+
+
+# bench/benchwave.py, through tests/benchwave_probe.py
+
+def benchwave_cases():
+    command = "tests/benchwave_probe.py"
+    log = run_log(1.25, 2.5)
+
+    def wave(points, end=100.0):
+        tr = Trace(points[0][1])
+        for t, y in points[1:]:
+            tr.to(t, y)
+        return wave_text("time", {"v(a)": tr}, end)
+
+    # one pulse: rise 30-32 ns (crossing 31), fall 70-74 ns (crossing 72); samples every 10 ns
+    pulse = wave([(0, 0), (10, 0), (20, 0), (30, 0), (32, 1), (40, 1), (50, 1), (60, 1), (70, 1),
+                  (74, 0), (80, 0), (90, 0), (100, 0)])
+    # mean over 20-60 ns: 1 V ns on the ramp and 28 V ns on the top, over 40 ns
+    add("benchwave", "pulse", "one pulse: rise crossing at 31 ns, fall at 72 ns; 1.25 + 2.5 s of "
+        "analysis", {"wave.txt": pulse, "run.log": log}, 0, [
+            ("at_v", 0.75, 1e-6), ("rises", 1, 0), ("falls", 1, 0), ("crossings", 2, 0),
+            ("first_rise_ns", 31.0, 1e-3), ("first_fall_ns", 72.0, 1e-3),
+            ("window_n", 6, 0), ("window_max", 1.0, 1e-6), ("window_min", 0.0, 1e-6),
+            ("average", 29 / 40, 1e-6), ("cpu_found", 1, 0), ("cpu_s", 3.75, 1e-4)],
+        command=command)
+
+    # high at the start: fall 20-22 ns (21), rise 50-54 ns (52), fall 80-82 ns (81)
+    dip = wave([(0, 1), (20, 1), (22, 0), (50, 0), (54, 1), (80, 1), (82, 0), (100, 0)])
+    # mean over 20-60 ns: 1 V ns (20-22) + 2 V ns (50-54) + 6 V ns (54-60), over 40 ns
+    add("benchwave", "dip", "fall at 21 ns, rise at 52 ns, fall at 81 ns; window edges inside "
+        "ramps; no run.log", {"wave.txt": dip}, 0, [
+            ("at_v", 0.0, 1e-6), ("rises", 1, 0), ("falls", 2, 0), ("crossings", 3, 0),
+            ("first_rise_ns", 52.0, 1e-3), ("first_fall_ns", 21.0, 1e-3),
+            ("last_fall_ns", 81.0, 1e-3), ("window_n", 4, 0),
+            ("average", 9 / 40, 1e-6), ("cpu_found", 0, 0)], ["cpu_s"], command=command)
+
+    # crossings outside the span 10-90 ns are left out, though their segments reach into it:
+    # rise 6-12 ns (crossing at 9), fall 88-96 ns (crossing at 92)
+    outside = wave([(0, 0), (6, 0), (12, 1), (88, 1), (96, 0), (100, 0)])
+    add("benchwave", "outside_span", "rise at 9 ns and fall at 92 ns, both outside 10-90 ns but on "
+        "segments that reach into it", {"wave.txt": outside, "run.log": log}, 0, [
+            ("rises", 0, 0), ("falls", 0, 0), ("crossings", 0, 0), ("average", 1.0, 1e-6)],
+        ["first_rise_ns", "first_fall_ns"], command=command)
+
+    # the run ends at 28 ns, before the probe's time point and window
+    add("benchwave", "run_too_short", "the run ends at 28 ns: at() and average() outside the run",
+        {"wave.txt": wave([(0, 0), (10, 0), (28, 1)], end=28.0), "run.log": log}, "fail",
+        command=command)
+
+    # the time column goes back once: at() would bisect on an unsorted scale
+    back = data_lines(pulse)
+    back[5], back[6] = back[6], back[5]
+    add("benchwave", "time_backwards", "two data lines swapped, so time goes back at 40 ns",
+        {"wave.txt": "\n".join(back) + "\n", "run.log": log}, "fail", command=command)
+
+    add("benchwave", "missing_column", "wave.txt without v(a)",
+        {"wave.txt": drop_column(pulse, "v(a)"), "run.log": log}, "fail", command=command)
+    add("benchwave", "header_only", "wave.txt holds its header alone",
+        {"wave.txt": "time v(a)\n", "run.log": log}, "fail", command=command)
+    add("benchwave", "empty_file", "wave.txt is empty",
+        {"wave.txt": "", "run.log": log}, "fail", command=command)
+    add("benchwave", "garbled_log", "run.log's analysis time is no number",
+        {"wave.txt": pulse, "run.log": "Total analysis time (seconds) = 1.2.5\n"}, "fail",
+        command=command)
+    add_broken("benchwave", "wave.txt", pulse, log, 3, 1, command=command)
+
+
+# bench/snm_post.py
+
+SNM_POINTS = 200
+
+
+def snm_sweep(marks):
+    """Sweep points 0..1: SNM_POINTS even steps plus a pair 1e-6 either side of each mark."""
+    xs = {i / SNM_POINTS for i in range(SNM_POINTS + 1)}
+    for m in marks:
+        xs |= {m - 1e-6, m + 1e-6}
+    return sorted(xs)
+
+
+def snm_text(vdd, trip_a, trip_b, flip_wbl, start_q=1):
+    """Butterfly of two ideal inverters that switch at trip_a (QB side) and trip_b (Q side),
+    each across 2 uV of the sweep; the write copy flips where WBL passes flip_wbl."""
+    marks = [trip_a / vdd, trip_b / vdd]
+    x_flip = None if flip_wbl is None else (1 - flip_wbl / vdd) / 1.1
+    if x_flip is not None:
+        marks.append(x_flip)
+    xs = snm_sweep(marks)
+
+    def inverter(v, trip):
+        lo, hi = trip - 1e-6 * vdd, trip + 1e-6 * vdd
+        if v <= lo:
+            return vdd
+        if v >= hi:
+            return 0.0
+        return vdd * (hi - v) / (hi - lo)
+
+    rows = [" ".join(["v-sweep"] + snm_post.COLS)]
+    for x in xs:
+        q = x * vdd
+        wbl = vdd * (1 - 1.1 * x)
+        if x_flip is None or x <= x_flip - 1e-6:
+            qw, qbw = vdd * start_q, vdd * (1 - start_q)
+        elif x >= x_flip + 1e-6:
+            qw, qbw = 0.0, vdd
+        else:
+            f = (x - x_flip + 1e-6) / 2e-6
+            qw, qbw = vdd * (1 - f), vdd * f
+        values = [x, q, inverter(q, trip_a), inverter(q, trip_b), q, wbl, qw, qbw]
+        rows.append(" ".join(number(v) for v in values))
+    return "\n".join(rows) + "\n"
+
+
+def snm_cases():
+    log = run_log(0.42)
+    vdd = 1.2
+    # the lobes of two ideal inverters are rectangles: Q = 0 lobe trip_a wide and vdd - trip_b
+    # high, Q = 1 lobe vdd - trip_a wide and trip_b high; the largest square is the shorter side
+    good = snm_text(vdd, 0.5, 0.8, 0.15)
+    add("snm_post", "lobe1_worst", "trips 0.5 and 0.8 V at 1.2 V: lobes 400 and 700 mV; flip at "
+        "WBL = 150 mV", {"snm.dat": good, "run.log": log}, 0, [
+            ("snm_lobe1_mv", 400.0, 0.05), ("snm_lobe2_mv", 700.0, 0.05), ("hold_mv", 400.0, 0.05),
+            ("write_margin_mv", 150.0, 0.05), ("cpu_s", 0.42, 1e-6)])
+    add("snm_post", "lobe2_worst", "trips 0.8 and 0.5 V: lobes 700 and 400 mV; flip at WBL = "
+        "-60 mV (assist needed)", {"snm.dat": snm_text(vdd, 0.8, 0.5, -0.06), "run.log": log}, 0, [
+            ("snm_lobe1_mv", 700.0, 0.05), ("snm_lobe2_mv", 400.0, 0.05), ("hold_mv", 400.0, 0.05),
+            ("write_margin_mv", -60.0, 0.05)])
+    add("snm_post", "tall_lobes", "trips 0.3 and 0.2 V: lobe 1 300 x 1000 mV, lobe 2 900 x 200 mV",
+        {"snm.dat": snm_text(vdd, 0.3, 0.2, 0.35), "run.log": log}, 0, [
+            ("snm_lobe1_mv", 300.0, 0.05), ("snm_lobe2_mv", 200.0, 0.05), ("hold_mv", 200.0, 0.05),
+            ("write_margin_mv", 350.0, 0.05)])
+    add("snm_post", "no_write", "the write copy never flips: no write_margin_mv, the hold figures "
+        "stand", {"snm.dat": snm_text(vdd, 0.5, 0.8, None), "run.log": log}, 0, [
+            ("hold_mv", 400.0, 0.05)], ["write_margin_mv"])
+    add("snm_post", "write_copy_at_zero", "the write copy starts holding Q = 0",
+        {"snm.dat": snm_text(vdd, 0.5, 0.8, None, start_q=0), "run.log": log}, "fail")
+    add("snm_post", "ngspice_error", "run.log holds 'Error: ...' from ngspice",
+        {"snm.dat": good, "run.log": "Error: no such vector v(qw)\n" + log}, "fail")
+    add("snm_post", "no_log", "no run.log: no cpu_s", {"snm.dat": good}, "fail")
+    add("snm_post", "missing_column", "snm.dat without v(qbw)",
+        {"snm.dat": drop_column(good, "v(qbw)"), "run.log": log}, "fail")
+    add_broken("snm_post", "snm.dat", good, log, 50, 3)
+
+
+# bench/pdcur_post.py: CLK rises at 50 + 100k ns, falls at 100k ns
+
+def pdcur_wave(i_low, i_high, slope_mv_us, end_ns=None, spike=None, outside=1e-6):
+    """VDD current i_low in the CLK low phase and i_high over 51-99 ns of each period (1 ns
+    ramps); outside the window T0..T1 (before T0 - 50 ns and after T1) it is 'outside' amps.
+    VDDP is 200 mV plus slope_mv_us from T0. spike: (period, amps) added in one quiet window."""
+    t0, t1 = pdcur_post.T0 / NS, pdcur_post.T1 / NS
+    end = t1 if end_ns is None else end_ns
+    clk, cur, vddp, sleep = Trace(), Trace(-outside), Trace(0.2), Trace(0.8)
+    k = 0
+    while 100 * k < end:
+        base = 100 * k
+        clk.edge(base + 50 - EDGE / 2, VDD).edge(base + 100 - EDGE / 2, 0.0)
+        k += 1
+    cur.hold(t0 - 60).to(t0 - 50, -i_low)
+    k = int(round(t0 / 100)) - 1
+    while 100 * k + 100 <= t1:
+        base = 100 * k
+        if spike and spike[0] == k:
+            cur.hold(base + 20).to(base + 22.5, -(i_low + spike[1])).to(base + 25, -i_low)
+        cur.hold(base + 50).to(base + 51, -i_high).hold(base + 99).to(base + 100, -i_low)
+        k += 1
+    cur.hold(t1).to(t1 + 10, -outside)
+    vddp.hold(t0).to(t1, 0.2 + slope_mv_us * 1e-3 * (t1 - t0) / 1000)
+    traces = {"v(clk)": clk, "v(xdut.vddp)": vddp, "i(vvdd)": cur, "v(xdut.sleep_t)": sleep}
+    return wave_text("time", ordered("pdcur.sp", "pd_tran.txt", traces), end)
+
+
+def pdcur_cases():
+    log = run_log(864.2)
+    t0, t1 = pdcur_post.T0 / NS, pdcur_post.T1 / NS
+    periods = (t1 - t0) / 100
+    # per period: 5 nA throughout, 20 nA more for 48 ns plus two 1 ns ramps (49 ns in all)
+    extra = 20e-9 * 49 / 100
+    ipd = 5e-9 + extra
+    vddp_end = 200 + 0.1 * (t1 - 50 - t0) / 1000        # mV, VDDP at T1 - 50 ns
+    good = pdcur_wave(5e-9, 25e-9, 0.1)
+    add("pdcur_post", "settled", f"5 nA in CLK low, 25 nA in CLK high, {periods:.0f} periods; "
+        "1 uA outside the window; VDDP rises 0.1 mV/us", {"pd_tran.txt": good, "run.log": log}, 0, [
+            ("ipd_na", ipd * 1e9, 0.005), ("q_clk_fc", extra * 100e-9 * 1e15, 0.0005),
+            ("vddp_mv", vddp_end, 0.05), ("vddp_slope_mv_per_us", 0.1, 5e-5),
+            ("asleep_v", 0.8, 5e-4), ("cpu_s", 864.2, 0.05)])
+    add("pdcur_post", "falling_vddp", "VDDP falls 0.15 mV/us: the slope keeps its sign",
+        {"pd_tran.txt": pdcur_wave(5e-9, 25e-9, -0.15), "run.log": log}, 0, [
+            ("vddp_slope_mv_per_us", -0.15, 5e-5), ("ipd_na", ipd * 1e9, 0.005)])
+    # one quiet window with a 5 ns triangle of 100 nA: the median of the quiet windows ignores
+    # it, the mean current takes 0.25 fC more over the window
+    spike = 0.25e-15 / ((t1 - t0) * NS)
+    first = int(round(t0 / 100))
+    last = int(round(t1 / 100)) - 1
+    for name, k in (("spike_first", first), ("spike_last", last)):
+        add("pdcur_post", name, f"a 100 nA, 5 ns spike in the quiet window of period {k}",
+            {"pd_tran.txt": pdcur_wave(5e-9, 25e-9, 0.1, spike=(k, 100e-9)), "run.log": log}, 0, [
+                ("ipd_na", (ipd + spike) * 1e9, 0.005),
+                ("q_clk_fc", (extra + spike) * 100e-9 * 1e15, 0.0005)])
+    add("pdcur_post", "moving_vddp", "VDDP rises 0.3 mV/us: no settled current",
+        {"pd_tran.txt": pdcur_wave(5e-9, 25e-9, 0.3), "run.log": log}, "fail", [], ["ipd_na"])
+    add("pdcur_post", "sinking_vddp", "VDDP falls 0.3 mV/us: no settled current",
+        {"pd_tran.txt": pdcur_wave(5e-9, 25e-9, -0.3), "run.log": log}, "fail", [], ["ipd_na"])
+    add("pdcur_post", "run_too_short", f"the run ends at {t1 - 500:.0f} ns, before T1",
+        {"pd_tran.txt": pdcur_wave(5e-9, 25e-9, 0.1, end_ns=t1 - 500), "run.log": log}, "fail")
+    add("pdcur_post", "no_log", "no run.log: no cpu_s", {"pd_tran.txt": good}, "fail")
+    add("pdcur_post", "missing_column", "pd_tran.txt without i(vvdd)",
+        {"pd_tran.txt": drop_column(good, "i(vvdd)"), "run.log": log}, "fail")
+    add_broken("pdcur_post", "pd_tran.txt", good, log, 40, 3, nan=False)
+
+
+# bench/seqpd_post.py: CLK rises at 50 + 100k ns, falls at 100k ns
+
+SEQPD_END = 3850.0
+
+
+def seqpd_wave(pd_delay, ready_at, q_fall=2.5, clamp_early=(), main_early=(), pclk_short=(),
+               clamp_fall=(), clk_missing=None, q_stays=False):
+    """CLK pin edges 0.5 ns after the nominal ones; PD pin rise crossing pd_delay[i] ns after
+    event i's nominal rise; READY high at the events in ready_at; Q0 falls q_fall ns after the
+    CLK fall of the last event. clamp_early, main_early, pclk_short: events cut short by CLAMP
+    or SLEEP_M rising or PCLK falling mid-access; clamp_fall: events where CLAMP, high before,
+    falls mid-access."""
+    clk, pd, pclk, ready, clamp, sleep_m, sleep_t, q0 = (Trace() for _ in range(8))
+    pd = Trace(VDD)
+    k = 0
+    while 50 + 100 * k < SEQPD_END:
+        if k != clk_missing:
+            clk.edge(50 + 100 * k + 0.4, VDD)
+        clk.edge(100 + 100 * k + 0.4, 0.0)
+        k += 1
+    pd.edge(152, 0.0)
+    last = len(seqpd_post.EVENTS) - 1
+    for i, (pd_rise, tk) in enumerate(seqpd_post.EVENTS):
+        up = i in ready_at
+        ready.edge(tk - 60, VDD if up else 0.0)
+        if i in clamp_fall:
+            clamp.edge(tk - 40, VDD)
+        if up:
+            pclk.edge(tk + 1, VDD)
+            if i in pclk_short:
+                pclk.edge(tk + 30, 0.0)
+            else:
+                pclk.edge(tk + 51, 0.0)
+        if i in clamp_early:
+            clamp.edge(tk + 20, VDD)
+        if i in main_early:
+            sleep_m.edge(tk + 25, VDD)
+        if i in clamp_fall:
+            clamp.edge(tk + 20, 0.0)
+        pd.edge(pd_rise + pd_delay[i] - EDGE / 2, VDD)
+        if i == last:
+            q0.edge(tk + 10, VDD)
+            if not q_stays:
+                q0.edge(tk + 50.5 + q_fall - EDGE / 2, 0.0)
+            break
+        clamp.edge(tk + 60, VDD)
+        sleep_m.edge(tk + 61, VDD)
+        ready.edge(tk + 62, 0.0)
+        pd.edge(tk + 90, 0.0)
+        clamp.edge(tk + 130, 0.0)
+        sleep_m.edge(tk + 131, 0.0)
+    traces = {"v(clk)": clk, "v(pd)": pd, "v(pclk)": pclk, "v(ready)": ready, "v(clamp)": clamp,
+              "v(sleep_m)": sleep_m, "v(sleep_t)": sleep_t, "v(q0)": q0}
+    return wave_text("time", ordered("seqpd.sp", "seqpd.txt", traces), SEQPD_END)
+
+
+def seqpd_cases():
+    log = run_log(11.5)
+    events = seqpd_post.EVENTS
+    before = [i for i, (p, tk) in enumerate(events) if p < tk]
+    # the CLK pin crosses 0.5 ns after tk, the PD pin pd_delay after its nominal rise
+    def offsets(delay):
+        return [tk + 0.5 - (p + delay[i]) for i, (p, tk) in enumerate(events) if i in before]
+
+    delay = [0.3] * len(events)
+    all_ready = range(len(events))
+    good = seqpd_wave(delay, all_ready)
+    found = offsets(delay)
+    add("seqpd_post", "all_accepted", "every event accepted, none cut; PD pin 0.3 ns behind its "
+        "source, CLK pin 0.5 ns; Q0 falls 2.5 ns after the last CLK fall",
+        {"seqpd.txt": good, "run.log": log}, 0, [
+            ("accepted", len(events), 0), ("accepted_cut", 0, 0), ("q_hold_ns", 2.5, 0.005),
+            ("pd_offset_min_ns", min(found), 0.005), ("pd_offset_max_ns", max(found), 0.005),
+            ("cpu_s", 11.5, 0.05)])
+    # PD pin delays that turn the offsets round: the largest offset at the last event before tk
+    turned = [2.5, 0.5, -0.5, -1.9] + [0.3] * (len(events) - 4)
+    found = offsets(turned)
+    add("seqpd_post", "offsets_reversed", "PD pin delays 2.5, 0.5, -0.5 and -1.9 ns: the least "
+        "offset first, the largest last; Q0 falls 4.25 ns after the CLK fall",
+        {"seqpd.txt": seqpd_wave(turned, all_ready, q_fall=4.25), "run.log": log}, 0, [
+            ("pd_offset_min_ns", min(found), 0.005), ("pd_offset_max_ns", max(found), 0.005),
+            ("q_hold_ns", 4.25, 0.005)])
+    refused = [1, 4]
+    add("seqpd_post", "two_refused", "READY low at events 2 and 5: four accepted",
+        {"seqpd.txt": seqpd_wave(delay, [i for i in all_ready if i not in refused]),
+         "run.log": log}, 0, [("accepted", len(events) - 2, 0), ("accepted_cut", 0, 0)])
+    add("seqpd_post", "cut_short", "CLAMP rises mid-access at event 1, SLEEP_M at event 2, "
+        "PCLK falls early at event 4", {
+            "seqpd.txt": seqpd_wave(delay, all_ready, clamp_early=[0], main_early=[1],
+                                    pclk_short=[3]), "run.log": log}, 0, [
+            ("accepted", len(events), 0), ("accepted_cut", 3, 0)])
+    add("seqpd_post", "clamp_falls", "CLAMP high before event 3 falls mid-access: a fall, not a "
+        "rise, so nothing is cut", {"seqpd.txt": seqpd_wave(delay, all_ready, clamp_fall=[2]),
+                                    "run.log": log}, 0, [("accepted_cut", 0, 0)])
+    add("seqpd_post", "none_accepted", "READY low at every event: the bench did not wake",
+        {"seqpd.txt": seqpd_wave(delay, []), "run.log": log}, "fail")
+    add("seqpd_post", "q_stays", "Q0 never falls after the last event",
+        {"seqpd.txt": seqpd_wave(delay, all_ready, q_stays=True), "run.log": log}, "fail")
+    missing = (events[2][1] - 50) // 100
+    add("seqpd_post", "clk_edge_missing", f"no CLK rise in cycle {missing:.0f} (event 3)",
+        {"seqpd.txt": seqpd_wave(delay, all_ready, clk_missing=missing), "run.log": log}, "fail")
+    add("seqpd_post", "no_log", "no run.log: no cpu_s", {"seqpd.txt": good}, "fail")
+    add("seqpd_post", "missing_column", "seqpd.txt without v(clamp)",
+        {"seqpd.txt": drop_column(good, "v(clamp)"), "run.log": log}, "fail")
+    add_broken("seqpd_post", "seqpd.txt", good, log, 30, 4, nan=False)
+
+
+# bench/dffsh_post.py: run.log alone
+
+DFFSH_NAMES = ("tcq_rise_ns", "tcq_fall_ns", "setup_rise_ns", "setup_fall_ns", "hold_rise_ns",
+               "hold_fall_ns")
+
+
+def dffsh_log(values, seconds=(3.5, 40.25), extra=""):
+    lines = [f"{name} = {value}" for name, value in zip(DFFSH_NAMES, values)]
+    return run_log(*seconds, extra="\n".join(lines) + "\n" + extra)
+
+
+def dffsh_cases():
+    add("dffsh_post", "rise_worst", "setup 1.25 (rise) and 0.75 ns, hold -0.3 (rise) and -0.1 ns",
+        {"run.log": dffsh_log([4.65, 4.88, 1.25, 0.75, -0.3, -0.1])}, 0, [
+            ("setup_ns", 1.25, 5e-4), ("hold_ns", -0.1, 5e-4), ("cpu_s", 43.75, 0.05)])
+    add("dffsh_post", "fall_worst", "setup 0.75 (rise) and 1.25 ns, hold 0.4 (rise) and 0.2 ns",
+        {"run.log": dffsh_log([4.65, 4.88, 0.75, 1.25, 0.4, 0.2])}, 0, [
+            ("setup_ns", 1.25, 5e-4), ("hold_ns", 0.4, 5e-4)])
+    base = [4.65, 4.88, 1.25, 0.75, -0.3, -0.1]
+    add("dffsh_post", "missing_file", "no run.log", {}, "fail")
+    add("dffsh_post", "short_file", "run.log holds one figure line",
+        {"run.log": "tcq_rise_ns = 4.65\nTotal analysis time (seconds) = 1.0\n"}, "fail")
+    add("dffsh_post", "garbled_number", "hold_fall_ns is no number",
+        {"run.log": dffsh_log(base[:5] + ["-0.1x"])}, "fail")
+    add("dffsh_post", "garbled_nan", "hold_fall_ns is nan",
+        {"run.log": dffsh_log(base[:5] + ["nan"])}, "fail")
+    add("dffsh_post", "garbled_fields", "setup_fall_ns has no value",
+        {"run.log": dffsh_log(base[:3] + [""] + base[4:])}, "fail")
+    add("dffsh_post", "repeated", "setup_rise_ns printed twice",
+        {"run.log": dffsh_log(base, extra="setup_rise_ns = 0.5\n")}, "fail")
+    add("dffsh_post", "bracket_not_found", "the deck reports a bisection without a bracket",
+        {"run.log": dffsh_log(base, extra="dffsh: hold bracket not found for direction 1\n")},
+        "fail")
+    add("dffsh_post", "no_analysis_time", "run.log holds no analysis time",
+        {"run.log": dffsh_log(base, seconds=())}, "fail")
+    add("dffsh_post", "garbled_log", "the analysis time is no number",
+        {"run.log": dffsh_log(base, seconds=("4.0.1",))}, "fail")
+
+
+# bench/colcore_post.py: run.log alone
+
+def colcore_cases():
+    figures = "rbl_cap_ff = 31.2\nread0_ns = 2.1\n"
+    add("colcore_post", "one_analysis", "one analysis of 12.3 s",
+        {"run.log": run_log(12.3, extra=figures)}, 0, [("cpu_s", 12.3, 0.05)])
+    add("colcore_post", "two_analyses", "two analyses, 12.3 and 4.5 s, summed",
+        {"run.log": run_log(12.3, 4.5, extra=figures)}, 0, [("cpu_s", 16.8, 0.05)])
+    add("colcore_post", "missing_file", "no run.log", {}, "fail")
+    add("colcore_post", "short_file", "run.log holds one line and no analysis time",
+        {"run.log": "Circuit: synthetic\n"}, "fail")
+    add("colcore_post", "garbled_number", "the analysis time is no number",
+        {"run.log": run_log("12.3s", extra=figures)}, "fail")
+    add("colcore_post", "garbled_nan", "the analysis time is nan",
+        {"run.log": run_log("nan", extra=figures)}, "fail")
+    add("colcore_post", "ngspice_error", "run.log holds 'Error: ...'",
+        {"run.log": run_log(12.3, extra="Error: singular matrix\n")}, "fail")
+    add("colcore_post", "timestep_too_small", "run.log holds 'timestep too small'",
+        {"run.log": run_log(12.3, extra="doAnalyses: TRAN:  Timestep too small\n")}, "fail")
+
+
+# bench/modes_post.py: CLK pin rises 0.5 ns after 50 + 100k ns, falls 50 ns later
+
+MODES_VDDP = 0.95
+# PD rise against the CLK rise of its cycle (ns), inside each case's window
+MODES_PD = {7: -1.2, 10: -0.4, 13: 5.0}
+
+
+def modes_wave(pd_offset=None, q_hold=4.0, le_bumps=(0.003, 0.005), q_bump=0.007, pclk_refused=None,
+               stray=None, write_lost=None, clk_missing=None, pd_missing=None, q_stays=False,
+               end=None):
+    """The modes bench's sequence carried out as planned: every on-edge 1 ns after the CLK pin's
+    rise, every off-edge 1 ns after its fall. le_bumps: LE peaks in the two cycles after the
+    DR-2 read; q_bump: a Q peak in the first of them."""
+    mp = modes_post
+    pd_offset = {**MODES_PD, **(pd_offset or {})}
+    if set(pd_offset) != set(mp.PD_WINDOW):
+        raise SystemExit(f"make_cases: modes PD cycles {sorted(mp.PD_WINDOW)}, MODES_PD has "
+                         f"{sorted(pd_offset)}")
+    period, first = mp.PERIOD / NS, mp.FIRST_RISE / NS
+    pd_read = [k for k, step in enumerate(mp.PLAN) if step[5] == "pd_read"][0]
+    tr = {name: Trace() for name in mp.COLUMNS}
+    tr["vdd"], tr["vddp"], tr["pd"] = Trace(VDD), Trace(MODES_VDDP), Trace(VDD)
+    cells = list(mp.INIT)
+    for r in range(mp.ROWS):
+        tr[f"xcol.q{r}"], tr[f"xcol.qb{r}"] = Trace(VDD * cells[r]), Trace(VDD * (1 - cells[r]))
+    tr["pd"].edge(20, 0.0)
+    q = 0
+    for k, (ce, we, row, d, ready, case) in enumerate(mp.PLAN):
+        t0 = first + k * period + 0.5
+        tf = t0 + period / 2
+        on, off = t0 + 1, tf + 1
+        if k != clk_missing:
+            tr["clk"].edge(t0 - EDGE / 2, VDD)
+        tr["clk"].edge(tf - EDGE / 2, 0.0)
+        tr["ready"].edge(t0 - 45, VDD * ready)
+        if k in pd_offset and k != pd_missing:
+            tr["pd"].edge(t0 + pd_offset[k] - EDGE / 2, VDD).edge(tf + 30, 0.0)
+            for name in ("clamp", "sleep_t", "sleep_m"):
+                tr[name].pulse(tf + 3, tf + 30, VDD)
+        read, write = ready and ce and not we, ready and ce and we
+        if ready or k == pclk_refused:
+            tr["pclk"].pulse(on, off, VDD)
+        own = f"rwl{row}" if read else f"wwl{row}" if write else None
+        if own:
+            tr[own].pulse(on, off, MODES_VDDP)
+        if k == stray:
+            tr["rwl9"].pulse(on, off, MODES_VDDP)
+        if read:
+            tr["lat_en"].pulse(on, off, MODES_VDDP)
+        if mp.DR2_READ < k < mp.DR2_END:
+            tr["lat_en"].pulse(t0 + 10, t0 + 20, le_bumps[k - mp.DR2_READ - 1])
+            if k == mp.DR2_READ + 1:
+                tr["q"].pulse(t0 + 10, t0 + 20, q_bump)
+        if read and cells[row] != q:
+            q = cells[row]
+            tr["q"].edge(on, VDD * q)
+        if k == pd_read and not q_stays:
+            tr["q"].edge(tf + q_hold - EDGE / 2, 0.0)
+            q = 0
+        if write and k != write_lost and cells[row] != d:
+            cells[row] = d
+            tr[f"xcol.q{row}"].edge(on, VDD * d)
+            tr[f"xcol.qb{row}"].edge(on, VDD * (1 - d))
+    final = mp.END / NS if end is None else end
+    return wave_text("time", ordered("modes.sp", "modes.txt",
+                                     {f"v({name})": t for name, t in tr.items()}), final)
+
+
+def modes_cases():
+    mp = modes_post
+    log = run_log(81.3)
+    refused = sum(1 for ce, we, row, d, ready, case in mp.PLAN if ce and we and not ready)
+    zero = [(f"{case}_failures", 0, 0) for case in mp.CASES]
+    good = modes_wave()
+    add("modes_post", "as_planned", "every cycle as planned; LE peaks 3 and 5 mV after the DR-2 "
+        "read, Q 7 mV; PD 1.2 and 0.4 ns before, 5 ns after its CLK rise; Q falls 4 ns after the "
+        "CLK fall of the read that PD ends", {"modes.txt": good, "run.log": log}, 0, zero + [
+            ("failures", 0, 0), ("dr8_writes_refused", refused, 0), ("dr2_q_max_mv", 7.0, 0.05),
+            ("dr2_le_max_mv", 5.0, 0.05), ("pd_write_lead_ns", 1.2, 0.005),
+            ("pd_read_lead_ns", 0.4, 0.005), ("pd_read_q_hold_ns", 4.0, 0.005),
+            ("dr6_pd_lag_ns", 5.0, 0.005), ("cpu_s", 81.3, 0.05)])
+    add("modes_post", "le_worst_first", "LE peaks 6 and 2 mV after the DR-2 read; Q holds 2.5 ns",
+        {"modes.txt": modes_wave(le_bumps=(0.006, 0.002), q_hold=2.5), "run.log": log}, 0, [
+            ("failures", 0, 0), ("dr2_le_max_mv", 6.0, 0.05), ("pd_read_q_hold_ns", 2.5, 0.005)])
+    add("modes_post", "four_faults", "PCLK pulses in the refused cycle 8, RWL9 rises in the idle "
+        "cycle 6, the write of cycle 13 leaves row 0 at 0 (the read of cycle 16 then gives 0) and "
+        "PD rises 1 ns before that write's CLK rise, where the case needs 3 to 10 ns after",
+        {"modes.txt": modes_wave(pclk_refused=8, stray=6, write_lost=13, pd_offset={13: -1.0}),
+         "run.log": log}, 0, [
+            ("dr8_failures", 1, 0), ("dr2_failures", 1, 0), ("dr6_failures", 2, 0),
+            ("pd_write_failures", 0, 0), ("pd_read_failures", 0, 0), ("failures", 4, 0),
+            ("dr6_pd_lag_ns", -1.0, 0.005)])
+    add("modes_post", "clk_edge_missing", "no CLK rise in cycle 9",
+        {"modes.txt": modes_wave(clk_missing=9), "run.log": log}, "fail")
+    add("modes_post", "pd_missing", "PD does not rise near the CLK rise of cycle 10",
+        {"modes.txt": modes_wave(pd_missing=10), "run.log": log}, "fail")
+    add("modes_post", "q_stays", "Q stays high after the read that PD ends",
+        {"modes.txt": modes_wave(q_stays=True), "run.log": log}, "fail")
+    add("modes_post", "run_too_short", "the run ends at 1600 ns",
+        {"modes.txt": modes_wave(end=1600.0), "run.log": log}, "fail")
+    add("modes_post", "no_log", "no run.log: no cpu_s", {"modes.txt": good}, "fail")
+    add("modes_post", "missing_column", "modes.txt without v(xcol.qb7)",
+        {"modes.txt": drop_column(good, "v(xcol.qb7)"), "run.log": log}, "fail")
+    add_broken("modes_post", "modes.txt", good, log, 60, 40)
+
+
+# bench/column_post.py: CLK pin rises 0.5 ns after 50 + 100k ns, falls 50 ns later
+
+COLUMN_VDDP = 0.95
+SO_UP, SO_DOWN = 0.42, 0.40          # RBL at the sense inverter's trip, up and down ramp
+X_UP, X_DOWN = 0.30, 0.32            # SO at the latch input stage's trip
+SO_SLOPE = 10.0                      # ns, SO's slow side between 0 and the trip
+
+
+def column_trips():
+    """Times of the sense and latch trips on the ramps, and RBL there (hand geometry)."""
+    up0, up1 = (t / NS for t in column_post.RAMP_UP)
+    down0, down1 = (t / NS for t in column_post.RAMP_DOWN)
+    t_up = up0 + (up1 - up0) * SO_UP / COLUMN_VDDP
+    t_down = down1 - (down1 - down0) * SO_DOWN / COLUMN_VDDP
+    x_up = t_up + SO_SLOPE * (SO_UP - X_UP) / SO_UP
+    x_down = t_down - SO_SLOPE * (SO_DOWN - X_DOWN) / SO_DOWN
+    rbl_x_up = COLUMN_VDDP * (x_up - up0) / (up1 - up0)
+    rbl_x_down = COLUMN_VDDP * (down1 - x_down) / (down1 - down0)
+    return t_up, t_down, x_up, x_down, 0.5 * (rbl_x_up + rbl_x_down)
+
+
+def column_wave(write_ns, access_ns, le_late=None, pcb_early=None, rwl_early=None,
+                wren_read=None, stray=None, wwl_stuck=None, q_stuck=None, le_missing=None,
+                clk_missing=None, so_down_missing=False):
+    """The column bench's sequence: WWL crosses VDDP/2 3 ns after the CLK pin's rise and its
+    cell flips write_ns[i] later; Q crosses access_ns[i] after the CLK rise of read i; at the
+    CLK fall LE 50 % +1.0 ns (10 % +1.4), RDEN 50 % +2.0, RWL 90 % +2.3, PCB 50 % +3.5.
+    le_late: LE falls steeply at +2.05 (10 % at +2.13), after RDEN and before the RWL; pcb_early:
+    PCB 50 % at +1.5, before RDEN; rwl_early: RWL 90 % at +1.1, before LE's 10 %; wren_read:
+    WREN high through the read."""
+    cp = column_post
+    vddp = COLUMN_VDDP
+    columns = [c[2:-1] for c in deck_columns("column.sp", "col_tran.txt")]
+    tr = {name: Trace() for name in columns}
+    tr["vdd"], tr["vddp"] = Trace(VDD), Trace(vddp)
+    tr["rbl"], tr["xla.x"] = Trace(vddp), Trace(vddp)
+    for r, bit in enumerate(cp.INIT):
+        tr[f"xcol.q{r}"], tr[f"xcol.qb{r}"] = Trace(VDD * bit), Trace(VDD * (1 - bit))
+
+    def rise(k):
+        return 50 + 100 * k + 0.5
+
+    def fall(k):
+        return 100 + 100 * k + 0.5
+
+    for k in range(cp.TRIP + 1):
+        if k != clk_missing:
+            tr["clk"].edge(rise(k) - EDGE / 2, VDD)
+        if k < cp.TRIP:
+            tr["clk"].edge(fall(k) - EDGE / 2, 0.0)
+    events = sorted([(k, "w", i) for i, (k, r, d) in enumerate(cp.WRITES)] +
+                    [(k, "r", i) for i, (k, r, d) in enumerate(cp.READS)])
+    q = 0
+    for k, kind, i in events:
+        if kind == "w":
+            _, r, d = cp.WRITES[i]
+            tr["wren"].pulse(rise(k) + 3 - EDGE / 2, fall(k) + 2 - EDGE / 2, vddp)
+            wwl_off = rise(k + 1) + 0.5 if i == wwl_stuck else fall(k) + 2 - EDGE / 2
+            tr[f"wwl{r}"].edge(rise(k) + 3 - EDGE / 2, vddp).edge(wwl_off, 0.0)
+            flip = rise(k) + 3 + write_ns[i] - EDGE / 2
+            rows = [r] + ([stray] if i == len(cp.WRITES) - 1 and stray is not None else [])
+            for row in rows:
+                bit = d if row == r else 1 - int(tr[f"xcol.q{row}"].level() > 0.5)
+                tr[f"xcol.q{row}"].edge(flip, VDD * bit)
+                tr[f"xcol.qb{row}"].edge(flip, VDD * (1 - bit))
+            continue
+        _, r, d = cp.READS[i]
+        on = rise(k) + 2 - EDGE / 2
+        if f"rwl{r}" in tr:
+            tr[f"rwl{r}"].edge(on, vddp).edge(fall(k) + (1.0 if k == rwl_early else 2.2), 0.0, 1.0)
+        if k == wren_read:
+            tr["wren"].pulse(on, fall(k) + 4.5, vddp)
+        tr["rden"].edge(on, vddp).edge(fall(k) + 1.5, 0.0, 1.0)
+        tr["pcb"].edge(on, vddp).edge(fall(k) + (1.0 if k == pcb_early else 3.0), 0.0, 1.0)
+        if k == le_late:
+            tr["lat_en"].edge(on, vddp).edge(fall(k) + 1.95, 0.0)
+        else:
+            le_off = fall(k) + (40.0 if k == le_missing else 0.5)
+            tr["lat_en"].edge(on, vddp).edge(le_off, 0.0, 1.0)
+        if k != q_stuck and d != q:
+            tr["q"].edge(rise(k) + access_ns[i] - EDGE / 2, VDD * d)
+            q = d
+        if k == cp.READ1:
+            tr["rbl"].hold(rise(k) + 2).to(fall(k) + 1.0, 0.80)
+        else:
+            tr["rbl"].hold(on + EDGE).to(fall(k) + 0.5, 0.1)
+        tr["rbl"].hold(fall(k) + 3.0).to(fall(k) + 4.0, vddp)
+
+    # trip cycle: clock held high, precharge off, RBL pulled low, then the two ramps
+    k = cp.TRIP
+    up0, up1 = (t / NS for t in cp.RAMP_UP)
+    down1 = cp.RAMP_DOWN[1] / NS
+    t_up, t_down, x_up, x_down, _ = column_trips()
+    tr["pcb"].edge(rise(k) + 2 - EDGE / 2, vddp)
+    tr["lat_en"].edge(rise(k) + 2.5, vddp)
+    tr["rbl"].hold(up0 - 20).to(up0 - 10, 0.0).hold(up0).to(up1, vddp).to(down1, 0.0)
+    tr["so"].hold(up0 - 15).to(up0 - 14, vddp)
+    tr["xla.x"].hold(up0 - 14).to(up0 - 13, 0.0)
+    tr["so"].hold(t_up - 0.05).to(t_up, SO_UP).to(t_up + SO_SLOPE, 0.0)
+    tr["xla.x"].hold(x_up - 0.05).to(x_up, X_UP).to(x_up + 0.05, vddp)
+    tr["xla.x"].hold(x_down - 0.05).to(x_down, X_DOWN).to(x_down + 0.05, 0.0)
+    if not so_down_missing:
+        tr["so"].hold(t_down - SO_SLOPE).to(t_down, SO_DOWN).to(t_down + 0.05, vddp)
+    return wave_text("time", {f"v({name})": t for name, t in tr.items()}, down1)
+
+
+def column_cases():
+    cp = column_post
+    log = run_log(151.7)
+    writes, reads = len(cp.WRITES), len(cp.READS)
+    trip = 0.5 * (SO_UP + SO_DOWN)
+    latch_rbl = column_trips()[4]
+    # the slowest write first and the slowest read last, then the other way round
+    slow_first = [1.5] + [0.5] * (writes - 1)
+    read_last = [6.0] * (reads - 1) + [9.0]
+    good = column_wave(slow_first, read_last)
+    add("column_post", "as_planned", "every write and read as planned: the first write flips 1.5 "
+        "ns after its WWL, the rest 0.5 ns; reads 6 ns, the last 9 ns; trips RBL 420 / 400 mV, "
+        "latch SO 300 / 320 mV; RBL 800 mV at LE's fall in the read-1, 150 mV below its level at "
+        "precharge off", {"col_tran.txt": good, "run.log": log}, 0, [
+            ("write_fails", 0, 0), ("write_ns", 1.5, 5e-4), ("misreads", 0, 0),
+            ("access_ns", 9.0, 5e-4), ("trip_mv", trip * 1e3, 0.06),
+            ("read1_margin_mv", (0.80 - trip) * 1e3, 0.06), ("droop_mv", 150.0, 0.006),
+            ("latch_trip_mv", latch_rbl * 1e3, 0.06),
+            ("latch_in_trip_mv", 0.5 * (X_UP + X_DOWN) * 1e3, 0.06),
+            ("le_delay_ns", 1.0, 5e-4), ("order_faults", 0, 0), ("cpu_s", 151.7, 0.05)])
+    add("column_post", "worst_reversed", "the slowest write (2.25 ns) last, the slowest read "
+        f"(9 ns) first; in the read-1 the RWL leaves 90 % before LE is below 10 %, in the read of "
+        f"cycle {cp.READS[-1][0]} WREN is high", {
+            "col_tran.txt": column_wave([0.5] * (writes - 1) + [2.25], read_last[::-1],
+                                        rwl_early=cp.READ1, wren_read=cp.READS[-1][0]),
+            "run.log": log}, 0, [
+            ("write_fails", 0, 0), ("write_ns", 2.25, 5e-4), ("access_ns", 9.0, 5e-4),
+            ("misreads", 0, 0), ("order_faults", 2, 0)])
+    last_read = cp.READS[-1][0]
+    add("column_post", "five_faults", "the last write flips row 3 as well, the WWL of the sixth "
+        f"write is still high 1 ns before the next CLK rise; in the read of cycle {last_read} Q "
+        "stays at the old data and LE falls 2.05 ns after the CLK fall, after RDEN; in the "
+        f"read-1 (cycle {cp.READ1}) precharge turns on before RDEN falls",
+        {"col_tran.txt": column_wave(slow_first, read_last, stray=3, wwl_stuck=5,
+                                     q_stuck=last_read, le_late=last_read, pcb_early=cp.READ1),
+         "run.log": log}, 0, [
+            ("write_fails", 2, 0), ("misreads", 1, 0), ("order_faults", 2, 0),
+            ("le_delay_ns", 1.0, 5e-4)], ["access_ns"])
+    add("column_post", "le_missing", f"LE does not fall within 30 ns of the CLK fall of cycle "
+        f"{cp.READ1}", {"col_tran.txt": column_wave(slow_first, read_last, le_missing=cp.READ1),
+                        "run.log": log}, "fail")
+    add("column_post", "clk_edge_missing", "no CLK rise in cycle 7",
+        {"col_tran.txt": column_wave(slow_first, read_last, clk_missing=7), "run.log": log},
+        "fail")
+    add("column_post", "no_down_trip", "SO does not rise on the down ramp",
+        {"col_tran.txt": column_wave(slow_first, read_last, so_down_missing=True),
+         "run.log": log}, "fail")
+    add("column_post", "no_log", "no run.log: no cpu_s", {"col_tran.txt": good}, "fail")
+    add("column_post", "missing_column", "col_tran.txt without v(xcol.q9)",
+        {"col_tran.txt": drop_column(good, "v(xcol.q9)"), "run.log": log}, "fail")
+    add_broken("column_post", "col_tran.txt", good, log, 80, 20, nan=False)
+
+
+# bench/macro_post.py: both phases, schedule from bench/macro_sched.py
+
+def macro_phase(sched, pd_fall, ready_up, end, access, pd_rise=None, wrong=None, dropped=None,
+                clk_missing=None, wake_peak=2e-3, after_peak=0.0, dip=(None, 0.95),
+                vddp_start=0.0, ready_never=False, glitch=False):
+    """One phase: the CLK pin crosses 0.5 ns after each nominal edge; READY rises through VDD/2
+    at ready_up; each carried-out read sets the Q pins access(k) after its CLK pin rise, with
+    the bits of wrong[k] inverted. VDD current: a 10 ns triangle of wake_peak from pd_fall + 10
+    ns, another of after_peak from READY + 20 ns and one of 5 mA 600 ns after READY (outside
+    every window). VDDP 0.95 V from pd_fall + 100 ns with a dip (time, level). glitch: READY
+    high for the first nanosecond, while VDDP is still at its start."""
+    wrong, vddp_high = wrong or {}, 0.95
+    tr = {name: Trace() for name in ["clk", "ready", "i", "vddp"] + [f"q{b}" for b in range(16)]}
+    tr["pd"], tr["vddp"] = Trace(VDD), Trace(vddp_start)
+    if glitch:
+        tr["ready"] = Trace(VDD).edge(1.0, 0.0)
+    k = 0
+    while macro_post.rise(k) / NS < end:
+        if k != clk_missing:
+            tr["clk"].edge(macro_post.rise(k) / NS + 0.4, VDD)
+        if macro_post.fall(k) / NS < end:
+            tr["clk"].edge(macro_post.fall(k) / NS + 0.4, 0.0)
+        k += 1
+    tr["pd"].edge(pd_fall - EDGE / 2, 0.0)
+    tr["vddp"].hold(pd_fall + 10).to(pd_fall + 100, vddp_high)
+    tr["i"].hold(pd_fall + 10).to(pd_fall + 15, -wake_peak).to(pd_fall + 20, 0.0)
+    if not ready_never:
+        tr["ready"].edge(ready_up - EDGE / 2, VDD)
+        tr["i"].hold(ready_up + 20).to(ready_up + 25, -after_peak).to(ready_up + 30, 0.0)
+        tr["i"].hold(ready_up + 600).to(ready_up + 605, -5e-3).to(ready_up + 610, 0.0)
+    if dip[0] is not None:
+        tr["vddp"].hold(dip[0]).to(dip[0] + 5, dip[1]).to(dip[0] + 10, vddp_high)
+    if dropped is not None:
+        tr["ready"].pulse(macro_post.fall(dropped - 1) / NS + 5, macro_post.fall(dropped) / NS + 5,
+                          0.0)
+    word = 0
+    for k, (ce, we, row, data) in sched:
+        clk_pin = macro_post.rise(k) / NS + 0.5
+        if we or not ce or tr["ready"].at(macro_post.rise(k) / NS) < VDD / 2:
+            continue
+        new = data ^ wrong.get(k, 0)
+        for b in range(16):
+            if (new ^ word) >> b & 1:
+                tr[f"q{b}"].edge(clk_pin + access(k) - EDGE / 2, VDD * (new >> b & 1))
+        word = new
+    if pd_rise is not None:
+        tr["pd"].edge(pd_rise - EDGE / 2, VDD)
+        tr["ready"].edge(pd_rise + 50, 0.0)
+        tr["vddp"].hold(pd_rise + 60).to(pd_rise + 90, 0.1)
+    names = {"v(clk)": "clk", "v(pd)": "pd", "v(ready)": "ready", "v(xdut.vddp)": "vddp",
+             "i(vvdd)": "i"}
+    names.update({f"v(q{b})": f"q{b}" for b in range(16)})
+    return {column: tr[name] for column, name in names.items()}, end
+
+
+def macro_files(ready1, ready2, access, phase1=None, phase2=None):
+    ms = macro_sched
+    end2 = macro_post.fall(ms.PH2[-1][0]) / NS + 25
+    one, end1 = macro_phase(ms.PH1, ms.PD1_FALL, ready1, ms.PD1_RISE + 100, access,
+                            **{"pd_rise": ms.PD1_RISE, "glitch": True, **(phase1 or {})})
+    two, end2 = macro_phase(ms.PH2, ms.PD2_FALL, ready2, end2, access,
+                            **{"vddp_start": 0.02, **(phase2 or {})})
+    return {"mac1.txt": wave_text("time", ordered("macro.sp", "mac1.txt", one), end1),
+            "mac2.txt": wave_text("time", ordered("macro.sp", "mac2.txt", two), end2)}
+
+
+def macro_cases():
+    ms = macro_sched
+    log = run_log(2610.4)
+    reads1 = [k for k, (ce, we, row, data) in ms.PH1 if ce and not we]
+    reads2 = [k for k, (ce, we, row, data) in ms.PH2 if ce and not we]
+    first1 = macro_post.rise(reads1[0]) / NS
+    # READY rises before the CLK rise of a phase's first access, by less than a period
+    def ready_at(sched, before):
+        return macro_post.rise(sched[0][0]) / NS - before
+
+    # worst first: wake 1 longer, the first read the slowest, phase 2's inrush and phase 1's dip
+    ready1, ready2 = ready_at(ms.PH1, 69.0), ready_at(ms.PH2, 50.0)
+    wake1, wake2 = ready1 - ms.PD1_FALL, ready2 - ms.PD2_FALL
+    files = macro_files(ready1, ready2, lambda k: 11.0 if k == reads1[0] else 8.0,
+                        dict(after_peak=2.5e-3, dip=(first1 + 500, 0.85)),
+                        dict(wake_peak=3e-3, dip=(ready2 + 400, 0.90)))
+    good = files
+    add("macro_post", "worst_first", f"READY {wake1:.1f} ns after PD in phase 1, {wake2:.1f} ns in "
+        "phase 2; the first read 11 ns, the others 8 ns; wake currents 2 mA (phase 1) and 3 mA "
+        "(phase 2), 2.5 mA 20 ns after READY in phase 1; VDDP dips to 850 mV (phase 1) and "
+        "900 mV (phase 2)", dict(files, **{"run.log": log}), 0, [
+            ("errors", 0, 0), ("wake_errors", 0, 0), ("wake_ns", wake1, 0.005),
+            ("wake1_ns", wake1, 0.005), ("wake2_ns", wake2, 0.005), ("access_ns", 11.0, 5e-4),
+            ("inrush_ma", 3.0, 5e-4), ("wake_peak_ua", 2000.0, 0.05), ("wake_pc", 10.0, 5e-4),
+            ("vddp_min_mv", 850.0, 0.05), ("cpu_s", 2610.4, 0.05)])
+
+    # worst last: wake 2 longer by 1 ns, the last read of phase 2 slowest, phase 1's inrush
+    ready1, ready2 = ready_at(ms.PH1, 99.5), ready_at(ms.PH2, 0.5)
+    wake1, wake2 = ready1 - ms.PD1_FALL, ready2 - ms.PD2_FALL
+    files = macro_files(ready1, ready2, lambda k: 12.5 if k == reads2[-1] else 8.0,
+                        dict(after_peak=2.5e-3, dip=(first1 + 500, 0.90)),
+                        dict(wake_peak=1.5e-3, dip=(ready2 + 400, 0.85)))
+    add("macro_post", "worst_last", f"READY {wake1:.1f} ns after PD in phase 1, {wake2:.1f} ns in "
+        "phase 2; the last read 12.5 ns; wake currents 2 mA and 1.5 mA, 2.5 mA after READY in "
+        "phase 1; VDDP dips to 900 mV (phase 1) and 850 mV (phase 2)",
+        dict(files, **{"run.log": log}), 0, [
+            ("errors", 0, 0), ("wake_ns", wake2, 0.005), ("wake1_ns", wake1, 0.005),
+            ("wake2_ns", wake2, 0.005), ("access_ns", 12.5, 5e-4), ("inrush_ma", 2.5, 5e-4),
+            ("wake_peak_ua", 2000.0, 0.05), ("vddp_min_mv", 850.0, 0.05)])
+
+    ready1, ready2 = ready_at(ms.PH1, 69.0), ready_at(ms.PH2, 50.0)
+    access = lambda k: 8.0  # noqa: E731
+    drop = reads1[5]
+    add("macro_post", "faults_phase1", f"bit 3 wrong in the read of cycle {reads1[2]}, READY low "
+        f"at the CLK rise of the read of cycle {drop} (an access dropped and a word never read)",
+        dict(macro_files(ready1, ready2, access, dict(wrong={reads1[2]: 1 << 3}, dropped=drop)),
+             **{"run.log": log}), 0, [("errors", 3, 0), ("wake_errors", 0, 0)])
+    early = ready_at(ms.PH2, 150.0)
+    add("macro_post", "faults_phase2", f"bits 0 and 9 wrong in the read of cycle {reads2[1]}, bit "
+        f"15 in that of cycle {reads2[-1]}; READY rises at {early:.0f} ns, a cycle before the "
+        "first access", dict(macro_files(ready1, early, access, None,
+                                         dict(wrong={reads2[1]: 1 | 1 << 9, reads2[-1]: 1 << 15})),
+                             **{"run.log": log}), 0, [
+            ("errors", 3, 0), ("wake_errors", 3, 0), ("wake2_ns", early - ms.PD2_FALL, 0.005)])
+    add("macro_post", "ready_never", "READY never rises in phase 2",
+        dict(macro_files(ready1, ready2, access, None, dict(ready_never=True)),
+             **{"run.log": log}), "fail")
+    add("macro_post", "clk_edge_missing", f"no CLK rise in cycle {reads2[3]}, a read of phase 2",
+        dict(macro_files(ready1, ready2, access, None, dict(clk_missing=reads2[3])),
+             **{"run.log": log}), "fail")
+    add("macro_post", "vddp_start_unknown", "phase 2 starts VDDP at -1 V (no power-down level)",
+        dict(macro_files(ready1, ready2, access, None, dict(vddp_start=-1.0)),
+             **{"run.log": log}), "fail")
+    add("macro_post", "no_log", "no run.log: no cpu_s", dict(good), "fail")
+    add("macro_post", "missing_column_mac1", "mac1.txt without v(q7)",
+        dict(good, **{"mac1.txt": drop_column(good["mac1.txt"], "v(q7)"), "run.log": log}), "fail")
+    add("macro_post", "missing_column_mac2", "mac2.txt without v(xdut.vddp)",
+        dict(good, **{"mac2.txt": drop_column(good["mac2.txt"], "v(xdut.vddp)"),
+                      "run.log": log}), "fail")
+    add("macro_post", "garbled_mac2", "mac2.txt has a field that is no number in data line 30",
+        dict(good, **{"mac2.txt": garble_field(good["mac2.txt"], 30, 5), "run.log": log}), "fail")
+    add_broken("macro_post", "mac1.txt", good["mac1.txt"], log, 80, 10,
+               extra={"mac2.txt": good["mac2.txt"]}, nan=False)
+
+
+# writing
+
+def expect_text(case):
+    lines = ["# GENERATED by tests/cases/post/make_cases.py; do not edit by hand.",
+             f"# {case['note']}",
+             f"command {case['command']}",
+             f"status {case['status']}"]
+    for name, value, tol in case["figures"]:
+        lines.append(f"{name} = {value:.10g} +- {tol:g}")
+    for name in case["absent"]:
+        lines.append(f"absent {name}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for build in (benchwave_cases, snm_cases, pdcur_cases, seqpd_cases, dffsh_cases,
+                  colcore_cases, modes_cases, column_cases, macro_cases):
+        build()
+    scripts = sorted({s for s, _ in CASES})
+    for script in scripts:
+        folder = os.path.join(HERE, script)
+        if os.path.isdir(folder):
+            shutil.rmtree(folder)
+    total = 0
+    for (script, case), spec in sorted(CASES.items()):
+        folder = os.path.join(HERE, script, case)
+        os.makedirs(folder)
+        for name, text in spec["files"].items():
+            with open(os.path.join(folder, name), "w") as f:
+                f.write(text)
+            total += len(text)
+        with open(os.path.join(folder, "expect.txt"), "w") as f:
+            f.write(expect_text(spec))
+        print(f"{script}/{case}")
+    print(f"{len(CASES)} cases, {total / 1e3:.0f} kB of input files")
+
+
+if __name__ == "__main__":
+    main()

@@ -176,10 +176,15 @@ Python module, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `sig
     make typ      # the main job: the routed sequencer and the drawn core, then the whole-macro
                   # bench at the typical corner
     make check    # the tests: the sequencer through the stock flow and the drawn core from
-                  # source, the layout rule script's tests, `signoff run` whole on each
-                  # configuration in signoff/, then the list of open items
+                  # source, the layout rule script's tests, the post scripts' tests,
+                  # `signoff run` whole on each configuration in signoff/, then the list of
+                  # open items
 
-`.ci/run` installs what the project's own scripts use and calls `make check`. Other targets,
+`.ci/run` installs what the project's own scripts use and calls `make check`. The post scripts'
+tests (`make post-test`, tests/post_tests.py) run every bench post script and bench/benchwave.py
+on small synthetic waveform files with known figures, and on missing, short and garbled ones that
+must fail; a case that shows a known fault is listed in tests/cases/post/misses.txt and does not
+fail the run. Other targets,
 each writing its record with the command and commit that made it:
 
     make flow       # the sequencer through the kit's stock OpenROAD flow (build/flow/), its
@@ -266,8 +271,9 @@ shows the column.
   an equal copy), bitcell.toml and column.toml (the drawn blocks, kind analog), pending.
 - scripts/: lsweep.py, mc.py, records.py (corners, crossings), the records' generators.
 - results/: recorded runs (lsweep.csv, dffsh.md, mc.md, model.csv). tests/: the layout rule
-  cases' generator (tests/cases/layout) and the planted faults (tests/faults), each a patch that
-  signoff applies to a copy of the project.
+  cases' generator (tests/cases/layout), the post scripts' tests (post_tests.py, with the cases
+  and their generator under tests/cases/post) and the planted faults (tests/faults), each a patch
+  that signoff applies to a copy of the project.
 - scripts/datasheet.py and doc/datasheet.in.md: make datasheet.
 - doc/: datasheet.md (the user guide, generated), design-notes.md (design failures, causes and
   fixes, the step and lsweep tables), design_review.rst (every review finding with the test
