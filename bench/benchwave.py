@@ -3,6 +3,7 @@
 A missing file, a short or unparsed line, or a time outside the run is an error: the caller
 exits non-zero (fail), never prints a default figure.
 """
+import math
 import os
 import sys
 
@@ -27,6 +28,10 @@ def load(who, path):
                 vals = [float(p) for p in parts]
             except ValueError:
                 fail(who, f"{path}:{n}: unparsed line")
+            if not all(math.isfinite(v) for v in vals):
+                fail(who, f"{path}:{n}: a value that is not finite")
+            if cols[head[0]] and vals[0] < cols[head[0]][-1]:
+                fail(who, f"{path}:{n}: the scale goes back")
             for h, v in zip(head, vals):
                 cols[h].append(v)
     if not head or len(cols[head[0]]) < 2:
@@ -87,12 +92,22 @@ def average(ts, ys, t0, t1):
     return acc / (t1 - t0)
 
 
-def cpu_seconds(run_dir):
+def cpu_seconds(run_dir, who="benchwave"):
     """ngspice's analysis time of the run from run.log: the sum of its 'Total analysis time'
-    lines (one after each analysis), or None without the log."""
+    lines (one after each analysis), or None without the log. An unparsed time fails."""
     log = os.path.join(run_dir, "run.log")
     if not os.path.exists(log):
         return None
-    times = [float(l.split("=")[1]) for l in open(log, errors="replace")
-             if l.strip().startswith("Total analysis time (seconds)")]
+    times = []
+    with open(log, errors="replace") as f:
+        for n, line in enumerate(f, 1):
+            if not line.strip().startswith("Total analysis time (seconds)"):
+                continue
+            try:
+                seconds = float(line.split("=", 1)[1])
+            except (IndexError, ValueError):
+                seconds = math.nan
+            if not math.isfinite(seconds):
+                fail(who, f"{log}:{n}: unparsed analysis time: {line.strip()}")
+            times.append(seconds)
     return sum(times) if times else None

@@ -3,6 +3,7 @@
 reference run print must be in run.log once, as a number; then adds cpu_s and the window
 (setup_ns, hold_ns: the larger of the two data directions). Exits non-zero when a figure is
 missing, repeated or unparsed, or when the deck reports a bracket that was not found."""
+import math
 import os
 import re
 import sys
@@ -31,9 +32,12 @@ def main():
             got[n] = float(hits[0])
         except ValueError:
             bw.fail(WHO, f"{n}: unparsed value {hits[0]!r}")
+        # max() below would pass over a nan silently
+        if not math.isfinite(got[n]):
+            bw.fail(WHO, f"{n}: value {hits[0]!r} is not finite")
     print(f"setup_ns = {max(got['setup_rise_ns'], got['setup_fall_ns']):.3f}")
     print(f"hold_ns = {max(got['hold_rise_ns'], got['hold_fall_ns']):.3f}")
-    cpu = bw.cpu_seconds(RUN)
+    cpu = bw.cpu_seconds(RUN, WHO)
     if cpu is None:
         bw.fail(WHO, "no analysis time in run.log")
     print(f"cpu_s = {cpu:.1f}")

@@ -207,9 +207,10 @@ def main():
     print(f"pd_read_lead_ns = {-pd_offset[10] * 1e9:.2f}")
     print(f"pd_read_q_hold_ns = {(read_q_low[0] - falls[10]) * 1e9:.2f}")
     print(f"dr6_pd_lag_ns = {pd_offset[13] * 1e9:.2f}")
-    cpu = bw.cpu_seconds(RUN)
-    if cpu is not None:
-        print(f"cpu_s = {cpu:.1f}")
+    cpu = bw.cpu_seconds(RUN, WHO)
+    if cpu is None:
+        bw.fail(WHO, "run.log holds no analysis time: no cpu_s")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

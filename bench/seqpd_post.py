@@ -71,9 +71,10 @@ def main():
     print(f"q_hold_ns = {q_hold * 1e9:.2f}")
     print(f"pd_offset_min_ns = {min(offsets) * 1e9:.2f}")
     print(f"pd_offset_max_ns = {max(offsets) * 1e9:.2f}")
-    cpu = bw.cpu_seconds(RUN)
-    if cpu is not None:
-        print(f"cpu_s = {cpu:.1f}")
+    cpu = bw.cpu_seconds(RUN, WHO)
+    if cpu is None:
+        bw.fail(WHO, "run.log holds no analysis time: no cpu_s")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

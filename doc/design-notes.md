@@ -692,3 +692,34 @@ B = 0 gives +0.66 pA from A = 0.013 V to 0.4 V, 10.5 pA for sixteen, and the two
 points differ by the same 10.5 pA. With the sources on QC and the latches still attached, each
 source pushed 23 nA into its latch and raised VDDP to 282 mV, so that arrangement measures the
 latches, not the isolation gates.
+
+## Post-script tests (R16)
+
+The post-script tests (make post-test, 114 cases written by tests/cases/post/make_cases.py)
+found the faults below in their first run. Each was kept as a listed miss until it was fixed.
+
+**A nan in a waveform was measured.** Cause: benchwave.load took every field that float() reads,
+and float() reads nan and inf, so at(), average() and window() printed nan. Fix: load fails on a
+value that is not finite.
+
+**A scale out of order gave a wrong figure.** Cause: load did not check the order of the scale,
+and at() bisects it, so two swapped lines moved at(31.5 ns) from 0.75 to 0.15 V with no error.
+Fix: load fails where the scale goes back (equal times are kept, as at() handles them).
+
+**An unparsed analysis time crashed the script, and nan was summed.** Cause: cpu_seconds called
+float() on every 'Total analysis time' line unguarded, so '1.2.5' raised ValueError out of every
+post script and nan gave cpu_s = nan in colcore_post.py. Fix: cpu_seconds fails through fail()
+on a time that is not a finite number.
+
+**dffsh_post.py printed a window from one direction only.** Cause: a figure of nan in run.log
+parsed as a number, and max(-0.3, nan) returns -0.3, so hold_ns = -0.300 was printed. Fix: every
+figure must be finite.
+
+**seqpd_post.py and modes_post.py printed their figures without cpu_s.** Cause: both skipped cpu_s
+when run.log held no analysis time and exited 0. Fix: both fail then, as the other post scripts
+do, because every bench prints cpu_s.
+
+Two faults stay listed misses in tests/cases/post/misses.txt, because their scripts are being
+reworked: column_post.py also skips cpu_s without run.log, and macro_post.py stops on a KeyError
+instead of failing cleanly when mac2.txt lacks v(xdut.vddp), since it reads that column before
+its column check.
