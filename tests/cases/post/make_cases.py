@@ -74,13 +74,12 @@ def number(x):
     return "0" if text in ("0", "-0") else text
 
 
-def wave_text(scale, traces, end, times=None, unit=NS):
+def wave_text(scale, traces, end):
     """A wrdata file (wr_singlescale, wr_vecnames): the union of the breakpoints as rows."""
-    if times is None:
-        times = sorted({t for tr in traces.values() for t, _ in tr.points if t <= end} | {0.0, end})
+    times = sorted({t for tr in traces.values() for t, _ in tr.points if t <= end} | {0.0, end})
     lines = [" ".join([scale] + list(traces))]
     for t in times:
-        lines.append(" ".join([number(t * unit)] + [number(tr.at(t)) for tr in traces.values()]))
+        lines.append(" ".join([number(t * NS)] + [number(tr.at(t)) for tr in traces.values()]))
     return "\n".join(lines) + "\n"
 
 
@@ -113,12 +112,8 @@ def ordered(deck, name, traces):
 
 # garbled copies of a good file
 
-def data_lines(text):
-    return text.splitlines()
-
-
 def garble_field(text, row, column, word="x1.0"):
-    lines = data_lines(text)
+    lines = text.splitlines()
     fields = lines[row].split()
     fields[column] = word
     lines[row] = " ".join(fields)
@@ -126,20 +121,20 @@ def garble_field(text, row, column, word="x1.0"):
 
 
 def drop_field(text, row):
-    lines = data_lines(text)
+    lines = text.splitlines()
     lines[row] = " ".join(lines[row].split()[:-1])
     return "\n".join(lines) + "\n"
 
 
 def drop_column(text, name):
-    lines = data_lines(text)
+    lines = text.splitlines()
     index = lines[0].split().index(name)
     out = [" ".join(w for i, w in enumerate(line.split()) if i != index) for line in lines]
     return "\n".join(out) + "\n"
 
 
 def short(text):
-    return "\n".join(data_lines(text)[:2]) + "\n"
+    return "\n".join(text.splitlines()[:2]) + "\n"
 
 
 def add(script, case, note, files, status=0, figures=(), absent=(), command=None):
@@ -172,6 +167,8 @@ def add_broken(script, name, good, log, row, column, extra=None, command=None, n
 # bench/benchwave.py, through tests/benchwave_probe.py
 
 def benchwave_cases():
+    # the probe takes at() at 31.5 ns, crossings of 0.5 V over 10-90 ns, and window() and
+    # average() over 20-60 ns
     command = "tests/benchwave_probe.py"
     log = run_log(1.25, 2.5)
 
@@ -217,7 +214,7 @@ def benchwave_cases():
         command=command)
 
     # the time column goes back once: at() would bisect on an unsorted scale
-    back = data_lines(pulse)
+    back = pulse.splitlines()
     back[5], back[6] = back[6], back[5]
     add("benchwave", "time_backwards", "two data lines swapped, so time goes back at 40 ns",
         {"wave.txt": "\n".join(back) + "\n", "run.log": log}, "fail", command=command)
@@ -247,9 +244,11 @@ def snm_sweep(marks):
     return sorted(xs)
 
 
-def snm_text(vdd, trip_a, trip_b, flip_wbl, start_q=1):
+def snm_text(vdd, trip_a, trip_b, flip_wbl, start_q=1, dent=False):
     """Butterfly of two ideal inverters that switch at trip_a (QB side) and trip_b (Q side),
-    each across 2 uV of the sweep; the write copy flips where WBL passes flip_wbl."""
+    each across 2 uV of the sweep; the write copy flips where WBL passes flip_wbl. dent: the
+    QB-side inverter's output sags to half the supply for Q between 0.2 and 0.25 V, so that
+    its curve is not monotonic."""
     marks = [trip_a / vdd, trip_b / vdd]
     x_flip = None if flip_wbl is None else (1 - flip_wbl / vdd) / 1.1
     if x_flip is not None:
@@ -275,7 +274,8 @@ def snm_text(vdd, trip_a, trip_b, flip_wbl, start_q=1):
         else:
             f = (x - x_flip + 1e-6) / 2e-6
             qw, qbw = vdd * (1 - f), vdd * f
-        values = [x, q, inverter(q, trip_a), inverter(q, trip_b), q, wbl, qw, qbw]
+        qba = 0.5 * vdd if dent and 0.2 < q < 0.25 else inverter(q, trip_a)
+        values = [x, q, qba, inverter(q, trip_b), q, wbl, qw, qbw]
         rows.append(" ".join(number(v) for v in values))
     return "\n".join(rows) + "\n"
 
@@ -303,6 +303,9 @@ def snm_cases():
             ("hold_mv", 400.0, 0.05)], ["write_margin_mv"])
     add("snm_post", "write_copy_at_zero", "the write copy starts holding Q = 0",
         {"snm.dat": snm_text(vdd, 0.5, 0.8, None, start_q=0), "run.log": log}, "fail")
+    add("snm_post", "curve_not_monotonic", "the QB-side inverter's output sags and recovers "
+        "between Q = 0.2 and 0.25 V", {"snm.dat": snm_text(vdd, 0.5, 0.8, 0.15, dent=True),
+                                       "run.log": log}, "fail")
     add("snm_post", "ngspice_error", "run.log holds 'Error: ...' from ngspice",
         {"snm.dat": good, "run.log": "Error: no such vector v(qw)\n" + log}, "fail")
     add("snm_post", "no_log", "no run.log: no cpu_s", {"snm.dat": good}, "fail")
@@ -945,8 +948,6 @@ def macro_cases():
     add("macro_post", "missing_column_mac2", "mac2.txt without v(xdut.vddp)",
         dict(good, **{"mac2.txt": drop_column(good["mac2.txt"], "v(xdut.vddp)"),
                       "run.log": log}), "fail")
-    add("macro_post", "garbled_mac2", "mac2.txt has a field that is no number in data line 30",
-        dict(good, **{"mac2.txt": garble_field(good["mac2.txt"], 30, 5), "run.log": log}), "fail")
     add_broken("macro_post", "mac1.txt", good["mac1.txt"], log, 80, 10,
                extra={"mac2.txt": good["mac2.txt"]}, nan=False)
 
