@@ -24,6 +24,16 @@ import snm_post  # noqa: E402
 # follows a change of those.
 NS = 1e-9
 EDGE = 0.2          # ns, every synthetic edge: a crossing of the half level lies 0.1 ns in
+# CLK edges are 50 ns ramps, so the clock is a triangle with its half-level crossings where the
+# pin's are: it needs half the rows of a square wave, and the scripts read only its crossings
+# and its peak.
+CLOCK = 50.0
+
+
+def clock_width(fall_delay):
+    """Ramp of the clock's edges: the triangle while the CLK pin's high phase is exactly 50 ns,
+    square edges when its fall is delayed more than its rise (0.5 ns)."""
+    return CLOCK if fall_delay == 0.5 else EDGE
 VDD = 1.0
 CASES = {}
 
@@ -41,9 +51,10 @@ class Trace:
 
     def to(self, t, level):
         """A straight line from the last breakpoint to (t, level)."""
-        if t < self.points[-1][0]:
-            raise ValueError(f"breakpoint at {t} ns before {self.points[-1][0]} ns")
-        self.points.append((t, level))
+        last = self.points[-1][0]
+        if t < last - 1e-6:
+            raise ValueError(f"breakpoint at {t} ns before {last} ns")
+        self.points.append((max(t, last), level))
         return self
 
     def hold(self, t):
@@ -326,7 +337,7 @@ def pdcur_wave(i_low, i_high, slope_mv_us, end_ns=None, spike=None, outside=1e-6
     k = 0
     while 100 * k < end:
         base = 100 * k
-        clk.edge(base + 50 - EDGE / 2, VDD).edge(base + 100 - EDGE / 2, 0.0)
+        clk.edge(base + 50 - CLOCK / 2, VDD, CLOCK).edge(base + 100 - CLOCK / 2, 0.0, CLOCK)
         k += 1
     cur.hold(t0 - 60).to(t0 - 50, -i_low)
     k = int(round(t0 / 100)) - 1
@@ -387,19 +398,20 @@ SEQPD_END = 3850.0
 
 
 def seqpd_wave(pd_delay, ready_at, q_fall=2.5, clamp_early=(), main_early=(), pclk_short=(),
-               clamp_fall=(), clk_missing=None, q_stays=False):
-    """CLK pin edges 0.5 ns after the nominal ones; PD pin rise crossing pd_delay[i] ns after
-    event i's nominal rise; READY high at the events in ready_at; Q0 falls q_fall ns after the
-    CLK fall of the last event. clamp_early, main_early, pclk_short: events cut short by CLAMP
-    or SLEEP_M rising or PCLK falling mid-access; clamp_fall: events where CLAMP, high before,
-    falls mid-access."""
+               clamp_fall=(), clk_missing=None, q_stays=False, fall_delay=0.5):
+    """CLK pin rises 0.5 ns and falls fall_delay after the nominal edges; the PD pin's rise
+    crosses pd_delay[i] ns after event i's nominal rise; READY high at the events in ready_at;
+    Q0 falls q_fall ns after the CLK fall of the last event. clamp_early, main_early,
+    pclk_short: events cut short by CLAMP or SLEEP_M rising or PCLK falling mid-access;
+    clamp_fall: events where CLAMP, high before, falls mid-access."""
     clk, pd, pclk, ready, clamp, sleep_m, sleep_t, q0 = (Trace() for _ in range(8))
     pd = Trace(VDD)
+    width = clock_width(fall_delay)
     k = 0
     while 50 + 100 * k < SEQPD_END:
         if k != clk_missing:
-            clk.edge(50 + 100 * k + 0.4, VDD)
-        clk.edge(100 + 100 * k + 0.4, 0.0)
+            clk.edge(50 + 100 * k + 0.5 - width / 2, VDD, width)
+        clk.edge(100 + 100 * k + fall_delay - width / 2, 0.0, width)
         k += 1
     pd.edge(152, 0.0)
     last = len(seqpd_post.EVENTS) - 1
@@ -424,7 +436,7 @@ def seqpd_wave(pd_delay, ready_at, q_fall=2.5, clamp_early=(), main_early=(), pc
         if i == last:
             q0.edge(tk + 10, VDD)
             if not q_stays:
-                q0.edge(tk + 50.5 + q_fall - EDGE / 2, 0.0)
+                q0.edge(tk + 50 + fall_delay + q_fall - EDGE / 2, 0.0)
             break
         clamp.edge(tk + 60, VDD)
         sleep_m.edge(tk + 61, VDD)
@@ -459,8 +471,10 @@ def seqpd_cases():
     turned = [2.5, 0.5, -0.5, -1.9] + [0.3] * (len(events) - 4)
     found = offsets(turned)
     add("seqpd_post", "offsets_reversed", "PD pin delays 2.5, 0.5, -0.5 and -1.9 ns: the least "
-        "offset first, the largest last; Q0 falls 4.25 ns after the CLK fall",
-        {"seqpd.txt": seqpd_wave(turned, all_ready, q_fall=4.25), "run.log": log}, 0, [
+        "offset first, the largest last; the CLK pin falls 0.8 ns after its source, Q0 4.25 ns "
+        "after that",
+        {"seqpd.txt": seqpd_wave(turned, all_ready, q_fall=4.25, fall_delay=0.8),
+         "run.log": log}, 0, [
             ("pd_offset_min_ns", min(found), 0.005), ("pd_offset_max_ns", max(found), 0.005),
             ("q_hold_ns", 4.25, 0.005)])
     refused = [1, 4]
@@ -556,11 +570,12 @@ MODES_PD = {7: -1.2, 10: -0.4, 13: 5.0}
 
 
 def modes_wave(pd_offset=None, q_hold=4.0, le_bumps=(0.003, 0.005), q_bump=0.007, pclk_refused=None,
-               stray=None, write_lost=None, clk_missing=None, pd_missing=None, q_stays=False,
-               end=None):
+               stray=None, write_lost=None, clk_missing=None, clk_late=None, pd_missing=None,
+               q_stays=False, end=None, fall_delay=0.5):
     """The modes bench's sequence carried out as planned: every on-edge 1 ns after the CLK pin's
     rise, every off-edge 1 ns after its fall. le_bumps: LE peaks in the two cycles after the
-    DR-2 read; q_bump: a Q peak in the first of them."""
+    DR-2 read; q_bump: a Q peak in the first of them. The CLK pin rises 0.5 ns and falls
+    fall_delay after the source; clk_late: a cycle whose rise comes 2.5 ns late."""
     mp = modes_post
     pd_offset = {**MODES_PD, **(pd_offset or {})}
     if set(pd_offset) != set(mp.PD_WINDOW):
@@ -576,12 +591,13 @@ def modes_wave(pd_offset=None, q_hold=4.0, le_bumps=(0.003, 0.005), q_bump=0.007
     tr["pd"].edge(20, 0.0)
     q = 0
     for k, (ce, we, row, d, ready, case) in enumerate(mp.PLAN):
-        t0 = first + k * period + 0.5
-        tf = t0 + period / 2
+        t0 = first + k * period + (2.5 if k == clk_late else 0.5)
+        tf = first + k * period + period / 2 + fall_delay
         on, off = t0 + 1, tf + 1
+        width = EDGE if clk_late is not None else clock_width(fall_delay)
         if k != clk_missing:
-            tr["clk"].edge(t0 - EDGE / 2, VDD)
-        tr["clk"].edge(tf - EDGE / 2, 0.0)
+            tr["clk"].edge(t0 - width / 2, VDD, width)
+        tr["clk"].edge(tf - width / 2, 0.0, width)
         tr["ready"].edge(t0 - 45, VDD * ready)
         if k in pd_offset and k != pd_missing:
             tr["pd"].edge(t0 + pd_offset[k] - EDGE / 2, VDD).edge(tf + 30, 0.0)
@@ -629,8 +645,10 @@ def modes_cases():
             ("dr2_le_max_mv", 5.0, 0.05), ("pd_write_lead_ns", 1.2, 0.005),
             ("pd_read_lead_ns", 0.4, 0.005), ("pd_read_q_hold_ns", 4.0, 0.005),
             ("dr6_pd_lag_ns", 5.0, 0.005), ("cpu_s", 81.3, 0.05)])
-    add("modes_post", "le_worst_first", "LE peaks 6 and 2 mV after the DR-2 read; Q holds 2.5 ns",
-        {"modes.txt": modes_wave(le_bumps=(0.006, 0.002), q_hold=2.5), "run.log": log}, 0, [
+    add("modes_post", "le_worst_first", "LE peaks 6 and 2 mV after the DR-2 read; the CLK pin "
+        "falls 0.8 ns after its source and Q holds 2.5 ns after that",
+        {"modes.txt": modes_wave(le_bumps=(0.006, 0.002), q_hold=2.5, fall_delay=0.8),
+         "run.log": log}, 0, [
             ("failures", 0, 0), ("dr2_le_max_mv", 6.0, 0.05), ("pd_read_q_hold_ns", 2.5, 0.005)])
     add("modes_post", "four_faults", "PCLK pulses in the refused cycle 8, RWL9 rises in the idle "
         "cycle 6, the write of cycle 13 leaves row 0 at 0 (the read of cycle 16 then gives 0) and "
@@ -642,6 +660,8 @@ def modes_cases():
             ("dr6_pd_lag_ns", -1.0, 0.005)])
     add("modes_post", "clk_edge_missing", "no CLK rise in cycle 9",
         {"modes.txt": modes_wave(clk_missing=9), "run.log": log}, "fail")
+    add("modes_post", "clk_late", "the CLK pin rises 2.5 ns after the nominal edge in cycle 5",
+        {"modes.txt": modes_wave(clk_late=5), "run.log": log}, "fail")
     add("modes_post", "pd_missing", "PD does not rise near the CLK rise of cycle 10",
         {"modes.txt": modes_wave(pd_missing=10), "run.log": log}, "fail")
     add("modes_post", "q_stays", "Q stays high after the read that PD ends",
@@ -677,7 +697,7 @@ def column_trips():
 
 def column_wave(write_ns, access_ns, le_late=None, pcb_early=None, rwl_early=None,
                 wren_read=None, stray=None, wwl_stuck=None, q_stuck=None, le_missing=None,
-                clk_missing=None, so_down_missing=False):
+                clk_missing=None, so_down_missing=False, fall_delay=0.5):
     """The column bench's sequence: WWL crosses VDDP/2 3 ns after the CLK pin's rise and its
     cell flips write_ns[i] later; Q crosses access_ns[i] after the CLK rise of read i; at the
     CLK fall LE 50 % +1.0 ns (10 % +1.4), RDEN 50 % +2.0, RWL 90 % +2.3, PCB 50 % +3.5.
@@ -697,13 +717,15 @@ def column_wave(write_ns, access_ns, le_late=None, pcb_early=None, rwl_early=Non
         return 50 + 100 * k + 0.5
 
     def fall(k):
-        return 100 + 100 * k + 0.5
+        return 100 + 100 * k + fall_delay
+
+    width = clock_width(fall_delay)
 
     for k in range(cp.TRIP + 1):
         if k != clk_missing:
-            tr["clk"].edge(rise(k) - EDGE / 2, VDD)
+            tr["clk"].edge(rise(k) - width / 2, VDD, width)
         if k < cp.TRIP:
-            tr["clk"].edge(fall(k) - EDGE / 2, 0.0)
+            tr["clk"].edge(fall(k) - width / 2, 0.0, width)
     events = sorted([(k, "w", i) for i, (k, r, d) in enumerate(cp.WRITES)] +
                     [(k, "r", i) for i, (k, r, d) in enumerate(cp.READS)])
     q = 0
@@ -782,12 +804,14 @@ def column_cases():
             ("le_delay_ns", 1.0, 5e-4), ("order_faults", 0, 0), ("cpu_s", 151.7, 0.05)])
     add("column_post", "worst_reversed", "the slowest write (2.25 ns) last, the slowest read "
         f"(9 ns) first; in the read-1 the RWL leaves 90 % before LE is below 10 %, in the read of "
-        f"cycle {cp.READS[-1][0]} WREN is high", {
+        f"cycle {cp.READS[-1][0]} WREN is high; the CLK pin falls 0.8 ns after its source", {
             "col_tran.txt": column_wave([0.5] * (writes - 1) + [2.25], read_last[::-1],
-                                        rwl_early=cp.READ1, wren_read=cp.READS[-1][0]),
+                                        rwl_early=cp.READ1, wren_read=cp.READS[-1][0],
+                                        fall_delay=0.8),
             "run.log": log}, 0, [
             ("write_fails", 0, 0), ("write_ns", 2.25, 5e-4), ("access_ns", 9.0, 5e-4),
-            ("misreads", 0, 0), ("order_faults", 2, 0)])
+            ("misreads", 0, 0), ("order_faults", 2, 0), ("le_delay_ns", 1.0, 5e-4),
+            ("droop_mv", 150.0, 0.006)])
     last_read = cp.READS[-1][0]
     add("column_post", "five_faults", "the last write flips row 3 as well, the WWL of the sixth "
         f"write is still high 1 ns before the next CLK rise; in the read of cycle {last_read} Q "
@@ -832,9 +856,9 @@ def macro_phase(sched, pd_fall, ready_up, end, access, pd_rise=None, wrong=None,
     k = 0
     while macro_post.rise(k) / NS < end:
         if k != clk_missing:
-            tr["clk"].edge(macro_post.rise(k) / NS + 0.4, VDD)
+            tr["clk"].edge(macro_post.rise(k) / NS + 0.5 - CLOCK / 2, VDD, CLOCK)
         if macro_post.fall(k) / NS < end:
-            tr["clk"].edge(macro_post.fall(k) / NS + 0.4, 0.0)
+            tr["clk"].edge(macro_post.fall(k) / NS + 0.5 - CLOCK / 2, 0.0, CLOCK)
         k += 1
     tr["pd"].edge(pd_fall - EDGE / 2, 0.0)
     tr["vddp"].hold(pd_fall + 10).to(pd_fall + 100, vddp_high)

@@ -180,12 +180,14 @@ Python module, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `sig
                   # `signoff run` whole on each configuration in signoff/, then the list of
                   # open items
 
-`.ci/run` installs what the project's own scripts use and calls `make check`. The post scripts'
-tests (`make post-test`, tests/post_tests.py) run every bench post script and bench/benchwave.py
-on small synthetic waveform files with known figures, and on missing, short and garbled ones that
-must fail; a case that shows a known fault is listed in tests/cases/post/misses.txt and does not
-fail the run. Other targets,
-each writing its record with the command and commit that made it:
+`.ci/run` installs what the project's own scripts use and calls `make check`.
+
+The post scripts' tests (`make post-test`, tests/post_tests.py) run every bench post script and
+bench/benchwave.py on small synthetic waveform files with known figures, and on missing, short
+and garbled files that must fail. A case that shows a known fault is listed in
+tests/cases/post/misses.txt and does not fail the run.
+
+Other targets, each writing its record with the command and commit that made it:
 
     make flow       # the sequencer through the kit's stock OpenROAD flow (build/flow/), its
                     # routed-netlist check and the routed netlist as SPICE
