@@ -11,6 +11,7 @@ BENCH = os.path.join(ROOT, "bench")
 sys.path.insert(0, BENCH)
 
 import column_post  # noqa: E402
+import dffsh_post  # noqa: E402
 import macro_post  # noqa: E402
 import macro_sched  # noqa: E402
 import modes_post  # noqa: E402
@@ -504,12 +505,10 @@ def seqpd_cases():
 
 # bench/dffsh_post.py: run.log alone
 
-DFFSH_NAMES = ("tcq_rise_ns", "tcq_fall_ns", "setup_rise_ns", "setup_fall_ns", "hold_rise_ns",
-               "hold_fall_ns")
-
-
 def dffsh_log(values, seconds=(3.5, 40.25), extra=""):
-    lines = [f"{name} = {value}" for name, value in zip(DFFSH_NAMES, values)]
+    """run.log with the figures in dffsh_post.NAMES order: tcq rise and fall, setup rise and
+    fall, hold rise and fall."""
+    lines = [f"{name} = {value}" for name, value in zip(dffsh_post.NAMES, values)]
     return run_log(*seconds, extra="\n".join(lines) + "\n" + extra)
 
 

@@ -273,9 +273,9 @@ shows the column.
   an equal copy), bitcell.toml and column.toml (the drawn blocks, kind analog), pending.
 - scripts/: lsweep.py, mc.py, records.py (corners, crossings), the records' generators.
 - results/: recorded runs (lsweep.csv, dffsh.md, mc.md, model.csv). tests/: the layout rule
-  cases' generator (tests/cases/layout), the post scripts' tests (post_tests.py, with the cases
-  and their generator under tests/cases/post) and the planted faults (tests/faults), each a patch
-  that signoff applies to a copy of the project.
+  cases' generator (tests/cases/layout), the post scripts' tests (post_tests.py and
+  benchwave_probe.py, with the cases and their generator under tests/cases/post) and the
+  planted faults (tests/faults), each a patch that signoff applies to a copy of the project.
 - scripts/datasheet.py and doc/datasheet.in.md: make datasheet.
 - doc/: datasheet.md (the user guide, generated), design-notes.md (design failures, causes and
   fixes, the step and lsweep tables), design_review.rst (every review finding with the test
