@@ -9,9 +9,19 @@ Every edge time is taken from the CLK pin (after its buffer): cycle k rises near
 Prints, as 'name = number':
   write_fails      writes after which any of the sixteen cells (Q and QB) differs from the
                    expected array, checked once WWL has fallen (below 10 % of VDDP), 1 ns before
-                   the next CLK rise; a WWL still up there counts as a failed write too (R3)
-  write_ns         worst over the writes: the written row's WWL rising through VDDP/2 to its cell
-                   flipping (Q - QB changing sign); DR-12 asks <= 25 ns at sf_cold
+                   the next CLK rise, where a WWL still up counts as a failed write too (R3);
+                   plus the cycles, reads and writes alike, in which a wordline (WWL or RWL) of
+                   a row other than the one addressed rises above 10 % of VDDP, each cycle taken
+                   from its CLK rise to the next and the time from 1 ns to the first rise as one
+                   (R12)
+  stray_wl_mv      the highest level that such a wordline reaches in any cycle
+  coupled_wl_mv    the highest level of the addressed row's other line (its WWL in a read, its
+                   RWL in a write), lifted by its partner through the cells' coupling
+  write_ns         worst over the writes that flip their cell: the written row's WWL rising
+                   through VDDP/2 to the cell flipping (Q - QB changing sign); DR-12 asks
+                   <= 25 ns at sf_cold
+  write_pcb_ns     worst over the writes: CLK pin fall to PCB falling through VDDP/2 (precharge
+                   back on once WREN has fallen)
   misreads         reads whose Q pin (after the isolation AND) differs from the written data,
                    20 ns after LE has fallen (latch closed)
   access_ns        worst over the reads: CLK rise to the last crossing of VDD/2 by Q in that cycle
@@ -37,7 +47,7 @@ import benchwave as bw  # noqa: E402
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 ROWS = 16
 # the bench's sequence, as in bench/column.sp: (cycle, row, data)
-WRITES = [(0, 14, 0), (1, 15, 1)] + [(3 + r, r, 1) for r in range(15)] + [(18, 15, 0)]
+WRITES = [(0, 14, 0), (1, 15, 1), (3, 15, 0)] + [(4 + r, r, 1 - r % 2) for r in range(15)]
 READS = [(2, 15, 1), (19, 15, 0)]
 READ1 = 2
 TRIP = 20                      # read with the clock held high: the trip ramps
@@ -97,13 +107,17 @@ def main():
 
     # writes (R3): all sixteen cells, Q and QB, after WWL has fallen, before the next CLK rise
     state = list(INIT)
-    write_fails, write_t = 0, []
+    write_fails, write_t, write_pcb = 0, [], []
     for k, r, d in WRITES:
+        flips = state[r] != d
         state[r] = d
         wl = crossings(t, v(f"wwl{r}"), vddp / 2, rise(k), rise(k + 1), "rise")
-        qd = [a - b for a, b in zip(v(f"xcol.q{r}"), v(f"xcol.qb{r}"))]
-        flip = crossings(t, qd, 0.0, rise(k), rise(k + 1), "rise" if d else "fall")
-        write_t.append(flip[0] - wl[0] if wl and flip else None)
+        if flips:
+            qd = [a - b for a, b in zip(v(f"xcol.q{r}"), v(f"xcol.qb{r}"))]
+            flip = crossings(t, qd, 0.0, rise(k), rise(k + 1), "rise" if d else "fall")
+            write_t.append(flip[0] - wl[0] if wl and flip else None)
+        pc = first(t, v("pcb"), vddp / 2, fall(k) - 1e-9, rise(k + 1), "fall", f"PCB, cycle {k}")
+        write_pcb.append(pc - fall(k))
         tc = rise(k + 1) - 1e-9
         ok = at(t, v(f"wwl{r}"), tc) < 0.1 * vddp
         for c in range(ROWS):
@@ -111,6 +125,29 @@ def main():
             if (q > vdd / 2) != bool(state[c]) or (qb > vdd / 2) == bool(state[c]):
                 ok = False
         if not ok:
+            write_fails += 1
+
+    # stray wordlines (R12): both lines of every row but the addressed one, cycle by cycle,
+    # from the CLK rise to the next; the addressed row's other line apart (coupled_wl_mv)
+    enabled = {k: ("w", r) for k, r, d in WRITES}
+    enabled.update({k: ("r", r) for k, r, d in READS})
+    enabled[TRIP] = ("r", 15)
+    # the first nanosecond is the uic start (supplies and .ic settle), not a cycle
+    edges = [1e-9] + rises + [t[-1]]
+    stray, coupled = 0.0, 0.0
+    for n in range(len(edges) - 1):
+        k = n - 1
+        worst = 0.0
+        for w in "rw":
+            for r in range(ROWS):
+                top = max(bw.window(t, v(f"{w}wl{r}"), edges[n], edges[n + 1]))
+                if k in enabled and enabled[k][1] == r:
+                    if enabled[k][0] != w:
+                        coupled = max(coupled, top)
+                else:
+                    worst = max(worst, top)
+        stray = max(stray, worst)
+        if worst > 0.1 * vddp:
             write_fails += 1
 
     misreads, access, le_fall = 0, [], {}
@@ -152,6 +189,8 @@ def main():
         fail("the latch input stage's Vin = Vout point was not found on both trip ramps")
 
     print(f"write_fails = {write_fails}")
+    print(f"stray_wl_mv = {stray * 1e3:.1f}")
+    print(f"coupled_wl_mv = {coupled * 1e3:.1f}")
     if all(w is not None for w in write_t):
         print(f"write_ns = {max(write_t) * 1e9:.3f}")
     else:
@@ -168,6 +207,7 @@ def main():
     print(f"latch_trip_mv = {latch_rbl * 1e3:.1f}")
     print(f"latch_in_trip_mv = {latch_so * 1e3:.1f}")
     print(f"le_delay_ns = {(le_fall[READ1] - fall(READ1)) * 1e9:.3f}")
+    print(f"write_pcb_ns = {max(write_pcb) * 1e9:.3f}")
     print(f"order_faults = {order_faults}")
     cpu = bw.cpu_seconds(RUN)
     if cpu is not None:

@@ -187,10 +187,9 @@ Review of the first cut (R1 to R10)
    * - R3
      - write check on one cell while WWL is high; no wrong-row write seen
      - CI, column bench: Q and QB of all sixteen cells checked after WWL has fallen, before
-       the next CLK rise, after every write; every write flips its cell (rows 0..13 preset to
-       0, rows 14 and 15 written with alternating data, then the complement written into all
-       sixteen rows), so a write into another row leaves two cells wrong; figure
-       column.write_fails; write-0 is exercised on rows 14 and 15 only
+       the next CLK rise, after every write; figure column.write_fails; the schedule is R12's
+       (below), in which every write's data differs from the previously addressed row's;
+       write-0 flips a cell on rows 14 and 15 only
      - handled
    * - R4
      - read-1 margin taken at the CLK pin's fall, not at LE's fall
@@ -232,9 +231,10 @@ Review of the first cut (R1 to R10)
 Third review (R11 to R19)
 =========================
 
-None of these is handled yet. Each stays open under the item of signoff/pending named beside
-it, and the repairs are planned in the order the issues give: R12 to R14 and R16 to R19 with the
-CI run-time and bench work, R11 and R15 with the circuit work after it.
+R12 to R14 are handled in the column bench (design notes: column bench to the bench rules).
+Each of the others stays open under the item of signoff/pending named beside it, and the repairs
+are planned in the order the issues give: R16 to R19 with the CI run-time and bench work, R11
+and R15 with the circuit work after it.
 
 .. list-table::
    :header-rows: 1
@@ -251,19 +251,23 @@ CI run-time and bench work, R11 and R15 with the circuit work after it.
      - open
    * - R12
      - the column's write check cannot see a write into the previously addressed row
-     - alternating data, all-bit address changes, stray wordlines counted as write failures,
-       and a planted fault that holds the old select (pending: column-write-check)
-     - open
+     - CI, column bench: data alternating on consecutive rows, address changes 15 to 0 and 7
+       to 8, and every cycle in which a wordline of another row than the addressed one rises
+       above 10 % of VDDP counted in column.write_fails (row column_writes, every corner;
+       stray_wl_mv printed); CI fault tests/faults/decoder_pullup_long.patch (the old row's
+       select held 5.5 ns longer at typ) raises write_fails at typ and slow_cold
+     - handled
    * - R13
      - m= on the project's own subcircuits in the column bench
-     - repeated instances or kit-device loads, compared side by side with fifteen instances
-       (pending: column-bench-m)
-     - open
+     - the fifteen columns' loads are kit devices with m in bench load subcircuits; access,
+       read-1 margin, write and CLK fall to PCB within 0.12 ns and 0.1 mV of fifteen repeated
+       instances at typ and slow_cold (design notes)
+     - handled
    * - R14
      - WREN in the column bench drives one write driver, not sixteen
-     - the fifteen loads and the wire, write_ns and CLK fall to PCB against the macro
-       (pending: column-wren-load)
-     - open
+     - the fifteen drivers' WREN gates and 21 fF of wire in the column bench; write_ns and CLK
+       fall to PCB against the macro deck at slow_cold and sf_cold (design notes)
+     - handled
    * - R15
      - writes of a 1 fail at sf_cold under mismatch
      - a stronger write, make mc at sf_cold, a project row on write_margin_mv (pending:

@@ -3,7 +3,8 @@
 
 For each length L_RA (from the kit minimum upward), a scratch copy of the project under
 build/lsweep/L<L>/ gets the bitcell with only XRA's length changed (the committed bitcell holds
-no parameter: the layout's LVS reads it), and signoff runs there, each run in its own folder:
+no parameter: the layout's LVS reads it), and the same length on the read-access devices of the
+column bench's row load, and signoff runs there, each run in its own folder:
   - bench/lsweep_stack.sp (a [[bench]] added to the scratch configuration only): the read
     stack's on current at slow_cold (RWL = RBL = VDDP, QB = 1) and its off current, the RBL
     leakage of one unselected row holding QB = 1, at fast_hot;
@@ -12,8 +13,8 @@ All at vdd = 0.7 V, as the locked rows. Writes results/lsweep.csv and doc/lsweep
 The drawn cells hold one length, so the sweep simulates the schematics (--schematic) and puts
 the drawn core's wiring back as capacitors in the scratch column bench: the extracted column's
 bitline wiring (RBL 15.8 fF, WBL 19.8 fF, WBLB 21.0 fF: signoff run signoff/column.toml, pex)
-and the wordline metal across the sixteen cells (12 fF a line, the bench's estimate before the
-extracted cells carried it).
+and the wordline metal of the column's own cell (WWL 0.65 fF, RWL 0.52 fF, 0.63 fF between
+them, from the extracted bitcell); the row load already carries that of the other fifteen.
 
   python3 scripts/lsweep.py [-j 3] [--lengths 0.13,0.15,...]
   python3 scripts/lsweep.py --collect     # only re-read the run folders, rewrite CSV and plot
@@ -40,6 +41,7 @@ RUNS = [("lsweep_stack", "slow_cold", ["ion_ua"]),
         ("column", "fast_hot", ["read1_margin_mv", "droop_mv", "trip_mv", "misreads", "write_fails", "cpu_s"]),
         ("column", "slow_cold", ["access_ns", "misreads", "write_fails", "cpu_s"])]
 XRA = re.compile(r"^(XRA\s+RBL\s+RWL\s+nrd\s+VSS\s+sg13_lv_nmos\s+w=\S+\s+l=)(\S+)", re.M)
+XRA_LOAD = re.compile(r"^(XRA\s+VDDP\s+RWL\s+nrd\s+VSS\s+sg13_lv_nmos\s+w=\S+\s+l=)(\S+)(\s+m=15)", re.M)
 
 
 def scratch(length):
@@ -59,11 +61,16 @@ def scratch(length):
     open(cell, "w").write(new)
     bench = os.path.join(proj, "bench", "column.sp")
     text = open(bench).read()
-    text, n = re.subn(r"^(CW[RW]WL\d+ \S+ vss) 1f$", r"\1 12f", text, flags=re.M)
-    if n != 32:
-        sys.exit(f"lsweep: found {n} wordline wire capacitors in {bench}, expected 32")
+    text, n = XRA_LOAD.subn(lambda m: f"{m.group(1)}{length:.2f}u{m.group(3)}", text)
+    if n != 1:
+        sys.exit(f"lsweep: found {n} read-access lines in the row load of {bench}, expected one")
+    text, n = re.subn(r"^(CWRWL\d+ \S+ vss) 1f$", r"\1 1.52f", text, flags=re.M)
+    text, m = re.subn(r"^(CWWWL\d+ \S+ vss) 1f$", r"\1 1.65f", text, flags=re.M)
+    if n + m != 32:
+        sys.exit(f"lsweep: found {n + m} wordline wire capacitors in {bench}, expected 32")
     wires = ("* drawn core's wiring, schematic sweep only (scripts/lsweep.py)\n"
-             "CWRBL rbl vss 15.8f\nCWWBL wbl vss 19.8f\nCWWBLB wblb vss 21.0f\n")
+             "CWRBL rbl vss 15.8f\nCWWBL wbl vss 19.8f\nCWWBLB wblb vss 21.0f\n"
+             + "".join(f"CWRW{r} rwl{r} wwl{r} 0.63f\n" for r in range(16)))
     if "\n.control\n" not in text:
         sys.exit(f"lsweep: no .control line in {bench}")
     open(bench, "w").write(text.replace("\n.control\n", "\n" + wires + ".control\n", 1))

@@ -9,7 +9,8 @@ sample's figures come from bench/column_post.py run on that sample's own folder;
 simulation or post script failed is recorded as failed with the reason, never skipped.
 
 Writes results/mc.md: per corner the number of samples run and measured, failed runs, misreads,
-write failures, the worst read-1 margin and the worst access, then one row a sample.
+write failures (wrong cells and stray wordlines), the worst read-1 margin and the worst access,
+then one row a sample.
 
   python3 scripts/mc.py [--samples 50] [--corners fast_hot,slow_cold,sf_cold] [-j 3]
   python3 scripts/mc.py --collect        # only re-read existing folders and rewrite mc.md
@@ -92,11 +93,12 @@ def collect(corners, note=""):
             fig, why = figures(f)
             if fig is None:
                 failed.append((n, why))
-                rows.append(f"| {corner} | {n} | {seed_of(f)} | failed: {why} | | | | | | |")
+                rows.append(f"| {corner} | {n} | {seed_of(f)} | failed: {why} | | | | | | | |")
                 continue
             meas.append((n, fig))
             rows.append(f"| {corner} | {n} | {seed_of(f)} | {fig.get('misreads', float('nan')):.0f} | "
-                        f"{fig.get('write_fails', float('nan')):.0f} | {fig.get('read1_margin_mv', float('nan')):.1f} | "
+                        f"{fig.get('write_fails', float('nan')):.0f} | {fig.get('stray_wl_mv', float('nan')):.1f} | "
+                        f"{fig.get('read1_margin_mv', float('nan')):.1f} | "
                         f"{fig.get('access_ns', float('nan')):.3f} | {fig.get('write_ns', float('nan')):.3f} | "
                         f"{fig.get('trip_mv', float('nan')):.1f} | "
                         f"{fig.get('cpu_s', float('nan')):.1f} |")
@@ -135,8 +137,8 @@ def collect(corners, note=""):
                 "worst read-1 margin (mV) | worst access (ns) | worst write (ns) |\n"
                 "|---|---|---|---|---|---|---|---|---|\n")
         f.write("\n".join(summary) + "\n\n")
-        f.write("| corner | sample | seed | misreads | write_fails | read1_margin_mv | access_ns | "
-                "write_ns | trip_mv | cpu_s |\n|---|---|---|---|---|---|---|---|---|---|\n")
+        f.write("| corner | sample | seed | misreads | write_fails | stray_wl_mv | read1_margin_mv | "
+                "access_ns | write_ns | trip_mv | cpu_s |\n|---|---|---|---|---|---|---|---|---|---|---|\n")
         f.write("\n".join(rows) + "\n")
     print(open(RESULT).read())
     return bad

@@ -692,3 +692,157 @@ B = 0 gives +0.66 pA from A = 0.013 V to 0.4 V, 10.5 pA for sixteen, and the two
 points differ by the same 10.5 pA. With the sources on QC and the latches still attached, each
 source pushed 23 nA into its latch and raised VDDP to 282 mV, so that arrangement measures the
 latches, not the isolation gates.
+
+## Column bench to the bench rules (fifth round)
+
+Figures below come from `signoff sim signoff/ankerbit.toml column --corner C --samples 0 --at
+vdd=0.7` on scratch copies of this round's working tree under build/ (the extracted column and
+bitcell, one ngspice thread a run), with two to three runs of this clone and five to six other
+ngspice runs on the 8-core machine (load average 6 to 9), unless a row says otherwise.
+
+### Loads of the fifteen other columns (R13)
+
+The column bench no longer puts m on a subcircuit of the project. Each load of the other fifteen
+columns is a subcircuit of the bench that holds the kit's own sg13_lv_nmos and sg13_lv_pmos with
+m = 15 (m = 8 and 7 for the latches), in the state those columns hold:
+
+| load | devices (W/L in um, each m = 15) | state |
+|---|---|---|
+| each row's wordlines (column_bench_rowload) | RA 0.30/0.25 with RD 0.30/0.13 on RWL, PG1 and PG2 0.30/0.13 on WWL with PD1 0.30/0.13 holding Q, and wire of WWL 9.77 fF, RWL 7.77 fF and 9.47 fF between them | cells hold 0 (QB = 1), bitlines at VDDP |
+| PCLK, fifteen data registers (column_bench_ckload) | both local clock inverters, the seven clock devices on ckb and ckd, the slave's device on CK | D = 0, Q = 0 |
+| PCB, fifteen precharge pmos | 0.50/0.13, exactly the precharge cell | RBL at VDDP |
+| LE, fifteen latches (column_bench_leload) | the local enable inverter and the four clock devices, m = 8 and m = 7 | SO = 0 and SO = 1 |
+| WREN, fifteen write drivers (column_bench_wrenload) | the WBL side's NAND2 and its buffer's input stage, the WBLB side's two WREN gates, and 21 fF of wire in place of 9 | D = 0 |
+
+The wordline metal is fifteen times that of one drawn cell in the bitcell's Magic extraction
+(netlists/ankerbit_bitcell.spice of the signoff run folder): WWL 0.651 fF to the cell's other
+nets, RWL 0.518 fF, and 0.632 fF between the two lines. The fifteen copies of each load share one
+mismatch draw, as the deck says.
+
+The same deck with the loads typed out as fifteen repeated instances of the project's own
+subcircuits (build/rep_deck.py: bitcells, which signoff replaces by the extracted cell,
+registers and precharge cells with their .ic, latches, and write drivers with 20 fF on each
+bitline) gave, at 0.7 V:
+
+| figure | typ, kit-device loads | typ, repeated instances | slow_cold, kit-device loads | slow_cold, repeated instances |
+|---|---|---|---|---|
+| access_ns | 12.719 | 12.639 | 24.976 | 24.902 |
+| read1_margin_mv | 328.4 | 328.4 | 334.4 | 334.4 |
+| write_ns | 0.985 | 0.947 | 2.486 | 2.394 |
+| write_pcb_ns (CLK fall to PCB, writes) | 7.050 | 6.996 | 15.546 | 15.424 |
+| le_delay_ns | 3.649 | 3.601 | 7.635 | 7.539 |
+| cpu_s | 133.1 | 678.0 | 139.8 | 695.6 |
+
+The kit-device loads are slightly heavier: access 0.08 ns later, the write 0.04 to 0.09 ns
+slower, every edge on the pessimistic side. The repeated instances cost five times the time.
+Both decks of this table still started without the supplies' .ic (below), the same on each side.
+
+### Write check that sees a wrong-row write (R12)
+
+The old schedule wrote 1 into rows 0..14 in order, so in 15 of 18 writes the row addressed
+before already held the new data, and the address never changed all its bits. The bench now runs:
+
+| cycle k | access | row | D |
+|---|---|---|---|
+| 0 | write | 14 | 0 |
+| 1 | write | 15 | 1 |
+| 2 | read-1, rows 0..14 at 0 (worst leakage) | 15 | toggles |
+| 3 | write | 15 | 0 |
+| 4..18 | write | k - 4 | 1 for an even row, 0 for an odd one |
+| 19 | read-0 | 15 | toggles |
+| 20 | read, clock held high, trip ramps | 15 | toggles |
+
+Every write's data differs from what the previously addressed row holds, and the address changes
+15 to 0 (k = 4) and 7 to 8 (k = 12). The writes of 0 into rows 1, 3, .., 13 leave their cell as
+it was (rows 0..14 must hold 0 for the read-1), so a write that misses its own row is seen on
+the eight even rows, 14 and 15. column_post.py now also counts as a failed write each cycle
+(from one CLK rise to the next) in which a wordline of a row other than the addressed one rises
+above 10 % of VDDP, and prints the highest such level (stray_wl_mv). The addressed row's other
+line is lifted by its partner through the cells' coupling (0.632 fF a cell) and is printed
+apart (coupled_wl_mv). The project row column_writes holds write_fails at 0 at every corner.
+
+The read-0 now sees rows 1, 3, .., 13 at 0 where all fifteen held 1 before. At slow_cold the
+same deck with the old schedule read the 0 in 24.977 ns against 24.976 ns: the seven leaking
+rows help by 1 ps at 0 C.
+
+Until this round the bench started from all-zero supplies under uic, which kicked every
+wordline to 0.21 to 0.26 V in the first picosecond. The supplies and wordlines now start from
+.ic at their values (42 mV left at the first point), and the check begins 1 ns in.
+
+The planted fault tests/faults/decoder_pullup_long.patch draws the second pull-up of the
+decoder's NAND2 (input B) at l = 1.3 um instead of 0.13 um. It holds the old row's select longer
+wherever that row is left through a falling B input. The old row's SEL falling through 10 % of
+VDDP, in ns from the CLK pin's rise, worst over each kind of address change (scratch copies of
+the deck of the R13 table with the select nets saved):
+
+| address change | typ, design | typ, fault | slow_cold, design | slow_cold, fault |
+|---|---|---|---|---|
+| A0 alone (0 to 1, 14 to 15, ..) | 5.08 | 10.58 | 11.09 | 19.44 |
+| A1 and A0 (1 to 2, 5 to 6, ..) | 4.75 | 8.12 | 10.34 | 15.73 |
+| A2, A1 and A0 (3 to 4, 11 to 12) | 4.55 | 7.11 | 9.90 | 13.95 |
+| 7 to 8 | 4.38 | 5.02 | 9.53 | 10.87 |
+| 15 to 0 | 4.29 | 4.77 | 9.33 | 10.43 |
+
+The fault adds 5.5 ns at typ and 8.3 ns at slow_cold where A0 alone changes. write_fails rises
+from 0 to 9 at typ (the old row's WWL reaches 125 to 138 mV in the eight writes that follow an
+A0-only change, and the old row's RWL reaches 661 mV in the read-0 after the write of row 14)
+and from 0 to 2 at slow_cold (the read-0's old RWL at 668 mV, and the start of that run, which
+had no supply .ic yet). At slow_cold no old WWL rises in a write even with the select held 8 ns:
+WREN takes about 6 ns from 10 to 90 % there, and the wordline driver's NAND needs both inputs
+near full swing, so the old select has fallen before the new write enable is up. Two milder
+slips were tried on the way and are not caught (write_fails 0 at typ and slow_cold): the same
+pull-up at l = 0.45 um (1.3 ns at typ, 1.6 ns at slow_cold) and both pull-ups at w = 0.15 um
+(1.6 ns at slow_cold). The write check therefore sees a held select in a write only beyond about
+4 to 5 ns at typ. The margin of the race itself is R11's.
+
+### WREN's load (R14)
+
+WREN now drives, besides the bench's own write driver, the WREN gates of fifteen more (22.5 um
+of gate, column_bench_wrenload) and 21 fF of wire: the run along the sixteen wordline drivers and
+on under the sixteen write drivers. Against the macro deck (bench/macro.sp cut to the first
+1,000 ns of phase 1, saving PCB, WREN, the wordlines and column 0's cells, a scratch copy), in
+the phase-1 writes of rows 0 to 4 (write_ns: WWL through VDDP/2 to the cell's flip, in column 0):
+
+| corner | deck | write_ns | CLK fall to PCB, writes (ns) | CLK rise to WREN 50 % (ns) |
+|---|---|---|---|---|
+| slow_cold | column before (one write driver, 9 fF), VDDP = VDD - 50 mV | 2.394 | 12.92 | 13.15 |
+| slow_cold | column now, VDDP = VDD - 50 mV | 2.486 | 15.55 | 14.45 |
+| slow_cold | column now, VDDP = VDD (scratch) | 1.315 | 10.51 | 11.07 |
+| slow_cold | macro | 1.37-1.38 | 9.09-9.12 | 10.15-10.23 |
+| sf_cold | column now, VDDP = VDD - 50 mV | 1.539 | 9.00 | 8.10-8.11 |
+| sf_cold | column now, VDDP = VDD (scratch) | 0.795 | 6.58 | 6.59-6.60 |
+| sf_cold | macro | 0.84-0.85 | 5.58-5.61 | 6.25-6.28 |
+
+The macro's VDDP stays between 0.678 and 0.701 V through these cycles, where the column bench holds the periphery 50 mV lower (DR-11), and at 0 C that 50 mV
+alone moves PCB by 5 ns. At equal VDDP the column's CLK fall to PCB is 1.4 ns (slow_cold) and
+1.0 ns (sf_cold) later than the macro's, and its WREN 0.3 to 0.9 ns later: the column carries
+its wire estimates (PCLK 22 fF, WREN 21 fF, PCB 14 fF, LE 14 fF), which the macro deck has none
+of. The write itself agrees within 0.07 ns. The column is therefore the heavier of the two on
+WREN, as it should be, and its write phase is bounded by the 50 mV header drop.
+
+### Run time: KLU and the largest step (R17)
+
+KLU against Sparse 1.3 on the deck above (0.25 ns, trap), each pair run side by side:
+
+| corner | solver | time points | cpu_s | figures |
+|---|---|---|---|---|
+| typ | Sparse 1.3 | 9,835 | 120.7 | |
+| typ | KLU | 9,835 | 118.4 | every figure equal |
+| slow_cold | Sparse 1.3 | 9,833 | 144.5 | |
+| slow_cold | KLU | 9,833 | 131.7 | every figure equal |
+
+KLU takes 2 % and 9 % less time here, so the deck now uses it. The committed deck (0.25 ns,
+trap, KLU) gave at 0.7 V:
+
+| corner | write_fails | stray_wl_mv | coupled_wl_mv | access_ns | read1_margin_mv | write_ns | write_pcb_ns | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0 | 0.9 | 64.3 | 12.719 | 328.4 | 0.985 | 7.050 | 118.4 |
+| slow_cold | 0 | 9.6 | 61.4 | 24.976 | 334.4 | 2.486 | 15.546 | 131.7 |
+| fast_hot | 0 | 1.0 | 61.1 | 7.489 | 256.8 | 0.446 | 3.593 | 140.5 |
+| sf_cold | 0 | 1.2 | 90.1 | 14.224 | 296.5 | 1.539 | 9.003 | 120.6 |
+| fs_hot | 0 | 0.8 | 48.5 | 11.267 | 334.1 | 0.729 | 5.420 | 126.6 |
+| typ, 0.6 V | 0 | 9.3 | 61.7 | 27.246 | 276.6 | 2.732 | 17.819 | 127.4 |
+
+The addressed row's other line reaches 90 mV at sf_cold (the read row's WWL, pulled up by its
+RWL), above 10 % of VDDP. It belongs to the row being read, and its pass gates stay far below
+threshold at 90 mV, so it is printed and not counted.
