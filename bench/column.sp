@@ -346,7 +346,9 @@ STRIP ts rbl tc 0 swtrip
 * run; at 0.5 ns fast_hot samples 4, 6 and 10 with gear and 10 of make mc's fast_hot samples 11-50
 * with trap. At 0.25 ns those thirteen samples all ran through, with trap and with gear (scratch
 * runs, design notes), at about 1.5 times the time of 0.5 ns; access moved by 0.34 ns or less.
-* Integration: trap (gear gave the same figures at 0.25 ns within 0.07 ns).
+* Integration: trap (gear gave the same figures at 0.25 ns within 0.07 ns). With this round's
+* loads, 0.5 ns stopped fast_hot samples 8 and 9 with trap, and with gear it passed all of CI's
+* runs but read the slow_cold access 1.07 ns late, so 0.25 ns stays.
 * Solver: KLU, which gave the same time points and figures as Sparse 1.3 in 2 % (typ) and 9 %
 * (slow_cold) less time (design notes: column bench to the bench rules).
 .option method=trap cshunt=1e-16 klu

@@ -783,11 +783,11 @@ the deck of the R13 table with the select nets saved):
 | 7 to 8 | 4.38 | 5.02 | 9.53 | 10.87 |
 | 15 to 0 | 4.29 | 4.77 | 9.33 | 10.43 |
 
-The fault adds 5.5 ns at typ and 8.3 ns at slow_cold where A0 alone changes. write_fails rises
-from 0 to 9 at typ (the old row's WWL reaches 125 to 138 mV in the eight writes that follow an
-A0-only change, and the old row's RWL reaches 661 mV in the read-0 after the write of row 14)
-and from 0 to 2 at slow_cold (the read-0's old RWL at 668 mV, and the start of that run, which
-had no supply .ic yet). At slow_cold no old WWL rises in a write even with the select held 8 ns:
+The fault adds 5.5 ns at typ and 8.3 ns at slow_cold where A0 alone changes. On the committed
+deck, patched in a scratch copy (`signoff sim` at each corner), write_fails rises from 0 to 9 at
+typ, where the old row's WWL reaches 125 to 138 mV in the eight writes that follow an A0-only
+change and the old row's RWL reaches 661 mV in the read-0 after the write of row 14, and from 0
+to 1 at slow_cold, that read-0 with the old RWL at 668 mV. At slow_cold no old WWL rises in a write even with the select held 8 ns:
 WREN takes about 6 ns from 10 to 90 % there, and the wordline driver's NAND needs both inputs
 near full swing, so the old select has fallen before the new write enable is up. Two milder
 slips were tried on the way and are not caught (write_fails 0 at typ and slow_cold): the same
@@ -843,6 +843,32 @@ trap, KLU) gave at 0.7 V:
 | fs_hot | 0 | 0.8 | 48.5 | 11.267 | 334.1 | 0.729 | 5.420 | 126.6 |
 | typ, 0.6 V | 0 | 9.3 | 61.7 | 27.246 | 276.6 | 2.732 | 17.819 | 127.4 |
 
+Its twenty mismatch samples (ten each at fast_hot and slow_cold) gave 0 misreads and 0 failed
+writes, stray_wl_mv at most 21.2 mV (slow_cold sample 4), the least read-1 margin 243.1 mV
+(fast_hot sample 3) and the longest access 26.13 ns (slow_cold sample 1).
+
 The addressed row's other line reaches 90 mV at sf_cold (the read row's WWL, pulled up by its
 RWL), above 10 % of VDDP. It belongs to the row being read, and its pass gates stay far below
 threshold at 90 mV, so it is printed and not counted.
+
+Two larger steps were run through CI's whole set of column runs, with KLU: the five corners at
+0.7 V, typ at 0.6 V, and ten mismatch samples each at fast_hot and slow_cold (26 runs, the
+nominal run of each mismatch command counted with its corner). The committed deck ran the same
+set:
+
+| variant | runs passed | stops | cpu_s | access_ns against 0.25 ns, trap |
+|---|---|---|---|---|
+| 0.25 ns, trap (committed) | 26 of 26 | none | 111-144 | |
+| 0.5 ns, trap | 24 of 26 | fast_hot sample 8 at 1756.7 ns (node d), sample 9 at 856.5 ns (xpclk.net4) | 73-108 | typ +0.45, slow_cold -0.04, fast_hot +0.32, sf_cold +0.61, fs_hot +0.47, typ 0.6 V +0.15 |
+| 0.5 ns, gear | 26 of 26 | none | 82-101 | typ +0.59, slow_cold +1.07, fast_hot -0.07, sf_cold +0.69, fs_hot +0.35, typ 0.6 V +1.07 |
+| 0.5 ns, trap, xmu 0.3 | 2 of 2 (fast_hot samples 8 and 9 only) | none | 81-85 | 0.8 ns earlier than gear's on the same samples |
+| 0.1 ns, trap | 2 of 2 (typ and slow_cold only) | none | 261-277 | typ -0.13, slow_cold -0.13 |
+
+Both trap stops fall about 6 ns after the CLK rise of a write cycle, as every stop before them.
+The read-1 margin moved by 0.6 mV or less in every variant. The 0.5 ns gear deck passed every
+run and takes about a quarter less time, but it reads the slow_cold access 1.07 ns late
+(26.04 against 24.98 ns), where the read_access row binds: make mc's worst slow_cold sample
+read in 28.40 ns at 0.25 ns (results/mc.md, the deck before this round), so that error alone would bring it within 0.5 ns of the 30 ns
+limit. At 0.25 ns trap lies within 0.13 ns of a 0.1 ns run and within 0.07 ns of gear (fourth
+round), so the deck keeps 0.25 ns and trap, and takes KLU. The column's 26 runs are about a fifth of CI's CPU time and not its
+longest run, so the saving would not have shortened CI's wall time.
