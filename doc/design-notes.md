@@ -737,6 +737,12 @@ The kit-device loads are slightly heavier: access 0.08 ns later, the write 0.04 
 slower, every edge on the pessimistic side. The repeated instances cost five times the time.
 Both decks of this table still started without the supplies' .ic (below), the same on each side.
 
+make lsweep now sets the length of the row load's RA along with the bitcell's, and adds only the
+column's own cell's wordline metal to the schematic run. Its run on this deck at L_RA = 0.25 um
+(`python3 scripts/lsweep.py --lengths 0.25 -j 2`, output not committed) gave a stack on current
+of 3.12 uA (slow_cold), one row's leakage of 1.98 nA and a read-1 margin of 255.6 mV (fast_hot),
+and access in 25.23 ns (slow_cold), with no misread or failed write.
+
 ### Write check that sees a wrong-row write (R12)
 
 The old schedule wrote 1 into rows 0..14 in order, so in 15 of 18 writes the row addressed
