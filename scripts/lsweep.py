@@ -34,7 +34,6 @@ OUT = os.path.join(ROOT, "build", "lsweep")
 CSV = os.path.join(ROOT, "results", "lsweep.csv")
 PNG = os.path.join(ROOT, "doc", "lsweep.png")
 LENGTHS = [0.13, 0.15, 0.18, 0.20, 0.25, 0.30, 0.50, 1.0]
-CHOSEN = 0.13   # L_RA in spice/ankerbit_bitcell.spice, by the rule in doc/design-notes.md (dotted line)
 # (bench, corner, figure names taken from that run)
 RUNS = [("lsweep_stack", "slow_cold", ["ion_ua"]),
         ("lsweep_stack", "fast_hot", ["ioff_na"]),
@@ -42,6 +41,14 @@ RUNS = [("lsweep_stack", "slow_cold", ["ion_ua"]),
         ("column", "slow_cold", ["access_ns", "misreads", "write_fails", "cpu_s"])]
 XRA = re.compile(r"^(XRA\s+RBL\s+RWL\s+nrd\s+VSS\s+sg13_lv_nmos\s+w=\S+\s+l=)(\S+)", re.M)
 XRA_LOAD = re.compile(r"^(XRA\s+VDDP\s+RWL\s+nrd\s+VSS\s+sg13_lv_nmos\s+w=\S+\s+l=)(\S+)(\s+m=15)", re.M)
+
+
+def chosen():
+    """L_RA of the committed bitcell (the plot's dotted line)."""
+    m = XRA.search(open(os.path.join(ROOT, "spice", "ankerbit_bitcell.spice")).read())
+    if not m:
+        sys.exit("lsweep: no XRA line in spice/ankerbit_bitcell.spice")
+    return float(m.group(2).rstrip("u"))
 
 
 def scratch(length):
@@ -140,6 +147,7 @@ def plot(rows):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import matplotlib.ticker
+    L_RA = chosen()
     ok = lambda k: [(r["l_ra_um"], r[k]) for r in rows if not isinstance(r[k], str)]
     fig, ax = plt.subplots(2, 2, figsize=(9, 6.5), sharex=True)
     for a, key, label in ((ax[0][0], "ion_ua", "read stack on current, slow_cold (uA)"),
@@ -150,7 +158,7 @@ def plot(rows):
         a.plot([p[0] for p in pts], [p[1] for p in pts], "o-")
         a.set_xscale("log")
         a.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-        a.axvline(CHOSEN, color="g", lw=0.8, ls=":")
+        a.axvline(L_RA, color="g", lw=0.8, ls=":")
         a.set_title(label, fontsize=10)
         a.grid(True, which="both", alpha=0.3)
     ax[1][0].axhline(100, color="r", lw=0.8, ls="--")
@@ -159,7 +167,7 @@ def plot(rows):
         a.set_xlabel("L_RA (um)")
         a.set_xticks([0.13, 0.2, 0.3, 0.5, 1.0])
         a.set_xticklabels(["0.13", "0.2", "0.3", "0.5", "1.0"])
-    fig.suptitle("ankerbit: read-access length sweep, 0.7 V (make lsweep); dotted: L_RA = 0.13 um", fontsize=11)
+    fig.suptitle(f"ankerbit: read-access length sweep, 0.7 V (make lsweep); dotted: L_RA = {L_RA:.2f} um", fontsize=11)
     fig.tight_layout()
     fig.savefig(PNG, dpi=80)
     print(f"lsweep: wrote {PNG}")
