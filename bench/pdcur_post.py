@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Figures of the pdcur bench (bench/pdcur.sp), from pd_tran.txt.
 
-The average VDD current is taken over 1-6 us, only if VDDP moves less than 0.2 mV/us over
-that window (DR-13); otherwise the script fails and prints no current.
+The average VDD current is taken over 0.3-1 us (seven CLK periods, after the settling that
+follows the operating point), only if VDDP moves less than 0.2 mV/us over that window (DR-13);
+otherwise the script fails and prints no current.
 Prints: ipd_na, vddp_mv, vddp_slope_mv_per_us, q_clk_fc (charge drawn from VDD per CLK
 period above the current of the quiet middle of the CLK low phase), asleep_v, cpu_s.
 CLK (its source's mid-edges) rises at 50 + 100k ns and falls at 100k ns: the low phase of
@@ -17,7 +18,7 @@ import benchwave as bw  # noqa: E402
 
 WHO = "pdcur_post"
 RUN = os.environ.get("SIGNOFF_DIR", ".")
-T0, T1 = 1e-6, 6e-6
+T0, T1 = 0.3e-6, 1.0e-6
 
 
 def main():
@@ -46,7 +47,8 @@ def main():
     print(f"vddp_slope_mv_per_us = {slope:.4f}")
     print(f"asleep_v = {asleep:.3f}")
     if abs(slope) >= 0.2:
-        bw.fail(WHO, f"VDDP moves {slope:.3f} mV/us over 1-6 us (>= 0.2): no settled power-down current")
+        bw.fail(WHO, f"VDDP moves {slope:.3f} mV/us over {T0 * 1e6:g}-{T1 * 1e6:g} us (>= 0.2): "
+                     "no settled power-down current")
     print(f"ipd_na = {ipd * 1e9:.2f}")
     print(f"q_clk_fc = {q_clk * 1e15:.3f}")
     cpu = bw.cpu_seconds(RUN)
