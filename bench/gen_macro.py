@@ -212,7 +212,11 @@ VDDP_PD_COMMENT = """* Power-down level of VDDP for phase 2 (the wake from a col
 * value per section of cornerMOSlv.lib) and {vdd}: the table is bench/gen_macro.py's VDDP_PD,
 * with the runs that measured it. A process and supply that it lacks give -1 V, and
 * macro_post.py then fails the run rather than judge a wake from a guessed level."""
-STEP_COMMENT = """* uic: the state is the .ic above (every other node at 0 V), no operating point.
+STEP_COMMENT = """* The run starts from an operating point that holds every node of the .ic above and solves the
+* rest: the supplies, the pin sources, the sequencer's kit cells (steered by the .nodeset) and the
+* models' own inner nodes. Not uic: under uic those inner nodes (the PSP gate node) start at 0 V
+* and pull SLEEP_M to 0.25 V in the first step, so the header's main fingers conduct and VDDP
+* leaves its power-down level (design notes: the macro's starting state).
 * KLU: 20 % less analysis time than Sparse 1.3 on this deck, the same time points and waveforms.
 * Largest step and tolerance, from measured failures (design notes: macro step bound), with
 * gear as the kit's notes advise for IHP MOS and 0.1 fF on every node (design notes: convergence):
@@ -230,6 +234,18 @@ STEP_COMMENT = """* uic: the state is the .ic above (every other node at 0 V), n
 PD_END, PD_T0, PD_TMAX = 1000.0, 300.0, "5n"
 
 
+# Sequencer in power-down (PD = 1, CLK = 0, asleep): the nets of its gate netlist and the inner
+# nodes of its kit cells that sit at a rail, read at 148 ns from a phase-2 copy of the deck at
+# slow_cold. They only steer the operating point (.nodeset); the nodes that float between the
+# rails are left to it.
+SEQ_PD_HIGH = """cks_n net set_s x0.clkpos x0.db x0.net1 x0.net2 x0.net6 x0.net7 x19.clkneg x19.db x19.net1
+x19.net2 x19.net6 x19.net7 x20.net2 x21.clkneg x21.db x21.net1 x21.net2 x21.net6 x21.net7 x22.net4
+x24.net1 x25.net1 x26.net4 x29.net1""".split() + [f"x{i}.net4" for i in range(3, 19)]
+SEQ_PD_LOW = """cks pd_n rst_r s1 s2 x0.clkneg x0.net10 x0.net11 x0.net12 x0.net4 x0.net5 x0.net8 x19.clkpos
+x19.net11 x19.net12 x19.net4 x19.net5 x19.net8 x19.net9 x20.net3 x21.clkpos x21.net10 x21.net11
+x21.net12 x21.net4 x21.net5 x21.net8 x21.net9""".split()
+
+
 def pin_drivers(L, names, cell="ankerbit_pin"):
     """One kit buffer (bench/pins.sp) between each ideal source node NAME_s and the pin NAME."""
     for n in names:
@@ -237,7 +253,7 @@ def pin_drivers(L, names, cell="ankerbit_pin"):
 
 
 def pin_ics(names, level):
-    """.ic of the pin nets and of their buffers' inner nodes at t = 0 (uic): level(n) in V."""
+    """.ic of the pin nets and of their buffers' inner nodes at t = 0: level(n) in V."""
     out = []
     for n in names:
         out.append(f"v({n})={{{level(n)}}} v(xp{n}.ain)={{{level(n)}}} v(xp{n}.net1)={{vdd-({level(n)})}}")
@@ -331,6 +347,10 @@ def macro_deck():
              "* words), VDDP and periphery")
     for i in range(0, len(ic), 4):
         L.append(".ic " + " ".join(ic[i:i + 4]))
+    seq = [f"v(xdut.xseq.{n})={{vdd}}" for n in SEQ_PD_HIGH] + [f"v(xdut.xseq.{n})=0" for n in SEQ_PD_LOW]
+    L.append("* sequencer in power-down, a guess for the operating point")
+    for i in range(0, len(seq), 4):
+        L.append(".nodeset " + " ".join(seq[i:i + 4]))
     qs = " ".join(f"v(q{b})" for b in range(16))
     sig = (f"v(clk) v(pd) v(ready) v(xdut.vddp) i(vvdd) v(xdut.rden) v(xdut.wren) v(xdut.clamp) {qs}"
            " v(xdut.pclk) v(xdut.sleep_t) v(xdut.sleep_m) v(xdut.rwl15) v(xdut.wwl15) v(xdut.rwl0)"
@@ -340,12 +360,12 @@ def macro_deck():
     L.append(f""".control
 set wr_singlescale
 set wr_vecnames
-tran 1n {P1_END:g}n 0 {TMAX1} uic
+tran 1n {P1_END:g}n 0 {TMAX1}
 wrdata mac1.txt {sig}
 rusage time
 alterparam ph=2
 reset
-tran 1n {P2_END:g}n 0 {TMAX2} uic
+tran 1n {P2_END:g}n 0 {TMAX2}
 wrdata mac2.txt {sig}
 rusage time
 .endc

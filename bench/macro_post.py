@@ -17,6 +17,12 @@ Prints, as 'name = number':
                 it, no level filter)
   wake_pc       charge drawn from VDD over the phase-1 wake (PD falling to READY rising), in pC
   wake_peak_ua  the same window's peak VDD current, in uA (inrush_ma is the worst of both wakes)
+  vddp1_release_mv, vddp2_release_mv
+                VDDP at each PD release (the source's mid-edge: 151 ns in phase 1, 149 ns in
+                phase 2), and vddp_pd_mv, the deck's power-down level (phase 2's VDDP at t = 0)
+  vddp_start_mv how far VDDP at the releases lies from the state that each phase claims: phase 2
+                from the power-down level, phase 1 outside the range from 0 V (a collapsed supply)
+                to that level; the worse of the two
   cpu_s         ngspice analysis time of the run
 """
 import os
@@ -99,11 +105,12 @@ def phase(fname, sched, pd_fall):
         # .ic, glitches above VDD/2 for ~1 ns at t = 0 from the all-zero start (sf_cold, phase 1)
         vp = w["v(xdut.vddp)"]
         vpw = [v for x, v, r in zip(t, vp, w["v(ready)"]) if x >= ready_up[0] and r > half]
+        vddp_release = bw.at(t, vp, pd_fall * 1e-9)
     except ValueError as e:
         bw.fail(WHO, f"{fname}: {e}")
     return dict(wake=wake, errors=errors, access=access, inrush=inrush,
                 wake_peak=wake_peak, wake_q=wake_q,
-                vddp_min=min(vpw) if vpw else None, order_ok=order_ok)
+                vddp_min=min(vpw) if vpw else None, order_ok=order_ok, vddp_release=vddp_release)
 
 
 def main():
@@ -113,6 +120,7 @@ def main():
     if w2["v(xdut.vddp)"][0] < 0:
         bw.fail(WHO, "phase 2 started VDDP at -1 V: the deck has no power-down level for this "
                      "temperature and supply (bench/gen_macro.py, VDDP_PD)")
+    vddp_pd = w2["v(xdut.vddp)"][0]
     p1 = phase("mac1.txt", ms.PH1, ms.PD1_FALL)
     p2 = phase("mac2.txt", ms.PH2, ms.PD2_FALL)
     wake_errors = p2["errors"] + (0 if p2["order_ok"] else 1)
@@ -132,6 +140,15 @@ def main():
     if len(vmins) < 2:
         bw.fail(WHO, "READY was never 1 in a phase: no vddp_min")
     print(f"vddp_min_mv = {min(vmins) * 1e3:.1f}")
+
+    # VDDP at the PD releases against the state of each phase
+    v1, v2 = p1["vddp_release"], p2["vddp_release"]
+    off1 = max(0.0, -v1, v1 - vddp_pd)
+    off2 = abs(v2 - vddp_pd)
+    print(f"vddp_pd_mv = {vddp_pd * 1e3:.2f}")
+    print(f"vddp1_release_mv = {v1 * 1e3:.2f}")
+    print(f"vddp2_release_mv = {v2 * 1e3:.2f}")
+    print(f"vddp_start_mv = {max(off1, off2) * 1e3:.2f}")
     cpu = bw.cpu_seconds(RUN)
     if cpu is None:
         bw.fail(WHO, "run.log holds no analysis time: no cpu_s")
