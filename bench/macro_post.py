@@ -101,8 +101,7 @@ def phase(fname, sched, pd_fall):
         wake_peak = max(bw.window(t, i_vdd, pd_fall * 1e-9, ready_up[0]))
         wake_q = bw.average(t, i_vdd, pd_fall * 1e-9, ready_up[0]) * wake
         # every sample while READY is 1 from its rise after the wake (R6): no level filter, so a
-        # collapse shows; the samples before that rise are left out because READY, not set by
-        # .ic, glitches above VDD/2 for ~1 ns at t = 0 from the all-zero start (sf_cold, phase 1)
+        # collapse shows; the samples before that rise belong to power-down
         vp = w["v(xdut.vddp)"]
         vpw = [v for x, v, r in zip(t, vp, w["v(ready)"]) if x >= ready_up[0] and r > half]
         vddp_release = bw.at(t, vp, pd_fall * 1e-9)

@@ -692,3 +692,184 @@ B = 0 gives +0.66 pA from A = 0.013 V to 0.4 V, 10.5 pA for sixteen, and the two
 points differ by the same 10.5 pA. With the sources on QC and the latches still attached, each
 source pushed 23 nA into its latch and raised VDDP to 282 mV, so that arrangement measures the
 latches, not the isolation gates.
+
+## Run time and the macro's starting state (fourth round)
+
+CI took 3,467 s of wall time and 22,109 s of CPU time on 8 cores (clean clone of commit fab9b81),
+against the specification's aim of 30 minutes. The five macro runs took 13,233 s of analysis,
+the 26 column runs 4,854 s, pdcur 864 s and the model bench 85-327 s a corner. The levers below
+were measured on scratch copies of signoff's own run folders (`signoff sim ... --out`, the deck
+then edited in the copy), one ngspice thread each. Each pair that is compared ran side by side,
+with about eight ngspice runs on the 8 cores (five of them these, the rest other work), so the
+seconds are those of a loaded machine.
+
+### KLU
+
+| deck | corner | run | time points, Sparse / KLU | analysis (s), Sparse / KLU | figures | kept |
+|---|---|---|---|---|---|---|
+| macro | typ | phase 1 to 1,000 ns | 1,489 / 1,489 | 239.5 / 192.8 | every saved node equal within 0.01 mV | yes |
+| macro | slow_cold | phase 1 to 1,000 ns | 1,511 / 1,511 | 256.2 / 201.3 | within 0.07 mV on the write path's edges (3.9 ps shift) | yes |
+| pdcur | typ, 0.8 V | 1 us (the new deck) | 951 / 945 | 205.5 / 112.4 | ipd_na 5.18 / 5.19, vddp_mv 25.1 / 25.1 | no |
+| seqpd | typ | whole | 2,410 / 2,410 | 15.0 / 16.5 | equal | no |
+| modes | typ | whole | 2,223 / 2,223 | 79.1 / 72.6 | equal | no |
+| snm | typ | whole | not counted | 0.75 / 0.52 | equal | no |
+| dffsh | typ | whole | not counted | 311.9 / 276.0 | setup and hold equal | yes |
+| colcore | typ | whole | not counted | 4.63 and 4.83 / 4.59 and 4.55 (two runs each) | equal | no |
+| model, block deck | slow_cold | whole | 304 / 304 | 44.2 / 33.6 | leakage averages up to 0.7 pA (5 %) apart | no |
+| model, reference read | slow_cold | whole | 859 / 859 | 30.3 / 25.1 | equal | no |
+
+(The model pairs ran with gminsteps = 0, see the model bench below.) Most of the macro's time is
+the matrix load, the PSP evaluation: with KLU it took 172 of 193 s at typ and the factorisation 11 s,
+against 36 s with Sparse 1.3. pdcur's operating point took 15 s with KLU and 81 s without, but
+the run took other time points and its current moved by 0.01 nA, so the deck keeps Sparse. The
+modes gain is within what the load can change, and an earlier pair there gave KLU 81 s against
+76 s. KLU moved the block deck's pA leakage figures, so the model keeps Sparse.
+
+### Trap
+
+The damped trapezoidal rule (trap, xmu 0.25, reltol 1e-4, 5 ns, KLU) on the macro deck with
+its new starting state, phase 1 to 1,100 ns:
+
+| corner | result |
+|---|---|
+| slow_cold | stopped ('timestep too small') at 230.77 ns, node xpclk.ain |
+| sf_cold | stopped at 212.24 ns, node xpclk.ain |
+
+Both stops lie in the trickle charge of VDDP, with CLK low, about 20 ns before a CLK rise. The
+damping removed the ringing that the undamped rule showed before its stops (v(pd) alternating
+by about 5 mV from point to point); the saved PD pin stays at 0.00 mV and the Q pins within
+2 uV. The stops came earlier than with the undamped rule (1,063 ns at slow_cold, 558 ns at
+sf_cold), so the macro keeps gear. Smooth pin edges with two RC poles were not tried.
+
+### pdcur window
+
+The committed 6 us deck at typ, 0.8 V (scratch copy, 827 s of analysis, 748 s of it in the
+transient) gave ipd_na 5.11 and VDDP 25.1 mV, as in CI. From its waveform, the average VDD
+current over shorter windows, against the 1-6 us figure (5.114 nA). VDDP moves less than
+0.0001 mV/us over every window, far inside the 0.2 mV/us rule.
+
+| window (us) | ipd (nA) | against 1-6 us |
+|---|---|---|
+| 1-6 | 5.114 | 0 |
+| 1-3 | 5.128 | +0.28 % |
+| 1-2 | 5.142 | +0.55 % |
+| 0.5-1.5 | 5.159 | +0.89 % |
+| 0.5-1.0 | 5.167 | +1.03 % |
+| 0.3-1.0 | 5.180 | +1.29 % |
+| 0.2-1.2 | 5.187 | +1.44 % |
+| 0.2-0.7 | 5.208 | +1.83 % |
+| 0.2-0.8 | 5.211 | +1.90 % |
+| 0.1-0.6 | 5.309 | +3.83 % |
+
+The first 100 ns periods draw 5.59 and 5.31 nA while the circuit settles from its operating
+point; single later periods scatter between 5.04 and 5.24 nA. The shortest deck within 2 % ends
+at 0.7 us, with too little margin. The deck now runs 1 us of CLK and averages over 0.3-1 us
+(seven periods, 1.3 % above the 6 us figure): 205.5 s of analysis in a scratch copy (81 s of
+it the operating point), ipd_na 5.18.
+
+### Model bench at slow_cold
+
+The block deck and the reference read take the same time points at every corner (304 and 859,
+set by the 0.25 ns largest step), so the transient is not the cause. At slow_cold the operating
+point is: dynamic gmin stepping fails, then true gmin stepping fails, then source stepping
+converges. In a scratch copy of the block deck (185.0 s of analysis) the transient took 20.4 s
+and the operating point the other 165 s; the reference read took 129 s against 40 s at typ.
+
+| block deck, slow_cold | analysis (s) | figures |
+|---|---|---|
+| as committed | 185.0 | - |
+| itl1 = 1000 | 344.5 | the same gmin failures |
+| gminsteps = 0 (source stepping at once) | 44.2 | every saved waveform identical |
+| .ic on the EN flop's output | the same gmin failures, the operating point after about 130 s (then stopped) | - |
+
+The whole model bench with gminsteps = 0 took 78.6 s at slow_cold against 343.5 s, with every
+figure unchanged. It was not kept, because at typ the same option moved the figures: source
+stepping ends a few uV away from the gmin-stepping solution, and the leakage averages over
+45-60 ns moved by 7 to 67 % (i_seq_na 1.346 to 1.438, i_clamp_na 0.033 to 0.056 as averaged
+there), which took the model's ipd_na from 5.17 to 5.91 nA. The EN flop (XFE) also has no reset
+and took opposite states in the two solutions; holding it by .ic made the typ figures repeat
+with gmin stepping but not with source stepping. The supply currents show which start is at
+rest. With gmin stepping (typ) each leakage current keeps its operating-point value through the
+run. After source stepping they jump in the first time step and settle elsewhere (typ, i_seq
+from 1,351 to 1,398 pA within 0.5 ps, 1,437 pA from 30 ns on), and a tighter abstol (1e-15)
+changed neither start. The committed slow_cold run, which reaches its operating point by source
+stepping too, shows the same jump (i_seq from 52 to 99 pA, i_clamp from 6.5 to 23.5 pA). So the
+block deck's slow_cold leakage figures already start from a point that is not at rest, and the
+typ figures would too with gminsteps = 0. The mend is a starting state that solves without
+stepping (every latch, flop and floating node of the block deck given its level, as the macro
+deck's sequencer now is), not made yet; until then slow_cold keeps its four times the CPU of
+typ.
+
+### The macro's starting state (R19)
+
+The macro deck started both phases under uic from its .ic list, with every other node at 0 V.
+Copies of phase 2 cut at 200 ns at slow_cold (vddp_pd 15.65 mV):
+
+| start | VDDP at the first point (10 ps) | VDDP at 149 ns | peak VDD current before 149 ns | SLEEP_M lowest |
+|---|---|---|---|---|
+| uic, .ic on VDD, VPIN and the PD source | 38.2 mV | 63.4 mV | 2.0 mA | 0.25 V |
+| the same and every sequencer node at its power-down level | 35.4 mV | 58.1 mV | 2.2 mA | 0.25 V |
+| the same and .ic on the header's PSP gate nodes | ngspice refused the deck ('IC on non-existent node') | | | |
+| operating point with the .ic held, no sequencer state | stopped after 3.4 minutes in gmin stepping | | | |
+| operating point with the sequencer's state by .ic | 15.65 mV | 14.73 mV | 5.2 uA | 0.70 V |
+| operating point with the sequencer's state by .nodeset (kept) | 15.65 mV | 14.73 mV | 5.2 uA | 0.70 V |
+
+Cause: two kinds of node started at 0 V. The sequencer's own nodes had no .ic, so the output
+stages of its flops pulled s1 and s2 high and SLEEP_M and CLAMP low (READY's glitch at t = 0
+came from the same flop). And every PSP device has an inner gate node that .ic cannot reach:
+under uic it starts at 0 V, so in the first step the gates of the header's main fingers, of
+the trickle finger and of the clamps take their charge from SLEEP_M, SLEEP_T and CLAMP, which
+fall to 0.25, 0.33 and 0.04 V. The header then conducts for a few ns, which is the kick into
+VDDP that remained once the supplies had their .ic.
+
+Fix: both phases start from an operating point that holds every node of the .ic list (cells,
+VDDP, the periphery, the pins and their buffers, the sequencer's latch) and solves the rest: the
+supplies, the pin sources, the models' inner nodes and the sequencer's kit cells, which a
+.nodeset steers to their power-down levels (read from the slow_cold copy at 148 ns). Without
+that .nodeset the operating point went into gmin stepping. With it, it converged at once at
+all five corners in 11-16 s a phase. Copies of both phases cut at 200 ns:
+
+| corner | vddp_pd (mV) | phase 1 VDDP at 151 ns (mV) | phase 2 VDDP at 149 ns (mV) | phase 2 off its level (mV) | peak VDD current before the release |
+|---|---|---|---|---|---|
+| typ | 25.27 | 0.58 | 23.27 | -2.00 | 9.3 uA |
+| slow_cold | 15.65 | 0.01 | 14.73 | -0.92 | 5.2 uA |
+| fast_hot | 30.16 | 19.08 | 23.46 | -6.70 | 31.7 uA |
+| sf_cold | 15.65 | 0.49 | 14.64 | -1.01 | 7.5 uA |
+| fs_hot | 15.65 | 2.66 | 13.75 | -1.90 | 11.2 uA |
+
+VDDP falls by 0.8 to 1.9 mV within 0.1 ns of the start, as the seeded periphery levels are
+released, and then relaxes toward the leakage balance of the bench's own state (CLK low), which
+lies below pdcur's level: at fast_hot phase 1 rises from 0 to 19 mV in 151 ns and phase 2 falls
+from 30.2 to 23.5 mV. macro_post.py prints VDDP at each release and vddp_start_mv, the worse of
+phase 2's distance from vddp_pd and phase 1's distance outside 0 V to vddp_pd. The project row
+vddp_start holds it to 10 mV, which covers that relaxation and lies far below the 90 to 180 mV
+of the old start.
+
+### The committed macro deck at five corners
+
+`signoff sim signoff/ankerbit.toml macro --corner typ,slow_cold,fast_hot,sf_cold,fs_hot` on the
+working tree of this round (the deck as committed with this section), the five runs at once
+beside two or three other ngspice runs on the 8 cores. Every locked macro row and vddp_start
+were met. Peak current and charge are taken from PD falling to READY rising, per phase:
+
+| corner | errors | wake_ns (phase 1 / 2) | wake_errors | access_ns | peak VDD current, phase 1 / 2 (uA) | charge, phase 1 / 2 (pC) | inrush_ma | vddp_start_mv | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0 | 251.82 / 253.82 | 0 | 10.124 | 186.4 / 97.7 | 1.135 / 1.240 | 0.186 | 2.00 | 1,970.9 |
+| slow_cold | 0 | 253.99 / 255.98 | 0 | 18.391 | 167.7 / 167.4 | 1.103 / 1.161 | 0.168 | 0.92 | 2,013.9 |
+| fast_hot | 0 | 250.03 / 152.02 | 0 | 3.605 | 307.5 / 1,607.7 | 1.835 / 1.812 | 1.608 | 6.70 | 2,141.7 |
+| sf_cold | 0 | 251.96 / 253.96 | 0 | 11.048 | 108.0 / 98.8 | 1.140 / 1.249 | 0.111 | 1.01 | 2,007.8 |
+| fs_hot | 0 | 251.61 / 153.60 | 0 | 9.244 | 253.7 / 384.2 | 1.208 / 1.220 | 0.384 | 1.90 | 1,959.2 |
+
+The worst wake, 255.98 ns at slow_cold, is CI's 255.99 ns within the sample spacing: READY
+follows the synchroniser's CLK edges, so the lower VDDP start moved no edge. At fast_hot and
+fs_hot, phase 2 took READY at the early edge (300 ns). Its peak of 1.61 mA at fast_hot comes as
+SLEEP_M falls at 151.08 ns, 1.5 ns after SLEEP_T, with VDDP at 419 mV: PD fell inside the
+synchroniser's window and the CLK rise at 150 ns was taken as its first edge (CI's inrush at
+fast_hot was 1.73 mA, the architecture's budget 2 mA). Phase 1 ran 10,016-11,065 time points. The analysis took
+1,369-1,511 s for phase 1 and 571-631 s for phase 2, 10,093 s for the five corners against
+13,233 s in CI (an otherwise idle machine there, a loaded one here).
+
+The other decks changed in this round, each at one corner with `signoff sim`: pdcur at typ,
+0.8 V (1 us deck) gave ipd_na 5.18, vddp_mv 25.1, a slope of 0 mV/us and cpu_s 187.8 (CI's 6 us
+deck: 5.11 nA, 864 s), and dffsh at typ with KLU gave setup_ns -0.521 and hold_ns 1.076, as
+with Sparse 1.3, in cpu_s 273.3.
