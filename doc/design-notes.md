@@ -781,6 +781,7 @@ and the operating point the other 165 s; the reference read took 129 s against 4
 | itl1 = 1000 | 344.5 | the same gmin failures |
 | gminsteps = 0 (source stepping at once) | 44.2 | every saved waveform identical |
 | .ic on the EN flop's output | the same gmin failures, the operating point after about 130 s (then stopped) | - |
+| .ic on the EN flop and on the sequencer copy's latch, .nodeset of that copy's power-down state (the macro deck's) | gmin stepping again (stopped); at typ the figures were unchanged | - |
 
 The whole model bench with gminsteps = 0 took 78.6 s at slow_cold against 343.5 s, with every
 figure unchanged. It was not kept, because at typ the same option moved the figures: source
