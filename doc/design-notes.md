@@ -843,8 +843,8 @@ released, and then relaxes toward the leakage balance of the bench's own state (
 lies below pdcur's level: at fast_hot phase 1 rises from 0 to 19 mV in 151 ns and phase 2 falls
 from 30.2 to 23.5 mV. macro_post.py prints VDDP at each release and vddp_start_mv, the worse of
 phase 2's distance from vddp_pd and phase 1's distance outside 0 V to vddp_pd. The project row
-vddp_start holds it to 10 mV, which covers that relaxation and lies far below the 90 to 180 mV
-of the old start.
+vddp_start holds it to 10 mV, which covers that relaxation and lies far below the roughly 80 to 160 mV
+by which the old start missed its level.
 
 ### The committed macro deck at five corners
 
