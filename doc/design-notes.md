@@ -739,7 +739,25 @@ Both stops lie in the trickle charge of VDDP, with CLK low, about 20 ns before a
 damping removed the ringing that the undamped rule showed before its stops (v(pd) alternating
 by about 5 mV from point to point); the saved PD pin stays at 0.00 mV and the Q pins within
 2 uV. The stops came earlier than with the undamped rule (1,063 ns at slow_cold, 558 ns at
-sf_cold), so the macro keeps gear. Smooth pin edges with two RC poles were not tried.
+sf_cold).
+
+The undamped rule with two RC poles on each pin's ramp (10 kOhm into 10 fF, twice, in place of
+10 kOhm into 20 fF) ran the whole committed deck at the five corners (scratch copies of the
+five-corner run below, five at once on the loaded machine). Phase 1 ran at every corner with
+6,828-7,749 time points against 10,016-11,065 with gear; phase 2 stopped at two corners:
+
+| corner | result | cpu_s, trap with two poles / gear | errors | wake_ns | access_ns |
+|---|---|---|---|---|---|
+| typ | passed | 1,346.8 / 1,970.9 | 0 | 253.95 (gear 253.82) | 10.096 (10.124) |
+| slow_cold | phase 1 passed, phase 2 stopped at 226.32 ns, node xpclk.amid | - | - | phase 1 254.16 (253.99) | phase 1 18.076 (18.185) |
+| fast_hot | passed | 1,448.1 / 2,141.7 | 0 | 250.15 (250.03) | 3.626 (3.605) |
+| sf_cold | passed | 1,397.8 / 2,007.8 | 0 | 254.09 (253.96) | 11.131 (11.048) |
+| fs_hot | phase 1 passed, phase 2 stopped at 506.66 ns, node xpclk.amid | - | - | phase 1 251.77 (251.61) | phase 1 9.124 (9.151) |
+
+Where it runs it takes about 30 % less time than gear, and the second pole adds about 0.13 ns
+to each wake and moves the access by up to 0.11 ns. The stops moved to the new pole's node of
+the CLK pin, as every stop before moved between neighbouring nodes of that path, so the macro
+keeps gear and the single pole.
 
 ### pdcur window
 
