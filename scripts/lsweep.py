@@ -59,7 +59,9 @@ def scratch(length):
     os.makedirs(os.path.join(proj, "build"))
     for d in ("signoff", "spice", "bench"):
         shutil.copytree(os.path.join(ROOT, d), os.path.join(proj, d))
-    shutil.copytree(os.path.join(ROOT, "build", "logic"), os.path.join(proj, "build", "logic"))
+    # the configuration names the sequencer's routed netlist (make flow)
+    os.makedirs(os.path.join(proj, "build", "flow"))
+    shutil.copy(os.path.join(ROOT, "build", "flow", "ankerbit_seq.spice"), os.path.join(proj, "build", "flow"))
     cell = os.path.join(proj, "spice", "ankerbit_bitcell.spice")
     text = open(cell).read()
     new, n = XRA.subn(lambda m: f"{m.group(1)}{length:.2f}u", text)
