@@ -51,7 +51,7 @@ ankerbit column bench: one column with its periphery slice, loaded as in the mac
 * folder (netlists/ankerbit_bitcell.spice): WWL 0.651 fF a cell to the cell's other nets,
 * RWL 0.518 fF, and 0.632 fF between the two lines.
 .subckt column_bench_rowload WWL RWL VDD VDDP VSS
-XRA VDDP RWL nrd VSS sg13_lv_nmos w=0.30u l=0.25u m=15
+XRA VDDP RWL nrd VSS sg13_lv_nmos w=0.30u l=0.18u m=15
 XRD nrd  VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15
 XPG1 VDDP WWL q VSS sg13_lv_nmos w=0.30u l=0.13u m=15
 XPD1 q   VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15

@@ -4,7 +4,7 @@
 * on WWL, and the wordline metal of fifteen extracted cells (c_rwl_row, c_wwl_row, read from the
 * extracted bitcell by the bench script).
 .subckt model_rowload WWL RWL VDD VDDP VSS
-XRA  VDDP RWL nrd VSS sg13_lv_nmos w=0.30u l=0.25u m=15  $ read access, bitline precharged
+XRA  VDDP RWL nrd VSS sg13_lv_nmos w=0.30u l=0.18u m=15  $ read access, bitline precharged
 XRD  nrd  VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15  $ read driver, QB = 1
 XPG1 VDDP WWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15  $ pass gate to Q = 0
 XPG2 VDDP WWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u m=15  $ pass gate to QB = 1

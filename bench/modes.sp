@@ -17,7 +17,7 @@ ankerbit modes bench: power-down requests around accesses, writes before READY, 
 .subckt modes_rowload WWL RWL VDD VDDP VSS
 XPGQ  VDDP WWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15
 XPGQB VDDP WWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u m=15
-XRA   VDDP RWL VSS VSS sg13_lv_nmos w=0.30u l=0.25u m=15
+XRA   VDDP RWL VSS VSS sg13_lv_nmos w=0.30u l=0.18u m=15
 CWW WWL VSS 8.5f
 CWR RWL VSS 8.5f
 .ends modes_rowload

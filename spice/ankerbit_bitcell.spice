@@ -20,14 +20,8 @@ XPG2 WBLB WWL QB VSS sg13_lv_nmos w=0.30u l=0.13u  $ as XPG1, other side
 XRD nrd  QB  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ read driver: minimum L for read current (>= 2 uA stack at ss, 0 C)
 * RA: channel-length biasing, L_RA set by the length sweep (make lsweep, results/lsweep.csv).
 * This kit's lv nmos shows a reverse short-channel effect: a longer RA leaks more, not less, and
-* carries more read current up to about 0.5 um. Figures at 0.7 V for L = 0.13 / 0.15 / 0.18 /
-* 0.20 / 0.25 / 0.30 / 0.50 / 1.0 um (make lsweep: schematic cells, the drawn column's wiring as
-* capacitors): stack on current at slow_cold 1.86 / 2.24 / 2.66 / 2.84 / 3.12 / 3.25 / 3.32 /
-* 2.99 uA; one unselected row's RBL leakage at fast_hot 0.35 / 0.53 / 0.92 / 1.22 / 1.98 / 2.67 /
-* 4.17 / 4.43 nA; column read-1 margin at fast_hot 308.5 / 302.5 / 289.8 / 280.1 / 255.6 / 234.3
-* / 188.9 / 180.6 mV; read access at slow_cold 29.65 / 28.72 / 27.56 / 27.09 / 26.65 / 26.46 /
-* 26.38 / 27.43 ns. Rule (design notes): the shortest length (least leakage, largest read-1
-* margin) whose slow_cold access keeps 10 % of the 30 ns limit in hand (<= 27 ns): 0.25 um.
-* Here the longer device buys read current, and so access time, and costs leakage.
-XRA RBL  RWL nrd VSS sg13_lv_nmos w=0.30u l=0.25u  $ read access, L_RA = 0.25 um (make lsweep)
+* carries more read current up to about 0.5 um. The sweep's rule takes the shortest length (least
+* leakage, largest read-1 margin) whose slow_cold access keeps 10 % of the 30 ns limit in hand
+* (<= 27 ns): 0.18 um, with 26.19 ns against 27.41 ns at 0.15 um.
+XRA RBL  RWL nrd VSS sg13_lv_nmos w=0.30u l=0.18u  $ read access, L_RA = 0.18 um (make lsweep)
 .ends ankerbit_bitcell

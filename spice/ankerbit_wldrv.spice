@@ -6,7 +6,7 @@
 .subckt ankerbit_wldrv SELB RDEN WREN CLAMP RWL WWL VDDP VSS
 XPS SEL SELB VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ row select inverter, drives two NAND2
 XNS SEL SELB VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
-* read wordline: 16 RA gates (0.30/0.25 um) plus ~45 um of metal across the 16 drawn cells,
+* read wordline: 16 RA gates (0.30/0.18 um) plus ~45 um of metal across the 16 drawn cells,
 * about 25 fF (the extracted bitcell carries its share of the wordline metal)
 XPR1 RWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ NAND2 pull-ups
 XPR2 RWLB RDEN VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
