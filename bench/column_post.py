@@ -35,8 +35,9 @@ Prints, as 'name = number':
   order_faults     reads whose CLK-fall edges break the order: LE 50 % before RDEN 50 %,
                    LE below 10 % before the read wordline leaves 90 %, precharge (PCB 50 %)
                    only after LE, RDEN and WREN are below 50 %
-  cpu_s            ngspice analysis time of the run, when run.log is there to read
-Exits non-zero when a file is missing or unreadable, or a required crossing is not found.
+  cpu_s            ngspice analysis time of the run, from run.log
+Exits non-zero when a file is missing or unreadable, a required crossing is not found, or run.log
+holds no analysis time.
 """
 import os
 import sys
@@ -209,9 +210,10 @@ def main():
     print(f"le_delay_ns = {(le_fall[READ1] - fall(READ1)) * 1e9:.3f}")
     print(f"write_pcb_ns = {max(write_pcb) * 1e9:.3f}")
     print(f"order_faults = {order_faults}")
-    cpu = bw.cpu_seconds(RUN)
-    if cpu is not None:
-        print(f"cpu_s = {cpu:.1f}")
+    cpu = bw.cpu_seconds(RUN, "column_post")
+    if cpu is None:
+        fail("run.log holds no analysis time: no cpu_s")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -719,10 +719,12 @@ figure must be finite.
 when run.log held no analysis time and exited 0. Fix: both fail then, as the other post scripts
 do, because every bench prints cpu_s.
 
-Two faults stay listed misses in tests/cases/post/misses.txt, because their scripts are being
-reworked: column_post.py also skips cpu_s without run.log, and macro_post.py stops on a KeyError
-instead of failing cleanly when mac2.txt lacks v(xdut.vddp), since it reads that column before
-its column check.
+**column_post.py printed its figures without cpu_s.** Cause: it skipped cpu_s when run.log held no
+analysis time and exited 0, as seqpd_post.py and modes_post.py had done. Fix: it fails then.
+
+One fault stays a listed miss in tests/cases/post/misses.txt, because its script is being
+reworked: macro_post.py stops on a KeyError instead of failing cleanly when mac2.txt lacks
+v(xdut.vddp), since it reads that column before its column check.
 
 ## Column bench to the bench rules (fifth round)
 
