@@ -116,6 +116,8 @@ def main():
     # phase 2 starts VDDP at the pdcur level of this temperature and supply; -1 V means that the
     # deck's table has none (bench/gen_macro.py, VDDP_PD)
     t2, w2 = bw.load(WHO, os.path.join(RUN, "mac2.txt"))
+    if "v(xdut.vddp)" not in w2:
+        bw.fail(WHO, "mac2.txt has no v(xdut.vddp)")
     if w2["v(xdut.vddp)"][0] < 0:
         bw.fail(WHO, "phase 2 started VDDP at -1 V: the deck has no power-down level for this "
                      "temperature and supply (bench/gen_macro.py, VDDP_PD)")

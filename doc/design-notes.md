@@ -722,9 +722,9 @@ do, because every bench prints cpu_s.
 **column_post.py printed its figures without cpu_s.** Cause: it skipped cpu_s when run.log held no
 analysis time and exited 0, as seqpd_post.py and modes_post.py had done. Fix: it fails then.
 
-One fault stays a listed miss in tests/cases/post/misses.txt, because its script is being
-reworked: macro_post.py stops on a KeyError instead of failing cleanly when mac2.txt lacks
-v(xdut.vddp), since it reads that column before its column check.
+**macro_post.py stopped on a KeyError when mac2.txt lacked v(xdut.vddp).** Cause: it reads that
+column for the power-down level before the column check of each phase. Fix: it fails through
+benchwave.fail when the column is missing.
 
 ## Column bench to the bench rules (fifth round)
 
