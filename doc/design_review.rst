@@ -275,7 +275,7 @@ CI run-time and bench work, R11 and R15 with the circuit work after it.
      - open
    * - R16
      - the post scripts and benchwave.py have no tests
-     - make post-test (tests/post_tests.py, also in make check): 115 cases on synthetic
+     - make post-test (tests/post_tests.py, also in make check): 122 cases on synthetic
        waveform files (tests/cases/post, written by make_cases.py) with known figures, the worst
        first and last, missing events, and missing, short and garbled inputs that must fail; the
        faults found are fixed or listed in tests/cases/post/misses.txt

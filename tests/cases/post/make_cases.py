@@ -328,11 +328,17 @@ def snm_cases():
 
 # bench/pdcur_post.py: CLK rises at 50 + 100k ns, falls at 100k ns
 
+def pdcur_window():
+    """The script's averaging window in ns, rounded: 1e-6 / NS is a hair below 1000, and the
+    period loops below would drop the last period."""
+    return round(pdcur_post.T0 / NS, 6), round(pdcur_post.T1 / NS, 6)
+
+
 def pdcur_wave(i_low, i_high, slope_mv_us, end_ns=None, spike=None, outside=1e-6):
     """VDD current i_low in the CLK low phase and i_high over 51-99 ns of each period (1 ns
     ramps); outside the window T0..T1 (before T0 - 50 ns and after T1) it is 'outside' amps.
     VDDP is 200 mV plus slope_mv_us from T0. spike: (period, amps) added in one quiet window."""
-    t0, t1 = pdcur_post.T0 / NS, pdcur_post.T1 / NS
+    t0, t1 = pdcur_window()
     end = t1 if end_ns is None else end_ns
     clk, cur, vddp, sleep = Trace(), Trace(-outside), Trace(0.2), Trace(0.8)
     k = 0
@@ -356,7 +362,7 @@ def pdcur_wave(i_low, i_high, slope_mv_us, end_ns=None, spike=None, outside=1e-6
 
 def pdcur_cases():
     log = run_log(864.2)
-    t0, t1 = pdcur_post.T0 / NS, pdcur_post.T1 / NS
+    t0, t1 = pdcur_window()
     periods = (t1 - t0) / 100
     # per period: 5 nA throughout, 20 nA more for 48 ns plus two 1 ns ramps (49 ns in all)
     extra = 20e-9 * 49 / 100
@@ -694,19 +700,27 @@ def column_trips():
     return t_up, t_down, x_up, x_down, 0.5 * (rbl_x_up + rbl_x_down)
 
 
-def column_wave(write_ns, access_ns, le_late=None, pcb_early=None, rwl_early=None,
-                wren_read=None, stray=None, wwl_stuck=None, q_stuck=None, le_missing=None,
-                clk_missing=None, so_down_missing=False, fall_delay=0.5):
+def column_wave(write_ns, access_ns, write_pcb=None, le_late=None, pcb_early=None,
+                rwl_early=None, wren_read=None, stray=None, wwl_stuck=None, q_stuck=None,
+                le_missing=None, clk_missing=None, so_down_missing=False, fall_delay=0.5,
+                bumps=(), start_levels=None):
     """The column bench's sequence: WWL crosses VDDP/2 3 ns after the CLK pin's rise and its
     cell flips write_ns[i] later; Q crosses access_ns[i] after the CLK rise of read i; at the
     CLK fall LE 50 % +1.0 ns (10 % +1.4), RDEN 50 % +2.0, RWL 90 % +2.3, PCB 50 % +3.5.
+    PCB also rises 2 ns after the CLK rise of each write and falls through VDDP/2 write_pcb[i]
+    after its CLK fall (3 ns unless given; None: it stays high into the next cycle).
     le_late: LE falls steeply at +2.05 (10 % at +2.13), after RDEN and before the RWL; pcb_early:
     PCB 50 % at +1.5, before RDEN; rwl_early: RWL 90 % at +1.1, before LE's 10 %; wren_read:
-    WREN high through the read."""
+    WREN high through the read. bumps: (cycle, wordline, level), a pulse from 10 to 20 ns after
+    the CLK rise of that cycle (cycle -1: 20-30 ns, before the first rise). start_levels:
+    {wordline: level} at t = 0, back to 0 V at 0.8 ns, inside the script's first nanosecond."""
     cp = column_post
     vddp = COLUMN_VDDP
+    write_pcb = write_pcb or [3.0] * len(cp.WRITES)
     columns = [c[2:-1] for c in deck_columns("column.sp", "col_tran.txt")]
     tr = {name: Trace() for name in columns}
+    for name, level in (start_levels or {}).items():
+        tr[name] = Trace(level).to(0.8, 0.0)
     tr["vdd"], tr["vddp"] = Trace(VDD), Trace(vddp)
     tr["rbl"], tr["xla.x"] = Trace(vddp), Trace(vddp)
     for r, bit in enumerate(cp.INIT):
@@ -727,11 +741,27 @@ def column_wave(write_ns, access_ns, le_late=None, pcb_early=None, rwl_early=Non
             tr["clk"].edge(fall(k) - width / 2, 0.0, width)
     events = sorted([(k, "w", i) for i, (k, r, d) in enumerate(cp.WRITES)] +
                     [(k, "r", i) for i, (k, r, d) in enumerate(cp.READS)])
+    unknown = {k for k, _, _ in bumps} - {k for k, _, _ in events} - {-1}
+    if unknown:
+        raise SystemExit(f"make_cases: column bumps in cycles {sorted(unknown)}, not in the plan")
+
+    # add the wordline bumps of one cycle
+    def bump(cycle):
+        for k, name, level in bumps:
+            if k == cycle:
+                start = 20.0 if k < 0 else rise(k) + 10
+                tr[name].pulse(start, start + 10, level)
+
+    bump(-1)
     q = 0
     for k, kind, i in events:
+        bump(k)
         if kind == "w":
             _, r, d = cp.WRITES[i]
             tr["wren"].pulse(rise(k) + 3 - EDGE / 2, fall(k) + 2 - EDGE / 2, vddp)
+            tr["pcb"].edge(rise(k) + 2 - EDGE / 2, vddp)
+            if write_pcb[i] is not None:
+                tr["pcb"].edge(fall(k) + write_pcb[i] - 0.5, 0.0, 1.0)
             wwl_off = rise(k + 1) + 0.5 if i == wwl_stuck else fall(k) + 2 - EDGE / 2
             tr[f"wwl{r}"].edge(rise(k) + 3 - EDGE / 2, vddp).edge(wwl_off, 0.0)
             flip = rise(k) + 3 + write_ns[i] - EDGE / 2
@@ -787,40 +817,96 @@ def column_cases():
     writes, reads = len(cp.WRITES), len(cp.READS)
     trip = 0.5 * (SO_UP + SO_DOWN)
     latch_rbl = column_trips()[4]
+    limit = 0.1 * COLUMN_VDDP
     # the slowest write first and the slowest read last, then the other way round
     slow_first = [1.5] + [0.5] * (writes - 1)
     read_last = [6.0] * (reads - 1) + [9.0]
-    good = column_wave(slow_first, read_last)
+    pcb_first = [3.75] + [3.0] * (writes - 1)
+    good = column_wave(slow_first, read_last, pcb_first)
     add("column_post", "as_planned", "every write and read as planned: the first write flips 1.5 "
-        "ns after its WWL, the rest 0.5 ns; reads 6 ns, the last 9 ns; trips RBL 420 / 400 mV, "
-        "latch SO 300 / 320 mV; RBL 800 mV at LE's fall in the read-1, 150 mV below its level at "
-        "precharge off", {"col_tran.txt": good, "run.log": log}, 0, [
+        "ns after its WWL, the rest 0.5 ns; reads 6 ns, the last 9 ns; PCB falls 3.75 ns after "
+        "the CLK fall of the first write, 3 ns in the others; trips RBL 420 / 400 mV, latch SO "
+        "300 / 320 mV; RBL 800 mV at LE's fall in the read-1, 150 mV below its level at "
+        "precharge off; no other wordline moves", {"col_tran.txt": good, "run.log": log}, 0, [
             ("write_fails", 0, 0), ("write_ns", 1.5, 5e-4), ("misreads", 0, 0),
             ("access_ns", 9.0, 5e-4), ("trip_mv", trip * 1e3, 0.06),
             ("read1_margin_mv", (0.80 - trip) * 1e3, 0.06), ("droop_mv", 150.0, 0.006),
             ("latch_trip_mv", latch_rbl * 1e3, 0.06),
             ("latch_in_trip_mv", 0.5 * (X_UP + X_DOWN) * 1e3, 0.06),
-            ("le_delay_ns", 1.0, 5e-4), ("order_faults", 0, 0), ("cpu_s", 151.7, 0.05)])
+            ("le_delay_ns", 1.0, 5e-4), ("order_faults", 0, 0), ("write_pcb_ns", 3.75, 5e-4),
+            ("stray_wl_mv", 0.0, 0.06), ("coupled_wl_mv", 0.0, 0.06), ("cpu_s", 151.7, 0.05)])
     add("column_post", "worst_reversed", "the slowest write (2.25 ns) last, the slowest read "
-        f"(9 ns) first; in the read-1 the RWL leaves 90 % before LE is below 10 %, in the read of "
+        f"(9 ns) first; PCB falls 4.5 ns after the CLK fall of the last write, 3 ns in the "
+        f"others; in the read-1 the RWL leaves 90 % before LE is below 10 %, in the read of "
         f"cycle {cp.READS[-1][0]} WREN is high; the CLK pin falls 0.8 ns after its source", {
             "col_tran.txt": column_wave([0.5] * (writes - 1) + [2.25], read_last[::-1],
-                                        rwl_early=cp.READ1, wren_read=cp.READS[-1][0],
-                                        fall_delay=0.8),
+                                        [3.0] * (writes - 1) + [4.5], rwl_early=cp.READ1,
+                                        wren_read=cp.READS[-1][0], fall_delay=0.8),
             "run.log": log}, 0, [
             ("write_fails", 0, 0), ("write_ns", 2.25, 5e-4), ("access_ns", 9.0, 5e-4),
             ("misreads", 0, 0), ("order_faults", 2, 0), ("le_delay_ns", 1.0, 5e-4),
-            ("droop_mv", 150.0, 0.006)])
+            ("droop_mv", 150.0, 0.006), ("write_pcb_ns", 4.5, 5e-4)])
     last_read = cp.READS[-1][0]
-    add("column_post", "five_faults", "the last write flips row 3 as well, the WWL of the sixth "
-        f"write is still high 1 ns before the next CLK rise; in the read of cycle {last_read} Q "
-        "stays at the old data and LE falls 2.05 ns after the CLK fall, after RDEN; in the "
-        f"read-1 (cycle {cp.READ1}) precharge turns on before RDEN falls",
-        {"col_tran.txt": column_wave(slow_first, read_last, stray=3, wwl_stuck=5,
+    stuck = 5
+    stuck_cycle, stuck_row, _ = cp.WRITES[stuck]
+    # count the stuck WWL twice: in its write's check and as a stray line of the next cycle
+    add("column_post", "five_faults", "the last write flips row 3 as well; the WWL of the sixth "
+        f"write (row {stuck_row}, cycle {stuck_cycle}) is still high 1 ns before the next CLK "
+        "rise and falls 0.5 ns after it, so it is also a stray wordline of the next cycle; in the "
+        f"read of cycle {last_read} Q stays at the old data and LE falls 2.05 ns after the CLK "
+        f"fall, after RDEN; in the read-1 (cycle {cp.READ1}) precharge turns on before RDEN falls",
+        {"col_tran.txt": column_wave(slow_first, read_last, stray=3, wwl_stuck=stuck,
                                      q_stuck=last_read, le_late=last_read, pcb_early=cp.READ1),
          "run.log": log}, 0, [
-            ("write_fails", 2, 0), ("misreads", 1, 0), ("order_faults", 2, 0),
-            ("le_delay_ns", 1.0, 5e-4)], ["access_ns"])
+            ("write_fails", 3, 0), ("stray_wl_mv", COLUMN_VDDP * 1e3, 0.06), ("misreads", 1, 0),
+            ("order_faults", 2, 0), ("le_delay_ns", 1.0, 5e-4)], ["access_ns"])
+
+    # place stray wordlines 1 mV either side of 10 % of VDDP, on both lines, in writes and reads
+    def row_of(cycle):
+        return {k: r for k, r, d in cp.WRITES + cp.READS}[cycle]
+
+    above = [(7, "wwl9"), (10, "rwl4"), (cp.READ1, "wwl12"), (cp.READ1, "rwl13"),
+             (last_read, "rwl2"), (-1, "wwl4")]
+    below = [(8, "wwl11"), (13, "rwl0"), (cp.READ1, "wwl3"), (last_read, "rwl6")]
+    for k, name in above + below:
+        if k >= 0 and name[3:] == str(row_of(k)):
+            raise SystemExit(f"make_cases: {name} is the addressed row of cycle {k}")
+    add("column_post", "stray_above", f"another row's wordline at {limit * 1e3 + 1:.0f} mV, 1 mV "
+        "above 10 % of VDDP: WWL9 in the write of cycle 7, RWL4 in the write of cycle 10, WWL12 "
+        f"and RWL13 together in the read of cycle {cp.READ1}, RWL2 in the read of cycle "
+        f"{last_read}, WWL4 before the first CLK rise: five cycles counted",
+        {"col_tran.txt": column_wave(slow_first, read_last,
+                                     bumps=[(k, n, limit + 1e-3) for k, n in above]),
+         "run.log": log}, 0, [
+            ("write_fails", 5, 0), ("stray_wl_mv", limit * 1e3 + 1, 0.06),
+            ("coupled_wl_mv", 0.0, 0.06), ("misreads", 0, 0), ("order_faults", 0, 0)])
+    # lift the addressed row's other line too: 150 mV in the read-1, 250 mV in a later write
+    add("column_post", "stray_below", f"another row's wordline at {limit * 1e3 - 1:.0f} mV, 1 mV "
+        "below 10 % of VDDP: WWL11 in the write of cycle 8, RWL0 in the write of cycle 13, WWL3 in "
+        f"the read of cycle {cp.READ1}, RWL6 in the read of cycle {last_read}; RWL7 at 200 mV at "
+        "t = 0, back to 0 V by 0.8 ns; the addressed row's other line at 150 mV (WWL15, read-1) "
+        f"and 250 mV (RWL{row_of(16)}, write of cycle 16): none counted",
+        {"col_tran.txt": column_wave(slow_first, read_last,
+                                     bumps=[(k, n, limit - 1e-3) for k, n in below] +
+                                     [(cp.READ1, "wwl15", 0.150), (16, f"rwl{row_of(16)}", 0.250)],
+                                     start_levels={"rwl7": 0.2}),
+         "run.log": log}, 0, [
+            ("write_fails", 0, 0), ("stray_wl_mv", limit * 1e3 - 1, 0.06),
+            ("coupled_wl_mv", 250.0, 0.06)])
+    add("column_post", "coupled", f"the addressed row's other line lifted: RWL{row_of(9)} to "
+        f"300 mV in the write of cycle 9, WWL15 to 200 mV in the read of cycle {last_read}; no "
+        "other wordline moves", {
+            "col_tran.txt": column_wave(slow_first, read_last,
+                                        bumps=[(9, f"rwl{row_of(9)}", 0.300),
+                                               (last_read, "wwl15", 0.200)]),
+            "run.log": log}, 0, [
+            ("write_fails", 0, 0), ("stray_wl_mv", 0.0, 0.06), ("coupled_wl_mv", 300.0, 0.06)])
+    pcb_missing = [3.0] * writes
+    pcb_missing[6] = None
+    add("column_post", "write_pcb_missing", f"PCB does not fall after the write of cycle "
+        f"{cp.WRITES[6][0]} and stays high into the next", {
+            "col_tran.txt": column_wave(slow_first, read_last, pcb_missing), "run.log": log},
+        "fail")
     add("column_post", "le_missing", f"LE does not fall within 30 ns of the CLK fall of cycle "
         f"{cp.READ1}", {"col_tran.txt": column_wave(slow_first, read_last, le_missing=cp.READ1),
                         "run.log": log}, "fail")
@@ -840,13 +926,15 @@ def column_cases():
 
 def macro_phase(sched, pd_fall, ready_up, end, access, pd_rise=None, wrong=None, dropped=None,
                 clk_missing=None, wake_peak=2e-3, after_peak=0.0, dip=(None, 0.95),
-                vddp_start=0.0, ready_never=False, glitch=False):
+                vddp_start=0.0, vddp_release=None, ready_never=False, glitch=False):
     """One phase: the CLK pin crosses 0.5 ns after each nominal edge; READY rises through VDD/2
     at ready_up; each carried-out read sets the Q pins access(k) after its CLK pin rise, with
     the bits of wrong[k] inverted. VDD current: a 10 ns triangle of wake_peak from pd_fall + 10
     ns, another of after_peak from READY + 20 ns and one of 5 mA 600 ns after READY (outside
-    every window). VDDP 0.95 V from pd_fall + 100 ns with a dip (time, level). glitch: READY
-    high for the first nanosecond, while VDDP is still at its start."""
+    every window). VDDP starts at vddp_start, moves to vddp_release (if given) by pd_fall - 50 ns,
+    holds there through the PD release and rises to 0.95 V from pd_fall + 10 to pd_fall + 100
+    ns, with a dip (time, level). glitch: READY high for the first nanosecond, while VDDP is
+    still at its start."""
     wrong, vddp_high = wrong or {}, 0.95
     tr = {name: Trace() for name in ["clk", "ready", "i", "vddp"] + [f"q{b}" for b in range(16)]}
     tr["pd"], tr["vddp"] = Trace(VDD), Trace(vddp_start)
@@ -860,6 +948,8 @@ def macro_phase(sched, pd_fall, ready_up, end, access, pd_rise=None, wrong=None,
             tr["clk"].edge(macro_post.fall(k) / NS + 0.5 - CLOCK / 2, 0.0, CLOCK)
         k += 1
     tr["pd"].edge(pd_fall - EDGE / 2, 0.0)
+    if vddp_release is not None:
+        tr["vddp"].to(pd_fall - 50, vddp_release)
     tr["vddp"].hold(pd_fall + 10).to(pd_fall + 100, vddp_high)
     tr["i"].hold(pd_fall + 10).to(pd_fall + 15, -wake_peak).to(pd_fall + 20, 0.0)
     if not ready_never:
@@ -916,13 +1006,16 @@ def macro_cases():
     ready1, ready2 = ready_at(ms.PH1, 69.0), ready_at(ms.PH2, 50.0)
     wake1, wake2 = ready1 - ms.PD1_FALL, ready2 - ms.PD2_FALL
     files = macro_files(ready1, ready2, lambda k: 11.0 if k == reads1[0] else 8.0,
-                        dict(after_peak=2.5e-3, dip=(first1 + 500, 0.85)),
+                        dict(after_peak=2.5e-3, dip=(first1 + 500, 0.85), vddp_release=0.012),
                         dict(wake_peak=3e-3, dip=(ready2 + 400, 0.90)))
     good = files
     add("macro_post", "worst_first", f"READY {wake1:.1f} ns after PD in phase 1, {wake2:.1f} ns in "
         "phase 2; the first read 11 ns, the others 8 ns; wake currents 2 mA (phase 1) and 3 mA "
         "(phase 2), 2.5 mA 20 ns after READY in phase 1; VDDP dips to 850 mV (phase 1) and "
-        "900 mV (phase 2)", dict(files, **{"run.log": log}), 0, [
+        "900 mV (phase 2); VDDP at the PD releases 12 mV (phase 1, inside 0 V to the 20 mV "
+        "power-down level) and 20 mV (phase 2)", dict(files, **{"run.log": log}), 0, [
+            ("vddp_pd_mv", 20.0, 0.006), ("vddp1_release_mv", 12.0, 0.006),
+            ("vddp2_release_mv", 20.0, 0.006), ("vddp_start_mv", 0.0, 0.006),
             ("errors", 0, 0), ("wake_errors", 0, 0), ("wake_ns", wake1, 0.005),
             ("wake1_ns", wake1, 0.005), ("wake2_ns", wake2, 0.005), ("access_ns", 11.0, 5e-4),
             ("inrush_ma", 3.0, 5e-4), ("wake_peak_ua", 2000.0, 0.05), ("wake_pc", 10.0, 5e-4),
@@ -956,6 +1049,27 @@ def macro_cases():
                                          dict(wrong={reads2[1]: 1 | 1 << 9, reads2[-1]: 1 << 15})),
                              **{"run.log": log}), 0, [
             ("errors", 3, 0), ("wake_errors", 3, 0), ("wake2_ns", early - ms.PD2_FALL, 0.005)])
+    # move VDDP at the PD releases: each phase's part the worse once, each side of its range
+    add("macro_post", "vddp_start_phase1", "VDDP at the PD release 32 mV in phase 1, 12 mV above "
+        "the 20 mV power-down level, and 25 mV in phase 2, 5 mV above it",
+        dict(macro_files(ready1, ready2, access, dict(vddp_release=0.032),
+                         dict(vddp_release=0.025)), **{"run.log": log}), 0, [
+            ("vddp_pd_mv", 20.0, 0.006), ("vddp1_release_mv", 32.0, 0.006),
+            ("vddp2_release_mv", 25.0, 0.006), ("vddp_start_mv", 12.0, 0.006),
+            ("errors", 0, 0)])
+    add("macro_post", "vddp_start_below_zero", "VDDP at the PD release -15 mV in phase 1, 15 mV "
+        "below 0 V, and 26 mV in phase 2, 6 mV above the 20 mV power-down level",
+        dict(macro_files(ready1, ready2, access, dict(vddp_release=-0.015),
+                         dict(vddp_release=0.026)), **{"run.log": log}), 0, [
+            ("vddp1_release_mv", -15.0, 0.006), ("vddp2_release_mv", 26.0, 0.006),
+            ("vddp_start_mv", 15.0, 0.006)])
+    add("macro_post", "vddp_start_phase2", "phase 2 starts VDDP at 30 mV and releases PD at 21 mV, "
+        "9 mV below; phase 1 releases at -4 mV, 4 mV below 0 V",
+        dict(macro_files(ready1, ready2, access, dict(vddp_release=-0.004),
+                         dict(vddp_start=0.030, vddp_release=0.021)), **{"run.log": log}), 0, [
+            ("vddp_pd_mv", 30.0, 0.006), ("vddp1_release_mv", -4.0, 0.006),
+            ("vddp2_release_mv", 21.0, 0.006), ("vddp_start_mv", 9.0, 0.006),
+            ("errors", 0, 0)])
     add("macro_post", "ready_never", "READY never rises in phase 2",
         dict(macro_files(ready1, ready2, access, None, dict(ready_never=True)),
              **{"run.log": log}), "fail")

@@ -183,9 +183,10 @@ Python module, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `sig
 `.ci/run` installs what the project's own scripts use and calls `make check`.
 
 The post scripts' tests (`make post-test`, tests/post_tests.py) run every bench post script and
-bench/benchwave.py on small synthetic waveform files with known figures, and on missing, short
-and garbled files that must fail. A case that shows a known fault is listed in
-tests/cases/post/misses.txt and does not fail the run.
+bench/benchwave.py on 122 cases: small synthetic waveform files with known figures, and missing,
+short and garbled files that must fail. The cases are written by tests/cases/post/make_cases.py,
+which you rerun after a change of a post script or of a deck's schedule. A case that shows a
+known fault is listed in tests/cases/post/misses.txt and does not fail the run.
 
 Other targets, each writing its record with the command and commit that made it:
 

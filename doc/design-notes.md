@@ -726,6 +726,16 @@ analysis time and exited 0, as seqpd_post.py and modes_post.py had done. Fix: it
 column for the power-down level before the column check of each phase. Fix: it fails through
 benchwave.fail when the column is missing.
 
+The cases follow the scripts as changed in the fourth and fifth rounds (the column's 21-cycle
+schedule and stray-wordline count, VDDP at each PD release in the macro, the 0.3-1 us pdcur
+window): 122 cases, with known answers for stray_wl_mv, coupled_wl_mv, write_pcb_ns and the four
+VDDP release figures. They found no new fault in the scripts. One fault was in the generator.
+
+**The pdcur cases lost the window's last period.** Cause: 1e-6 / 1e-9 is 999.9999999999999 in
+floating point, so the generator's period loop stopped one period short of 1000 ns, and the
+synthetic current lacked the last CLK high phase (ipd_na = 13.40 against the 14.8 expected).
+Fix: the generator rounds the window's bounds in nanoseconds to six decimals.
+
 ## Column bench to the bench rules (fifth round)
 
 Figures below come from `signoff sim signoff/ankerbit.toml column --corner C --samples 0 --at
