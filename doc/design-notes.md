@@ -719,10 +719,22 @@ figure must be finite.
 when run.log held no analysis time and exited 0. Fix: both fail then, as the other post scripts
 do, because every bench prints cpu_s.
 
-Two faults stay listed misses in tests/cases/post/misses.txt, because their scripts are being
-reworked: column_post.py also skips cpu_s without run.log, and macro_post.py stops on a KeyError
-instead of failing cleanly when mac2.txt lacks v(xdut.vddp), since it reads that column before
-its column check.
+**column_post.py printed its figures without cpu_s.** Cause: it skipped cpu_s when run.log held no
+analysis time and exited 0, as seqpd_post.py and modes_post.py had done. Fix: it fails then.
+
+**macro_post.py stopped on a KeyError when mac2.txt lacked v(xdut.vddp).** Cause: it reads that
+column for the power-down level before the column check of each phase. Fix: it fails through
+benchwave.fail when the column is missing.
+
+The cases follow the scripts as changed in the fourth and fifth rounds (the column's 21-cycle
+schedule and stray-wordline count, VDDP at each PD release in the macro, the 0.3-1 us pdcur
+window): 122 cases, with known answers for stray_wl_mv, coupled_wl_mv, write_pcb_ns and the four
+VDDP release figures. They found no new fault in the scripts. One fault was in the generator.
+
+**The pdcur cases lost the window's last period.** Cause: 1e-6 / 1e-9 is 999.9999999999999 in
+floating point, so the generator's period loop stopped one period short of 1000 ns, and the
+synthetic current lacked the last CLK high phase (ipd_na = 13.40 against the 14.8 expected).
+Fix: the generator rounds the window's bounds in nanoseconds to six decimals.
 
 ## Column bench to the bench rules (fifth round)
 
