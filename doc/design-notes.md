@@ -1121,3 +1121,28 @@ The other decks changed in this round, each at one corner with `signoff sim`: pd
 0.8 V (1 us deck) gave ipd_na 5.18, vddp_mv 25.1, a slope of 0 mV/us and cpu_s 187.8 (CI's 6 us
 deck: 5.11 nA, 864 s), and dffsh at typ with KLU gave setup_ns -0.521 and hold_ns 1.076, as
 with Sparse 1.3, in cpu_s 273.3.
+
+## Read-access length on the current column deck (R18)
+
+The sweep behind L_RA = 0.25 um was made on an older column deck, and only its 0.13 um row was
+committed. make lsweep was rerun on a clean clone of commit af20af2 (the column deck of this
+round, every length, eight runs at once on the otherwise idle 8-core machine, 114-124 s a column
+run), and results/lsweep.csv and doc/lsweep.png now hold all eight lengths:
+
+| L_RA (um) | 0.13 | 0.15 | 0.18 | 0.20 | 0.25 | 0.30 | 0.50 | 1.0 |
+|---|---|---|---|---|---|---|---|---|
+| stack on current, slow_cold (uA) | 1.86 | 2.24 | 2.66 | 2.84 | 3.12 | 3.25 | 3.32 | 2.99 |
+| one row's RBL leakage, fast_hot (nA) | 0.35 | 0.53 | 0.92 | 1.22 | 1.98 | 2.67 | 4.17 | 4.43 |
+| read-1 margin, fast_hot (mV) | 308.6 | 302.5 | 289.8 | 280.0 | 255.6 | 234.3 | 188.8 | 180.6 |
+| read access, slow_cold (ns) | 28.96 | 27.41 | 26.19 | 25.73 | 25.23 | 25.01 | 25.02 | 26.01 |
+
+The current deck reads 0.7 to 1.4 ns faster at slow_cold than the old one (the repaired control
+block and pins), so the written rule (the shortest length whose slow_cold access is at most
+27 ns) now picks 0.18 um instead of 0.25 um. The bitcell, the row loads of the column, modes and
+model benches, and the drawn cell follow it (the layout script reads L_RA from the schematic;
+DRC 0 and LVS match in `signoff run signoff/bitcell.toml` and `signoff/column.toml`, the pitch
+unchanged). The drawn column at 0.18 um (`signoff sim ... column`, one run a corner beside two
+others) reads in 25.98 ns at slow_cold against 24.98 ns at 0.25 um and gives a read-1 margin of
+294.3 mV at fast_hot against 256.8 mV. Note that make mc's worst slow_cold sample read 3.5 ns
+slower than the nominal at 0.25 um (results/mc.md), which the 10 % rule does not cover; make mc
+is to be rerun on the final cell.
