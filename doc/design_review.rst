@@ -231,10 +231,10 @@ Review of the first cut (R1 to R10)
 Third review (R11 to R19)
 =========================
 
-R12 to R14 are handled in the column bench (design notes: column bench to the bench rules) and
-R16 by the post-script tests. Each of the others stays open under the item of signoff/pending
-named beside it, and the repairs are planned in the order the issues give: R17 to R19 with the
-CI run-time and bench work, R11 and R15 with the circuit work after it.
+R12 to R14 are handled in the column bench (design notes: column bench to the bench rules), R16
+by the post-script tests, R18 by the length sweep on the current deck and R19 by the macro deck's
+starting state. R17 stays open while CI is over its aim. R11 and R15 are circuit repairs, planned
+after this work; each open finding stays under the item of signoff/pending named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,8 @@ CI run-time and bench work, R11 and R15 with the circuit work after it.
        to 8, and every cycle in which a wordline of another row than the addressed one rises
        above 10 % of VDDP counted in column.write_fails (row column_writes, every corner;
        stray_wl_mv printed); CI fault tests/faults/decoder_pullup_long.patch (the old row's
-       select held 5.5 ns longer at typ) raises write_fails at typ and slow_cold
+       select held 5.5 ns longer at typ) raises write_fails at typ and slow_cold; a hold of
+       1.3 to 3.4 ns raises no wordline (pending: column-write-reach)
      - handled
    * - R13
      - m= on the project's own subcircuits in the column bench
@@ -287,11 +288,15 @@ CI run-time and bench work, R11 and R15 with the circuit work after it.
      - open
    * - R18
      - the length-sweep record holds one length of eight
-     - make lsweep rerun with every length and its plot (pending: lsweep-record)
-     - open
+     - make lsweep on a clean clone of commit af20af2 (results/lsweep.csv and doc/lsweep.png,
+       all eight lengths); its rule now picks L_RA = 0.18 um, which the cell, its layout and the
+       benches' row loads carry (design notes: read-access length on the current column deck)
+     - handled
    * - R19
      - the macro deck's supplies have no initial condition under uic, so VDDP starts well above
        the state each phase claims
-     - every supply and pin node given its t = 0 value, VDDP at each PD release printed and
-       held by a project row (pending: macro-supply-ic)
-     - open
+     - CI, macro bench: both phases start from an operating point that holds the .ic nodes
+       (no uic); VDDP at each PD release printed (vddp1_release_mv, vddp2_release_mv) and held
+       by the project row vddp_start (at most 10 mV from the state the phase claims, every
+       corner)
+     - handled
