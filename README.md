@@ -6,16 +6,21 @@ correctly at 0.7 V, keeps its data in power-down at no more than 100 nA, and wak
 than 500 ns. It runs from 0.7 to 0.9 V (nominal 0.8 V), 0 to 85 C, on a 10 MHz clock.
 
 Its read port uses the specification's channel-length biasing: the read-access transistor RA is
-longer than the kit minimum, L_RA = 0.25 um. What that does in this kit, plainly: sg13_lv_nmos has
-a reverse short-channel effect, so a longer RA leaks more, not less (one unselected row's RBL
-leakage at fast_hot, 0.7 V: 0.35 nA at 0.13 um, 1.98 nA at 0.25 um, 4.17 nA at 0.50 um), and
-carries more read current up to about 0.5 um (1.86 uA at 0.13 um, 3.12 uA at 0.25 um at
-slow_cold). The longer device therefore buys read access time and costs read-1 margin, the
-opposite of the 65 nm paper's trade. make lsweep measured it (results/lsweep.csv,
-doc/lsweep.png), and its rule, the shortest length that keeps 10 % of the 30 ns access limit in
-hand at slow_cold, gives 0.25 um (design notes: read-access length). Note that the committed
-record holds only the 0.13 um row, so the figures above at other lengths have no committed run
-behind them until make lsweep is rerun (signoff/pending, lsweep-record).
+longer than the kit minimum, L_RA = 0.18 um. In this kit sg13_lv_nmos has a reverse
+short-channel effect, so a longer RA leaks more, not less, and carries more read current up to
+about 0.5 um. The longer device therefore buys read access time and costs read-1 margin, the
+opposite of the 65 nm paper's trade. The figures below come from make lsweep on a clean clone of
+commit af20af2 (results/lsweep.csv, doc/lsweep.png), all at 0.7 V:
+
+| L_RA (um) | 0.13 | 0.18 | 0.25 | 0.50 |
+|---|---|---|---|---|
+| one unselected row's RBL leakage, fast_hot (nA) | 0.35 | 0.92 | 1.98 | 4.17 |
+| read stack current, slow_cold (uA) | 1.86 | 2.66 | 3.12 | 3.32 |
+| read-1 margin, fast_hot (mV) | 308.6 | 289.8 | 255.6 | 188.8 |
+| read access, slow_cold (ns) | 28.96 | 26.19 | 25.23 | 25.02 |
+
+The sweep's rule takes the shortest length that keeps 10 % of the 30 ns access limit in hand at
+slow_cold, which gives 0.18 um (design notes: read-access length on the current column deck).
 
 The bitcell and one full column (sixteen cells, the RBL precharge and the sense) are drawn in a
 short klayout.db script and pass the kit's DRC and LVS; every bench simulates their extracted
