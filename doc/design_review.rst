@@ -283,8 +283,10 @@ after this work; each open finding stays under the item of signoff/pending named
      - handled
    * - R17
      - CI far over its 30-minute aim
-     - the levers measured side by side, the README's run time (pending: ci-time; the last CI
-       run took 56 minutes)
+     - the levers measured side by side (design notes: run time, fourth round), each bench's
+       cpu_s and the wall time in the README; CI on a clean clone of commit 48cdd87 took
+       39.4 minutes and 15,189 s of CPU time, against 58 minutes and 22,109 s before
+       (pending: ci-time)
      - open
    * - R18
      - the length-sweep record holds one length of eight

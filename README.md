@@ -54,7 +54,7 @@ the wake until VDDP has settled), so no periphery node rests near mid-rail when 
 ## Results
 
 Every row of the specification and of the project is met in run [CI], `.ci/run` on a clean clone
-of commit 98a5180 (2026-12-25): `make check` built the sequencer through the stock flow and the
+of commit 48cdd87 (2026-12-25): `make check` built the sequencer through the stock flow and the
 drawn core from source, and `signoff run` ended `SIGNOFF PASS` on each configuration
 (ankerbit.toml, bitcell.toml, column.toml), with every planted fault caught. Only `SIGNOFF PASS` is
 signed off. The corners are the locked ones: typ (tt, 0.7 V, 27 C), slow_cold (ss, 0.7 V, 0 C),
@@ -66,34 +66,38 @@ of the periphery from its schematic, and the sequencer from its routed kit-cell 
 |---|---|---|---|---|
 | function: words read wrong, every corner | 0 | 0 at all five | macro bench, whole macro | CI |
 | function_typ | 0 | 0 | macro bench | CI |
-| wakeup | <= 500 ns | 255.99 ns (slow_cold) | macro bench | CI |
+| wakeup | <= 500 ns | 255.98 ns (slow_cold) | macro bench | CI |
 | wakeup_data | 0 | 0 at all five | macro bench | CI |
-| read1_margin (0.7 V) | >= 100 mV | 256.8 mV (fast_hot) | column bench, extracted column | CI |
-| read_access (0.7 V) | <= 30 ns | 24.90 ns (slow_cold) | column bench, extracted column | CI |
+| read1_margin (0.7 V) | >= 100 mV | 294.3 mV (fast_hot) | column bench, extracted column | CI |
+| read_access (0.7 V) | <= 30 ns | 25.98 ns (slow_cold) | column bench, extracted column | CI |
 | mc_misreads (10 samples at fast_hot and slow_cold) | 0 | 0 in 20 samples | column bench | CI |
 | mc_write_fails | 0 | 0 in 20 samples | column bench | CI |
-| mc_read1_margin | >= 30 mV | 235.2 mV (fast_hot) | column bench | CI |
+| mc_read1_margin | >= 30 mV | 284.5 mV (fast_hot) | column bench | CI |
 | hold_snm (0.7 V) | >= 120 mV | 278.08 mV (fs_hot) | snm bench, extracted cell | CI |
-| pd_current (typ, 0.8 V) | <= 100 nA | 5.11 nA (VDDP rests at 25.1 mV) | pdcur bench, whole macro | CI |
-| model_agreement | <= 15 % | 2.06 % (sf_cold) | model bench: model against the transistor read | CI |
+| pd_current (typ, 0.8 V) | <= 100 nA | 5.16 nA (VDDP rests at 25.2 mV) | pdcur bench, whole macro | CI |
+| model_agreement | <= 15 % | 1.85 % (sf_cold) | model bench: model against the transistor read | CI |
 | logic_bench | 0 | 0 failures in 1,246 checks | Icarus: RTL and routed netlist around the model | CI |
 | logic_reset | 0 | 0 unknown outputs in 38 checks | Icarus: RTL and routed netlist | CI |
 | flow_routed | 0 | 0 violations | stock OpenROAD flow | CI |
 | flow_setup_slow, flow_hold_slow | >= 0 ns | 0.7835 ns, 0.1350 ns | flow reports, slow Liberty, 5 % derate | CI |
 | flow_setup_fast, flow_hold_fast | >= 0 ns | 0.9127 ns, 0.0558 ns | flow reports, fast Liberty, 5 % derate | CI |
-| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads (access 27.19 ns) | column bench | CI |
+| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads (access 28.27 ns) | column bench | CI |
+| vddp_start (project, R19) | <= 10 mV | 6.38 mV (fast_hot) | macro bench | CI |
 | edge_order (project, DR-3) | 0 | 0 at all five | column bench | CI |
+| column_writes (project, R12) | 0 | 0 at all five (stray wordline at most 9.6 mV, slow_cold) | column bench | CI |
 | pd_accepted_access (project, second review case 1) | 0 | 0 at all five | seqpd bench, routed sequencer | CI |
 | modes (project, DR-2, DR-6, DR-8, second review) | 0 | 0 at all five | modes bench, routed sequencer with a column slice | CI |
 | hold_snm (bitcell configuration) | >= 120 mV | 278.08 mV (fs_hot) | extracted cell; DRC 0, LVS match | CI |
-| rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.26 fF (slow_cold) | extracted column; DRC 0, LVS match | CI |
+| rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.74 fF (slow_cold) | extracted column; DRC 0, LVS match | CI |
 
 doc/results_table.md gives every row at each corner (scripts/datasheet.py, from run [CI]).
 
 The planted faults, each a patch that signoff applies to a copy of the project, were all caught
 in run [CI]: the enable flop clocked at the CLK rise (tests/faults/en_at_clk_rise.patch) by
 logic_bench with 35 failed checks; the read wordline pull-up drawn 0.20 um wide instead of
-2.00 um (rwl_driver_narrow.patch) by read_access at 38.24 ns at slow_cold; the output latch's
+2.00 um (rwl_driver_narrow.patch) by read_access at 40.43 ns at slow_cold; the second pull-up
+of the decoder's NAND2 drawn 1.3 um long instead of 0.13 um (decoder_pullup_long.patch), which
+holds the old row's select 5.5 ns longer at typ, by column_writes with 1 to 26 failed writes; the output latch's
 enable taken from the undelayed clock (le_undelayed_clock.patch) by modes with 4 to 5 failed
 checks at every corner; a contact dropped from the bitcell's pull-down sources
 (pd_source_contact.patch) by the column's LVS. The narrow wordline driver also moves the model
@@ -104,66 +108,74 @@ Other figures of run [CI]:
 
 | figure | value | source |
 |---|---|---|
-| macro access, CLK pin to the last Q change | 18.39 ns (slow_cold), 3.61 ns (fast_hot) | macro bench |
+| macro access, CLK pin to the last Q change | 18.96 ns (slow_cold), 3.61 ns (fast_hot) | macro bench |
 | Q hold after the CLK fall that clears Q | 0.74 ns at least (fast_hot), 5.81 ns (slow_cold) | seqpd bench |
-| inrush current at wake | 1.73 mA (fast_hot), architecture budget 2 mA | macro bench |
-| least VDDP while READY = 1 | 673.1 mV (fs_hot, VDD - 26.9 mV) | macro bench |
-| wake current peak and charge | 308.1 uA and 1.66 pC (fast_hot) | macro bench |
-| power-down charge per CLK period | -0.008 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
+| inrush current at wake | 1.61 mA (fast_hot), architecture budget 2 mA | macro bench |
+| least VDDP while READY = 1 | 673.9 mV (fs_hot, VDD - 26.1 mV) | macro bench |
+| VDDP at the PD release, phase 2 (power-down level) | 14.6-23.8 mV (15.65-30.16 mV) | macro bench |
+| wake current peak and charge | 306.9 uA and 1.81 pC (fast_hot) | macro bench |
+| power-down charge per CLK period | -0.003 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
 | sense trip at 0.7 V | 295.6 mV (fs_hot) to 361.4 mV (sf_cold) | column bench |
-| write of a cell | 2.39 ns (slow_cold), 1.57 ns (sf_cold) | column bench |
+| write of a cell | 2.49 ns (slow_cold), 1.54 ns (sf_cold) | column bench |
 | cell write margin (DC) | 66.9 mV (sf_cold) | snm bench |
 
 The model bench prints the model's own wake and power-down current beside the transistor figures
-(run [CI]; results/model.csv holds the same from make model, run [MO]):
+(run [CI]; results/model.csv holds make model's figures from run [MO], made before L_RA moved
+to 0.18 um):
 
 | corner | model access | transistor access | model wake | macro wake | model ipd |
 |---|---|---|---|---|---|
-| typ | 12.69 ns | 12.58 ns | 251.0 ns | 253.8 ns | 5.17 nA (0.7 V; pdcur at 0.8 V: 5.11 nA) |
-| slow_cold | 24.94 ns | 24.78 ns | 252.4 ns | 256.0 ns | 0.86 nA |
-| fast_hot | 4.28 ns | 4.21 ns | 249.6 ns | 250.0 ns | 554 nA (0.9 V) |
-| sf_cold | 14.49 ns | 14.20 ns | 251.3 ns | 254.0 ns | 3.55 nA |
-| fs_hot | 11.19 ns | 11.26 ns | 250.7 ns | 251.6 ns | 96.3 nA |
+| typ | 13.01 ns | 12.89 ns | 251.0 ns | 253.8 ns | 5.17 nA (0.7 V; pdcur at 0.8 V: 5.16 nA) |
+| slow_cold | 25.96 ns | 25.78 ns | 252.4 ns | 256.0 ns | 0.86 nA |
+| fast_hot | 4.23 ns | 4.21 ns | 249.6 ns | 250.0 ns | 554 nA (0.9 V) |
+| sf_cold | 14.98 ns | 14.70 ns | 251.3 ns | 254.0 ns | 2.81 nA |
+| fs_hot | 11.29 ns | 11.38 ns | 250.7 ns | 251.6 ns | 96.3 nA |
 
 The specification holds pd_current at typ only. At the hot corners the leakage is far higher,
 so an always-on budget must take it from this table.
 
 ### Run time
 
-Run [CI] took 3,363 s of wall time (56 minutes) on 8 cores, on an otherwise idle machine, and
-21,717 s of CPU time in all (user and system, every process). That is over the specification's
-aim of 30 minutes (signoff/pending, ci-time). The last whole CI run, `bash .ci/run` on a clean
-clone of commit fab9b81 (only documents and the pending list changed since 98a5180), again ended
-`SIGNOFF PASS` on each configuration, in 3,467 s of wall time (58 minutes) and 22,109 s of CPU
-time, on the same otherwise idle machine. CPU time of each bench's analysis, as it prints
-cpu_s:
+Run [CI] took 2,364 s of wall time (39.4 minutes) on 8 cores, on an otherwise idle machine, and
+15,189 s of CPU time in all (user and system, every process). That is still over the
+specification's aim of 30 minutes (signoff/pending, ci-time). The CPU time of each bench's
+analysis, as it prints cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
 |---|---|---|---|
-| macro | 5 corners | 2,520-2,788 | 13,233 |
-| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 163-212 | 4,854 |
-| pdcur | 1 (typ, 0.8 V) | 864 | 864 |
-| model | 5 corners | 85-327 | 747 |
-| modes | 5 corners | 70-97 | 435 |
-| seqpd | 5 corners | 12-15 | 68 |
-| snm | 5 corners | 0.4-0.5 | 2 |
-| logic, reset, flow (the flow's own stages 25 s, in make flow) | 1 each | under 1 | 1 |
+| macro | 5 corners | 1,758-1,929 | 9,207 |
+| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 110-133 | 3,073 |
+| model | 5 corners | 72-230 | 541 |
+| modes | 5 corners | 66-77 | 363 |
+| pdcur | 1 (typ, 0.8 V) | 186 | 186 |
+| seqpd | 5 corners | 12-13 | 62 |
+| snm, colcore | 5 corners each, in three configurations | under 5 | 28 |
+| logic, reset, flow (the flow's own stages about 25 s, in make flow) | 1 each | under 1 | 1 |
+| faults: column 10 runs, modes 5 runs | 15 | 55-124 | 1,432 |
+| all benches | | | 14,893 |
 
-The macro runs set the wall time. The faults' reruns took 478 s of the run's wall time, and the
-bitcell and column configurations (DRC, LVS, extraction) 25 s.
+The spec check took 1,946 s, set by the macro runs, the planted faults 359 s, and the bitcell
+and column configurations about 20 s. The last CI before this round (clean clone of commit
+fab9b81) took 3,467 s and 22,109 s of CPU time. Two levers made most of the difference (design
+notes: run time, fourth round): KLU in the macro deck (20 % less analysis time in a side-by-side
+pair, the same time points; the five macro runs fell from 13,233 s to 9,207 s in all), the
+column deck (2 to 9 %) and the dffsh deck, and the pdcur window cut from 6 us to 1 us (1.3 % on
+ipd_na, 864 s to 186 s). The trapezoidal rule, which takes about
+30 % fewer points, still stops at two corners of the macro, so the macro keeps gear and is the
+long pole at about 1,900 s a corner.
 
 ### Runs
 
 | run | what | where |
 |---|---|---|
-| CI | `.ci/run` (`make check`), every row above | clean clone of commit 98a5180, 2026-12-25 |
+| CI | `.ci/run` (`make check`), every row above | clean clone of commit 48cdd87, 2026-12-25 |
 | MO | make model, results/model.csv | clean clone of commit e1c4982 |
 | M | make mc, 50 samples at fast_hot, slow_cold, sf_cold (results/mc.md) | clean clone of commit 08741e9 |
-| L | make lsweep (results/lsweep.csv, doc/lsweep.png) | the file's header names its run |
+| L | make lsweep, every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit af20af2, 2026-12-25 |
 | S | make dffsh (results/dffsh.md) | working tree of 2026-12-24, as the file says |
 | A to E | earlier CI and scratch runs named in the design notes | commits 0efda18 to 7a169c8 |
 
-Run [M] found writes of a 1 that fail at sf_cold in 2 of 50 mismatch samples (DR-12, pending
+Run [M], made on the cell with L_RA = 0.25 um, found writes of a 1 that fail at sf_cold in 2 of 50 mismatch samples (DR-12, pending
 mc-sf-cold-write): fast_hot 49 of 50 samples measured (sample 48 stopped on 'timestep too
 small'), 0 misreads, 0 write failures, worst read-1 margin 226.9 mV, worst access 7.73 ns;
 slow_cold 0 misreads, 0 write failures, 315.5 mV, 28.40 ns; sf_cold 0 misreads, write failures in

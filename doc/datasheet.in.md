@@ -133,14 +133,12 @@ The hold butterfly curves of the extracted cell at each corner:
 
 ![butterfly](butterfly.png)
 
-The read-access length sweep (make lsweep, results/lsweep.csv):
+The read-access length sweep (make lsweep, results/lsweep.csv), with L_RA = 0.18 um dotted:
 
 ![length sweep](lsweep.png)
 
-The wake from power-down at slow_cold (macro bench, phase 2). Note that the bench's VDDP
-starts at about 108 mV here, not at its 15.65 mV power-down level, because the deck gives its
-supplies no initial state (review finding R19, open), so the trickle charge starts higher than
-it will on silicon.
+The wake from power-down at slow_cold (macro bench, phase 2). VDDP starts from the power-down
+level of the bench's table (15.65 mV at this corner) and was 14.7 mV when PD fell.
 
 ![wake](wake_slow_cold.png)
 
