@@ -175,8 +175,8 @@ long pole at about 1,900 s a corner.
 | S | make dffsh (results/dffsh.md) | working tree of 2026-12-24, as the file says |
 | A to E | earlier CI and scratch runs named in the design notes | commits 0efda18 to 7a169c8 |
 
-Run [M], made on the cell with L_RA = 0.25 um, found writes of a 1 that fail at sf_cold in 2 of 50 mismatch samples (DR-12, pending
-mc-sf-cold-write): fast_hot 49 of 50 samples measured (sample 48 stopped on 'timestep too
+Run [M], made on the cell with L_RA = 0.25 um, found writes of a 1 that fail at sf_cold in 2 of
+50 mismatch samples (DR-12, pending mc-sf-cold-write): fast_hot 49 of 50 samples measured (sample 48 stopped on 'timestep too
 small'), 0 misreads, 0 write failures, worst read-1 margin 226.9 mV, worst access 7.73 ns;
 slow_cold 0 misreads, 0 write failures, 315.5 mV, 28.40 ns; sf_cold 0 misreads, write failures in
 samples 9 and 19, 276.9 mV, 15.89 ns. The earlier runs: [A] make check on commit 0efda18; [B] the
