@@ -138,8 +138,11 @@ so an always-on budget must take it from this table.
 
 Run [CI] took 2,364 s of wall time (39.4 minutes) on 8 cores, on an otherwise idle machine, and
 15,189 s of CPU time in all (user and system, every process). That is still over the
-specification's aim of 30 minutes (signoff/pending, ci-time). The CPU time of each bench's
-analysis, as it prints cpu_s:
+specification's aim of 30 minutes (signoff/pending, ci-time). The last whole CI run, `bash
+.ci/run` on a clean clone of commit ef1fa57 (only documents and the pending list changed since
+48cdd87), again ended `SIGNOFF PASS` on each configuration, in 2,399 s of wall time (40 minutes)
+and 15,464 s of CPU time, on the same otherwise idle machine. The CPU time of each bench's
+analysis in run [CI], as it prints cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
 |---|---|---|---|
