@@ -234,9 +234,9 @@ XLD12 wwl12 rwl12 vdd vddp vss column_bench_rowload
 XLD13 wwl13 rwl13 vdd vddp vss column_bench_rowload
 XLD14 wwl14 rwl14 vdd vddp vss column_bench_rowload
 XLD15 wwl15 rwl15 vdd vddp vss column_bench_rowload
-* wordline wires: the metal across the sixteen columns is in the drawn cells (the extracted
-* column and the extracted bitcells of the row loads carry it); what is left is the run from
-* the driver to the array's edge, ~5 um, 1 fF a line. (With schematic cells this was 12 fF.)
+* wordline wires: the metal across the sixteen columns is in the extracted column and in the
+* row loads' capacitors; what is left is the run from the driver to the array's edge, ~5 um,
+* 1 fF a line
 CWRWL0 rwl0 vss 1f
 CWRWL1 rwl1 vss 1f
 CWRWL2 rwl2 vss 1f

@@ -751,7 +751,7 @@ m = 15 (m = 8 and 7 for the latches), in the state those columns hold:
 
 | load | devices (W/L in um, each m = 15) | state |
 |---|---|---|
-| each row's wordlines (column_bench_rowload) | RA 0.30/0.25 with RD 0.30/0.13 on RWL, PG1 and PG2 0.30/0.13 on WWL with PD1 0.30/0.13 holding Q, and wire of WWL 9.77 fF, RWL 7.77 fF and 9.47 fF between them | cells hold 0 (QB = 1), bitlines at VDDP |
+| each row's wordlines (column_bench_rowload) | RA 0.30/0.25 (0.30/0.18 since the length sweep on this deck, below) with RD 0.30/0.13 on RWL, PG1 and PG2 0.30/0.13 on WWL with PD1 0.30/0.13 holding Q, and wire of WWL 9.77 fF, RWL 7.77 fF and 9.47 fF between them | cells hold 0 (QB = 1), bitlines at VDDP |
 | PCLK, fifteen data registers (column_bench_ckload) | both local clock inverters, the seven clock devices on ckb and ckd, the slave's device on CK | D = 0, Q = 0 |
 | PCB, fifteen precharge pmos | 0.50/0.13, exactly the precharge cell | RBL at VDDP |
 | LE, fifteen latches (column_bench_leload) | the local enable inverter and the four clock devices, m = 8 and m = 7 | SO = 0 and SO = 1 |
