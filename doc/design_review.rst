@@ -10,7 +10,7 @@ results table names the runs).
 
 Sources: "ankerbit -- design review of the plan" (findings DR-1 to DR-15, in its section
 "After the first cut" R1 to R10, and in its section "Third review" R11 to R19) and the second
-review of the plan (cases 1 and 2, filed as an issue).
+review of the plan (cases 1 and 2).
 
 Review of the plan (DR-1 to DR-15)
 ==================================

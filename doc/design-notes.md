@@ -50,20 +50,20 @@ and under DR-12 in the review table.
 **Sense trip read high: a bench fault, not the circuit.** The first trip measurement ramped RBL
 through a switch over 100 ns and took the SO = RBL crossing; at slow_cold it gave 450.1 mV
 (a full signoff run of the uncommitted first cut, column slow_cold), far above the DC trip of 289 mV that the latch's
-helper bench found. Cause: near threshold the inverter lags the ramp by many ns, and on a
+block bench found. Cause: near threshold the inverter lags the ramp by many ns, and on a
 rising ramp the lag raises the crossing. Fix: the clock stops after the last cycle, RBL ramps
 up and down over 500 ns each, and the trip is the mean of the two crossings (the lag moves
 them in opposite directions); slow_cold then gave 291.5 mV and a read-1 margin of 370.4 mV
 (signoff sim column --corner slow_cold).
 
-**Sense output edge is slow.** From the latch's helper bench (slow_cold, RBL ramping at
+**Sense output edge is slow.** From the latch's block bench (slow_cold, RBL ramping at
 0.11 V/ns): SO crosses half the supply about 3 ns after RBL passes the trip, because the
 sense pmos is the kit minimum (0.15 um); RBL-at-trip to QC is 4.8 ns against the 4 ns that the
 architecture gives sense, latch and isolation together. Read access still meets its limit
 (23.2 ns at slow_cold, column bench); the budget miss is left for the corner work.
 
 **Register clock-to-Q over budget.** ankerbit_dff gives t_cq 2.85 ns (Q rising) and 3.17 ns
-(Q falling) at slow_cold against the 2 ns budget (helper bench: 22 flops on one kit and2_1
+(Q falling) at slow_cold against the 2 ns budget (block bench: 22 flops on one kit and2_1
 PCLK gate, 5 fF a Q). Cause: near-threshold stages (Vth ~0.55 V at ss, 0 C, 0.65 V) and a
 2.1-2.3 ns PCLK edge from one and2_1 into 22 clock pins. A first cut with every clock device
 on a local two-inverter chain gave 4.3 ns; the slave pull-down now sits on CK directly, with
@@ -72,7 +72,7 @@ bring t_cq to 2.1-2.3 ns; left for the corner work, since read access meets its 
 
 **Output latch first cut was slow.** SO to QC took 2.7 ns at slow_cold with three unskewed
 near-threshold stages; the read-0 path (input nmos 0.9 um, Y pmos 1.2 um, QC nmos 0.9 um) is
-now sized up and skewed: 1.33 ns with a clean SO, 1.95 ns behind the sense inverter (helper
+now sized up and skewed: 1.33 ns with a clean SO, 1.95 ns behind the sense inverter (block
 bench).
 
 ## Bench and tool failures
@@ -110,14 +110,14 @@ the 3 minutes of the plan's run table; the macro bench at reltol 1e-4 takes 1899
 (32-38 minutes) where it ran, against 12 (the two runs named in the README's results). The
 whole `signoff run` on 8 cores took about 36 minutes of wall time (2096 s for the spec check),
 above the 30 minutes that CI aims at. Cutting it (a coarser reltol once the convergence stop
-is understood, fewer write cycles in the macro's first phase) is work for the corners issue.
+is understood, fewer write cycles in the macro's first phase) is left to the corner records.
 
 **pdcur: signoff took the sequencer's schematic view.** A bench run at another supply than
 its corner (pdcur at vdd = 0.8 V) asked for the sequencer's schematic, and the [[cell]] had
 only a netlist key. Fix: the same generated file is named as its schematic too.
 
 **Power-down current accuracy.** The sequencer alone read 2.44 nA at reltol 1e-4 with a false
-current into the CLK source, and 1.95 nA at 1e-5 and 1e-6 (helper run of the gate netlist,
+current into the CLK source, and 1.95 nA at 1e-5 and 1e-6 (block run of the gate netlist,
 tt 0.8 V). Fix: the pdcur bench runs at reltol 1e-5.
 
 **seqpd counted every accepted access as cut short.** Cause: its post script required PCLK
@@ -147,7 +147,7 @@ crossing stop was the circuit's numerics: pdcur at fast_hot, 0.9 V, 'timestep to
 records were thrown away (make mc and make corners stopped unfinished). Fix: records.py runs one
 `signoff sim` a bench and corner with one job, at most JOBS (the cores) at a time, the macro and
 pdcur first; make mc was then rerun (-j 8); make crossings beside it (JOBS=2) was stopped after
-about 12 minutes to let make mc finish in the session (a column run at 0.25 ns took about 490 s
+about 12 minutes to let make mc finish (a column run at 0.25 ns took about 490 s
 with ten runs on 8 cores). The crossing runs that had finished are valid figures (the load
 changes time, not results): snm at slow_cold and fast_hot, 0.7 and 0.9 V (hold SNM 279.8 to
 408.3 mV, write margin 83.8 to 297.9 mV), seqpd at the same four (6 accepted, 0 cut, Q hold 0.76
@@ -221,7 +221,7 @@ the wiring has to be in the sweep.
   on PCB, fifteen cells on each wordline: the same devices in parallel, one mismatch draw a
   group), and each long net its estimated wire at 0.2 fF/um (PCLK 22 fF, LE 14, PCB 14, RDEN 9,
   WREN 9, SELB 2, register outputs 2-4, QC 10, pins 2-4). With these loads the first cut read in
-  30.46 ns at slow_cold, over the limit (column helper run).
+  30.46 ns at slow_cold, over the limit (column block run).
 - Sense too slow for a read-0: the minimum 0.15 um sense pmos raised SO 2.4 ns after RBL crossed
   the trip. Scratch sweep at ss, 0 C (RBL at 0.29 V to QC): 4.13 ns at 0.15/0.60 um, 3.27 at
   0.45/0.90, 2.99 at 0.60/0.60; DC trips 289, 313, 328 mV. Fix: 0.60/0.60 um.
@@ -366,8 +366,8 @@ smooth (no PWL corners) at all pins.
 The registers' slave (XSR, on sb) and the output latches (XXR, on X) are forced while the
 always-on CLAMP is high, which covers power-down and the wake until the second synchroniser
 edge, after VDDP has settled and before the first PCLK edge. Scratch comparison at slow_cold,
-phase 1 to 700 ns, 0.5 ns largest step, reltol 1e-4, with and without the two devices (macro
-helper runs):
+phase 1 to 700 ns, 0.5 ns largest step, reltol 1e-4, with and without the two devices (scratch copies of the
+macro deck):
 
 | | with reset | without reset |
 |---|---|---|
@@ -385,7 +385,7 @@ VDDP's trickle charge into a mid-rail crowbar, so the main fingers see more of t
 
 ### Macro: step and tolerance (R10)
 
-All with gear (macro helper runs; "new" is the deck with pin buffers and the reset):
+All with gear (scratch copies of the macro deck; "new" is the deck with pin buffers and the reset):
 
 | reltol, largest step | corner, deck | result |
 |---|---|---|
@@ -586,7 +586,7 @@ ends well before the clamp release, so the model's wake is set by the sequencer'
 | fs_hot | 11.185 | 11.259 | 0.66 | 250.68 | 96.27 | 110.8 |
 
 (make model on a clean clone of commit e1c4982, results/model.csv, the routed sequencer; the five
-corners ran two at a time beside two helpers' ngspice runs, so the machine was loaded. The
+corners ran two at a time beside other ngspice runs, so the machine was loaded. The
 model's wake and ipd are at the corner's supply, 0.7 V and fast_hot 0.9 V, while the pd_current
 row is taken at typ, 0.8 V. A run on the synthesised netlist at commit 3415dcc gave the same
 access figures, and ipd 5.14, 0.855, 552.34, 2.80 and 95.49 nA.) The slow_cold run takes about
