@@ -72,12 +72,12 @@ XCB2N ckd ckb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u m=15
 XCB2P ckd ckb VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u m=15
 XM2N  VDDP ckb VDDP VSS  sg13_lv_nmos w=0.30u l=0.13u m=15
 XMK2P VDDP ckb VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
-XS2P  VDDP ckb VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u m=15
+XS2P  VDDP ckb VDDP VDDP sg13_lv_pmos w=1.80u l=0.13u m=15
 XSK2N VDDP ckb VDDP VSS  sg13_lv_nmos w=0.15u l=0.13u m=15
 XM2P  VDDP ckd VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u m=15
 XMK2N VDDP ckd VDDP VSS  sg13_lv_nmos w=0.15u l=0.13u m=15
 XSK2P VDDP ckd VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
-XS2N  VDDP CK  VDDP VSS  sg13_lv_nmos w=0.45u l=0.13u m=15
+XS2N  VDDP CK  VDDP VSS  sg13_lv_nmos w=0.60u l=0.13u m=15
 .ends column_bench_ckload
 
 * LE pins of n output latches (ankerbit_latch) reading one SO level: the local enable inverter
@@ -176,40 +176,40 @@ CWAQ2 aq2 vss 4f
 CWAQ3 aq3 vss 4f
 CWCEQ ceq vss 2f
 CWWEQ weq vss 2f
-XDEC aq3 aq2 aq1 aq0 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vddp vss ankerbit_decoder
-XWL0 selb0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
-XWL1 selb1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
-XWL2 selb2 rden wren clamp rwl2 wwl2 vddp vss ankerbit_wldrv
-XWL3 selb3 rden wren clamp rwl3 wwl3 vddp vss ankerbit_wldrv
-XWL4 selb4 rden wren clamp rwl4 wwl4 vddp vss ankerbit_wldrv
-XWL5 selb5 rden wren clamp rwl5 wwl5 vddp vss ankerbit_wldrv
-XWL6 selb6 rden wren clamp rwl6 wwl6 vddp vss ankerbit_wldrv
-XWL7 selb7 rden wren clamp rwl7 wwl7 vddp vss ankerbit_wldrv
-XWL8 selb8 rden wren clamp rwl8 wwl8 vddp vss ankerbit_wldrv
-XWL9 selb9 rden wren clamp rwl9 wwl9 vddp vss ankerbit_wldrv
-XWL10 selb10 rden wren clamp rwl10 wwl10 vddp vss ankerbit_wldrv
-XWL11 selb11 rden wren clamp rwl11 wwl11 vddp vss ankerbit_wldrv
-XWL12 selb12 rden wren clamp rwl12 wwl12 vddp vss ankerbit_wldrv
-XWL13 selb13 rden wren clamp rwl13 wwl13 vddp vss ankerbit_wldrv
-XWL14 selb14 rden wren clamp rwl14 wwl14 vddp vss ankerbit_wldrv
-XWL15 selb15 rden wren clamp rwl15 wwl15 vddp vss ankerbit_wldrv
-* SELB: decoder gate to its wordline driver, ~10 um each
-CWSB0 selb0 vss 2f
-CWSB1 selb1 vss 2f
-CWSB2 selb2 vss 2f
-CWSB3 selb3 vss 2f
-CWSB4 selb4 vss 2f
-CWSB5 selb5 vss 2f
-CWSB6 selb6 vss 2f
-CWSB7 selb7 vss 2f
-CWSB8 selb8 vss 2f
-CWSB9 selb9 vss 2f
-CWSB10 selb10 vss 2f
-CWSB11 selb11 vss 2f
-CWSB12 selb12 vss 2f
-CWSB13 selb13 vss 2f
-CWSB14 selb14 vss 2f
-CWSB15 selb15 vss 2f
+XDEC aq3 aq2 aq1 aq0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddp vss ankerbit_decoder
+XWL0 sel0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
+XWL1 sel1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
+XWL2 sel2 rden wren clamp rwl2 wwl2 vddp vss ankerbit_wldrv
+XWL3 sel3 rden wren clamp rwl3 wwl3 vddp vss ankerbit_wldrv
+XWL4 sel4 rden wren clamp rwl4 wwl4 vddp vss ankerbit_wldrv
+XWL5 sel5 rden wren clamp rwl5 wwl5 vddp vss ankerbit_wldrv
+XWL6 sel6 rden wren clamp rwl6 wwl6 vddp vss ankerbit_wldrv
+XWL7 sel7 rden wren clamp rwl7 wwl7 vddp vss ankerbit_wldrv
+XWL8 sel8 rden wren clamp rwl8 wwl8 vddp vss ankerbit_wldrv
+XWL9 sel9 rden wren clamp rwl9 wwl9 vddp vss ankerbit_wldrv
+XWL10 sel10 rden wren clamp rwl10 wwl10 vddp vss ankerbit_wldrv
+XWL11 sel11 rden wren clamp rwl11 wwl11 vddp vss ankerbit_wldrv
+XWL12 sel12 rden wren clamp rwl12 wwl12 vddp vss ankerbit_wldrv
+XWL13 sel13 rden wren clamp rwl13 wwl13 vddp vss ankerbit_wldrv
+XWL14 sel14 rden wren clamp rwl14 wwl14 vddp vss ankerbit_wldrv
+XWL15 sel15 rden wren clamp rwl15 wwl15 vddp vss ankerbit_wldrv
+* SEL: decoder gate to its wordline driver, ~10 um each
+CWSL0 sel0 vss 2f
+CWSL1 sel1 vss 2f
+CWSL2 sel2 vss 2f
+CWSL3 sel3 vss 2f
+CWSL4 sel4 vss 2f
+CWSL5 sel5 vss 2f
+CWSL6 sel6 vss 2f
+CWSL7 sel7 vss 2f
+CWSL8 sel8 vss 2f
+CWSL9 sel9 vss 2f
+CWSL10 sel10 vss 2f
+CWSL11 sel11 vss 2f
+CWSL12 sel12 vss 2f
+CWSL13 sel13 vss 2f
+CWSL14 sel14 vss 2f
+CWSL15 sel15 vss 2f
 * RDEN: along the sixteen wordline drivers (~35 um) from the control (~10 um): ~45 um
 CWRDEN rden vss 9f
 * WREN: the same run, and on along the sixteen write drivers under the columns (~58 um): ~105 um
@@ -359,7 +359,8 @@ save clk vdd vddp q qc so rbl lat_en rden wren pcb xla.x rwl0 rwl1 rwl2 rwl3 rwl
 + wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 xcol.q0 xcol.q1 xcol.q2 xcol.q3 xcol.q4 xcol.q5 xcol.q6
 + xcol.q7 xcol.q8 xcol.q9 xcol.q10 xcol.q11 xcol.q12 xcol.q13 xcol.q14 xcol.q15 xcol.qb0 xcol.qb1
 + xcol.qb2 xcol.qb3 xcol.qb4 xcol.qb5 xcol.qb6 xcol.qb7 xcol.qb8 xcol.qb9 xcol.qb10 xcol.qb11
-+ xcol.qb12 xcol.qb13 xcol.qb14 xcol.qb15
++ xcol.qb12 xcol.qb13 xcol.qb14 xcol.qb15 pclk xctl.ckd
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 tran 0.1n 2380n 0 0.25n uic
 set wr_singlescale
 set wr_vecnames
@@ -371,7 +372,8 @@ wrdata col_tran.txt v(clk) v(vdd) v(vddp) v(q) v(qc) v(so) v(rbl) v(lat_en) v(rd
 + v(xcol.q8) v(xcol.q9) v(xcol.q10) v(xcol.q11) v(xcol.q12) v(xcol.q13) v(xcol.q14) v(xcol.q15)
 + v(xcol.qb0) v(xcol.qb1) v(xcol.qb2) v(xcol.qb3) v(xcol.qb4) v(xcol.qb5) v(xcol.qb6) v(xcol.qb7)
 + v(xcol.qb8) v(xcol.qb9) v(xcol.qb10) v(xcol.qb11) v(xcol.qb12) v(xcol.qb13) v(xcol.qb14)
-+ v(xcol.qb15)
++ v(xcol.qb15) v(pclk) v(xctl.ckd)
++ v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
 rusage time
 .endc
 .end

@@ -46,40 +46,40 @@ XRDUM14 vss pclk1 dqd14 clamp vddp vss ankerbit_dff
 XRDUM15 vss pclk1 dqd15 clamp vddp vss ankerbit_dff
 XRDUM16 vss pclk1 dqd16 clamp vddp vss ankerbit_dff
 XRDUM17 vss pclk1 dqd17 clamp vddp vss ankerbit_dff
-XDEC1 aq3 aq2 aq1 aq0 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vddp vss ankerbit_decoder
+XDEC1 aq3 aq2 aq1 aq0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddp vss ankerbit_decoder
 * select loads: the sixteen wordline drivers' select inputs, enables held low
-XSL0 selb0 vss vss clamp srwl0 swwl0 vddp vss ankerbit_wldrv
-CWSB0 selb0 vss 2f
-XSL1 selb1 vss vss clamp srwl1 swwl1 vddp vss ankerbit_wldrv
-CWSB1 selb1 vss 2f
-XSL2 selb2 vss vss clamp srwl2 swwl2 vddp vss ankerbit_wldrv
-CWSB2 selb2 vss 2f
-XSL3 selb3 vss vss clamp srwl3 swwl3 vddp vss ankerbit_wldrv
-CWSB3 selb3 vss 2f
-XSL4 selb4 vss vss clamp srwl4 swwl4 vddp vss ankerbit_wldrv
-CWSB4 selb4 vss 2f
-XSL5 selb5 vss vss clamp srwl5 swwl5 vddp vss ankerbit_wldrv
-CWSB5 selb5 vss 2f
-XSL6 selb6 vss vss clamp srwl6 swwl6 vddp vss ankerbit_wldrv
-CWSB6 selb6 vss 2f
-XSL7 selb7 vss vss clamp srwl7 swwl7 vddp vss ankerbit_wldrv
-CWSB7 selb7 vss 2f
-XSL8 selb8 vss vss clamp srwl8 swwl8 vddp vss ankerbit_wldrv
-CWSB8 selb8 vss 2f
-XSL9 selb9 vss vss clamp srwl9 swwl9 vddp vss ankerbit_wldrv
-CWSB9 selb9 vss 2f
-XSL10 selb10 vss vss clamp srwl10 swwl10 vddp vss ankerbit_wldrv
-CWSB10 selb10 vss 2f
-XSL11 selb11 vss vss clamp srwl11 swwl11 vddp vss ankerbit_wldrv
-CWSB11 selb11 vss 2f
-XSL12 selb12 vss vss clamp srwl12 swwl12 vddp vss ankerbit_wldrv
-CWSB12 selb12 vss 2f
-XSL13 selb13 vss vss clamp srwl13 swwl13 vddp vss ankerbit_wldrv
-CWSB13 selb13 vss 2f
-XSL14 selb14 vss vss clamp srwl14 swwl14 vddp vss ankerbit_wldrv
-CWSB14 selb14 vss 2f
-XSL15 selb15 vss vss clamp srwl15 swwl15 vddp vss ankerbit_wldrv
-CWSB15 selb15 vss 2f
+XSL0 sel0 vss vss clamp srwl0 swwl0 vddp vss ankerbit_wldrv
+CWSL0 sel0 vss 2f
+XSL1 sel1 vss vss clamp srwl1 swwl1 vddp vss ankerbit_wldrv
+CWSL1 sel1 vss 2f
+XSL2 sel2 vss vss clamp srwl2 swwl2 vddp vss ankerbit_wldrv
+CWSL2 sel2 vss 2f
+XSL3 sel3 vss vss clamp srwl3 swwl3 vddp vss ankerbit_wldrv
+CWSL3 sel3 vss 2f
+XSL4 sel4 vss vss clamp srwl4 swwl4 vddp vss ankerbit_wldrv
+CWSL4 sel4 vss 2f
+XSL5 sel5 vss vss clamp srwl5 swwl5 vddp vss ankerbit_wldrv
+CWSL5 sel5 vss 2f
+XSL6 sel6 vss vss clamp srwl6 swwl6 vddp vss ankerbit_wldrv
+CWSL6 sel6 vss 2f
+XSL7 sel7 vss vss clamp srwl7 swwl7 vddp vss ankerbit_wldrv
+CWSL7 sel7 vss 2f
+XSL8 sel8 vss vss clamp srwl8 swwl8 vddp vss ankerbit_wldrv
+CWSL8 sel8 vss 2f
+XSL9 sel9 vss vss clamp srwl9 swwl9 vddp vss ankerbit_wldrv
+CWSL9 sel9 vss 2f
+XSL10 sel10 vss vss clamp srwl10 swwl10 vddp vss ankerbit_wldrv
+CWSL10 sel10 vss 2f
+XSL11 sel11 vss vss clamp srwl11 swwl11 vddp vss ankerbit_wldrv
+CWSL11 sel11 vss 2f
+XSL12 sel12 vss vss clamp srwl12 swwl12 vddp vss ankerbit_wldrv
+CWSL12 sel12 vss 2f
+XSL13 sel13 vss vss clamp srwl13 swwl13 vddp vss ankerbit_wldrv
+CWSL13 sel13 vss 2f
+XSL14 sel14 vss vss clamp srwl14 swwl14 vddp vss ankerbit_wldrv
+CWSL14 sel14 vss 2f
+XSL15 sel15 vss vss clamp srwl15 swwl15 vddp vss ankerbit_wldrv
+CWSL15 sel15 vss 2f
 XCTL1 pclk1 vddp vss pcb1 rden1 wren1 le1 vddp vss ankerbit_ctrl
 * control loads: sixteen unselected wordline drivers, sixteen latches, sixteen precharge gates
 CWRDEN1 rden1 vss 9f
@@ -88,22 +88,22 @@ CWLE1 le1 vss 14f
 CWPCB1 pcb1 vss 14f
 XPCL1 pcb1 vddp model_pcbload
 XPCL2 pcb1 vddp vddp vddp sg13_lv_pmos w=0.50u l=0.13u
-XEL0 vddp rden1 wren1 clamp erwl0 ewwl0 vddp vss ankerbit_wldrv
-XEL1 vddp rden1 wren1 clamp erwl1 ewwl1 vddp vss ankerbit_wldrv
-XEL2 vddp rden1 wren1 clamp erwl2 ewwl2 vddp vss ankerbit_wldrv
-XEL3 vddp rden1 wren1 clamp erwl3 ewwl3 vddp vss ankerbit_wldrv
-XEL4 vddp rden1 wren1 clamp erwl4 ewwl4 vddp vss ankerbit_wldrv
-XEL5 vddp rden1 wren1 clamp erwl5 ewwl5 vddp vss ankerbit_wldrv
-XEL6 vddp rden1 wren1 clamp erwl6 ewwl6 vddp vss ankerbit_wldrv
-XEL7 vddp rden1 wren1 clamp erwl7 ewwl7 vddp vss ankerbit_wldrv
-XEL8 vddp rden1 wren1 clamp erwl8 ewwl8 vddp vss ankerbit_wldrv
-XEL9 vddp rden1 wren1 clamp erwl9 ewwl9 vddp vss ankerbit_wldrv
-XEL10 vddp rden1 wren1 clamp erwl10 ewwl10 vddp vss ankerbit_wldrv
-XEL11 vddp rden1 wren1 clamp erwl11 ewwl11 vddp vss ankerbit_wldrv
-XEL12 vddp rden1 wren1 clamp erwl12 ewwl12 vddp vss ankerbit_wldrv
-XEL13 vddp rden1 wren1 clamp erwl13 ewwl13 vddp vss ankerbit_wldrv
-XEL14 vddp rden1 wren1 clamp erwl14 ewwl14 vddp vss ankerbit_wldrv
-XEL15 vddp rden1 wren1 clamp erwl15 ewwl15 vddp vss ankerbit_wldrv
+XEL0 vss rden1 wren1 clamp erwl0 ewwl0 vddp vss ankerbit_wldrv
+XEL1 vss rden1 wren1 clamp erwl1 ewwl1 vddp vss ankerbit_wldrv
+XEL2 vss rden1 wren1 clamp erwl2 ewwl2 vddp vss ankerbit_wldrv
+XEL3 vss rden1 wren1 clamp erwl3 ewwl3 vddp vss ankerbit_wldrv
+XEL4 vss rden1 wren1 clamp erwl4 ewwl4 vddp vss ankerbit_wldrv
+XEL5 vss rden1 wren1 clamp erwl5 ewwl5 vddp vss ankerbit_wldrv
+XEL6 vss rden1 wren1 clamp erwl6 ewwl6 vddp vss ankerbit_wldrv
+XEL7 vss rden1 wren1 clamp erwl7 ewwl7 vddp vss ankerbit_wldrv
+XEL8 vss rden1 wren1 clamp erwl8 ewwl8 vddp vss ankerbit_wldrv
+XEL9 vss rden1 wren1 clamp erwl9 ewwl9 vddp vss ankerbit_wldrv
+XEL10 vss rden1 wren1 clamp erwl10 ewwl10 vddp vss ankerbit_wldrv
+XEL11 vss rden1 wren1 clamp erwl11 ewwl11 vddp vss ankerbit_wldrv
+XEL12 vss rden1 wren1 clamp erwl12 ewwl12 vddp vss ankerbit_wldrv
+XEL13 vss rden1 wren1 clamp erwl13 ewwl13 vddp vss ankerbit_wldrv
+XEL14 vss rden1 wren1 clamp erwl14 ewwl14 vddp vss ankerbit_wldrv
+XEL15 vss rden1 wren1 clamp erwl15 ewwl15 vddp vss ankerbit_wldrv
 XLL0 vss le1 lqc0 clamp vddp vss ankerbit_latch
 XLL1 vss le1 lqc1 clamp vddp vss ankerbit_latch
 XLL2 vss le1 lqc2 clamp vddp vss ankerbit_latch
@@ -125,22 +125,22 @@ XLL15 vss le1 lqc15 clamp vddp vss ankerbit_latch
 XPRD edgeb_s rdenb4 vpinp vss ankerbit_pin
 XDRV4 rden4 rdenb4 vddp vss ankerbit_ctrl_drvwl
 CWRDEN4 rden4 vss 9f
-XWL0 vddp rden4 vss clamp rwl0 wwl0 vddp vss ankerbit_wldrv
-XWL1 vddp rden4 vss clamp rwl1 wwl1 vddp vss ankerbit_wldrv
-XWL2 vddp rden4 vss clamp rwl2 wwl2 vddp vss ankerbit_wldrv
-XWL3 vddp rden4 vss clamp rwl3 wwl3 vddp vss ankerbit_wldrv
-XWL4 vddp rden4 vss clamp rwl4 wwl4 vddp vss ankerbit_wldrv
-XWL5 vddp rden4 vss clamp rwl5 wwl5 vddp vss ankerbit_wldrv
-XWL6 vddp rden4 vss clamp rwl6 wwl6 vddp vss ankerbit_wldrv
-XWL7 vddp rden4 vss clamp rwl7 wwl7 vddp vss ankerbit_wldrv
-XWL8 vddp rden4 vss clamp rwl8 wwl8 vddp vss ankerbit_wldrv
-XWL9 vddp rden4 vss clamp rwl9 wwl9 vddp vss ankerbit_wldrv
-XWL10 vddp rden4 vss clamp rwl10 wwl10 vddp vss ankerbit_wldrv
-XWL11 vddp rden4 vss clamp rwl11 wwl11 vddp vss ankerbit_wldrv
-XWL12 vddp rden4 vss clamp rwl12 wwl12 vddp vss ankerbit_wldrv
-XWL13 vddp rden4 vss clamp rwl13 wwl13 vddp vss ankerbit_wldrv
-XWL14 vddp rden4 vss clamp rwl14 wwl14 vddp vss ankerbit_wldrv
-XWL15 vss rden4 vss clamp rwl15 wwl15 vddp vss ankerbit_wldrv
+XWL0 vss rden4 vss clamp rwl0 wwl0 vddp vss ankerbit_wldrv
+XWL1 vss rden4 vss clamp rwl1 wwl1 vddp vss ankerbit_wldrv
+XWL2 vss rden4 vss clamp rwl2 wwl2 vddp vss ankerbit_wldrv
+XWL3 vss rden4 vss clamp rwl3 wwl3 vddp vss ankerbit_wldrv
+XWL4 vss rden4 vss clamp rwl4 wwl4 vddp vss ankerbit_wldrv
+XWL5 vss rden4 vss clamp rwl5 wwl5 vddp vss ankerbit_wldrv
+XWL6 vss rden4 vss clamp rwl6 wwl6 vddp vss ankerbit_wldrv
+XWL7 vss rden4 vss clamp rwl7 wwl7 vddp vss ankerbit_wldrv
+XWL8 vss rden4 vss clamp rwl8 wwl8 vddp vss ankerbit_wldrv
+XWL9 vss rden4 vss clamp rwl9 wwl9 vddp vss ankerbit_wldrv
+XWL10 vss rden4 vss clamp rwl10 wwl10 vddp vss ankerbit_wldrv
+XWL11 vss rden4 vss clamp rwl11 wwl11 vddp vss ankerbit_wldrv
+XWL12 vss rden4 vss clamp rwl12 wwl12 vddp vss ankerbit_wldrv
+XWL13 vss rden4 vss clamp rwl13 wwl13 vddp vss ankerbit_wldrv
+XWL14 vss rden4 vss clamp rwl14 wwl14 vddp vss ankerbit_wldrv
+XWL15 vddp rden4 vss clamp rwl15 wwl15 vddp vss ankerbit_wldrv
 XCOL4 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vddp vddp rbl4 vss so4 vdd vddp vss ankerbit_column

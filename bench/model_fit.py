@@ -133,7 +133,7 @@ def stack(run, vdd):
 
 def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
     vddp = vdd - DROP
-    saves = ["v(clk1)", "v(pclk1)", "v(aq0)", "v(aq1)", "v(aq2)", "v(aq3)", "v(selb15)",
+    saves = ["v(clk1)", "v(pclk1)", "v(aq0)", "v(aq1)", "v(aq2)", "v(aq3)", "v(sel15)",
              "v(rden1)", "v(le1)", "v(rden4)", "v(rwl15)", "v(rbl6)", "v(so6)", "v(qc6)", "v(q6)",
              "v(cke)", "v(readye)", "i(vvdda)", "i(vvddh)", "i(vcll)", "i(vvdds)", "i(vvpt)"]
     t, c = ngspice(run, "model_blocks", "model_blocks.sp", "tran 0.05n 60n 0 0.25n", saves,
@@ -142,7 +142,7 @@ def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
     t_clk = cross(t, c["v(clk1)"], vdd / 2, 5e-9, 20e-9, "rise", "CLK")
     t_pclk = cross(t, c["v(pclk1)"], vdd / 2, t_clk, 30e-9, "rise", "PCLK")
     t_aq = max(cross(t, c[f"v(aq{i})"], vddp / 2, t_pclk, 40e-9, "rise", f"AQ{i}") for i in range(4))
-    t_sel = cross(t, c["v(selb15)"], vddp / 2, t_pclk, 40e-9, "fall", "SELB15")
+    t_sel = cross(t, c["v(sel15)"], vddp / 2, t_pclk, 40e-9, "rise", "SEL15")
     p["t_pclk_ns"] = (t_pclk - t_clk) * 1e9
     p["t_cq_ns"] = (t_aq - t_pclk) * 1e9
     p["t_dec_ns"] = (t_sel - t_aq) * 1e9

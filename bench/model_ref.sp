@@ -57,39 +57,39 @@ CWAQ2 aq2 vss 4f
 CWAQ3 aq3 vss 4f
 
 * decoder, wordline drivers, control
-XDEC aq3 aq2 aq1 aq0 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vddp vss ankerbit_decoder
-XWL0 selb0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
-XWL1 selb1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
-XWL2 selb2 rden wren clamp rwl2 wwl2 vddp vss ankerbit_wldrv
-XWL3 selb3 rden wren clamp rwl3 wwl3 vddp vss ankerbit_wldrv
-XWL4 selb4 rden wren clamp rwl4 wwl4 vddp vss ankerbit_wldrv
-XWL5 selb5 rden wren clamp rwl5 wwl5 vddp vss ankerbit_wldrv
-XWL6 selb6 rden wren clamp rwl6 wwl6 vddp vss ankerbit_wldrv
-XWL7 selb7 rden wren clamp rwl7 wwl7 vddp vss ankerbit_wldrv
-XWL8 selb8 rden wren clamp rwl8 wwl8 vddp vss ankerbit_wldrv
-XWL9 selb9 rden wren clamp rwl9 wwl9 vddp vss ankerbit_wldrv
-XWL10 selb10 rden wren clamp rwl10 wwl10 vddp vss ankerbit_wldrv
-XWL11 selb11 rden wren clamp rwl11 wwl11 vddp vss ankerbit_wldrv
-XWL12 selb12 rden wren clamp rwl12 wwl12 vddp vss ankerbit_wldrv
-XWL13 selb13 rden wren clamp rwl13 wwl13 vddp vss ankerbit_wldrv
-XWL14 selb14 rden wren clamp rwl14 wwl14 vddp vss ankerbit_wldrv
-XWL15 selb15 rden wren clamp rwl15 wwl15 vddp vss ankerbit_wldrv
-CWSB0 selb0 vss 2f
-CWSB1 selb1 vss 2f
-CWSB2 selb2 vss 2f
-CWSB3 selb3 vss 2f
-CWSB4 selb4 vss 2f
-CWSB5 selb5 vss 2f
-CWSB6 selb6 vss 2f
-CWSB7 selb7 vss 2f
-CWSB8 selb8 vss 2f
-CWSB9 selb9 vss 2f
-CWSB10 selb10 vss 2f
-CWSB11 selb11 vss 2f
-CWSB12 selb12 vss 2f
-CWSB13 selb13 vss 2f
-CWSB14 selb14 vss 2f
-CWSB15 selb15 vss 2f
+XDEC aq3 aq2 aq1 aq0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddp vss ankerbit_decoder
+XWL0 sel0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
+XWL1 sel1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
+XWL2 sel2 rden wren clamp rwl2 wwl2 vddp vss ankerbit_wldrv
+XWL3 sel3 rden wren clamp rwl3 wwl3 vddp vss ankerbit_wldrv
+XWL4 sel4 rden wren clamp rwl4 wwl4 vddp vss ankerbit_wldrv
+XWL5 sel5 rden wren clamp rwl5 wwl5 vddp vss ankerbit_wldrv
+XWL6 sel6 rden wren clamp rwl6 wwl6 vddp vss ankerbit_wldrv
+XWL7 sel7 rden wren clamp rwl7 wwl7 vddp vss ankerbit_wldrv
+XWL8 sel8 rden wren clamp rwl8 wwl8 vddp vss ankerbit_wldrv
+XWL9 sel9 rden wren clamp rwl9 wwl9 vddp vss ankerbit_wldrv
+XWL10 sel10 rden wren clamp rwl10 wwl10 vddp vss ankerbit_wldrv
+XWL11 sel11 rden wren clamp rwl11 wwl11 vddp vss ankerbit_wldrv
+XWL12 sel12 rden wren clamp rwl12 wwl12 vddp vss ankerbit_wldrv
+XWL13 sel13 rden wren clamp rwl13 wwl13 vddp vss ankerbit_wldrv
+XWL14 sel14 rden wren clamp rwl14 wwl14 vddp vss ankerbit_wldrv
+XWL15 sel15 rden wren clamp rwl15 wwl15 vddp vss ankerbit_wldrv
+CWSL0 sel0 vss 2f
+CWSL1 sel1 vss 2f
+CWSL2 sel2 vss 2f
+CWSL3 sel3 vss 2f
+CWSL4 sel4 vss 2f
+CWSL5 sel5 vss 2f
+CWSL6 sel6 vss 2f
+CWSL7 sel7 vss 2f
+CWSL8 sel8 vss 2f
+CWSL9 sel9 vss 2f
+CWSL10 sel10 vss 2f
+CWSL11 sel11 vss 2f
+CWSL12 sel12 vss 2f
+CWSL13 sel13 vss 2f
+CWSL14 sel14 vss 2f
+CWSL15 sel15 vss 2f
 CWRDEN rden vss 9f
 CWWREN wren vss 9f
 XCTL pclk ceq weq pcb rden wren lat_en vddp vss ankerbit_ctrl

@@ -16,7 +16,7 @@ module ankerbit (
   real vddp_drop_mv   = 50.0;    // header drop under load
   real t_pclk_ns      = 1.09;    // CLK pin to PCLK (and2_1 into 22 registers and control)
   real t_cq_ns        = 1.50;    // PCLK to registered address
-  real t_dec_ns       = 1.71;    // registered address to SELB
+  real t_dec_ns       = 1.71;    // registered address to SEL
   real t_ckd_ns       = 6.63;    // PCLK to RDEN: replica chain, CKd, LE/RDEN drivers
   real t_le_ns        = 6.27;    // PCLK to LE
   real t_wl_ns        = 1.10;    // RDEN to RWL, 16 columns of load

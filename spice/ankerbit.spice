@@ -34,23 +34,23 @@ XRD13 D13 PCLK DQ13 CLAMP VDDP VSS ankerbit_dff
 XRD14 D14 PCLK DQ14 CLAMP VDDP VSS ankerbit_dff
 XRD15 D15 PCLK DQ15 CLAMP VDDP VSS ankerbit_dff
 * row decoder and wordline drivers (with power-down clamps)
-XDEC AQ3 AQ2 AQ1 AQ0 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 VDDP VSS ankerbit_decoder
-XWL0 SELB0 RDEN WREN CLAMP RWL0 WWL0 VDDP VSS ankerbit_wldrv
-XWL1 SELB1 RDEN WREN CLAMP RWL1 WWL1 VDDP VSS ankerbit_wldrv
-XWL2 SELB2 RDEN WREN CLAMP RWL2 WWL2 VDDP VSS ankerbit_wldrv
-XWL3 SELB3 RDEN WREN CLAMP RWL3 WWL3 VDDP VSS ankerbit_wldrv
-XWL4 SELB4 RDEN WREN CLAMP RWL4 WWL4 VDDP VSS ankerbit_wldrv
-XWL5 SELB5 RDEN WREN CLAMP RWL5 WWL5 VDDP VSS ankerbit_wldrv
-XWL6 SELB6 RDEN WREN CLAMP RWL6 WWL6 VDDP VSS ankerbit_wldrv
-XWL7 SELB7 RDEN WREN CLAMP RWL7 WWL7 VDDP VSS ankerbit_wldrv
-XWL8 SELB8 RDEN WREN CLAMP RWL8 WWL8 VDDP VSS ankerbit_wldrv
-XWL9 SELB9 RDEN WREN CLAMP RWL9 WWL9 VDDP VSS ankerbit_wldrv
-XWL10 SELB10 RDEN WREN CLAMP RWL10 WWL10 VDDP VSS ankerbit_wldrv
-XWL11 SELB11 RDEN WREN CLAMP RWL11 WWL11 VDDP VSS ankerbit_wldrv
-XWL12 SELB12 RDEN WREN CLAMP RWL12 WWL12 VDDP VSS ankerbit_wldrv
-XWL13 SELB13 RDEN WREN CLAMP RWL13 WWL13 VDDP VSS ankerbit_wldrv
-XWL14 SELB14 RDEN WREN CLAMP RWL14 WWL14 VDDP VSS ankerbit_wldrv
-XWL15 SELB15 RDEN WREN CLAMP RWL15 WWL15 VDDP VSS ankerbit_wldrv
+XDEC AQ3 AQ2 AQ1 AQ0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VDDP VSS ankerbit_decoder
+XWL0 SEL0 RDEN WREN CLAMP RWL0 WWL0 VDDP VSS ankerbit_wldrv
+XWL1 SEL1 RDEN WREN CLAMP RWL1 WWL1 VDDP VSS ankerbit_wldrv
+XWL2 SEL2 RDEN WREN CLAMP RWL2 WWL2 VDDP VSS ankerbit_wldrv
+XWL3 SEL3 RDEN WREN CLAMP RWL3 WWL3 VDDP VSS ankerbit_wldrv
+XWL4 SEL4 RDEN WREN CLAMP RWL4 WWL4 VDDP VSS ankerbit_wldrv
+XWL5 SEL5 RDEN WREN CLAMP RWL5 WWL5 VDDP VSS ankerbit_wldrv
+XWL6 SEL6 RDEN WREN CLAMP RWL6 WWL6 VDDP VSS ankerbit_wldrv
+XWL7 SEL7 RDEN WREN CLAMP RWL7 WWL7 VDDP VSS ankerbit_wldrv
+XWL8 SEL8 RDEN WREN CLAMP RWL8 WWL8 VDDP VSS ankerbit_wldrv
+XWL9 SEL9 RDEN WREN CLAMP RWL9 WWL9 VDDP VSS ankerbit_wldrv
+XWL10 SEL10 RDEN WREN CLAMP RWL10 WWL10 VDDP VSS ankerbit_wldrv
+XWL11 SEL11 RDEN WREN CLAMP RWL11 WWL11 VDDP VSS ankerbit_wldrv
+XWL12 SEL12 RDEN WREN CLAMP RWL12 WWL12 VDDP VSS ankerbit_wldrv
+XWL13 SEL13 RDEN WREN CLAMP RWL13 WWL13 VDDP VSS ankerbit_wldrv
+XWL14 SEL14 RDEN WREN CLAMP RWL14 WWL14 VDDP VSS ankerbit_wldrv
+XWL15 SEL15 RDEN WREN CLAMP RWL15 WWL15 VDDP VSS ankerbit_wldrv
 * control: self-timed wordline enable, latch enable, precharge, edge order by cause
 XCTL PCLK CEQ WEQ PCB RDEN WREN LE VDDP VSS ankerbit_ctrl
 * sixteen columns, each with its write driver and output latch

@@ -3,7 +3,7 @@
 *   CKd  = CK & delay(CK): self-timed, rises a replica delay after CK (register + decoder
 *          settle first), falls at once with CK (CK fall is the sensing edge).
 *   LE   = CKd & RD (RD = CE & !WE): opens the output latch for reads only (DR-2).
-*   RDEN = (CKd & RD) | LE: rises with LE (in parallel with LE's driver, not behind it) and
+*   RDEN = (CKd & RD) | LE: one AOI21 and the line driver, in parallel with LE's driver, and
 *          falls only once LE is low too, so at CK fall the latch closes before the read
 *          wordline falls (order by cause, DR-3). The first cut had RDEN = LE through two
 *          inverters, which put LE's 16-latch load in the access path (design notes).
@@ -35,12 +35,6 @@ XMPB Y B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ as XMPA
 XMNA Y A n1   VSS  sg13_lv_nmos w=0.90u l=0.13u  $ series pair: LEB falling starts the read (LE, RDEN rising)
 XMNB n1 B VSS  VSS  sg13_lv_nmos w=0.90u l=0.13u  $ as XMNA
 .ends ankerbit_ctrl_nand2x
-.subckt ankerbit_ctrl_nor2 Y A B VDDP VSS
-XMPA Y  A n1 VDDP sg13_lv_pmos w=0.90u l=0.13u  $ two pmos in series: RDENB rising (RDEN falling, after LE) is not timing-critical
-XMPB n1 B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ as XMPA
-XMNA Y A VSS VSS sg13_lv_nmos w=0.45u l=0.13u  $ RDENB falling (RDEN rising) is the access path: 1.5x the inverter's nmos
-XMNB Y B VSS VSS sg13_lv_nmos w=0.45u l=0.13u  $ as XMNA
-.ends ankerbit_ctrl_nor2
 .subckt ankerbit_ctrl_nor3 Y A B C VDDP VSS
 XMPA Y  A n1 VDDP sg13_lv_pmos w=0.90u l=0.13u  $ three pmos in series: 2x the inverter's
 XMPB n1 B n2 VDDP sg13_lv_pmos w=0.90u l=0.13u
@@ -49,12 +43,29 @@ XMNA Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XMNB Y B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XMNC Y C VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends ankerbit_ctrl_nor3
-* delay stage of the replica: a starved inverter (long channels) so that few stages give
-* nanoseconds and the delay follows the same sg13_lv devices as the register and decoder
-.subckt ankerbit_ctrl_dly Y A VDDP VSS
-XMP Y A VDDP VDDP sg13_lv_pmos w=0.30u l=0.50u  $ long L: ~4x the delay of a minimum stage
-XMN Y A VSS  VSS  sg13_lv_nmos w=0.20u l=0.50u
-.ends ankerbit_ctrl_dly
+.subckt ankerbit_ctrl_aoi21 Y A B C VDDP VSS
+XMPA n2 A VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ Y rising (RDEN falling) waits for LE: not timing-critical
+XMPB n2 B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u
+XMPC Y  C n2   VDDP sg13_lv_pmos w=0.90u l=0.13u
+XMNA Y  A n1   VSS  sg13_lv_nmos w=1.20u l=0.13u  $ series pair: Y falling on CKd is the read's access path
+XMNB n1 B VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u
+XMNC Y  C VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ LE only holds RDEN up after CKd has fallen
+.ends ankerbit_ctrl_aoi21
+* delay stages: the decoder's NAND2 and NOR2 at its sizes, the spare input tied to its
+* non-controlling level, so that CK rising passes the same series stacks as the new row's
+* select (NAND2 falling, NOR2 rising) at minimum length
+.subckt ankerbit_ctrl_dnand Y A VDDP VSS
+XMPA Y A    VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ as the predecode NAND2
+XMPB Y VDDP VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ off: the tied input's device, for the same output load
+XMNA Y A    n1   VSS  sg13_lv_nmos w=1.35u l=0.13u
+XMNB n1 VDDP VSS VSS  sg13_lv_nmos w=1.35u l=0.13u
+.ends ankerbit_ctrl_dnand
+.subckt ankerbit_ctrl_dnor Y A VDDP VSS
+XMPA Y  A   n1   VDDP sg13_lv_pmos w=1.50u l=0.13u  $ as the final NOR2
+XMPB n1 VSS VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u
+XMNA Y  A   VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u
+XMNB Y  VSS VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ off: as XMPB in the NAND stage
+.ends ankerbit_ctrl_dnor
 
 .subckt ankerbit_ctrl CK CE WE PCB RDEN WREN LE VDDP VSS
 * decode of the registered enables
@@ -63,25 +74,31 @@ XNRD RDB CE WEB VDDP VSS ankerbit_ctrl_nand2
 XIRD RD RDB VDDP VSS ankerbit_ctrl_inv
 XNWR WRB CE WE VDDP VSS ankerbit_ctrl_nand2
 XIWR WR WRB VDDP VSS ankerbit_ctrl_inv
-* replica delay: NDLY starved stages, sized in the column bench to >= 1.5 x (t_cq + decoder)
-XD1  d1  CK  VDDP VSS ankerbit_ctrl_dly
-XD2  d2  d1  VDDP VSS ankerbit_ctrl_dly
-XD3  d3  d2  VDDP VSS ankerbit_ctrl_dly
-XD4  d4  d3  VDDP VSS ankerbit_ctrl_dly
-XD5  d5  d4  VDDP VSS ankerbit_ctrl_dly
-XD6  d6  d5  VDDP VSS ankerbit_ctrl_dly
-XD7  d7  d6  VDDP VSS ankerbit_ctrl_dly
-XD8  d8  d7  VDDP VSS ankerbit_ctrl_dly
-* CKd = CK & d8 (d8 = delayed CK, even number of stages)
-XNCD CKDB CK d8 VDDP VSS ankerbit_ctrl_nand2
-XICD CKD CKDB VDDP VSS ankerbit_ctrl_inv
+* replica delay: fourteen stages, 1.5 x (PCLK to the new row's SEL) at every corner and in
+* every mismatch sample (R11, column bench sel_cover)
+XD1  d1   CK  VDDP VSS ankerbit_ctrl_dnand
+XD2  d2   d1  VDDP VSS ankerbit_ctrl_dnor
+XD3  d3   d2  VDDP VSS ankerbit_ctrl_dnand
+XD4  d4   d3  VDDP VSS ankerbit_ctrl_dnor
+XD5  d5   d4  VDDP VSS ankerbit_ctrl_dnand
+XD6  d6   d5  VDDP VSS ankerbit_ctrl_dnor
+XD7  d7   d6  VDDP VSS ankerbit_ctrl_dnand
+XD8  d8   d7  VDDP VSS ankerbit_ctrl_dnor
+XD9  d9   d8  VDDP VSS ankerbit_ctrl_dnand
+XD10 d10  d9  VDDP VSS ankerbit_ctrl_dnor
+XD11 d11  d10 VDDP VSS ankerbit_ctrl_dnand
+XD12 d12  d11 VDDP VSS ankerbit_ctrl_dnor
+XD13 d13  d12 VDDP VSS ankerbit_ctrl_dnand
+XD14 d14  d13 VDDP VSS ankerbit_ctrl_dnor
+* CKd = CK & d14 (d14 = delayed CK, even number of stages)
+XNCD CKDB CK d14 VDDP VSS ankerbit_ctrl_nand2
+XICD CKD CKDB VDDP VSS ankerbit_ctrl_drv  $ CKd drives LE's NAND2, the RDEN AOI21 and WREN's NAND2: 0.5 ns off the access at slow_cold
 * LE = CKd & RD
 XNLE LEB CKD RD VDDP VSS ankerbit_ctrl_nand2x
 XILE LE LEB VDDP VSS ankerbit_ctrl_drv
 * RDEN = (CKd & RD) | LE: rises with CKd & RD, in parallel with LE's driver, and falls only
 * once LE is low too (order by cause at CK fall, DR-3)
-XIRA RDA LEB VDDP VSS ankerbit_ctrl_inv  $ RDA = CKd & RD, light: one NOR input
-XNRE RDENB RDA LE VDDP VSS ankerbit_ctrl_nor2
+XARE RDENB CKD RD LE VDDP VSS ankerbit_ctrl_aoi21
 XIR2 RDEN RDENB VDDP VSS ankerbit_ctrl_drvwl
 * WREN = CKd & WR
 XNWE WRENB CKD WR VDDP VSS ankerbit_ctrl_nand2

@@ -1,58 +1,58 @@
 * ankerbit_decoder: 4 -> 16 row decoder, static CMOS, gated periphery (VDDP).
-* Two 2 -> 4 predecoders (A1:A0 and A3:A2, NAND2 + inverter, active-high lines) and
-* sixteen NAND2 final gates: SELB<r> = 0 selects row r = 4*A3:A2 + A1:A0.
-* Ports: A3 A2 A1 A0 SELB0 .. SELB15 VDDP VSS  (A[3:0], SELB[0:15])
+* Two 2 -> 4 predecoders (NAND2 of the address and its complement, active-low lines) and sixteen
+* NOR2 final gates: SEL<r> = 1 selects row r = 4*A3:A2 + A1:A0, the active level that the wordline
+* drivers' NAND2 takes without a select inverter (R11: three stages from the registered address,
+* where the first cut had five).
+* Ports: A3 A2 A1 A0 SEL0 .. SEL15 VDDP VSS  (A[3:0], SEL[0:15])
 .subckt ankerbit_decoder_inv Y A VDDP VSS
-XMP Y A VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ 1.5x nmos: near-equal edges at 0.65 V
-XMN Y A VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u  $ small: each drives 1-4 gates
+XMP Y A VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u  $ skewed: rising after a falling Q is the select's worst path; drives two NAND2 inputs (4.5 um)
+XMN Y A VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ falling only releases the old row
 .ends ankerbit_decoder_inv
 .subckt ankerbit_decoder_nand2 Y A B VDDP VSS
-XMPA Y A VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ one pmos pulls up alone: as the inverter
-XMPB Y B VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
-XMNA Y A n1   VSS  sg13_lv_nmos w=0.45u l=0.13u  $ two in series: 1.5x the inverter's nmos
-XMNB n1 B VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u
+XMPA Y A VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ the old row's line rising ends its select: drives four NOR2 inputs
+XMPB Y B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u
+XMNA Y A n1   VSS  sg13_lv_nmos w=1.35u l=0.13u  $ series pair, 1.5x the pmos: the new row's line falling
+XMNB n1 B VSS  VSS  sg13_lv_nmos w=1.35u l=0.13u
 .ends ankerbit_decoder_nand2
+.subckt ankerbit_decoder_nor2 Y A B VDDP VSS
+XMPA Y  A n1   VDDP sg13_lv_pmos w=1.50u l=0.13u  $ series pair: SEL rising into two wordline NAND2 inputs and wire (~5 fF)
+XMPB n1 B VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u
+XMNA Y  A VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ SEL falling (old row released) ahead of WREN and RDEN
+XMNB Y  B VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u
+.ends ankerbit_decoder_nor2
 
-.subckt ankerbit_decoder A3 A2 A1 A0 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7
-+ SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 VDDP VSS
+.subckt ankerbit_decoder A3 A2 A1 A0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++ SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VDDP VSS
 * address complements
 XI0 A0B A0 VDDP VSS ankerbit_decoder_inv
 XI1 A1B A1 VDDP VSS ankerbit_decoder_inv
 XI2 A2B A2 VDDP VSS ankerbit_decoder_inv
 XI3 A3B A3 VDDP VSS ankerbit_decoder_inv
-* low predecoder: PL<k> = 1 when A1:A0 = k
+* low predecoder: PLB<k> = 0 when A1:A0 = k
 XNL0 PLB0 A1B A0B VDDP VSS ankerbit_decoder_nand2
 XNL1 PLB1 A1B A0  VDDP VSS ankerbit_decoder_nand2
 XNL2 PLB2 A1  A0B VDDP VSS ankerbit_decoder_nand2
 XNL3 PLB3 A1  A0  VDDP VSS ankerbit_decoder_nand2
-XIL0 PL0 PLB0 VDDP VSS ankerbit_decoder_inv
-XIL1 PL1 PLB1 VDDP VSS ankerbit_decoder_inv
-XIL2 PL2 PLB2 VDDP VSS ankerbit_decoder_inv
-XIL3 PL3 PLB3 VDDP VSS ankerbit_decoder_inv
-* high predecoder: PH<j> = 1 when A3:A2 = j
+* high predecoder: PHB<j> = 0 when A3:A2 = j
 XNH0 PHB0 A3B A2B VDDP VSS ankerbit_decoder_nand2
 XNH1 PHB1 A3B A2  VDDP VSS ankerbit_decoder_nand2
 XNH2 PHB2 A3  A2B VDDP VSS ankerbit_decoder_nand2
 XNH3 PHB3 A3  A2  VDDP VSS ankerbit_decoder_nand2
-XIH0 PH0 PHB0 VDDP VSS ankerbit_decoder_inv
-XIH1 PH1 PHB1 VDDP VSS ankerbit_decoder_inv
-XIH2 PH2 PHB2 VDDP VSS ankerbit_decoder_inv
-XIH3 PH3 PHB3 VDDP VSS ankerbit_decoder_inv
-* final NAND2 per row
-XR0  SELB0  PH0 PL0 VDDP VSS ankerbit_decoder_nand2
-XR1  SELB1  PH0 PL1 VDDP VSS ankerbit_decoder_nand2
-XR2  SELB2  PH0 PL2 VDDP VSS ankerbit_decoder_nand2
-XR3  SELB3  PH0 PL3 VDDP VSS ankerbit_decoder_nand2
-XR4  SELB4  PH1 PL0 VDDP VSS ankerbit_decoder_nand2
-XR5  SELB5  PH1 PL1 VDDP VSS ankerbit_decoder_nand2
-XR6  SELB6  PH1 PL2 VDDP VSS ankerbit_decoder_nand2
-XR7  SELB7  PH1 PL3 VDDP VSS ankerbit_decoder_nand2
-XR8  SELB8  PH2 PL0 VDDP VSS ankerbit_decoder_nand2
-XR9  SELB9  PH2 PL1 VDDP VSS ankerbit_decoder_nand2
-XR10 SELB10 PH2 PL2 VDDP VSS ankerbit_decoder_nand2
-XR11 SELB11 PH2 PL3 VDDP VSS ankerbit_decoder_nand2
-XR12 SELB12 PH3 PL0 VDDP VSS ankerbit_decoder_nand2
-XR13 SELB13 PH3 PL1 VDDP VSS ankerbit_decoder_nand2
-XR14 SELB14 PH3 PL2 VDDP VSS ankerbit_decoder_nand2
-XR15 SELB15 PH3 PL3 VDDP VSS ankerbit_decoder_nand2
+* final NOR2 per row
+XR0  SEL0  PHB0 PLB0 VDDP VSS ankerbit_decoder_nor2
+XR1  SEL1  PHB0 PLB1 VDDP VSS ankerbit_decoder_nor2
+XR2  SEL2  PHB0 PLB2 VDDP VSS ankerbit_decoder_nor2
+XR3  SEL3  PHB0 PLB3 VDDP VSS ankerbit_decoder_nor2
+XR4  SEL4  PHB1 PLB0 VDDP VSS ankerbit_decoder_nor2
+XR5  SEL5  PHB1 PLB1 VDDP VSS ankerbit_decoder_nor2
+XR6  SEL6  PHB1 PLB2 VDDP VSS ankerbit_decoder_nor2
+XR7  SEL7  PHB1 PLB3 VDDP VSS ankerbit_decoder_nor2
+XR8  SEL8  PHB2 PLB0 VDDP VSS ankerbit_decoder_nor2
+XR9  SEL9  PHB2 PLB1 VDDP VSS ankerbit_decoder_nor2
+XR10 SEL10 PHB2 PLB2 VDDP VSS ankerbit_decoder_nor2
+XR11 SEL11 PHB2 PLB3 VDDP VSS ankerbit_decoder_nor2
+XR12 SEL12 PHB3 PLB0 VDDP VSS ankerbit_decoder_nor2
+XR13 SEL13 PHB3 PLB1 VDDP VSS ankerbit_decoder_nor2
+XR14 SEL14 PHB3 PLB2 VDDP VSS ankerbit_decoder_nor2
+XR15 SEL15 PHB3 PLB3 VDDP VSS ankerbit_decoder_nor2
 .ends ankerbit_decoder

@@ -9,7 +9,7 @@
 * s = NOT mb while CK = 1; sb = NOT s; Q = NOT s.
 * Clocking: the slave's pull-down clock device takes CK itself (PCLK swings to VDD,
 * 50 mV above VDDP, and skips two local inverter delays on the Q-rise path); every
-* other clock device uses ckb/ckd. CK therefore sees 1.05 um of gate: the first
+* other clock device uses ckb/ckd. CK therefore sees 1.2 um of gate: the first
 * local inverter and that one device, which keeps 22 flops light on one and2_1.
 * At CK rising the master closes on ckb/ckd while the slave's pull-down opens on CK:
 * the hold time covers that overlap (inputs change at CLK falling, 50 ns away).
@@ -42,10 +42,10 @@ XMK2P m   ckb mk1  VDDP sg13_lv_pmos w=0.15u l=0.13u $ minimum, clock device
 XMK2N m   ckd mk2  VSS  sg13_lv_nmos w=0.15u l=0.13u $ minimum, clock device
 XMK1N mk2 mb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u $ minimum
 * slave stage: clocked inverter mb -> s, transparent while CK = 1; the CK-to-Q path
-XS1P sp1 mb  VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ Q-fall path: pmos stack of two must raise s (~3 fF) in ~0.9 ns at ss
-XS2P s   ckb sp1  VDDP sg13_lv_pmos w=0.90u l=0.13u  $ clock device, as XS1P
-XS2N s   CK  sn1  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ gate on CK (0.7 V swing at slow_cold): Q-rise path without local delay
-XS1N sn1 mb  VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ data device, as XS2N
+XS1P sp1 mb  VDDP VDDP sg13_lv_pmos w=1.80u l=0.13u  $ Q-fall path: pmos stack of two raises s and the larger output inverter (R11)
+XS2P s   ckb sp1  VDDP sg13_lv_pmos w=1.80u l=0.13u  $ clock device, as XS1P
+XS2N s   CK  sn1  VSS  sg13_lv_nmos w=0.60u l=0.13u  $ gate on CK (0.7 V swing at slow_cold): Q-rise path without local delay
+XS1N sn1 mb  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u  $ data device, as XS2N
 * slave loop inverter: sb = NOT s, feeds only the slave keeper
 XSIN sb  s   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum: loads s lightly, drives 0.3 um of keeper gate
 XSIP sb  s   VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u  $ minimum
@@ -59,6 +59,6 @@ XSK2P s   ckd sk1  VDDP sg13_lv_pmos w=0.15u l=0.13u $ minimum, clock device (on
 XSK2N s   ckb sk2  VSS  sg13_lv_nmos w=0.15u l=0.13u $ minimum, clock device
 XSK1N sk2 sb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u $ minimum
 * output inverter: Q = NOT s; the 5 fF load sits here, not on the storage node s
-XQN  Q   s   VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u  $ 5 fF (~2 um of gate) at fanout ~1.5: Q edge ~0.8 ns at ss, 0 C
-XQP  Q   s   VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ 1.5x n, balanced rise/fall
+XQN  Q   s   VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u  $ Q drives the decoder's inverter and two NAND2 (6.5 um of gate) and 4 fF of wire; Q falling is the select's worst path
+XQP  Q   s   VDDP VDDP sg13_lv_pmos w=1.35u l=0.13u  $ 2.0 um gained 0.1 ns on the select at slow_cold and loaded s and PCLK more
 .ends ankerbit_dff

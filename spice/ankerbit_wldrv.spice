@@ -1,11 +1,10 @@
 * ankerbit_wldrv: read and write wordline drivers of one row, with the power-down clamps.
-* RWL = SEL & RDEN, WWL = SEL & WREN (SEL = NOT SELB), each NAND2 + sized inverter on VDDP.
+* RWL = SEL & RDEN, WWL = SEL & WREN, each NAND2 + sized inverter on VDDP. SEL comes active high
+* from the decoder's final NOR2.
 * Two clamp nmos on the always-on CLAMP hold both wordlines at VSS in power-down and while
 * VDDP ramps at wake, whatever state the unpowered periphery left in the drivers.
-* Ports: SELB RDEN WREN CLAMP RWL WWL VDDP VSS
-.subckt ankerbit_wldrv SELB RDEN WREN CLAMP RWL WWL VDDP VSS
-XPS SEL SELB VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ row select inverter, drives two NAND2
-XNS SEL SELB VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+* Ports: SEL RDEN WREN CLAMP RWL WWL VDDP VSS
+.subckt ankerbit_wldrv SEL RDEN WREN CLAMP RWL WWL VDDP VSS
 * read wordline: 16 RA gates (0.30/0.18 um) plus ~45 um of metal across the 16 drawn cells,
 * about 25 fF (the extracted bitcell carries its share of the wordline metal)
 XPR1 RWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ NAND2 pull-ups
