@@ -35,6 +35,12 @@ Prints, as 'name = number':
   order_faults     reads whose CLK-fall edges break the order: LE 50 % before RDEN 50 %,
                    LE below 10 % before the read wordline leaves 90 %, precharge (PCB 50 %)
                    only after LE, RDEN and WREN are below 50 %
+  sel_cover        least over the cycles with an address change (R11): (CKd - PCLK) over
+                   (new row's SEL settled - PCLK); PCLK crosses VDD/2, CKd VDDP/2, and SEL is
+                   settled at its last rise through 90 % of VDDP before the CLK fall
+  sel_gap_ns       least over the same cycles: the first of WREN or RDEN rising through 10 %
+                   of VDDP minus the old row's SEL falling through 10 % (its last such fall
+                   before the CLK fall); positive when the old select is gone first
   cpu_s            ngspice analysis time of the run, from run.log
 Exits non-zero when a file is missing or unreadable, a required crossing is not found, or run.log
 holds no analysis time.
@@ -51,6 +57,7 @@ ROWS = 16
 WRITES = [(0, 14, 0), (1, 15, 1), (3, 15, 0)] + [(4 + r, r, 1 - r % 2) for r in range(15)]
 READS = [(2, 15, 1), (19, 15, 0)]
 READ1 = 2
+START_ROW = 0                  # the registers start at Q = 0: row 0 is selected before cycle 0
 TRIP = 20                      # read with the clock held high: the trip ramps
 INIT = [0] * 14 + [1, 0]       # .ic: rows 0..13 preset to the read-1 pattern, 14 and 15 flip
 RAMP_UP = (2080e-9, 2230e-9)
@@ -90,6 +97,35 @@ def ramp_mean(t, vin, vout, ref):
     if not up or not down:
         return None
     return 0.5 * (at(t, ref, up[0]) + at(t, ref, down[-1]))
+
+
+def select_timing(t, v, vdd, vddp, rise, fall):
+    """(sel_cover, sel_gap_ns) over the cycles whose registered row differs from the one before."""
+    row = {k: r for k, r, d in WRITES + READS}
+    row[TRIP] = 15
+    covers, gaps = [], []
+    prev = START_ROW
+    for k in range(TRIP + 1):
+        new, old = row[k], prev
+        prev = new
+        if new == old:
+            continue
+        t0, t1 = rise(k) - 1e-9, fall(k)
+        pclk = first(t, v("pclk"), vdd / 2, t0, t1, "rise", f"PCLK, cycle {k}")
+        ckd = first(t, v("xctl.ckd"), vddp / 2, pclk, t1, "rise", f"CKd, cycle {k}")
+        settled = crossings(t, v(f"sel{new}"), 0.9 * vddp, pclk, t1, "rise")
+        if not settled:
+            fail(f"SEL{new}, cycle {k}: no rise through 90 % of VDDP before the CLK fall")
+        gone = crossings(t, v(f"sel{old}"), 0.1 * vddp, pclk, t1, "fall")
+        if not gone:
+            fail(f"SEL{old}, cycle {k}: no fall through 10 % of VDDP before the CLK fall")
+        enables = [c for n in ("wren", "rden")
+                   for c in crossings(t, v(n), 0.1 * vddp, pclk, t1, "rise")[:1]]
+        if not enables:
+            fail(f"cycle {k}: neither WREN nor RDEN rises through 10 % of VDDP")
+        covers.append((ckd - pclk) / (settled[-1] - pclk))
+        gaps.append(min(enables) - gone[-1])
+    return min(covers), min(gaps)
 
 
 def main():
@@ -189,6 +225,8 @@ def main():
     if latch_rbl is None or latch_so is None:
         fail("the latch input stage's Vin = Vout point was not found on both trip ramps")
 
+    cover, gap = select_timing(t, v, vdd, vddp, rise, fall)
+
     print(f"write_fails = {write_fails}")
     print(f"stray_wl_mv = {stray * 1e3:.1f}")
     print(f"coupled_wl_mv = {coupled * 1e3:.1f}")
@@ -210,6 +248,8 @@ def main():
     print(f"le_delay_ns = {(le_fall[READ1] - fall(READ1)) * 1e9:.3f}")
     print(f"write_pcb_ns = {max(write_pcb) * 1e9:.3f}")
     print(f"order_faults = {order_faults}")
+    print(f"sel_cover = {cover:.3f}")
+    print(f"sel_gap_ns = {gap * 1e9:.3f}")
     cpu = bw.cpu_seconds(RUN, "column_post")
     if cpu is None:
         fail("run.log holds no analysis time: no cpu_s")

@@ -703,7 +703,7 @@ def column_trips():
 def column_wave(write_ns, access_ns, write_pcb=None, le_late=None, pcb_early=None,
                 rwl_early=None, wren_read=None, stray=None, wwl_stuck=None, q_stuck=None,
                 le_missing=None, clk_missing=None, so_down_missing=False, fall_delay=0.5,
-                bumps=(), start_levels=None):
+                bumps=(), start_levels=None, select=None, sel_stuck=None):
     """The column bench's sequence: WWL crosses VDDP/2 3 ns after the CLK pin's rise and its
     cell flips write_ns[i] later; Q crosses access_ns[i] after the CLK rise of read i; at the
     CLK fall LE 50 % +1.0 ns (10 % +1.4), RDEN 50 % +2.0, RWL 90 % +2.3, PCB 50 % +3.5.
@@ -713,7 +713,13 @@ def column_wave(write_ns, access_ns, write_pcb=None, le_late=None, pcb_early=Non
     PCB 50 % at +1.5, before RDEN; rwl_early: RWL 90 % at +1.1, before LE's 10 %; wren_read:
     WREN high through the read. bumps: (cycle, wordline, level), a pulse from 10 to 20 ns after
     the CLK rise of that cycle (cycle -1: 20-30 ns, before the first rise). start_levels:
-    {wordline: level} at t = 0, back to 0 V at 0.8 ns, inside the script's first nanosecond."""
+    {wordline: level} at t = 0, back to 0 V at 0.8 ns, inside the script's first nanosecond.
+    Select path: PCLK crosses VDD/2 0.3 ns after each CLK rise; in a cycle whose row differs from
+    the one before (row 0 before cycle 0), CKd crosses VDDP/2, the new row's SEL 90 % of VDDP and
+    the old row's SEL 10 % of VDDP (falling) at (ckd, sel, gone) ns after PCLK, (1.4, 0.8, 0.5)
+    unless select {cycle: (ckd, sel, gone)} says otherwise. WREN then crosses 10 % of VDDP 2.92 ns
+    after the CLK rise of a write and RDEN 1.92 ns after that of a read. sel_stuck: the new row's
+    SEL of that cycle stays low."""
     cp = column_post
     vddp = COLUMN_VDDP
     write_pcb = write_pcb or [3.0] * len(cp.WRITES)
@@ -753,6 +759,26 @@ def column_wave(write_ns, access_ns, write_pcb=None, le_late=None, pcb_early=Non
                 tr[name].pulse(start, start + 10, level)
 
     bump(-1)
+
+    # add PCLK, CKd and the rows' SEL lines
+    row_of = {k: r for k, r, d in cp.WRITES + cp.READS}
+    row_of[cp.TRIP] = 15
+    tr[f"sel{cp.START_ROW}"] = Trace(vddp)
+    prev = cp.START_ROW
+    for k in range(cp.TRIP + 1):
+        pclk = rise(k) + 0.3
+        tr["pclk"].edge(pclk - EDGE / 2, VDD)
+        ckd, sel, gone = (select or {}).get(k, (1.4, 0.8, 0.5))
+        tr["xctl.ckd"].edge(pclk + ckd - EDGE / 2, vddp)
+        if row_of[k] != prev:
+            tr[f"sel{prev}"].edge(pclk + gone - 0.9 * EDGE, 0.0)
+            if k != sel_stuck:
+                tr[f"sel{row_of[k]}"].edge(pclk + sel - 0.9 * EDGE, vddp)
+            prev = row_of[k]
+        if k < cp.TRIP:
+            tr["pclk"].edge(fall(k), 0.0)
+            tr["xctl.ckd"].edge(fall(k) + 0.2, 0.0)
+
     q = 0
     for k, kind, i in events:
         bump(k)
@@ -834,7 +860,33 @@ def column_cases():
             ("latch_trip_mv", latch_rbl * 1e3, 0.06),
             ("latch_in_trip_mv", 0.5 * (X_UP + X_DOWN) * 1e3, 0.06),
             ("le_delay_ns", 1.0, 5e-4), ("order_faults", 0, 0), ("write_pcb_ns", 3.75, 5e-4),
-            ("stray_wl_mv", 0.0, 0.06), ("coupled_wl_mv", 0.0, 0.06), ("cpu_s", 151.7, 0.05)])
+            ("stray_wl_mv", 0.0, 0.06), ("coupled_wl_mv", 0.0, 0.06), ("cpu_s", 151.7, 0.05),
+            ("sel_cover", 1.75, 5e-4), ("sel_gap_ns", 1.12, 5e-4)])
+
+    # the least select cover and gap in unequal cycles, first one order, then the other; the
+    # gap goes through a read (RDEN at 1.92 ns) and a write (WREN at 2.92 ns after the CLK rise)
+    last_read = cp.READS[-1][0]
+    add("column_post", "select_least_early", "select path: in cycle 1 CKd 1.5 ns and the new SEL "
+        "1.2 ns after PCLK (cover 1.25), in cycle 12 the new SEL at 0.8 ns and CKd at 1.2 ns (1.5); "
+        "the old SEL at 10 % 2.62 ns after PCLK in the write of cycle 4 (gap 0), 1.0 ns in the read "
+        f"of cycle {last_read} (0.62); elsewhere cover 1.75, gap 2.12 (writes)",
+        {"col_tran.txt": column_wave(slow_first, read_last, select={
+            1: (1.5, 1.2, 0.5), 12: (1.2, 0.8, 0.5), 4: (1.4, 0.8, 2.62),
+            last_read: (1.4, 0.8, 1.0)}), "run.log": log}, 0, [
+            ("sel_cover", 1.25, 5e-4), ("sel_gap_ns", 0.0, 5e-4), ("write_fails", 0, 0)])
+    add("column_post", "select_least_late", "select path: cover 1.5 in cycle 1 (CKd 1.2 ns, SEL "
+        f"0.8 ns) and 1.1 in the read of cycle {last_read} (CKd 2.2 ns, SEL 2.0 ns); the old SEL "
+        "at 10 % 1.5 ns after PCLK in cycle 0 (gap 1.12) and 3.0 ns in the write of cycle 17, "
+        "after WREN (gap -0.38)", {"col_tran.txt": column_wave(slow_first, read_last, select={
+            1: (1.2, 0.8, 0.5), last_read: (2.2, 2.0, 0.5), 0: (1.4, 0.8, 1.5),
+            17: (1.4, 0.8, 3.0)}), "run.log": log}, 0, [
+            ("sel_cover", 1.1, 5e-4), ("sel_gap_ns", -0.38, 5e-4)])
+    add("column_post", "select_missing_sel", "col_tran.txt without v(sel5)",
+        {"col_tran.txt": drop_column(good, "v(sel5)"), "run.log": log}, "fail")
+    add("column_post", "select_missing_ckd", "col_tran.txt without v(xctl.ckd)",
+        {"col_tran.txt": drop_column(good, "v(xctl.ckd)"), "run.log": log}, "fail")
+    add("column_post", "select_never_settles", "the new row's SEL stays low in cycle 9",
+        {"col_tran.txt": column_wave(slow_first, read_last, sel_stuck=9), "run.log": log}, "fail")
     add("column_post", "worst_reversed", "the slowest write (2.25 ns) last, the slowest read "
         f"(9 ns) first; PCB falls 4.5 ns after the CLK fall of the last write, 3 ns in the "
         f"others; in the read-1 the RWL leaves 90 % before LE is below 10 %, in the read of "
@@ -846,7 +898,6 @@ def column_cases():
             ("write_fails", 0, 0), ("write_ns", 2.25, 5e-4), ("access_ns", 9.0, 5e-4),
             ("misreads", 0, 0), ("order_faults", 2, 0), ("le_delay_ns", 1.0, 5e-4),
             ("droop_mv", 150.0, 0.006), ("write_pcb_ns", 4.5, 5e-4)])
-    last_read = cp.READS[-1][0]
     stuck = 5
     stuck_cycle, stuck_row, _ = cp.WRITES[stuck]
     # count the stuck WWL twice: in its write's check and as a stray line of the next cycle
