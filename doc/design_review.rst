@@ -232,9 +232,10 @@ Third review (R11 to R19)
 =========================
 
 R12 to R14 are handled in the column bench (design notes: column bench to the bench rules), R16
-by the post-script tests, R18 by the length sweep on the current deck and R19 by the macro deck's
-starting state. R17 stays open while CI is over its aim. R11 and R15 are circuit repairs, planned
-after this work; each open finding stays under the item of signoff/pending named beside it.
+by the post-script tests, R18 by the length sweep on the current deck, R19 by the macro deck's
+starting state and R11 by the rebuilt select path and delay. R17 stays open while CI is over its
+aim. R15 is a circuit repair, planned after this work; each open finding stays under the item of
+signoff/pending named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +247,12 @@ after this work; each open finding stays under the item of signoff/pending named
      - state
    * - R11
      - the self-timed delay covers only 0.85 times the select path at slow_cold
-     - column bench to print CKd - PCLK against PCLK to the new SEL, and the least gap from the
-       old row's SEL to WREN and RDEN, held by a project row (pending: select-race)
-     - open
+     - column bench, figures sel_cover and sel_gap_ns, held by the project rows select_cover
+       (at least 1.5) and select_gap (at least 0.5 ns) at every corner and by mc_select_cover and
+       mc_select_gap in the 10 mismatch samples at fast_hot and slow_cold; the delay rebuilt from
+       the decoder's minimum-length NAND2 and NOR2 stages and the decoder cut to three stages
+       (design notes: select race)
+     - handled
    * - R12
      - the column's write check cannot see a write into the previously addressed row
      - CI, column bench: data alternating on consecutive rows, address changes 15 to 0 and 7

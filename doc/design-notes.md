@@ -1146,3 +1146,114 @@ others) reads in 25.98 ns at slow_cold against 24.98 ns at 0.25 um and gives a r
 294.3 mV at fast_hot against 256.8 mV. Note that make mc's worst slow_cold sample read 3.5 ns
 slower than the nominal at 0.25 um (results/mc.md), which the 10 % rule does not cover; make mc
 is to be rerun on the final cell.
+
+## Select race: self-timed delay against the select path (R11)
+
+**Cause.** The self-timed delay that holds the wordline enables back was eight inverters of
+L = 0.5 um, and the select path ran through five minimum-length stages after the register
+(address complement, predecode NAND2 and inverter, final NAND2, the wordline driver's select
+inverter). This kit's reverse short-channel effect makes the long devices track the decoder
+poorly, so at slow_cold the delay covered only 0.82 times PCLK to the new row's SEL, and only
+the LE and WREN drivers (about 1.1 ns) kept the old row's wordline shut. The decoder took
+4.6 ns from the registered address to SELB against its 4 ns budget.
+
+**Measurement.** The column bench now prints sel_cover, the least ratio over its 18 address
+changes of CKd - PCLK to PCLK to the new row's SEL at 90 % of VDDP, and sel_gap_ns, the least
+time from the old row's SEL falling through 10 % of VDDP to the first of WREN or RDEN rising
+through 10 %. The first cut (commit 16220fa with these figures added, `signoff sim ... column
+--samples 0 --at vdd=0.7`) gave:
+
+| corner | sel_cover | sel_gap_ns | access_ns |
+|---|---|---|---|
+| slow_cold | 0.816 | 1.378 | 25.979 |
+| typ | 1.148 | 1.911 | 13.008 |
+| fast_hot | 1.568 | 1.852 | 7.624 |
+
+**Candidates.** Each was run on a scratch copy of the slow_cold column deck with the blocks
+swapped (the first five up to 1400 ns, cycles 0 to 12, the rest whole; the first cut's access
+is its bench run). PCLK to Q and the decoder (Q to SEL, both 50 %) are the worst over the
+address changes.
+
+| candidate | PCLK to Q (ns) | PCLK to SEL 90 % (ns) | CKd - PCLK (ns) | cover | gap (ns) | access (ns) |
+|---|---|---|---|---|---|---|
+| first cut (decoder 4.63 ns to SELB) | 3.54 | 9.80 | 7.99 | 0.82 | 1.38 | 25.98 |
+| NOR2 predecode, NAND2 final, 0.9 um select inverter (ports kept) | 3.66 | 7.99 | 7.99 | 1.00 | 0.82 | - |
+| NAND2 predecode, NOR2 final, no select inverter | 3.63 | 7.66 | 7.99 | 1.04 | 1.23 | - |
+| the same, resized | 3.77 | 7.58 | 7.99 | 1.06 | 2.31 | - |
+| the same with a stronger register slave | 3.53 | 7.04 | 8.00 | 1.14 | 2.87 | - |
+| and 14 NAND2/NOR2 delay stages | 3.56 | 7.07 | 11.01 | 1.56 | 5.84 | 28.98 |
+| and RDEN from one AOI21 (decoder 3.06 ns) | 3.56 | 7.07 | 11.27 | 1.59 | 5.73 | 27.70 |
+| 16 stages at the decoder's sizes | - | 7.13 | 12.73 | 1.78 | 7.09 | 29.23 |
+| and a larger Q stage, skewed complement inverter (decoder 2.66 ns) | 3.58 | 6.59 | 12.74 | 1.93 | 6.42 | 29.23 |
+| and NOR2 pull-ups of 2.0 um | 3.58 | 6.59 | 12.05 | 1.83 | 5.39 | 28.53 |
+| and a CKd line driver (2.0 um NOR2 dropped) | 3.58 | 6.59 | 12.70 | 1.93 | 5.86 | 28.70 |
+| the same with 14 stages (chosen) | 3.58 | 6.59 | 11.42 | 1.73 | 4.58 | 27.42 |
+| the same with a larger register (Q pmos 2.0 um, slave nmos 0.9 um and pmos 2.4 um) | 3.41 | 6.48 | 11.49 | 1.78 | 5.30 | 27.56 |
+
+Keeping the subcircuits' ports (the second row) leaves four stages and the slowest select. The
+16-stage delay gave 1.72 at typ and 1.76 at fast_hot with mismatch at slow_cold of 1.649 to
+1.861 and at fast_hot of 1.704 to 1.845 (10 samples each, `--samples 10`), but 29.23 ns of
+access at slow_cold; 14 stages with the faster select keep the ratio and give back 1.8 ns.
+
+**Fix.** The decoder is a NAND2 predecoder and a NOR2 final gate, so its output SEL is active
+high and the wordline driver's select inverter is gone; the port is renamed SEL in
+ankerbit_decoder, ankerbit_wldrv, the macro netlist and every bench, and the model bench reads
+SEL15 rising. The delay is fourteen stages alternating the decoder's NAND2 and NOR2 at its sizes
+and minimum length, the spare input tied to its non-controlling level, so that CK rising passes
+the same series stacks (NAND2 falling, NOR2 rising) as the new row's select. CKd still falls two
+gates after CK. The register's slave and output stage are larger and the decoder's complement
+inverter is skewed toward its rising edge, which follows a falling Q on the worst path. To give
+back access, CKd has a line driver, and RDEN comes from one AOI21, (CKd & RD) | LE, in place of
+an inverter and a NOR2; RDEN still falls only once LE is low. Slow_cold access is 27.42 ns,
+1.44 ns above the first cut and above the 27 ns that the length sweep's rule assumed; the
+limit is 30 ns.
+
+**Result.** The state committed as f7e6189, `signoff sim signoff/ankerbit.toml column --corner C --samples 0
+--at vdd=0.7` a corner (typ also at 0.6 V), and `--corner slow_cold,fast_hot --samples 10` for
+mismatch:
+
+| corner | sel_cover | sel_gap_ns | access_ns | read1_margin_mv | write_fails |
+|---|---|---|---|---|---|
+| slow_cold | 1.735 | 4.588 | 27.417 | 335.2 | 0 |
+| typ | 1.651 | 1.968 | 12.502 | 329.3 | 0 |
+| fast_hot | 1.602 | 1.054 | 6.550 | 294.2 | 0 |
+| sf_cold | 1.651 | 1.994 | 14.699 | 297.0 | 0 |
+| fs_hot | 1.626 | 1.659 | 10.366 | 349.9 | 0 |
+| slow_cold, 10 samples | 1.594 to 1.826 | 4.067 to 5.218 | 26.832 to 29.672 | 319.1 to 343.1 | 0 |
+| fast_hot, 10 samples | 1.558 to 1.689 | 0.975 to 1.150 | 6.357 to 6.772 | 272.4 to 303.3 | 0 |
+
+PCLK to Q and the decoder (the last address bit's Q to the new row's SEL, both 50 %; the first
+cut's decoder to SELB) come from scratch copies of the column deck run to 1400 ns at each corner,
+with the first cut's and the repaired blocks:
+
+| corner | PCLK to Q, before / after (ns) | decoder, before / after (ns) | PCLK to SEL 90 %, before / after (ns) |
+|---|---|---|---|
+| slow_cold | 3.54 / 3.58 | 4.63 / 2.66 | 9.80 / 6.59 |
+| typ | 1.61 / 1.70 | 1.96 / 1.24 | 4.28 / 3.12 |
+| fast_hot | 0.77 / 0.83 | 1.00 / 0.70 | 2.15 / 1.68 |
+| sf_cold | 1.77 / 1.94 | 2.37 / 1.45 | 4.91 / 3.51 |
+| fs_hot | 1.34 / 1.39 | 1.61 / 1.06 | 3.61 / 2.66 |
+
+The register drives 6.5 um of decoder gate where it drove 2.6 um, so its larger slave and Q
+stage only hold PCLK to Q; the select path gains in the decoder. The decoder is now within its
+4 ns budget at every corner. The model bench (`signoff sim ... model`) fits t_dec_ns 2.66 and
+t_ckd_ns 13.39 at slow_cold and 1.19 and 6.06 at typ, and agrees with the transistor read path
+in 0.68 % and 0.57 %.
+
+Every corner keeps order_faults and misreads at 0. The fast corners hold the least ratio, and
+the worst sample keeps 4 % above 1.5. At typ and 0.6 V the column reads without error in
+29.95 ns (28.27 ns in the README's last CI run), with sel_cover 1.72 and sel_gap_ns 5.06. The
+modes bench gives 0 failures at slow_cold and typ.
+
+The select_gap row asks at least 0.5 ns. The gap must cover the wordline NAND2's inputs
+overlapping near its threshold (SEL falling from 10 % while the enable leaves 10 %), the
+mismatch between the decoder and the delay (0.52 ns from nominal to the worst slow_cold
+sample), and it must fail a decoder that holds the old select into the enables, which the
+write check alone sees only once the hold reaches about 5 ns. The least gap of the repaired
+circuit, 0.975 ns at fast_hot with mismatch, keeps about twice that.
+
+The planted fault of the decoder now slips the final NOR2's second pull-up to l = 1.3 um, which
+slows every SEL rise. On a scratch copy with the patch applied, the slow_cold column gave
+sel_cover 1.065 (select_cover missed) with column_writes still at 0 writes, and the typ column
+gave sel_cover 0.86 and sel_gap_ns 0.059 (both rows missed), so the fault is aimed at
+select_cover.
