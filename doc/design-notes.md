@@ -1257,3 +1257,7 @@ slows every SEL rise. On a scratch copy with the patch applied, the slow_cold co
 sel_cover 1.065 (select_cover missed) with column_writes still at 0 writes, and the typ column
 gave sel_cover 0.86 and sel_gap_ns 0.059 (both rows missed), so the fault is aimed at
 select_cover.
+The other patches were regenerated on the new lines and rerun on scratch copies: the narrow
+read wordline driver reads in 41.79 ns at slow_cold (read_access missed), and LE on the undelayed
+clock gives 2 failed checks of the modes bench at typ. The power-down current at typ, 0.8 V
+(pdcur) stays at 5.17 nA.
