@@ -48,16 +48,16 @@ ankerbit column bench: one column with its periphery slice, loaded as in the mac
 * by PD1. PG2 joins WBLB to QB = VDD, so it never conducts. Their bitlines are at VDDP
 * (precharged, write drivers idle high).
 * Wordline metal of fifteen drawn cells, from the bitcell's Magic extraction in signoff's run
-* folder (netlists/ankerbit_bitcell.spice): WWL 0.651 fF a cell to the cell's other nets,
-* RWL 0.518 fF, and 0.632 fF between the two lines.
+* folder (netlists/ankerbit_bitcell.spice): WWL 0.659 fF a cell to the cell's other nets,
+* RWL 0.522 fF, and 0.632 fF between the two lines.
 .subckt column_bench_rowload WWL RWL VDD VDDP VSS
 XRA VDDP RWL nrd VSS sg13_lv_nmos w=0.30u l=0.18u m=15
 XRD nrd  VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15
-XPG1 VDDP WWL q VSS sg13_lv_nmos w=0.30u l=0.13u m=15
+XPG1 VDDP WWL q VSS sg13_lv_nmos w=0.46u l=0.13u m=15
 XPD1 q   VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15
-XPG2 VDDP WWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u m=15
-CWWL WWL VSS 9.77f
-CRWL RWL VSS 7.77f
+XPG2 VDDP WWL VDD VSS sg13_lv_nmos w=0.46u l=0.13u m=15
+CWWL WWL VSS 9.88f
+CRWL RWL VSS 7.83f
 CWR WWL RWL 9.47f
 .ends column_bench_rowload
 

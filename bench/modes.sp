@@ -15,8 +15,8 @@ ankerbit modes bench: power-down requests around accesses, writes before READY, 
 * access devices (RD on) with their bitlines precharged; RWL and WWL metal across the fifteen cells
 * (2.83 um pitch, 0.2 fF/um)
 .subckt modes_rowload WWL RWL VDD VDDP VSS
-XPGQ  VDDP WWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15
-XPGQB VDDP WWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u m=15
+XPGQ  VDDP WWL VSS VSS sg13_lv_nmos w=0.46u l=0.13u m=15
+XPGQB VDDP WWL VDD VSS sg13_lv_nmos w=0.46u l=0.13u m=15
 XRA   VDDP RWL VSS VSS sg13_lv_nmos w=0.30u l=0.18u m=15
 CWW WWL VSS 8.5f
 CWR RWL VSS 8.5f

@@ -46,6 +46,7 @@ def schematic_size(block, device, key):
 
 
 L_RA = schematic_size("ankerbit_bitcell", "XRA", "l")   # read access length: the sweep sets it there
+W_PG = schematic_size("ankerbit_bitcell", "XPG1", "w")  # write pass gate: the write margin sets it there
 W_SP = schematic_size("ankerbit_sense", "XMP", "w")     # sense pmos
 W_SN = schematic_size("ankerbit_sense", "XMN", "w")     # sense nmos
 W_PRE = schematic_size("ankerbit_precharge", "XMP", "w")  # RBL precharge pmos
@@ -53,10 +54,10 @@ W_PRE = schematic_size("ankerbit_precharge", "XMP", "w")  # RBL precharge pmos
 # ---- devices (um), as in the schematics ----------------------------------------------------------
 L_N = 0.13                   # PD, PG, RD, sense nmos, precharge and sense pmos
 L_PU = 0.20                  # pull-up length
-W_N = 0.30                   # PD, PG, RD, RA width = the contacted Activ width (0.16 + 2 x 0.07)
+W_N = 0.30                   # PD, RD, RA width = the contacted Activ width (0.16 + 2 x 0.07)
 W_PU = 0.15                  # pull-up width: narrow neck of a dog-bone P strip
 for _dev, _w, _l in (("XPU1", W_PU, L_PU), ("XPU2", W_PU, L_PU), ("XPD1", W_N, L_N), ("XPD2", W_N, L_N),
-                     ("XPG1", W_N, L_N), ("XPG2", W_N, L_N), ("XRD", W_N, L_N), ("XRA", W_N, L_RA)):
+                     ("XPG1", W_PG, L_N), ("XPG2", W_PG, L_N), ("XRD", W_N, L_N), ("XRA", W_N, L_RA)):
     if (schematic_size("ankerbit_bitcell", _dev, "w"), schematic_size("ankerbit_bitcell", _dev, "l")) != (_w, _l):
         sys.exit(f"ankerbit_layout: {_dev} in spice/ankerbit_bitcell.spice is not {_w}/{_l} um as drawn here")
 for _block in ("ankerbit_sense", "ankerbit_precharge"):
@@ -164,19 +165,23 @@ def draw_bitcell(layout):
     d = Drawer(layout, cell)
     wn2 = W_N / 2
 
-    # -- N strip: WBL PG1 Q PD1 VSS PD2 QB PG2 WBLB, mirror image about x = 0
+    # -- N strip: WBL PG1 Q PD1 VSS PD2 QB PG2 WBLB, mirror image about x = 0. The pass gates'
+    #    part, from the Q / QB contacts out, is W_PG wide, grown upward only: the PG poly
+    #    contacts on the WWL line below leave no room (Cnt.e)
+    wide = CNT / 2 + CNT_ACT                            # half width of a contact's Activ
     d.box(ACTIV, -XN_END, Y_N - wn2, XN_END, Y_N + wn2)
+    for s in (-1, 1):
+        d.box(ACTIV, s * (XQ - wide), Y_N - wn2, s * XN_END, Y_N - wn2 + W_PG)
     for s in (-1, 1):
         d.cont(s * XBL, Y_N, m1_dir="x")               # WBL / WBLB
         d.cont(s * XQ, Y_N)                            # Q / QB
     d.cont(0, Y_N, m1_dir="x")                         # shared PD source (VSS)
     # PG gates (WWL): from their poly contact on the WWL line up through the strip
     for s in (-1, 1):
-        d.box(GATPOLY, s * XPG - L_N / 2, Y_WWL, s * XPG + L_N / 2, Y_N + wn2 + ENDCAP)
+        d.box(GATPOLY, s * XPG - L_N / 2, Y_WWL, s * XPG + L_N / 2, Y_N - wn2 + W_PG + ENDCAP)
         d.poly_cont(s * XPG, Y_WWL)
 
     # -- P strip (dog bone: 0.30 at the contacts, W_PU in the necks): Q PU1 VDD PU2 QB
-    wide = CNT / 2 + CNT_ACT                            # half width of a contact's Activ
     d.box(ACTIV, -wide, Y_P - wn2, wide, Y_P + wn2)     # VDD source
     for s in (-1, 1):
         d.box(ACTIV, s * (XQ - wide), Y_P - wn2, s * (XQ + wide), Y_P + wn2)
@@ -273,11 +278,13 @@ def draw_bitcell(layout):
     d.cont(x_nt, H, m1=False)
     # pSD over the P strip (pSD.c, pSD.i), up to the boundary; NWell (NW.c, NW.e), symmetric
     psd_y0 = min(Y_P - wn2 - PSD_P, Y_P - W_PU / 2 - PSD_GATE)
-    assert psd_y0 >= Y_N + wn2 + PSD_GATE - 1e-9, "pSD meets the NFET gates (pSD.j)"
+    y_n_top = Y_N - wn2 + max(W_N, W_PG)
+    assert psd_y0 >= y_n_top + PSD_GATE - 1e-9, "pSD meets the NFET gates (pSD.j)"
     d.box(PSD, -(xp_end + PSD_P), psd_y0, xp_end + PSD_P, max(H, Y_P + W_PU / 2 + PSD_GATE))   # pSD.i alone too
     nw_x = -x_nt + 0.15 + NW_TIE
     nw_y0 = Y_P - wn2 - NW_P
-    assert nw_y0 >= Y_N + wn2 + NW_N - 1e-9, "NWell too close to the N strip (NW.d)"
+    if nw_y0 < y_n_top + NW_N - 1e-9:         # W_PG above 0.46 um: raise the P strip
+        sys.exit(f"ankerbit_layout: with W_PG = {W_PG} um the N strip comes within NW.d of the NWell")
     d.box(NWELL, -nw_x, nw_y0, nw_x, H + 0.23 + NW_TIE)
     d.box(BOUNDARY, -HALF_W, 0, HALF_W, H)
     return cell

@@ -12,10 +12,12 @@ XPU1 Q  QB VDD VDD sg13_lv_pmos w=0.15u l=0.20u   $ pull-up, minimum W, L 0.20: 
 XPD1 Q  QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u   $ pull-down, 2x PU width: holds 0 against PG leakage, sets the hold trip
 XPU2 QB Q  VDD VDD sg13_lv_pmos w=0.15u l=0.20u   $ pull-up (see XPU1)
 XPD2 QB Q  VSS VSS sg13_lv_nmos w=0.30u l=0.13u   $ pull-down, 2x PU (see XPD1)
-* write pass gates: no read goes through them (8T), so they need no beta ratio
-* against PD and are sized only for the write with WWL at VDDP = VDD - 50 mV
-XPG1 WBL  WWL Q  VSS sg13_lv_nmos w=0.30u l=0.13u  $ 2x PU width: pulls Q below the trip at sf_cold, 0.65 V WWL
-XPG2 WBLB WWL QB VSS sg13_lv_nmos w=0.30u l=0.13u  $ as XPG1, other side
+* write pass gates: no read goes through them (8T), and a write drives a whole row, so no cell
+* sits half-selected on a raised WWL; they are sized for the write alone, WWL at VDDP = VDD - 50 mV.
+* DC write margin at sf_cold over 50 mismatch samples (snm bench): 66.2 mV mean, 19.8 mV sigma at
+* 0.30 um (schematic), 101.6 / 15.1 mV at 0.46 um (extracted); make mc's writes failed near 16 mV
+XPG1 WBL  WWL Q  VSS sg13_lv_nmos w=0.46u l=0.13u  $ widest that the N strip takes without a taller cell (NW.d)
+XPG2 WBLB WWL QB VSS sg13_lv_nmos w=0.46u l=0.13u  $ as XPG1, other side
 * read stack: RD to VSS (gate QB), RA to RBL (gate RWL)
 XRD nrd  QB  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ read driver: minimum L for read current (>= 2 uA stack at ss, 0 C)
 * RA: channel-length biasing, L_RA set by the length sweep (make lsweep, results/lsweep.csv).

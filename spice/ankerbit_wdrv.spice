@@ -3,7 +3,7 @@
 * so no write bitline moves while a read bitline floats (architecture DR-5).
 * Logic: WBL = NAND(WREN, DB) and WBLB = NAND(WREN, D), each through a two-inverter
 * buffer; DB = NOT D from a local inverter. D and WREN land on gates only.
-* Load on each of WBL, WBLB: 16 bitcell pass-gate drains (nmos 0.30/0.13) + ~8 fF of wire.
+* Load on each of WBL, WBLB: 16 bitcell pass-gate drains (nmos 0.46/0.13) + ~8 fF of wire.
 * Speed path: WREN rising -> NAND output falling (WREN device next to the output,
 * so the stack's inner node already sits at VSS) -> buffer rising -> final nmos
 * pulls one bitline low. The other bitline stays high throughout.

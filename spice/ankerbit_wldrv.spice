@@ -14,12 +14,12 @@ XNR1 RWLB SEL  nr   VSS  sg13_lv_nmos w=0.90u l=0.13u  $ series pair, 3x: fast f
 XNR2 nr   RDEN VSS  VSS  sg13_lv_nmos w=0.90u l=0.13u  $ as XNR1
 XPR  RWL  RWLB VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u  $ RWL rise into ~25 fF at ss, 0 C: 1.2 um gave RDEN-to-RWL 4.2 ns, 2.0 um with the 0.9 um NAND 2.7 ns (column bench, extracted column)
 XNR  RWL  RWLB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u  $ fall: ends the read before precharge
-* write wordline: 32 pass-gate gates (0.30/0.13 um) plus wire, about 20 fF
+* write wordline: 32 pass-gate gates (0.46/0.13 um) plus wire
 XPW1 WWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
 XPW2 WWLB WREN VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
 XNW1 WWLB SEL  nw   VSS  sg13_lv_nmos w=0.60u l=0.13u
 XNW2 nw   WREN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
-XPW  WWL  WWLB VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u  $ WWL rise <= 2 ns into 20 fF at ss, 0 C
+XPW  WWL  WWLB VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u  $ WWL 10-90 % <= 2 ns at ss, 0 C: with the 0.46 um pass gates 1.5 um gave 2.31 ns, 2.0 um 1.85 ns (column bench, slow_cold)
 XNW  WWL  WWLB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
 * clamps: gate on the always-on CLAMP, at full VDD in power-down and through the wake ramp.
 * A driver pmos that an undefined input turns on has at most VDDP of gate drive and VDDP
