@@ -101,10 +101,10 @@ Review of the plan (DR-1 to DR-15)
      - sf_cold writes with mismatch never simulated
      - make mc runs the column bench with mismatch at sf_cold too and writes results/mc.md;
        its run on commit 08741e9 (50 samples, README run [M]) found a write of 1 that leaves
-       the cell at 0 in 2 of 50 of the sf_cold samples (pending: mc-sf-cold-write; design notes:
-       write of a 1 fails at sf_cold with mismatch); the snm bench prints write_margin_mv at
-       every corner (66.9 mV at sf_cold, nominal)
-     - open: the finding stands, the fix is not made
+       the cell at 0 in 2 of 50 of the sf_cold samples; with the 0.46 um pass gates (R15) its
+       sf_cold run on commit 4325222 wrote every cell in 50 of 50 samples, the slowest write
+       1.99 ns (design notes: write margin at sf_cold)
+     - handled
    * - DR-13
      - wake from a charged VDDP; pdcur on a moving VDDP
      - CI, macro phase 2 starts from VDDP at its power-down level with every periphery net at
@@ -233,8 +233,9 @@ Third review (R11 to R19)
 
 R12 to R14 are handled in the column bench (design notes: column bench to the bench rules), R16
 by the post-script tests, R18 by the length sweep on the current deck and R19 by the macro deck's
-starting state. R17 stays open while CI is over its aim. R11 and R15 are circuit repairs, planned
-after this work; each open finding stays under the item of signoff/pending named beside it.
+starting state, and R15 by wider pass gates in the redrawn cell. R17 stays open while CI is over
+its aim. R11 is a circuit repair planned after this work; each open finding stays under the item
+of signoff/pending named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -271,9 +272,12 @@ after this work; each open finding stays under the item of signoff/pending named
      - handled
    * - R15
      - writes of a 1 fail at sf_cold under mismatch
-     - a stronger write, make mc at sf_cold, a project row on write_margin_mv (pending:
-       mc-sf-cold-write)
-     - open
+     - pass gates 0.46/0.13 um in the same pitch, chosen over a wordline on VDD and a longer
+       pull-up by the DC write margin over 50 samples; make mc at sf_cold on commit 4325222:
+       0 write failures in 50 samples; project row write_margin (snm bench, mean - 3 sigma of
+       50 samples >= 43 mV, every corner), 56.4 mV at sf_cold (design notes: write margin at
+       sf_cold)
+     - handled
    * - R16
      - the post scripts and benchwave.py have no tests
      - make post-test (tests/post_tests.py, also in make check): 122 cases on synthetic

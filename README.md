@@ -174,12 +174,13 @@ long pole at about 1,900 s a corner.
 | CI | `.ci/run` (`make check`), every row above | clean clone of commit 48cdd87, 2026-12-25 |
 | MO | make model, results/model.csv | clean clone of commit e1c4982 |
 | M | make mc, 50 samples at fast_hot, slow_cold, sf_cold (results/mc.md) | clean clone of commit 08741e9 |
+| W | `scripts/mc.py --samples 50 --corners sf_cold -j 3` on the 0.46 um pass gates (design notes: write margin at sf_cold; results/mc.md keeps [M]) | working tree of commit 4325222, documents changed only |
 | L | make lsweep, every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit af20af2, 2026-12-25 |
 | S | make dffsh (results/dffsh.md) | working tree of 2026-12-24, as the file says |
 | A to E | earlier CI and scratch runs named in the design notes | commits 0efda18 to 7a169c8 |
 
 Run [M], made on the cell with L_RA = 0.25 um, found writes of a 1 that fail at sf_cold in 2 of
-50 mismatch samples (DR-12, pending mc-sf-cold-write): fast_hot 49 of 50 samples measured (sample 48 stopped on 'timestep too
+50 mismatch samples (DR-12, since fixed by wider pass gates, run [W]): fast_hot 49 of 50 samples measured (sample 48 stopped on 'timestep too
 small'), 0 misreads, 0 write failures, worst read-1 margin 226.9 mV, worst access 7.73 ns;
 slow_cold 0 misreads, 0 write failures, 315.5 mV, 28.40 ns; sf_cold 0 misreads, write failures in
 samples 9 and 19, 276.9 mV, 15.89 ns. The earlier runs: [A] make check on commit 0efda18; [B] the
@@ -260,10 +261,11 @@ shows the column.
 - The periphery (registers, decoder, wordline drivers, control, write drivers, latches, header)
   is not drawn: its wiring is estimated (column bench) or absent (macro).
 - The mismatch rows run 10 samples at fast_hot and slow_cold in CI; make mc runs 50 at fast_hot,
-  slow_cold and sf_cold outside CI ([M]). At sf_cold it found writes of a 1 that fail under
-  mismatch (2 of 50 samples): DR-12 is open and the cell's write is to be strengthened
-  (signoff/pending, mc-sf-cold-write). One fast_hot sample stops on 'timestep too small'
-  (make-mc).
+  slow_cold and sf_cold outside CI ([M], on the old cell). At sf_cold it found writes of a 1 that
+  fail under mismatch (2 of 50 samples). The cell's pass gates are now 0.46 um, and make mc's
+  script at sf_cold alone ([W]) wrote every cell in 50 of 50 samples; fast_hot and slow_cold are
+  not rerun on the new cell, and one fast_hot sample of [M] stops on 'timestep too small'
+  (signoff/pending, make-mc).
 - make corners and make crossings were not recorded on this state (signoff/pending).
 - The stock flow's own LVS does not run on this platform as installed: `make lvs` on the routed
   sequencer exited 0 after writing only "LVS not supported on this platform" into its lvsdb.

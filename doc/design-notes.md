@@ -32,7 +32,7 @@ fall within 39 mV of VSS before the cell flipped (snm bench, sf_cold, write_marg
 Fix: pull-up L 0.20 um (weaker, and it leaks less); the same bench then gave 66.9 mV at
 sf_cold, hold SNM 295 mV (also in the full signoff run of commit 1837a15).
 
-**Write of a 1 fails at sf_cold with mismatch (make mc, fourth round): open.** make mc at
+**Write of a 1 fails at sf_cold with mismatch (make mc, fourth round).** make mc at
 sf_cold, 0.7 V (run [M] of the README, clean clone of commit 08741e9) found cells that a write
 of 1 leaves at 0: samples 9, 19. In each, found by replaying the post script's write check cycle
 by cycle on the sample's waveform: sample 9, row 1, cycle 4 and sample 19, row 11, cycle 14 end
@@ -42,10 +42,9 @@ writes every cell (CI at 0.5 ns, and [M]'s nominal sf_cold run at 0.25 ns), and 
 margin there is 66.9 mV, the least of all corners (snm bench), which points at the write ratio
 of the 0.30/0.13 um pass gate, with WWL at VDDP, against the 0.15/0.20 um pull-up under the
 mismatch of these small devices at slow nmos, fast pmos and 0 C; this cause is not traced
-further: the waveform inside the failing writes was not read yet. Fix, not made yet: a stronger
-write (wider pass gates, or WWL from the always-on VDD instead of VDDP) or a weaker pull-up,
-which moves the drawn bitcell, then every bench; listed in signoff/pending (mc-sf-cold-write)
-and under DR-12 in the review table.
+further: the waveform inside the failing writes was not read. Fix: pass gates 0.46/0.13 um in
+the same pitch, chosen against a wordline on VDD and a longer pull-up by the DC write margin
+over 50 samples (section "Write margin at sf_cold (R15)" below).
 
 **Sense trip read high: a bench fault, not the circuit.** The first trip measurement ramped RBL
 through a switch over 100 ns and took the SO = RBL crossing; at slow_cold it gave 450.1 mV
@@ -751,7 +750,7 @@ m = 15 (m = 8 and 7 for the latches), in the state those columns hold:
 
 | load | devices (W/L in um, each m = 15) | state |
 |---|---|---|
-| each row's wordlines (column_bench_rowload) | RA 0.30/0.25 (0.30/0.18 since the length sweep on this deck, below) with RD 0.30/0.13 on RWL, PG1 and PG2 0.30/0.13 on WWL with PD1 0.30/0.13 holding Q, and wire of WWL 9.77 fF, RWL 7.77 fF and 9.47 fF between them | cells hold 0 (QB = 1), bitlines at VDDP |
+| each row's wordlines (column_bench_rowload) | RA 0.30/0.25 (0.30/0.18 since the length sweep on this deck, below) with RD 0.30/0.13 on RWL, PG1 and PG2 0.30/0.13 (0.46/0.13 since the write fix, R15) on WWL with PD1 0.30/0.13 holding Q, and wire of WWL 9.77 fF, RWL 7.77 fF and 9.47 fF between them (9.88, 7.83 and 9.47 fF from the redrawn cell) | cells hold 0 (QB = 1), bitlines at VDDP |
 | PCLK, fifteen data registers (column_bench_ckload) | both local clock inverters, the seven clock devices on ckb and ckd, the slave's device on CK | D = 0, Q = 0 |
 | PCB, fifteen precharge pmos | 0.50/0.13, exactly the precharge cell | RBL at VDDP |
 | LE, fifteen latches (column_bench_leload) | the local enable inverter and the four clock devices, m = 8 and m = 7 | SO = 0 and SO = 1 |
@@ -1146,3 +1145,160 @@ others) reads in 25.98 ns at slow_cold against 24.98 ns at 0.25 um and gives a r
 294.3 mV at fast_hot against 256.8 mV. Note that make mc's worst slow_cold sample read 3.5 ns
 slower than the nominal at 0.25 um (results/mc.md), which the 10 % rule does not cover; make mc
 is to be rerun on the final cell.
+
+## Write margin at sf_cold (R15)
+
+A write of 1 pulls Q low through the pass gate PG1 against the pull-up PU1, with WWL at VDDP
+(VDD - 50 mV in the benches). At sf_cold the nmos is slow and the pmos fast, so this ratio is
+at its worst there. make mc at sf_cold (run [M]) found two cells in 800 that a write of 1 left
+at 0, and the snm bench put the extracted cell's DC write margin at 68.6 mV mean with a sigma
+of 18.2 mV over 50 samples (66.9 mV nominal, worst sample 29.6 mV, from
+`signoff sim signoff/ankerbit.toml snm --corner sf_cold --samples 50` on commit 16220fa). The dynamic write therefore failed near 16 mV of
+DC margin, about 2.8 sigma below the mean. A 256-bit macro needs about 4.5 sigma a cell, which
+is the target used below: the mean less 4.5 sigma must stay above 16 mV at sf_cold.
+
+### Candidates
+
+Each candidate was run through the snm bench with 50 fixed-seed mismatch samples at five
+corners, all at 0.7 V, on the schematic cell with the sizes changed in the working tree of
+commit 16220fa:
+`signoff sim signoff/ankerbit.toml snm --schematic --corner typ,slow_cold,sf_cold,fast_hot,fs_hot --samples 50 --at vdd=0.7 -j 3`.
+The WWL-at-VDD candidate moved the bench's WWL source from vdd - 0.05 to vdd. Mean and sigma
+come from the 50 samples' write_margin_mv. The DC figures of the schematic equal those of the
+extracted cell, because extraction adds capacitance only, but the mismatch draws differ, so the
+old cell reads 66.2 / 19.8 mV here against 68.6 / 18.2 mV extracted.
+
+| candidate | sf_cold mean / sigma (mV) | slow_cold | typ | sf_cold mean - 4.5 sigma | hold SNM, worst corner | pitch (um) |
+|---|---|---|---|---|---|---|
+| old cell: PG 0.30/0.13, PU 0.15/0.20 | 66.2 / 19.8 | 83.7 / 20.0 | 127.1 / 19.6 | -22.9 | 278.1 (fs_hot) | 2.83 x 2.97 |
+| PG 0.40 | 88.6 / 17.5 | 105.6 / 17.9 | 148.5 / 17.5 | 9.7 | 278.1 | 2.83 x 2.97 |
+| PG 0.46 | 99.9 / 16.5 | 116.4 / 16.9 | 159.5 / 16.5 | 25.7 | 278.1 | 2.83 x 2.97 |
+| PG 0.48 | 103.3 / 16.2 | 119.6 / 16.6 | 163.0 / 16.1 | 30.5 | 278.1 | 2.83 x 2.99 (estimate) |
+| PG 0.50 | 106.6 / 15.9 | 122.7 / 16.3 | 166.2 / 15.9 | 35.1 | 278.1 | 2.83 x 3.01 (estimate) |
+| PU L 0.30 | 80.8 / 19.1 | 89.0 / 19.4 | 140.0 / 19.0 | -5.1 | 276.7 | about 3.01 x 2.97 (estimate) |
+| PU L 0.40 | 90.3 / 18.8 | 95.0 / 19.1 | 149.1 / 18.7 | 5.6 | 274.3 | about 3.21 x 2.97 (estimate) |
+| WWL on VDD | 124.0 / 20.2 | 143.4 / 20.7 | 184.5 / 20.1 | 32.9 | 278.1 | 2.83 x 2.97, plus a level-safe stage in each wordline driver |
+
+Hold SNM is the least nominal hold_mv of the five corners in the same runs. The pass gate is off
+in hold and the wordline supply does not reach a holding cell, so only the pull-up length moves
+it. The estimated pitches follow from the layout script's rules and were not drawn. A taller
+pass gate than 0.46 um brings the N strip within NW.d of the pull-ups' NWell, so the P strip must
+move up. A longer pull-up moves every contact of the cell outward by the added length.
+
+None of the candidates touches the read port (RD, RA, RBL), so none moves the read-1 margin by
+construction. Power-down current was measured for the chosen cell only (below). A wider pass
+gate leaks more from the cell's high node into its collapsed write bitline. A longer pull-up
+leaks less, since the pmos off current falls with L in this kit (kit findings above).
+
+### Choice: pass gates 0.46/0.13 um
+
+The 0.46 um pass gate reaches the target at sf_cold with no change of pitch and no change of
+the wordline supply. The margin also improves because the sigma falls with the larger gate
+area. WWL on VDD gives about as much but needs a VDD-domain output stage in each of the sixteen
+wordline drivers, fed from a VDDP NAND. That stage needs a CLAMP-gated series pmos to avoid a
+crowbar against the clamp while VDDP is collapsed, and a level-safe input because VDDP sits
+50 mV below VDD. That driver was not designed here, so its rise and leakage are not known. The longer pull-up helps little because the pmos current depends only weakly
+on its length at 0.15 um width, and it widens the cell. A strong pass gate would hurt read
+stability in a 6T cell. Here no read goes through it, and a write drives every cell of the
+selected row, so no cell sits half-selected on a raised WWL.
+
+The N strip stays 0.30 um wide under the pull-downs and grows upward to 0.46 um from the Q and
+QB contacts out to the bitline contacts. It cannot grow downward, because the pass gates' poly
+contacts on the WWL line sit Cnt.e below it. The layout script reads W_PG from the schematic and
+stops if the strip would come within NW.d of the NWell. The pitch stays 2.83 x 2.97 um
+(8.405 um2). `signoff run signoff/bitcell.toml` and `signoff run signoff/column.toml` passed
+whole (DRC 0, LVS match, extraction, hold_snm and rbl_cap rows). `make layout` passed the
+layout-rule script on both GDS and `make layout-test` passed 12 of 12. The layout fault patch
+and the narrow read-wordline fault patch were re-based on the new line numbers and context.
+
+The wider gates add WWL load. The write wordline's 10-90 % rise at slow_cold was 2.31 ns with
+the 1.5 um output pmos, over the driver's 2 ns, so XPW is now 2.0 um and gives 1.85 ns (column
+bench, extracted column, rise measured on each written row's WWL from col_tran.txt). The row
+loads of the column, modes and model benches now carry 0.46 um pass gates, and the column's
+row load carries the redrawn cell's wordline metal (WWL 0.659 fF a cell, RWL 0.522 fF, 0.632 fF
+between them). `make decks` left bench/macro.sp and bench/pdcur.sp unchanged, since the macro
+instantiates the cell itself, and `make decks-check` passed.
+
+### The redrawn cell's figures
+
+The new cell's figures come from the extracted cell and column. The runs were made on the
+working tree of commit 16220fa plus the change that commit 4325222 holds, which differs from it
+in comments only. The old cell's figures are that sf_cold snm run and the review's (R15), the column runs of
+the read-access length section above, and run [CI] of the README for the write time and pdcur.
+
+| figure | old cell | new cell | run |
+|---|---|---|---|
+| write margin, sf_cold: mean / sigma / worst (mV) | 68.6 / 18.2 / 29.6 | 101.6 / 15.1 / 69.2 | snm, 50 samples |
+| write margin, slow_cold | 83.8 nominal / 18.5 sigma | 117.8 / 15.6 / 83.1 | snm, 50 samples |
+| write margin, typ | 127.3 nominal / 18.2 sigma | 161.3 / 15.1 / 128.5 | snm, 50 samples |
+| write margin, fast_hot at 0.7 V | - | 214.2 / 14.5 / 183.6 | snm, 50 samples |
+| write margin, fs_hot | - | 234.5 / 15.0 / 201.7 | snm, 50 samples |
+| hold SNM, worst corner | 278.1 (fs_hot) | 278.1 (fs_hot) | snm, nominal |
+| read-1 margin, fast_hot at 0.7 V | 294.3 mV | 294.3 mV | column |
+| read access, slow_cold | 25.98 ns | 25.98 ns | column |
+| write of a cell, slow_cold | 2.49 ns (CI) | 1.86 ns | column |
+| WWL 10-90 %, slow_cold | - | 1.85 ns | column |
+| power-down current, typ 0.8 V | 5.16 nA | 5.43 nA | pdcur |
+| pitch | 2.83 x 2.97 um | 2.83 x 2.97 um | make layout |
+
+The snm runs are `signoff sim signoff/ankerbit.toml snm --corner C --samples 50 -j 1` with the
+write_margin row in place, so the samples run at its 0.7 V. The column runs are
+`signoff sim signoff/ankerbit.toml column --corner typ,slow_cold,fast_hot --at vdd=0.7 --samples 0 -j 3`
+and the same at fs_hot. The sf_cold row is the nominal run of make mc below. pdcur is
+`signoff sim signoff/ankerbit.toml pdcur --corner typ --at vdd=0.8 --samples 0`.
+
+| corner | write_fails | order_faults | misreads | read1_margin_mv | access_ns | write_ns | stray_wl_mv |
+|---|---|---|---|---|---|---|---|
+| typ | 0 | 0 | 0 | 329.2 | 13.009 | 0.791 | 1.3 |
+| slow_cold | 0 | 0 | 0 | 335.1 | 25.981 | 1.856 | 8.6 |
+| fast_hot | 0 | 0 | 0 | 294.3 | 7.625 | 0.368 | 1.4 |
+| fs_hot | 0 | 0 | 0 | 350.0 | 11.410 | 0.596 | 1.0 |
+| sf_cold | 0 | 0 | 0 | 297.0 | 14.750 | 1.073 | 2.4 |
+
+The read port did not move. The read-1 margin and the access are those of the old cell to the
+last printed digit at fast_hot and slow_cold. The extra 0.27 nA of power-down current fits the
+wider pass gates' leakage from each cell's high node into its write bitline, which sits near VSS
+while VDDP is collapsed. It was not traced device by device.
+
+The benches whose row loads changed were run too. The modes bench
+(`signoff sim signoff/ankerbit.toml modes --corner typ,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.7 --samples 0 -j 3`)
+gave 0 failures at every corner, and the model bench (the same corners, no --at) met
+model_agreement with 0.6 to 1.85 % (sf_cold the worst). After the documents were written,
+`signoff run signoff/bitcell.toml -j 3` and `signoff run signoff/column.toml -j 3` passed whole
+again on commit 4325222: hold SNM 278.07 mV at fs_hot, RBL capacitance 21.75 fF at slow_cold,
+and the layout fault caught by LVS. The macro bench was not run.
+
+### Write margin row
+
+The project row write_margin holds snm.write_margin_mv of the extracted cell at every corner at
+0.7 V, with 50 samples and statistic = "3sigma", so the figure judged is the mean less three
+sigma. The limit is 43 mV. The dynamic write failed near 16 mV of DC margin, and 4.5 sigma a cell
+means mean - 4.5 sigma >= 16 mV, that is mean - 3 sigma >= 16 mV + 1.5 sigma. With sigma taken
+at 18 mV, the larger value of the old cell, the bound is 43 mV. A row that every sample must hold
+would prove only about 2.3 sigma with 50 samples, and the old cell's worst sample (29.6 mV) would
+have passed it. signoff printed the row as met at every corner:
+
+| corner | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
+|---|---|---|
+| typ | 116.0 | 206.5 |
+| fast_hot | 170.6 | 257.8 |
+| slow_cold | 71.1 | 164.5 |
+| sf_cold | 56.4 | 146.8 |
+| fs_hot | 189.6 | 279.4 |
+
+The old cell would read about 14 mV at sf_cold (68.6 - 3 x 18.2) and fail the row.
+
+### make mc at sf_cold
+
+`python3 scripts/mc.py --samples 50 --corners sf_cold -j 3` on the working tree of commit
+4325222 (documents changed only), 50 samples and the nominal run at 0.7 V, three at a time
+beside another job's runs: 50 of 50 measured, 0 misreads and 0 write failures. The worst read-1
+margin was 285.6 mV (sample 37), the worst access 15.70 ns (sample 13) and the slowest write
+1.99 ns (sample 6), against 11.38 ns in run [M] on the old cell. Each sample took 141-195 s of
+analysis. The script writes only the corners that it ran, so results/mc.md keeps run [M] of the
+old cell at three corners, and the figures of this run stand here.
+
+The waveforms of sample 9, which failed in run [M], were read write by write: each write of 1
+flips its cell 1.05-1.52 ns after WWL crosses half of VDDP, and 5 ns after WWL falls every
+written cell sits at the rails (Q 0.700 V, QB 0 V). make mc at fast_hot and slow_cold was not
+rerun on the new cell.
