@@ -258,9 +258,10 @@ signoff/pending named beside it.
      - CI, column bench: data alternating on consecutive rows, address changes 15 to 0 and 7
        to 8, and every cycle in which a wordline of another row than the addressed one rises
        above 10 % of VDDP counted in column.write_fails (row column_writes, every corner;
-       stray_wl_mv printed); CI fault tests/faults/decoder_pullup_long.patch (the old row's
-       select held 5.5 ns longer at typ) raises write_fails at typ and slow_cold; a hold of
-       1.3 to 3.4 ns raises no wordline (pending: column-write-reach)
+       stray_wl_mv printed); with the first cut's decoder, its final NAND2's pull-up drawn
+       1.3 um long held the old row's select 5.5 ns longer at typ and raised write_fails at typ
+       and slow_cold, while a hold of 1.3 to 3.4 ns raised no wordline (pending:
+       column-write-reach); a held select is now caught by select_gap and select_cover (R11)
      - handled
    * - R13
      - m= on the project's own subcircuits in the column bench
@@ -283,7 +284,7 @@ signoff/pending named beside it.
      - handled
    * - R16
      - the post scripts and benchwave.py have no tests
-     - make post-test (tests/post_tests.py, also in make check): 122 cases on synthetic
+     - make post-test (tests/post_tests.py, also in make check): 127 cases on synthetic
        waveform files (tests/cases/post, written by make_cases.py) with known figures, the worst
        first and last, missing events, and missing, short and garbled inputs that must fail; the
        faults found are fixed or listed in tests/cases/post/misses.txt
