@@ -20,13 +20,13 @@ XPCK1 edge_s clk1 vpin vss ankerbit_pin
 CWCLK1 clk1 vss 4f
 XPCLK1 pclk1 clk1 vdd vdd vss sg13g2_and2_1
 CWPCLK1 pclk1 vss 22f
-XRA0 vddp pclk1 aq0 clamp vddp vss ankerbit_dff
+XRA0 vddp pclk1 aq0 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 CWAQ0 aq0 vss 4f
-XRA1 vddp pclk1 aq1 clamp vddp vss ankerbit_dff
+XRA1 vddp pclk1 aq1 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 CWAQ1 aq1 vss 4f
-XRA2 vddp pclk1 aq2 clamp vddp vss ankerbit_dff
+XRA2 vddp pclk1 aq2 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 CWAQ2 aq2 vss 4f
-XRA3 vddp pclk1 aq3 clamp vddp vss ankerbit_dff
+XRA3 vddp pclk1 aq3 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 CWAQ3 aq3 vss 4f
 XRDUM0 vss pclk1 dqd0 clamp vddp vss ankerbit_dff
 XRDUM1 vss pclk1 dqd1 clamp vddp vss ankerbit_dff

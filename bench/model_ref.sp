@@ -31,10 +31,10 @@ XPCLK pclk clk vdd vdd vss sg13g2_and2_1
 CWPCLK pclk vss 22f
 XRCE ce pclk ceq clamp vddp vss ankerbit_dff
 XRWE we pclk weq clamp vddp vss ankerbit_dff
-XRA0 a0 pclk aq0 clamp vddp vss ankerbit_dff
-XRA1 a1 pclk aq1 clamp vddp vss ankerbit_dff
-XRA2 a2 pclk aq2 clamp vddp vss ankerbit_dff
-XRA3 a3 pclk aq3 clamp vddp vss ankerbit_dff
+XRA0 a0 pclk aq0 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
+XRA1 a1 pclk aq1 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
+XRA2 a2 pclk aq2 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
+XRA3 a3 pclk aq3 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 XRD  d  pclk dq clamp vddp vss ankerbit_dff
 XRDUM0 vss pclk dqd0 clamp vddp vss ankerbit_dff
 XRDUM1 vss pclk dqd1 clamp vddp vss ankerbit_dff

@@ -13,10 +13,10 @@ XHDR SLEEP_T SLEEP_M VDDP VDD ankerbit_header
 * input registers on PCLK (inputs land on gates only), reset to 0 while CLAMP is high (R8)
 XRCE CE PCLK CEQ CLAMP VDDP VSS ankerbit_dff
 XRWE WE PCLK WEQ CLAMP VDDP VSS ankerbit_dff
-XRA0 A0 PCLK AQ0 CLAMP VDDP VSS ankerbit_dff
-XRA1 A1 PCLK AQ1 CLAMP VDDP VSS ankerbit_dff
-XRA2 A2 PCLK AQ2 CLAMP VDDP VSS ankerbit_dff
-XRA3 A3 PCLK AQ3 CLAMP VDDP VSS ankerbit_dff
+XRA0 A0 PCLK AQ0 CLAMP VDDP VSS ankerbit_dff wck=0.90u wsn=1.20u
+XRA1 A1 PCLK AQ1 CLAMP VDDP VSS ankerbit_dff wck=0.90u wsn=1.20u
+XRA2 A2 PCLK AQ2 CLAMP VDDP VSS ankerbit_dff wck=0.90u wsn=1.20u
+XRA3 A3 PCLK AQ3 CLAMP VDDP VSS ankerbit_dff wck=0.90u wsn=1.20u
 XRD0 D0 PCLK DQ0 CLAMP VDDP VSS ankerbit_dff
 XRD1 D1 PCLK DQ1 CLAMP VDDP VSS ankerbit_dff
 XRD2 D2 PCLK DQ2 CLAMP VDDP VSS ankerbit_dff
