@@ -25,7 +25,7 @@
 * the address registers take wck=0.90u wsn=1.20u, the select path's register (R11, design notes)
 .subckt ankerbit_dff D CK Q CLAMP VDDP VSS wck=0.45u wsn=0.60u
 * local clocks
-XCB1N ckb CK  VSS  VSS  sg13_lv_nmos w={wck} l=0.13u  $ skewed low trip: ckb falls early on the slow PCLK rise (Q-fall path); 0.90 um in the address registers halves its mismatch spread near threshold
+XCB1N ckb CK  VSS  VSS  sg13_lv_nmos w={wck} l=0.13u  $ skewed low trip: ckb falls early on the slow PCLK rise (Q-fall path); 0.90 um in the address registers: ckb falls 0.13 ns sooner at sf_cold
 XCB1P ckb CK  VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u  $ minimum: ckb rising (CK falling) is not timing-critical; light CK pin
 XCB2N ckd ckb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum: ckd falling (CK falling) is not timing-critical
 XCB2P ckd ckb VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ ckd rising closes the master's pull-up: sets the hold time
@@ -45,7 +45,7 @@ XMK1N mk2 mb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u $ minimum
 * slave stage: clocked inverter mb -> s, transparent while CK = 1; the CK-to-Q path
 XS1P sp1 mb  VDDP VDDP sg13_lv_pmos w=1.80u l=0.13u  $ Q-fall path: pmos stack of two raises s and the larger output inverter (R11)
 XS2P s   ckb sp1  VDDP sg13_lv_pmos w=1.80u l=0.13u  $ clock device, as XS1P
-XS2N s   CK  sn1  VSS  sg13_lv_nmos w={wsn} l=0.13u  $ gate on CK (0.7 V swing at slow_cold): Q-rise path without local delay; 1.20 um in the address registers
+XS2N s   CK  sn1  VSS  sg13_lv_nmos w={wsn} l=0.13u  $ gate on CK (0.7 V swing at slow_cold): Q-rise path without local delay; 1.20 um in the address registers: PCLK to Q rising 1.94 to 1.41 ns at sf_cold
 XS1N sn1 mb  VSS  VSS  sg13_lv_nmos w={wsn} l=0.13u  $ data device, as XS2N
 * slave loop inverter: sb = NOT s, feeds only the slave keeper
 XSIN sb  s   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum: loads s lightly, drives 0.3 um of keeper gate
