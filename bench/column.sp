@@ -349,9 +349,13 @@ STRIP ts rbl tc 0 swtrip
 * Integration: trap (gear gave the same figures at 0.25 ns within 0.07 ns). With this round's
 * loads, 0.5 ns stopped fast_hot samples 8 and 9 with trap, and with gear it passed all of CI's
 * runs but read the slow_cold access 1.07 ns late, so 0.25 ns stays.
+* Truncation tolerance trtol=1 (default 7): at 0.25 ns and the default, CKd - PCLK at fast_hot
+* read 2.75 ns with trap and 2.54 ns with gear against 2.43 ns at a 0.02 ns largest step with
+* either; trtol=1 reads 2.48-2.50 ns and SEL within 0.03 ns, for about 1.5 times the time
+* (design notes: column step error at fast_hot).
 * Solver: KLU, which gave the same time points and figures as Sparse 1.3 in 2 % (typ) and 9 %
 * (slow_cold) less time (design notes: column bench to the bench rules).
-.option method=trap cshunt=1e-16 klu
+.option method=trap trtol=1 cshunt=1e-16 klu
 .control
 * save only what the post script reads
 save clk vdd vddp q qc so rbl lat_en rden wren pcb xla.x rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
