@@ -9,15 +9,18 @@
 *   - the buffers' supply VPIN is its own source at {vdd} (VPIN vpin 0 {vdd}), so their current
 *     stays out of the macro's measured VDD current;
 *   - X drives the pin net that the block sees.
-* The ideal source's 1 ns ramp reaches the buffer through 10 kOhm into 20 fF (0.2 ns): the ramp's
+* The ideal source's 1 ns ramp reaches the buffer through 10 kOhm into 40 fF (0.4 ns): the ramp's
 * corners are rounded, as a real driver's are. Without it every bench stopped now and then on
 * 'timestep too small' at the CLK buffer's first stage (net1) at a ramp corner, at any largest
 * step down to 0.5 ns; with it the seqpd bench ran at every corner with a 5 ns largest step
 * (design notes: convergence at the pin ramps). The pin itself sees the buffer's own edge.
+* 20 fF stopped the macro at fast_hot (2300.35 ns) and the column's fast_hot sample 3 (100.7 ns),
+* each at the CLK pin's rounding node 0.35 ns into a CLK edge; with 40 fF both ran through, the
+* cause not traced (design notes: the pin's rounding capacitance).
 * Ports: A X VPIN VSS
 .subckt ankerbit_pin A X VPIN VSS
 RIN A ain 10k    $ source resistance of the stimulus, with CIN rounds the ramp's corners
-CIN ain VSS 20f  $ 0.2 ns time constant against the 1 ns ramp
+CIN ain VSS 40f  $ 0.4 ns time constant against the 1 ns ramp
 XN0 net1 ain VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 ad=1.87e-13 as=1.87e-13 pd=1.78e-06 ps=1.78e-06 m=1  $ kit buf_1, first stage
 XN1 X net1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1  $ kit buf_1, output pull-down
 XP1 X net1 VPIN VPIN sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1  $ kit buf_1, output pull-up

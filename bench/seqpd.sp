@@ -11,8 +11,8 @@ ankerbit seqpd bench: power-down requests near a CLK rise, on the sequencer alon
 VVDD vdd 0 {vdd}
 VVSS vss 0 0
 * R2: CLK and PD reach the pins through kit buffers (sg13g2_buf_2 on the always-on VDD), fed by
-* sources with 1 ns edges through 10 kOhm into 20 fF (0.2 ns, which rounds the ramps' corners as
-* in bench/pins.sp): the pins see a real driver's impedance and edge. Both go through the
+* sources with 1 ns edges through 10 kOhm into 20 fF (0.2 ns, which rounds the ramps' corners;
+* bench/pins.sp uses 40 fF): the pins see a real driver's impedance and edge. Both go through the
 * same cell into light loads, so the offsets of PD against CLK below hold at the pins within the
 * difference of the two buffers' delays; the post script times every event from the CLK pin.
 VCLK clk_r 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)

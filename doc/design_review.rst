@@ -181,8 +181,9 @@ Review of the first cut (R1 to R10)
    * - R2
      - ideal sources with 0.2-0.5 ns edges on CLK and the pins
      - every deck (column, macro, pdcur, seqpd, dffsh, colcore) drives its pins through a kit
-       buffer on an always-on supply, fed by a 1 ns ramp through 10 kOhm into 20 fF (dffsh: a
-       bare 1 ns ramp into the buffer, as pdcur; design notes: convergence at the pin ramps)
+       buffer on an always-on supply, fed by a 1 ns ramp through 10 kOhm into 40 fF (seqpd:
+       20 fF; dffsh: a bare 1 ns ramp into the buffer, as pdcur; design notes: convergence at the
+       pin ramps, the pin's rounding capacitance)
      - handled
    * - R3
      - write check on one cell while WWL is high; no wrong-row write seen
@@ -251,7 +252,10 @@ signoff/pending named beside it.
        (at least 1.5) and select_gap (at least 0.5 ns) at every corner and by mc_select_cover and
        mc_select_gap in the 10 mismatch samples at fast_hot and slow_cold; the delay rebuilt from
        the decoder's minimum-length NAND2 and NOR2 stages and the decoder cut to three stages
-       (design notes: select race)
+       (design notes: select race); make mc at sf_cold found sel_cover 1.493 in 2 of 50 samples,
+       mended by wider address registers (1.634 at least in 50 samples, design notes: under
+       mismatch at sf_cold), and the column deck's step error at fast_hot was cut by trtol = 1
+       (design notes: column step error at fast_hot)
      - handled
    * - R12
      - the column's write check cannot see a write into the previously addressed row

@@ -310,6 +310,27 @@ all passing, slow_cold samples 4 and 9 among them) therefore show that 3 ns pass
 ramps on the column as it now stands (extracted column, L_RA 0.25 um, the repaired control
 block); the rounding is kept there for the same reason as elsewhere.
 
+### The pin's rounding capacitance
+
+CI on a clean clone of commit bae041e (the address registers and the column's trtol = 1) ran
+every column run, but the macro at fast_hot stopped in phase 1 at 2300.35 ns on 'timestep too
+small' at xpclk.ain, the CLK pin's rounding node. The column's fast_hot sample 3 had stopped at
+the same kind of node, 0.35 ns into a CLK edge (100.7 ns), before trtol = 1. Scratch copies of
+the macro's fast_hot run folder, three ngspice runs side by side beside make mc:
+
+| change | phase 1 | phase 2 |
+|---|---|---|
+| none (CI) | stopped at 2300.35 ns, xpclk.ain | ran |
+| largest step 2 ns instead of 5 ns | ran, 1712 s | stopped at 600.355 ns, xpclk.ain |
+| trtol = 1 | stopped by hand after 40 minutes, unfinished | - |
+| 40 fF in the pin's rounding RC instead of 20 fF | ran, 1576 s | ran, 604 s |
+
+With 40 fF the fast_hot macro read 0 errors, a wake of 250.19 ns and 0 wake errors, and the
+column's sample 3 had also run through to 400 ns with it. bench/pins.sp now rounds every pin
+through 10 kOhm into 40 fF (0.4 ns against the 1 ns ramp), in every bench that uses it; the
+pin still sees the kit buffer's own edge. Why the rounding node stops was not traced. As before,
+the change moves the stops rather than proving them gone, so each CI run is the check.
+
 ### Column integration method: trap
 
 The three fast_hot mismatch samples that stopped with gear (4, 6 and 10) ran through with trap at
@@ -1260,6 +1281,79 @@ The other patches were regenerated on the new lines and rerun on scratch copies:
 read wordline driver reads in 41.79 ns at slow_cold (read_access missed), and LE on the undelayed
 clock gives 2 failed checks of the modes bench at typ. The power-down current at typ, 0.8 V
 (pdcur) stays at 5.17 nA.
+
+### Under mismatch at sf_cold: the address registers
+
+make mc at sf_cold on the merged select and write repairs (`python3 scripts/mc.py --samples 50
+--corners sf_cold -j 8`, working tree of commit 1f18e88, otherwise idle machine) wrote and read
+every cell in 50 of 50 samples, but signoff printed mc_select_cover as missed there: sel_cover
+1.493 to 1.762 (sigma 0.059, nominal 1.651), below 1.5 in samples 25 (1.493, 11 to 12) and 16
+(1.497, 14 to 15). CI's mismatch rows run fast_hot and slow_cold only, so CI would not have seen
+it. The worst sample's own waveforms (its run folder rerun to 1720 ns with the register and
+decoder nodes saved) put the loss in the address register. Its first local clock inverter fell
+0.21 ns later than in the nominal run and its Q 0.36 ns later, against 0.09 ns more in the
+decoder, while CKd - PCLK moved by 0.02 ns. That inverter's 0.45 um nmos and the slave's 0.60 um
+nmos pair switch near threshold on the slow edge of PCLK, where a small offset moves the edge a
+long way.
+
+The address registers alone were then widened, on scratch copies of the nominal sf_cold deck
+(PCLK to Q and to the worst new SEL at 90 %):
+
+| address register | ckb fall (ns) | PCLK to Q falling / rising (ns) | PCLK to SEL 90 % (ns) | CKd - PCLK (ns) |
+|---|---|---|---|---|
+| as the others (XCB1N 0.45, slave nmos 0.60 um) | 0.85 | 1.72 / 1.94 | 3.51 | 5.80 |
+| XCB1N 0.90 um | 0.68 | 1.47 / 1.88 | 3.45 | 5.80 |
+| XCB1N 1.35 um | 0.62 | 1.38 / 1.93 | 3.50 | 5.86 |
+| XCB1N 0.90 um, slave nmos 1.20 um (chosen) | 0.71 | 1.53 / 1.41 | 3.25 | 5.85 |
+
+A wider clock inverter alone only hands the worst path to the rising Q, which runs through the
+slave's nmos pair on PCLK itself. The chosen sizes are parameters of ankerbit_dff (wck, wsn),
+set on the four address registers only, so PCLK carries 4.2 um more gate, not 23 um. The other
+eighteen registers and the register of make dffsh keep the old sizes.
+
+With the sizes committed as 2a9d72e, `signoff sim signoff/ankerbit.toml column --corner
+sf_cold,fast_hot --samples 50 --at vdd=0.7 -j 7` and the other corners with `--samples 0`,
+at the 0.25 ns step with the default truncation tolerance (the next section):
+
+| corner | sel_cover, before / after | access_ns, before / after |
+|---|---|---|
+| slow_cold | 1.735 / 1.846 | 27.417 / 27.683 |
+| typ | 1.651 / 1.761 | 12.502 / 12.603 |
+| fast_hot | 1.602 / 1.799 | 6.550 / 6.611 |
+| sf_cold | 1.651 / 1.793 | 14.699 / 14.839 |
+| fs_hot | 1.626 / 1.719 | 10.366 / 10.430 |
+| sf_cold, 50 samples | 1.493 to 1.762 / 1.634 to 1.913 | 13.73 to 16.03 / 13.84 to 16.22 |
+| fast_hot, 49 of 50 samples | - / 1.612 at least | - |
+
+The extra PCLK load costs 0.27 ns of access at slow_cold. Fast_hot sample 3 stopped at 100.7 ns
+on 'timestep too small' at xpck.ain, and it is one of CI's ten samples, which led to the next
+section.
+
+### Column step error at fast_hot
+
+Sample 3's stop passed in scratch copies run to 400 ns with gear, with trtol = 1 or with 40 fF
+in the pin's rounding RC. Gear run on CI's column set (ten samples each at fast_hot and
+slow_cold and the two nominal runs) ran through, but it read the fast_hot select cover as 1.663
+where trap had read 1.799, and CKd - PCLK 0.2 ns shorter. Neither figure was right. The nominal
+fast_hot deck, run to 1400 ns at other steps and tolerances (scratch copies, commit 2a9d72e,
+eight ngspice runs side by side), gave:
+
+| integration | CKd - PCLK (ns) | PCLK to SEL 90 %, worst (ns) | sel_cover | analysis (s) |
+|---|---|---|---|---|
+| trap, 0.02 ns largest step | 2.429-2.433 | 1.407 | 1.728 | 571 |
+| gear, 0.02 ns | 2.436-2.440 | 1.409 | 1.731 | 572 |
+| trap, 0.25 ns (the deck before) | 2.742-2.753 | 1.524 | 1.799 | 51 |
+| gear, 0.25 ns | 2.519-2.548 | 1.522 | 1.663 | 55 |
+| trap, 0.25 ns, trtol = 1 (chosen) | 2.477-2.496 | 1.432 | 1.736 | 80 |
+| gear, 0.25 ns, trtol = 1 | 2.489-2.501 | 1.421 | 1.752 | 94 |
+| trap, 0.25 ns, reltol = 1e-4 | 2.453-2.479 | 1.427 | 1.719 | 88 |
+| gear, 0.25 ns, reltol = 1e-4 | 2.469-2.477 | 1.422 | 1.736 | 106 |
+
+At the default truncation tolerance the 0.25 ns step let each method err by 0.1 to 0.3 ns on
+edges of about 0.2 ns a gate, in opposite directions. trtol = 1 keeps the steps short on the
+edges only and brings the ratio within 0.5 % of the 0.02 ns runs for 1.5 times the time. The
+column deck now runs trap with trtol = 1 (commit bae041e). The other decks keep their own steps.
+Their step error at fast_hot was not measured.
 
 ## Write margin at sf_cold (R15)
 
