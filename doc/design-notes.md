@@ -1325,6 +1325,10 @@ at the 0.25 ns step with the default truncation tolerance (the next section):
 | sf_cold, 50 samples | 1.493 to 1.762 / 1.634 to 1.913 | 13.73 to 16.03 / 13.84 to 16.22 |
 | fast_hot, 49 of 50 samples | - / 1.612 at least | - |
 
+make mc at sf_cold on a clean clone of commit bae041e, with the column's trtol = 1 (the next
+section), gave sel_cover 1.626 to 1.903 (nominal 1.806) and sel_gap_ns 1.902 to 3.082 over
+its 50 samples, with 0 misreads and 0 write failures (results/mc.md).
+
 The extra PCLK load costs 0.27 ns of access at slow_cold. Fast_hot sample 3 stopped at 100.7 ns
 on 'timestep too small' at xpck.ain, and it is one of CI's ten samples, which led to the next
 section.
@@ -1506,6 +1510,12 @@ margin was 285.6 mV (sample 37), the worst access 15.70 ns (sample 13) and the s
 1.99 ns (sample 6), against 11.38 ns in run [M] on the old cell. Each sample took 141-195 s of
 analysis. The script writes only the corners that it ran, so results/mc.md keeps run [M] of the
 old cell at three corners, and the figures of this run stand here.
+
+make mc at sf_cold again on a clean clone of commit bae041e, with the select path's repair and
+the wider address registers (results/mc.md, `python3 scripts/mc.py --samples 50 --corners
+sf_cold -j 5`, beside three scratch macro runs): 50 of 50 measured, 0 misreads and 0 write
+failures, worst read-1 margin 273.4 mV (sample 5), worst access 16.11 ns (sample 1) and slowest
+write 1.80 ns (sample 43).
 
 The waveforms of sample 9, which failed in run [M], were read write by write: each write of 1
 flips its cell 1.05-1.52 ns after WWL crosses half of VDDP, and 5 ns after WWL falls every
