@@ -291,10 +291,11 @@ CWWWL15 wwl15 vss 1f
 .ic v(xwl12.rwlb)={vdd-0.05} v(xwl12.wwlb)={vdd-0.05} v(xwl13.rwlb)={vdd-0.05} v(xwl13.wwlb)={vdd-0.05} v(xwl14.rwlb)={vdd-0.05} v(xwl14.wwlb)={vdd-0.05} v(xwl15.rwlb)={vdd-0.05} v(xwl15.wwlb)={vdd-0.05}
 .ic v(xla.x)=0 v(xla.y)={vdd-0.05} v(qc)=0
 
-* Integration as in the column bench: trap, 0.1 fF on every node. Largest step 1 ns: it ran at all
-* five corners (75-108 s), and 0.25 ns at typ gave the same checks at 2.2 times the time (Q hold
-* after the case 2 read 0.3 ns shorter). KLU was no faster here than Sparse 1.3.
-.option method=trap cshunt=1e-16
+* Gear, 0.1 fF on every node, largest step 1 ns. Trap rang at the registers' inner clock
+* (ckd, 0.25 V from step to step) once the step grew after a CLK fall, and stopped at sf_cold
+* on 'timestep too small' (1104.86 ns); gear ran all five corners in the same time (81-87 s)
+* with the same checks (design notes: modes bench under trap). KLU was no faster here.
+.option method=gear cshunt=1e-16
 .control
 save vdd vddp clk pd ready clamp pclk sleep_t sleep_m q lat_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6
 + rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8

@@ -237,7 +237,7 @@ signoff/pending, the list of what is not met or not built yet, which `make check
 | VDD, VSS | supply | always-on supply 0.7-0.9 V, the only supply pin |
 | CLK | in | 10 MHz; high phase (50 ns) = access, low phase = precharge |
 | CE, WE | in | access enable; 1 = write, 0 = read; sampled at CLK rise |
-| A[3:0], D[15:0] | in | word address and write data, sampled at CLK rise. Drive them at CLK fall. Window at the pins (make dffsh, results/dffsh.md, slow_cold and fast_hot only): setup 0 ns (measured -0.73 ns at slow_cold, -0.18 ns at fast_hot: the register's clock comes through the PCLK gate, later than the pin), hold 1.8 ns (measured 1.77 ns at slow_cold, 0.29 ns at fast_hot) |
+| A[3:0], D[15:0] | in | word address and write data, sampled at CLK rise. Drive them at CLK fall. Window at the pins (make dffsh, results/dffsh.md, slow_cold and fast_hot only): setup 0 ns (measured -0.73 ns at slow_cold, -0.18 ns at fast_hot: the register's clock comes through the PCLK gate, later than the pin), hold 1.8 ns (measured 1.77 ns at slow_cold, 0.29 ns at fast_hot). These are the data register's figures. The four address registers are wider (R11), and their window is not measured (signoff/pending, dff-setup-hold) |
 | Q[15:0] | out | read data, valid t_acc after the CLK rise of a read, held through later write and idle cycles; 0 while READY = 0. If PD rises during or after a read, Q is cleared a flop delay after the next CLK fall: capture Q by the read's own CLK fall. Hold after that fall: 0.74 ns at least (seqpd q_hold_ns, fast_hot; 5.81 ns at slow_cold; run [CI]) |
 | PD | in | 1 = power down, asynchronous; held 1 while VDD comes up |
 | READY | out | 1 = the access sampled at this CLK rise is carried out |

@@ -331,6 +331,28 @@ through 10 kOhm into 40 fF (0.4 ns against the 1 ns ramp), in every bench that u
 pin still sees the kit buffer's own edge. Why the rounding node stops was not traced. As before,
 the change moves the stops rather than proving them gone, so each CI run is the check.
 
+### Modes bench under trap
+
+CI on a clean clone of commit cb74aa7, the first with 40 fF in the pin's rounding RC, ran the
+macro at all five corners but stopped the modes bench at sf_cold at 1104.86 ns on 'timestep too
+small' at xpck.ain, the CLK pin's rounding node. The stop repeated in a scratch copy of the run
+folder. The waveform of every node from 1090 ns (same copy, all nodes saved) showed the cause.
+After the CLK fall at 1100.5 ns the step grew to 0.8 ns, and the address and data registers'
+inner clock (xra0.ckd and the like) swung by 0.25 V from one step to the next with alternating
+sign, and the CLK pin by up to 0.1 V. That is trap's ringing on a node whose time constant is
+far shorter than the step. The wider address registers (R11) made those nodes stiffer. READY
+was falling at the point where the run stopped. The named node is only the first one that
+failed the convergence test.
+
+The deck now runs gear, which damps such nodes. The five corners
+(`signoff sim signoff/ankerbit.toml modes --corner typ,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.7 --samples 0 -j 5`,
+scratch clone of commit cb74aa7 with the change, beside CI's planted-fault runs) gave 0 failed
+checks in 81-87 s each. Trap in CI took 81-86 s. The Q hold after the case 2 read moved from
+trap's 3.11, 6.49, 1.78 and 2.62 ns (typ, slow_cold, fast_hot, fs_hot) to 3.11, 6.15, 1.59 and
+2.44 ns, and was 3.67 ns at sf_cold. The PD leads moved by at most 0.08 ns.
+The planted fault le_undelayed_clock, applied to a copy of that clone and run the same way at
+typ and fast_hot, gave 3 failed checks at each.
+
 ### Column integration method: trap
 
 The three fast_hot mismatch samples that stopped with gear (4, 6 and 10) ran through with trap at
