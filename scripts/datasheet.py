@@ -94,7 +94,10 @@ def results_table(run):
                 found = values.get(row["name"], {}).get(corner)
                 if found:
                     text = f"{worst(row, found):g}"
-                    if row.get("samples"):
+                    if row.get("statistic") == "3sigma":
+                        # values.csv holds mean - 3 sigma and mean + 3 sigma, not samples
+                        text = f"{worst(row, found):.1f} (mean - 3 sigma of {row['samples']} samples)"
+                    elif row.get("samples"):
                         text += f" ({len(found)} samples)"
                     cells.append(text)
                 else:

@@ -21,6 +21,10 @@ commit af20af2 (results/lsweep.csv, doc/lsweep.png), all at 0.7 V:
 
 The sweep's rule takes the shortest length that keeps 10 % of the 30 ns access limit in hand at
 slow_cold, which gives 0.18 um (design notes: read-access length on the current column deck).
+That sweep ran on the periphery before the select path's repair (R11). With the rebuilt select
+path and the wider address registers, the column reads in 27.62 ns at slow_cold at 0.18 um
+(run [CI]), above the rule's 27 ns, so the rule would now pick a longer L_RA. make lsweep is not
+rerun on this periphery yet (signoff/pending, lsweep-periphery).
 
 The bitcell and one full column (sixteen cells, the RBL precharge and the sense) are drawn in a
 short klayout.db script and pass the kit's DRC and LVS; every bench simulates their extracted
@@ -54,7 +58,7 @@ the wake until VDDP has settled), so no periphery node rests near mid-rail when 
 ## Results
 
 Every row of the specification and of the project is met in run [CI], `.ci/run` on a clean clone
-of commit 48cdd87 (2026-12-25): `make check` built the sequencer through the stock flow and the
+of commit 68f3611 (2026-12-25): `make check` built the sequencer through the stock flow and the
 drawn core from source, and `signoff run` ended `SIGNOFF PASS` on each configuration
 (ankerbit.toml, bitcell.toml, column.toml), with every planted fault caught. Only `SIGNOFF PASS` is
 signed off. The corners are the locked ones: typ (tt, 0.7 V, 27 C), slow_cold (ss, 0.7 V, 0 C),
@@ -66,127 +70,143 @@ of the periphery from its schematic, and the sequencer from its routed kit-cell 
 |---|---|---|---|---|
 | function: words read wrong, every corner | 0 | 0 at all five | macro bench, whole macro | CI |
 | function_typ | 0 | 0 | macro bench | CI |
-| wakeup | <= 500 ns | 255.98 ns (slow_cold) | macro bench | CI |
+| wakeup | <= 500 ns | 256.34 ns (slow_cold) | macro bench | CI |
 | wakeup_data | 0 | 0 at all five | macro bench | CI |
 | read1_margin (0.7 V) | >= 100 mV | 294.3 mV (fast_hot) | column bench, extracted column | CI |
-| read_access (0.7 V) | <= 30 ns | 25.98 ns (slow_cold) | column bench, extracted column | CI |
+| read_access (0.7 V) | <= 30 ns | 27.62 ns (slow_cold) | column bench, extracted column | CI |
 | mc_misreads (10 samples at fast_hot and slow_cold) | 0 | 0 in 20 samples | column bench | CI |
 | mc_write_fails | 0 | 0 in 20 samples | column bench | CI |
-| mc_read1_margin | >= 30 mV | 284.5 mV (fast_hot) | column bench | CI |
-| hold_snm (0.7 V) | >= 120 mV | 278.08 mV (fs_hot) | snm bench, extracted cell | CI |
-| pd_current (typ, 0.8 V) | <= 100 nA | 5.16 nA (VDDP rests at 25.2 mV) | pdcur bench, whole macro | CI |
-| model_agreement | <= 15 % | 1.85 % (sf_cold) | model bench: model against the transistor read | CI |
+| mc_read1_margin | >= 30 mV | 265.7 mV (fast_hot sample 5) | column bench | CI |
+| hold_snm (0.7 V) | >= 120 mV | 278.07 mV (fs_hot) | snm bench, extracted cell | CI |
+| pd_current (typ, 0.8 V) | <= 100 nA | 5.39 nA (VDDP rests at 22.9 mV) | pdcur bench, whole macro | CI |
+| model_agreement | <= 15 % | 3.59 % (fast_hot) | model bench: model against the transistor read | CI |
 | logic_bench | 0 | 0 failures in 1,246 checks | Icarus: RTL and routed netlist around the model | CI |
 | logic_reset | 0 | 0 unknown outputs in 38 checks | Icarus: RTL and routed netlist | CI |
 | flow_routed | 0 | 0 violations | stock OpenROAD flow | CI |
 | flow_setup_slow, flow_hold_slow | >= 0 ns | 0.7835 ns, 0.1350 ns | flow reports, slow Liberty, 5 % derate | CI |
 | flow_setup_fast, flow_hold_fast | >= 0 ns | 0.9127 ns, 0.0558 ns | flow reports, fast Liberty, 5 % derate | CI |
-| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads (access 28.27 ns) | column bench | CI |
-| vddp_start (project, R19) | <= 10 mV | 6.38 mV (fast_hot) | macro bench | CI |
+| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads (access 30.20 ns) | column bench | CI |
+| vddp_start (project, R19) | <= 10 mV | 7.85 mV (fast_hot) | macro bench | CI |
 | edge_order (project, DR-3) | 0 | 0 at all five | column bench | CI |
-| column_writes (project, R12) | 0 | 0 at all five (stray wordline at most 9.6 mV, slow_cold) | column bench | CI |
+| column_writes (project, R12) | 0 | 0 at all five (stray wordline at most 4.8 mV, slow_cold) | column bench | CI |
+| select_cover (project, R11) | >= 1.5 | 1.739 (fast_hot) | column bench | CI |
+| select_gap (project, R11) | >= 0.5 ns | 1.086 ns (fast_hot) | column bench | CI |
+| mc_select_cover (project, R11, 10 samples at fast_hot and slow_cold) | >= 1.5 | 1.660 (fast_hot sample 9) | column bench | CI |
+| mc_select_gap (project, R11) | >= 0.5 ns | 1.012 ns (fast_hot sample 6) | column bench | CI |
+| write_margin (project, R15: mean - 3 sigma of 50 samples, every corner) | >= 43 mV | 56.4 mV (sf_cold) | snm bench, extracted cell | CI |
 | pd_accepted_access (project, second review case 1) | 0 | 0 at all five | seqpd bench, routed sequencer | CI |
 | modes (project, DR-2, DR-6, DR-8, second review) | 0 | 0 at all five | modes bench, routed sequencer with a column slice | CI |
-| hold_snm (bitcell configuration) | >= 120 mV | 278.08 mV (fs_hot) | extracted cell; DRC 0, LVS match | CI |
-| rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.74 fF (slow_cold) | extracted column; DRC 0, LVS match | CI |
+| hold_snm (bitcell configuration) | >= 120 mV | 278.07 mV (fs_hot) | extracted cell; DRC 0, LVS match | CI |
+| rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.75 fF (slow_cold) | extracted column; DRC 0, LVS match | CI |
 
 doc/results_table.md gives every row at each corner (scripts/datasheet.py, from run [CI]).
+
+select_cover is CKd - PCLK, the self-timed delay, over PCLK to the new row's select at 90 % of
+VDDP, the least over the column bench's address changes. select_gap is the time from the old
+row's select falling through 10 % to the first of WREN or RDEN rising through 10 %. The limits
+and their reasons are in signoff/ankerbit.toml and the design notes (select race; write margin
+at sf_cold). The write_margin limit comes from make mc: the dynamic write failed near 16 mV of
+DC margin, and a 256-bit macro needs about 4.5 sigma a cell.
 
 The planted faults, each a patch that signoff applies to a copy of the project, were all caught
 in run [CI]: the enable flop clocked at the CLK rise (tests/faults/en_at_clk_rise.patch) by
 logic_bench with 35 failed checks; the read wordline pull-up drawn 0.20 um wide instead of
-2.00 um (rwl_driver_narrow.patch) by read_access at 40.43 ns at slow_cold; the second pull-up
-of the decoder's NAND2 drawn 1.3 um long instead of 0.13 um (decoder_pullup_long.patch), which
-holds the old row's select 5.5 ns longer at typ, by column_writes with 1 to 26 failed writes; the output latch's
-enable taken from the undelayed clock (le_undelayed_clock.patch) by modes with 4 to 5 failed
-checks at every corner; a contact dropped from the bitcell's pull-down sources
-(pd_source_contact.patch) by the column's LVS. The narrow wordline driver also moves the model
-bench: its fitted wordline rise went from 2.45 to 9.92 ns and the model's access from 24.94 to
-32.41 ns at slow_cold (design notes).
+2.00 um (rwl_driver_narrow.patch) by read_access at 42.08 ns at slow_cold; the second pull-up
+of the decoder's final NOR2 drawn 1.3 um long instead of 0.13 um (decoder_pullup_long.patch) by
+select_cover at 0.654 at fast_hot, and below 1.5 at every corner (at most 1.109); the output
+latch's enable taken from the undelayed clock (le_undelayed_clock.patch) by modes with 1 to 3
+failed checks at the five corners; a contact dropped from the bitcell's pull-down sources
+(pd_source_contact.patch) by the column's LVS.
 
 Other figures of run [CI]:
 
 | figure | value | source |
 |---|---|---|
-| macro access, CLK pin to the last Q change | 18.96 ns (slow_cold), 3.61 ns (fast_hot) | macro bench |
+| macro access, CLK pin to the last Q change | 19.74 ns (slow_cold), 2.63 ns (fast_hot) | macro bench |
 | Q hold after the CLK fall that clears Q | 0.74 ns at least (fast_hot), 5.81 ns (slow_cold) | seqpd bench |
-| inrush current at wake | 1.61 mA (fast_hot), architecture budget 2 mA | macro bench |
-| least VDDP while READY = 1 | 673.9 mV (fs_hot, VDD - 26.1 mV) | macro bench |
-| VDDP at the PD release, phase 2 (power-down level) | 14.6-23.8 mV (15.65-30.16 mV) | macro bench |
-| wake current peak and charge | 306.9 uA and 1.81 pC (fast_hot) | macro bench |
+| inrush current at wake | 1.77 mA (fast_hot), architecture budget 2 mA | macro bench |
+| least VDDP while READY = 1 | 658.3 mV (fs_hot, VDD - 41.7 mV) at 0.7 V; 835.0 mV (VDD - 65.0 mV) at fast_hot, 0.9 V, over the header's 50 mV peak budget (signoff/pending, header-drop) | macro bench |
+| VDDP at the PD release, phase 2 (power-down level) | 13.8-23.6 mV (15.65-30.16 mV) | macro bench |
+| wake current peak and charge | 334.0 uA and 2.03 pC at most (fast_hot for the peak) | macro bench |
 | power-down charge per CLK period | -0.003 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
 | sense trip at 0.7 V | 295.6 mV (fs_hot) to 361.4 mV (sf_cold) | column bench |
-| write of a cell | 2.49 ns (slow_cold), 1.54 ns (sf_cold) | column bench |
-| cell write margin (DC) | 66.9 mV (sf_cold) | snm bench |
+| write of a cell | 1.86 ns (slow_cold), 1.08 ns (sf_cold) | column bench |
+| cell write margin (DC), nominal | 100.0 mV (sf_cold) | snm bench |
 
 The model bench prints the model's own wake and power-down current beside the transistor figures
-(run [CI]; results/model.csv holds make model's figures from run [MO], made before L_RA moved
-to 0.18 um):
+(run [CI]; results/model.csv holds make model's figures from run [MO]). Model and transistor
+access are at each corner's own supply, 0.9 V at fast_hot:
 
-| corner | model access | transistor access | model wake | macro wake | model ipd |
-|---|---|---|---|---|---|
-| typ | 13.01 ns | 12.89 ns | 251.0 ns | 253.8 ns | 5.17 nA (0.7 V; pdcur at 0.8 V: 5.16 nA) |
-| slow_cold | 25.96 ns | 25.78 ns | 252.4 ns | 256.0 ns | 0.86 nA |
-| fast_hot | 4.23 ns | 4.21 ns | 249.6 ns | 250.0 ns | 554 nA (0.9 V) |
-| sf_cold | 14.98 ns | 14.70 ns | 251.3 ns | 254.0 ns | 2.81 nA |
-| fs_hot | 11.29 ns | 11.38 ns | 250.7 ns | 251.6 ns | 96.3 nA |
+| corner | model access | transistor access | model wake | macro wake | model ipd | access error |
+|---|---|---|---|---|---|---|
+| typ | 12.60 ns | 12.54 ns | 251.0 ns | 254.1 ns | 5.84 nA | 0.43 % |
+| slow_cold | 27.69 ns | 27.48 ns | 252.4 ns | 256.3 ns | 0.862 nA | 0.77 % |
+| fast_hot | 3.23 ns | 3.11 ns | 249.6 ns | 250.2 ns | 606 nA | 3.59 % |
+| sf_cold | 15.03 ns | 14.82 ns | 251.3 ns | 254.2 ns | 3.58 nA | 1.37 % |
+| fs_hot | 10.24 ns | 10.33 ns | 250.7 ns | 251.9 ns | 117 nA | 0.94 % |
 
 The specification holds pd_current at typ only. At the hot corners the leakage is far higher,
 so an always-on budget must take it from this table.
 
 ### Run time
 
-Run [CI] took 2,364 s of wall time (39.4 minutes) on 8 cores, on an otherwise idle machine, and
-15,189 s of CPU time in all (user and system, every process). That is still over the
-specification's aim of 30 minutes (signoff/pending, ci-time). The last whole CI run, `bash
-.ci/run` on a clean clone of commit ef1fa57 (only documents and the pending list changed since
-48cdd87), again ended `SIGNOFF PASS` on each configuration, in 2,399 s of wall time (40 minutes)
-and 15,464 s of CPU time, on the same otherwise idle machine. The CPU time of each bench's
-analysis in run [CI], as it prints cpu_s:
+Run [CI] took 3,039 s of wall time (50.7 minutes) on 8 cores, on an otherwise idle machine
+(beside it only a package install and text edits), and 19,968 s of CPU time in all (user and
+system, every process). That is over the specification's aim of 30 minutes (signoff/pending, ci-time).
+The CPU time of each bench's analysis in run [CI], as it prints cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
 |---|---|---|---|
-| macro | 5 corners | 1,758-1,929 | 9,207 |
-| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 110-133 | 3,073 |
-| model | 5 corners | 72-230 | 541 |
-| modes | 5 corners | 66-77 | 363 |
-| pdcur | 1 (typ, 0.8 V) | 186 | 186 |
-| seqpd | 5 corners | 12-13 | 62 |
-| snm, colcore | 5 corners each, in three configurations | under 5 | 28 |
-| logic, reset, flow (the flow's own stages about 25 s, in make flow) | 1 each | under 1 | 1 |
-| faults: column 10 runs, modes 5 runs | 15 | 55-124 | 1,432 |
-| all benches | | | 14,893 |
+| macro | 5 corners | 2,249-2,508 | 11,772 |
+| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 150-182 | 4,194 |
+| model | 5 | 102-348 | 1,140 |
+| modes | 5 | 77-89 | 423 |
+| pdcur | 1 | 504 | 504 |
+| seqpd | 5 | 11-14 | 66 |
+| snm | 255 (5 corners, 50 samples at each) | under 5 | 110 |
+| logic | 1 | under 5 | 0 |
+| reset | 1 | under 5 | 0 |
+| flow | 1 | under 5 | 0 |
+| bitcell configuration | 5 | under 5 | 2 |
+| column configuration | 5 | under 5 | 20 |
+| faults: column | 10 | 140-152 | 1,477 |
+| faults: modes | 5 | 67-80 | 375 |
+| all benches | | | 20,082 |
 
-The spec check took 1,946 s, set by the macro runs, the planted faults 359 s, and the bitcell
-and column configurations about 20 s. The last CI before this round (clean clone of commit
-fab9b81) took 3,467 s and 22,109 s of CPU time. Two levers made most of the difference (design
-notes: run time, fourth round): KLU in the macro deck (20 % less analysis time in a side-by-side
-pair, the same time points; the five macro runs fell from 13,233 s to 9,207 s in all), the
-column deck (2 to 9 %) and the dffsh deck, and the pdcur window cut from 6 us to 1 us (1.3 % on
-ipd_na, 864 s to 186 s). The trapezoidal rule, which takes about
-30 % fewer points, still stops at two corners of the macro, so the macro keeps gear and is the
-long pole at about 1,900 s a corner.
+The sum of the printed cpu_s is 0.6 % above the CPU time that `/usr/bin/time -v` measured for
+the whole run: the two come from different clocks, and the difference was not traced. The spec
+check took 2,525 s and the planted faults 451 s. The five macro runs set the spec check's wall
+time, 37 to 42 minutes each, side by side. The pin driver's rounding capacitance went from 20 to
+40 fF after the macro stopped at fast_hot on 20 fF, and the macro's runs grew from 1,758-1,929 s
+(CI on commit 48cdd87) to the figures above. The column deck's truncation tolerance (trtol = 1,
+R11) costs it about 1.5 times its time of before. The levers measured so far are in the design
+notes (run time, fourth round).
 
 ### Runs
 
 | run | what | where |
 |---|---|---|
-| CI | `.ci/run` (`make check`), every row above | clean clone of commit 48cdd87, 2026-12-25 |
-| MO | make model, results/model.csv | clean clone of commit e1c4982 |
-| M | make mc, 50 samples at fast_hot, slow_cold, sf_cold (results/mc.md) | clean clone of commit 08741e9 |
-| W | `scripts/mc.py --samples 50 --corners sf_cold -j 3` on the 0.46 um pass gates (design notes: write margin at sf_cold; results/mc.md keeps [M]) | working tree of commit 4325222, documents changed only |
+| CI | `.ci/run` (`make check`), every row above | clean clone of commit 68f3611, 2026-12-25 |
+| MO | make model, results/model.csv | clean clone of commit 68f3611 (the clone of run [CI], after it), 2026-12-25 |
+| M1 | `scripts/mc.py --samples 50 --corners sf_cold -j 5`, make mc's script at sf_cold (results/mc.md) | clean clone of commit bae041e, 2026-12-25 |
+| M | make mc, 50 samples at fast_hot, slow_cold, sf_cold (in the history of results/mc.md) | clean clone of commit 08741e9 |
+| W | `scripts/mc.py --samples 50 --corners sf_cold -j 3` on the 0.46 um pass gates (design notes: write margin at sf_cold) | working tree of commit 4325222, documents changed only |
 | L | make lsweep, every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit af20af2, 2026-12-25 |
 | S | make dffsh (results/dffsh.md) | working tree of 2026-12-24, as the file says |
 | A to E | earlier CI and scratch runs named in the design notes | commits 0efda18 to 7a169c8 |
 
-Run [M], made on the cell with L_RA = 0.25 um, found writes of a 1 that fail at sf_cold in 2 of
-50 mismatch samples (DR-12, since fixed by wider pass gates, run [W]): fast_hot 49 of 50 samples measured (sample 48 stopped on 'timestep too
-small'), 0 misreads, 0 write failures, worst read-1 margin 226.9 mV, worst access 7.73 ns;
-slow_cold 0 misreads, 0 write failures, 315.5 mV, 28.40 ns; sf_cold 0 misreads, write failures in
-samples 9 and 19, 276.9 mV, 15.89 ns. The earlier runs: [A] make check on commit 0efda18; [B] the
-column at a 0.5 ns step (gear) and [D] with trap, scratch copies of commits 0efda18 and 1b64815;
-[C] pdcur with bare pin ramps on a scratch copy of 0efda18; [E] the column runs of CI's set that
-[M] does not hold, on a clean clone of commit 7a169c8.
+Run [M1] is on the final cell and select path, before the pin driver's 40 fF: 50 of 50 samples
+measured, 0 misreads, 0 write failures, worst read-1 margin 273.4 mV (sample 5), worst access
+16.11 ns (sample 1), slowest write 1.80 ns (sample 43), select cover 1.626 at least. Run [M],
+on the cell with L_RA = 0.25 um and 0.30 um pass gates, found writes of a 1 that fail at
+sf_cold in 2 of 50 samples (DR-12, R15, since fixed by wider pass gates, runs [W] and [M1]):
+fast_hot 49 of 50 samples measured (sample 48 stopped on 'timestep too small'), 0 misreads, 0
+write failures, worst read-1 margin 226.9 mV, worst access 7.73 ns; slow_cold 0 misreads, 0
+write failures, 315.5 mV, 28.40 ns; sf_cold 0 misreads, write failures in samples 9 and 19,
+276.9 mV, 15.89 ns. The earlier runs: [A] make check on commit 0efda18; [B] the column at a
+0.5 ns step (gear) and [D] with trap, scratch copies of commits 0efda18 and 1b64815; [C] pdcur
+with bare pin ramps on a scratch copy of 0efda18; [E] the column runs of CI's set that [M]
+does not hold, on a clean clone of commit 7a169c8.
 
 ## Set-up and use
 
@@ -204,7 +224,7 @@ Python module, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `sig
 `.ci/run` installs what the project's own scripts use and calls `make check`.
 
 The post scripts' tests (`make post-test`, tests/post_tests.py) run every bench post script and
-bench/benchwave.py on 122 cases: small synthetic waveform files with known figures, and missing,
+bench/benchwave.py on 127 cases: small synthetic waveform files with known figures, and missing,
 short and garbled files that must fail. The cases are written by tests/cases/post/make_cases.py,
 which you rerun after a change of a post script or of a deck's schedule. A case that shows a
 known fault is listed in tests/cases/post/misses.txt and does not fail the run.
@@ -247,8 +267,10 @@ signoff/pending, the list of what is not met or not built yet, which `make check
 From `signoff run signoff/bitcell.toml` and `signoff/column.toml` (LVS, run [CI]): the bitcell's
 pitch is 2.83 x 2.97 um = 8.41 um2 (its bounding box with the shared rails, ties and well
 overhang, as signoff gives area_um2: 11.51 um2; the architecture's budget is 8 um2, missed by
-5 %); the column, sixteen cells with the precharge and sense at the foot, is 3.12 x 50.74 um =
-158.3 um2, with 104 fF of extracted wiring (RBL 15.8 fF, WBL 19.8 fF, WBLB 21.0 fF). Two of the
+5 %). The redrawn cell (R15: pass gates 0.46 um wide) keeps that pitch, since its N strip grows
+at the pass gates only. The column, sixteen cells with the precharge and sense at the foot, is
+3.12 x 50.74 um = 158.3 um2, with 104.0 fF of extracted capacitance in its netlist (RBL 15.9 fF,
+WBL 19.8 fF, WBLB 21.0 fF, counted from the extracted netlist of run [CI]). Two of the
 kit's rules that the kit's deck does not cover this way are measured on the drawn GDS by
 scripts/layout_rules.py (make layout): LU.b, every N+ area outside a well within 20 um of a
 substrate tie (largest distance 2.54 um), and the spacing beside wide Metal1 to TopMetal2 lines
@@ -260,12 +282,12 @@ shows the column.
 - No feedback amplifier or self-biased block exists, so there is no stability or start-up case.
 - The periphery (registers, decoder, wordline drivers, control, write drivers, latches, header)
   is not drawn: its wiring is estimated (column bench) or absent (macro).
-- The mismatch rows run 10 samples at fast_hot and slow_cold in CI; make mc runs 50 at fast_hot,
-  slow_cold and sf_cold outside CI ([M], on the old cell). At sf_cold it found writes of a 1 that
-  fail under mismatch (2 of 50 samples). The cell's pass gates are now 0.46 um, and make mc's
-  script at sf_cold alone ([W]) wrote every cell in 50 of 50 samples; fast_hot and slow_cold are
-  not rerun on the new cell, and one fast_hot sample of [M] stops on 'timestep too small'
-  (signoff/pending, make-mc).
+- The mismatch rows run 10 samples at fast_hot and slow_cold in CI, and write_margin runs 50 at
+  every corner on the cell alone. make mc runs 50 samples of the column at fast_hot, slow_cold
+  and sf_cold outside CI. On the old cell ([M]) it found writes of a 1 that fail at sf_cold in 2
+  of 50 samples. On the final cell and select path, make mc's script at sf_cold alone ([M1])
+  wrote every cell in 50 of 50 samples. fast_hot and slow_cold are not rerun on this design, and
+  one fast_hot sample of [M] stops on 'timestep too small' (signoff/pending, make-mc).
 - make corners and make crossings were not recorded on this state (signoff/pending).
 - The stock flow's own LVS does not run on this platform as installed: `make lvs` on the routed
   sequencer exited 0 after writing only "LVS not supported on this platform" into its lvsdb.

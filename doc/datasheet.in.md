@@ -69,6 +69,9 @@ carried out. Q is 0 until the first read after a wake.
 | Hold of CE, WE, A, D after the CLK rise (hold) | 1.8 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
 @TIMING@
 
+The setup and hold figures are the data register's. The four address registers are wider, for
+the select path's timing, and their window has not been measured yet.
+
 ## Operating range
 
 | Condition | Range |
@@ -101,15 +104,15 @@ cells whose outputs stay constant in power-down, so CLK adds almost nothing.
 
 The limit applies at typ. Leakage rises steeply with temperature and at the fast corners. The
 model bench's sum of array, header, clamp and sequencer leakage (make model, results/model.csv,
-at each corner's own supply) gives:
+on a clean clone of commit 68f3611, at each corner's own supply) gives:
 
 | Corner | Supply | Power-down current |
 |---|---|---|
-| typ | 0.7 V | 5.2 nA |
+| typ | 0.7 V | 5.8 nA |
 | slow_cold | 0.7 V | 0.9 nA |
 | sf_cold | 0.7 V | 3.6 nA |
-| fs_hot | 0.7 V | 96 nA |
-| fast_hot | 0.9 V | 554 nA |
+| fs_hot | 0.7 V | 117 nA |
+| fast_hot | 0.9 V | 606 nA |
 
 Plan the always-on budget for the hot corners from these figures.
 
@@ -133,12 +136,13 @@ The hold butterfly curves of the extracted cell at each corner:
 
 ![butterfly](butterfly.png)
 
-The read-access length sweep (make lsweep, results/lsweep.csv), with L_RA = 0.18 um dotted:
+The read-access length sweep (make lsweep, results/lsweep.csv), with L_RA = 0.18 um dotted. It
+ran before the select path was rebuilt, which added about 1.6 ns to the slow_cold access:
 
 ![length sweep](lsweep.png)
 
 The wake from power-down at slow_cold (macro bench, phase 2). VDDP starts from the power-down
-level of the bench's table (15.65 mV at this corner) and was 14.7 mV when PD fell.
+level of the bench's table (15.65 mV at this corner) and was 14.9 mV when PD fell.
 
 ![wake](wake_slow_cold.png)
 

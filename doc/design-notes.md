@@ -1543,3 +1543,18 @@ The waveforms of sample 9, which failed in run [M], were read write by write: ea
 flips its cell 1.05-1.52 ns after WWL crosses half of VDDP, and 5 ns after WWL falls every
 written cell sits at the rails (Q 0.700 V, QB 0 V). make mc at fast_hot and slow_cold was not
 rerun on the new cell.
+
+## Header drop at the CLK rise
+
+The macro bench's vddp_min_mv, the lowest VDDP while READY = 1, was 835.0 mV at fast_hot, 0.9 V,
+in CI on a clean clone of commit 68f3611: 65.0 mV below VDD, against the architecture's 50 mV
+peak drop for the header. At fs_hot it was 41.7 mV below VDD, and at typ 35.4 mV. Read from the
+waveforms of that run (mac1.txt and mac2.txt), the deepest point in each phase comes 1.3 ns
+after a CLK rise, at 2050 ns in phase 1 and 1950 ns in phase 2, while WREN and RDEN are still
+low. There the clock gate, the registers and the decoder draw their switching charge from VDDP
+together. The macro deck has no VDDP decoupling apart from the devices and the header's gate
+wire. Over the time READY = 1 the average drop is 0.7 mV at fast_hot and 1.2 mV at fs_hot,
+against 20 mV. The peak does not bind a row: every read and write of the macro bench is right
+at every corner. It is not mended yet. A decoupling capacitor on VDDP or wider main fingers
+would cut it, and each must be weighed against the wake's inrush, 1.77 mA at fast_hot against
+2 mA (signoff/pending, header-drop).
