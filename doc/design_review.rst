@@ -254,8 +254,8 @@ signoff/pending named beside it.
        the decoder's minimum-length NAND2 and NOR2 stages and the decoder cut to three stages
        (design notes: select race); make mc at sf_cold found sel_cover 1.493 in 2 of 50 samples,
        mended by wider address registers (1.626 at least in 50 samples, make mc at sf_cold on
-       commit bae041e; design notes: under mismatch at sf_cold), and the column deck's step error at fast_hot was cut by trtol = 1
-       (design notes: column step error at fast_hot)
+       commit bae041e; design notes: under mismatch at sf_cold), and the column deck's step
+       error at fast_hot was cut by trtol = 1 (design notes: column step error at fast_hot)
      - handled
    * - R12
      - the column's write check cannot see a write into the previously addressed row
@@ -282,9 +282,9 @@ signoff/pending named beside it.
      - writes of a 1 fail at sf_cold under mismatch
      - pass gates 0.46/0.13 um in the same pitch, chosen over a wordline on VDD and a longer
        pull-up by the DC write margin over 50 samples; make mc at sf_cold on commit 4325222 and
-       again on commit bae041e (results/mc.md): 0 write failures in 50 samples; project row write_margin (snm bench, mean - 3 sigma of
-       50 samples >= 43 mV, every corner), 56.4 mV at sf_cold (design notes: write margin at
-       sf_cold)
+       again on commit bae041e (results/mc.md): 0 write failures in 50 samples; project row
+       write_margin (snm bench, mean - 3 sigma of 50 samples >= 43 mV, every corner), 56.4 mV
+       at sf_cold (design notes: write margin at sf_cold)
      - handled
    * - R16
      - the post scripts and benchwave.py have no tests

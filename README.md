@@ -178,7 +178,9 @@ The CPU time of each bench's analysis in run [CI], as it prints cpu_s:
 | all benches | | | 20,082 |
 
 The sum of the printed cpu_s is 0.6 % above the CPU time that `/usr/bin/time -v` measured for
-the whole run: the two come from different clocks, and the difference was not traced. The spec
+the whole run: the two come from different clocks, and the difference was not traced. A run's
+cpu_s also moves with what runs beside it: the same pdcur deck printed 504 s in run [CI] and
+226 s in the CI run on commit 98df48c. The spec
 check took 2,525 s and the planted faults 451 s. The five macro runs set the spec check's wall
 time, 37 to 42 minutes each, side by side. The pin driver's rounding capacitance went from 20 to
 40 fF after the macro stopped at fast_hot on 20 fF, and the macro's runs grew from 1,758-1,929 s

@@ -103,16 +103,10 @@ figure against the limit of 100 nA. The sequencer's clock gates and asleep latch
 cells whose outputs stay constant in power-down, so CLK adds almost nothing.
 
 The limit applies at typ. Leakage rises steeply with temperature and at the fast corners. The
-model bench's sum of array, header, clamp and sequencer leakage (make model, results/model.csv,
-on a clean clone of commit 68f3611, at each corner's own supply) gives:
+model bench's sum of array, header, clamp and sequencer leakage at each corner's own supply
+gives the table below (@PDMADE@, results/model.csv).
 
-| Corner | Supply | Power-down current |
-|---|---|---|
-| typ | 0.7 V | 5.8 nA |
-| slow_cold | 0.7 V | 0.9 nA |
-| sf_cold | 0.7 V | 3.6 nA |
-| fs_hot | 0.7 V | 117 nA |
-| fast_hot | 0.9 V | 606 nA |
+@PDTABLE@
 
 Plan the always-on budget for the hot corners from these figures.
 
@@ -142,7 +136,7 @@ ran before the select path was rebuilt, which added about 1.6 ns to the slow_col
 ![length sweep](lsweep.png)
 
 The wake from power-down at slow_cold (macro bench, phase 2). VDDP starts from the power-down
-level of the bench's table (15.65 mV at this corner) and was 14.9 mV when PD fell.
+level of the bench's table (@VDDPPD@ at this corner) and was @VDDPREL@ when PD fell.
 
 ![wake](wake_slow_cold.png)
 

@@ -139,13 +139,13 @@ figure against the limit of 100 nA. The sequencer's clock gates and asleep latch
 cells whose outputs stay constant in power-down, so CLK adds almost nothing.
 
 The limit applies at typ. Leakage rises steeply with temperature and at the fast corners. The
-model bench's sum of array, header, clamp and sequencer leakage (make model, results/model.csv,
-on a clean clone of commit 68f3611, at each corner's own supply) gives:
+model bench's sum of array, header, clamp and sequencer leakage at each corner's own supply
+gives the table below (make model at commit 68f3611, 2026-12-25, results/model.csv).
 
 | Corner | Supply | Power-down current |
 |---|---|---|
 | typ | 0.7 V | 5.8 nA |
-| slow_cold | 0.7 V | 0.9 nA |
+| slow_cold | 0.7 V | 0.86 nA |
 | sf_cold | 0.7 V | 3.6 nA |
 | fs_hot | 0.7 V | 117 nA |
 | fast_hot | 0.9 V | 606 nA |

@@ -340,9 +340,9 @@ folder. The waveform of every node from 1090 ns (same copy, all nodes saved) sho
 After the CLK fall at 1100.5 ns the step grew to 0.8 ns, and the address and data registers'
 inner clock (xra0.ckd and the like) swung by 0.25 V from one step to the next with alternating
 sign, and the CLK pin by up to 0.1 V. That is trap's ringing on a node whose time constant is
-far shorter than the step. The wider address registers (R11) made those nodes stiffer. READY
-was falling at the point where the run stopped. The named node is only the first one that
-failed the convergence test.
+far shorter than the step. The wider address registers (R11) drive those nodes harder, which
+may be why the stop came now, but that was not measured. READY was falling at the point where
+the run stopped. The node that the message names is not where the ringing was seen.
 
 The deck now runs gear, which damps such nodes. The five corners
 (`signoff sim signoff/ankerbit.toml modes --corner typ,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.7 --samples 0 -j 5`,
