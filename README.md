@@ -153,10 +153,12 @@ so an always-on budget must take it from this table.
 Run [CI] took 3,039 s of wall time (50.7 minutes) on 8 cores, on an otherwise idle machine
 (beside it only a package install and text edits), and 19,968 s of CPU time in all (user and
 system, every process). That is over the specification's aim of 30 minutes (signoff/pending, ci-time).
-The last whole CI run, `bash .ci/run` on a clean clone of commit 98df48c (documents, the
-datasheet script and the pending list changed since 68f3611), again ended `SIGNOFF PASS` on each
-configuration with every figure of the three values tables equal, in 2,780 s of wall time
-(46.3 minutes) and 18,217 s of CPU time, on the same otherwise idle machine.
+Two later whole CI runs, `bash .ci/run` on clean clones of commits 98df48c and f39c60b (since
+68f3611 documents, the datasheet script, the pending list and comments in bench/modes.sp and
+signoff/ankerbit.toml changed), again ended `SIGNOFF PASS` on each configuration with every
+figure of the three values tables equal, on the same otherwise idle machine. The last of them,
+on f39c60b, took 3,147 s of wall time (52.5 minutes) and 20,761 s of CPU time; the one on
+98df48c took 2,780 s and 18,217 s.
 The CPU time of each bench's analysis in run [CI], as it prints cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
