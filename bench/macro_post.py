@@ -11,12 +11,15 @@ Prints, as 'name = number':
   access_ns     worst read: CLK pin rising through VDD/2 to the last crossing of VDD/2 by any
                 Q pin in that cycle (the pins are driven through kit buffers, so the CLK pin's
                 own crossing is the reference, not the ideal source's)
-  inrush_ma     peak current drawn from VDD during either wake (PD falling to READY + 50 ns)
+  inrush_ma     peak current drawn from VDD during either wake, from PD falling to READY
+                rising through VDD/2; the first access's edges come after READY and belong to
+                the read current, not to the wake
   vddp_min_mv   lowest VDDP over every sample while READY = 1, from READY's rise after the wake
                 (R6: every access that the macro accepts, whatever VDDP does; a collapse lowers
                 it, no level filter)
   wake_pc       charge drawn from VDD over the phase-1 wake (PD falling to READY rising), in pC
-  wake_peak_ua  the same window's peak VDD current, in uA (inrush_ma is the worst of both wakes)
+  wake_peak_ua  the peak VDD current over the same phase-1 window, in uA (inrush_ma is the
+                worst of both wakes over the same windows)
   vddp1_release_mv, vddp2_release_mv
                 VDDP at each PD release (the source's mid-edge: 151 ns in phase 1, 149 ns in
                 phase 2), and vddp_pd_mv, the deck's power-down level (phase 2's VDDP at t = 0)
@@ -97,7 +100,6 @@ def phase(fname, sched, pd_fall):
         rows_read = {row for k, (ce, we, row, data) in sched if ce and not we}
         errors += len(rows_read - set(read_ok))
         i_vdd = [-i for i in w["i(vvdd)"]]
-        inrush = max(bw.window(t, i_vdd, pd_fall * 1e-9, ready_up[0] + 50e-9))
         wake_peak = max(bw.window(t, i_vdd, pd_fall * 1e-9, ready_up[0]))
         wake_q = bw.average(t, i_vdd, pd_fall * 1e-9, ready_up[0]) * wake
         # every sample while READY is 1 from its rise after the wake (R6): no level filter, so a
@@ -107,8 +109,7 @@ def phase(fname, sched, pd_fall):
         vddp_release = bw.at(t, vp, pd_fall * 1e-9)
     except ValueError as e:
         bw.fail(WHO, f"{fname}: {e}")
-    return dict(wake=wake, errors=errors, access=access, inrush=inrush,
-                wake_peak=wake_peak, wake_q=wake_q,
+    return dict(wake=wake, errors=errors, access=access, wake_peak=wake_peak, wake_q=wake_q,
                 vddp_min=min(vpw) if vpw else None, order_ok=order_ok, vddp_release=vddp_release)
 
 
@@ -134,7 +135,7 @@ def main():
     acc = p1["access"] + p2["access"]
     if acc:
         print(f"access_ns = {max(acc) * 1e9:.3f}")
-    print(f"inrush_ma = {max(p1['inrush'], p2['inrush']) * 1e3:.3f}")
+    print(f"inrush_ma = {max(p1['wake_peak'], p2['wake_peak']) * 1e3:.3f}")
     print(f"wake_peak_ua = {p1['wake_peak'] * 1e6:.1f}")
     print(f"wake_pc = {p1['wake_q'] * 1e12:.3f}")
     vmins = [v for v in (p1["vddp_min"], p2["vddp_min"]) if v is not None]
