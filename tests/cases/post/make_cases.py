@@ -976,13 +976,14 @@ def column_cases():
 # bench/macro_post.py: both phases, schedule from bench/macro_sched.py
 
 def macro_phase(sched, pd_fall, ready_up, end, access, pd_rise=None, wrong=None, dropped=None,
-                clk_missing=None, wake_peak=2e-3, after_peak=0.0, dip=(None, 0.95),
+                clk_missing=None, wake_peak=2e-3, before_peak=0.0, after_peak=0.0,
+                dip=(None, 0.95),
                 vddp_start=0.0, vddp_release=None, ready_never=False, glitch=False):
     """One phase: the CLK pin crosses 0.5 ns after each nominal edge; READY rises through VDD/2
     at ready_up; each carried-out read sets the Q pins access(k) after its CLK pin rise, with
     the bits of wrong[k] inverted. VDD current: a 10 ns triangle of wake_peak from pd_fall + 10
-    ns, another of after_peak from READY + 20 ns and one of 5 mA 600 ns after READY (outside
-    every window). VDDP starts at vddp_start, moves to vddp_release (if given) by pd_fall - 50 ns,
+    ns, 5 ns triangles of before_peak ending 2 ns before READY and of after_peak starting 2 ns
+    after it, and one of 5 mA 600 ns after READY (outside every window). VDDP starts at vddp_start, moves to vddp_release (if given) by pd_fall - 50 ns,
     holds there through the PD release and rises to 0.95 V from pd_fall + 10 to pd_fall + 100
     ns, with a dip (time, level). glitch: READY high for the first nanosecond, while VDDP is
     still at its start."""
@@ -1005,7 +1006,8 @@ def macro_phase(sched, pd_fall, ready_up, end, access, pd_rise=None, wrong=None,
     tr["i"].hold(pd_fall + 10).to(pd_fall + 15, -wake_peak).to(pd_fall + 20, 0.0)
     if not ready_never:
         tr["ready"].edge(ready_up - EDGE / 2, VDD)
-        tr["i"].hold(ready_up + 20).to(ready_up + 25, -after_peak).to(ready_up + 30, 0.0)
+        tr["i"].hold(ready_up - 7).to(ready_up - 4.5, -before_peak).to(ready_up - 2, 0.0)
+        tr["i"].hold(ready_up + 2).to(ready_up + 4.5, -after_peak).to(ready_up + 7, 0.0)
         tr["i"].hold(ready_up + 600).to(ready_up + 605, -5e-3).to(ready_up + 610, 0.0)
     if dip[0] is not None:
         tr["vddp"].hold(dip[0]).to(dip[0] + 5, dip[1]).to(dip[0] + 10, vddp_high)
@@ -1062,7 +1064,7 @@ def macro_cases():
     good = files
     add("macro_post", "worst_first", f"READY {wake1:.1f} ns after PD in phase 1, {wake2:.1f} ns in "
         "phase 2; the first read 11 ns, the others 8 ns; wake currents 2 mA (phase 1) and 3 mA "
-        "(phase 2), 2.5 mA 20 ns after READY in phase 1; VDDP dips to 850 mV (phase 1) and "
+        "(phase 2), 2.5 mA 2 ns after READY in phase 1; VDDP dips to 850 mV (phase 1) and "
         "900 mV (phase 2); VDDP at the PD releases 12 mV (phase 1, inside 0 V to the 20 mV "
         "power-down level) and 20 mV (phase 2)", dict(files, **{"run.log": log}), 0, [
             ("vddp_pd_mv", 20.0, 0.006), ("vddp1_release_mv", 12.0, 0.006),
@@ -1079,12 +1081,24 @@ def macro_cases():
                         dict(after_peak=2.5e-3, dip=(first1 + 500, 0.90)),
                         dict(wake_peak=1.5e-3, dip=(ready2 + 400, 0.85)))
     add("macro_post", "worst_last", f"READY {wake1:.1f} ns after PD in phase 1, {wake2:.1f} ns in "
-        "phase 2; the last read 12.5 ns; wake currents 2 mA and 1.5 mA, 2.5 mA after READY in "
-        "phase 1; VDDP dips to 900 mV (phase 1) and 850 mV (phase 2)",
+        "phase 2; the last read 12.5 ns; wake currents 2 mA and 1.5 mA, 2.5 mA 2 ns after READY "
+        "in phase 1 (outside the wake); VDDP dips to 900 mV (phase 1) and 850 mV (phase 2)",
         dict(files, **{"run.log": log}), 0, [
             ("errors", 0, 0), ("wake_ns", wake2, 0.005), ("wake1_ns", wake1, 0.005),
-            ("wake2_ns", wake2, 0.005), ("access_ns", 12.5, 5e-4), ("inrush_ma", 2.5, 5e-4),
-            ("wake_peak_ua", 2000.0, 0.05), ("vddp_min_mv", 850.0, 0.05)])
+            ("wake2_ns", wake2, 0.005), ("access_ns", 12.5, 5e-4), ("inrush_ma", 2.0, 5e-4),
+            ("wake_peak_ua", 2000.0, 0.05), ("wake_pc", 10.0, 5e-4),
+            ("vddp_min_mv", 850.0, 0.05)])
+
+    # the wake window ends at READY: a spike 2 ns before it counts, one 2 ns after it does not
+    ready1, ready2 = ready_at(ms.PH1, 69.0), ready_at(ms.PH2, 50.0)
+    files = macro_files(ready1, ready2, lambda k: 8.0,
+                        dict(before_peak=2.5e-3, after_peak=5e-3),
+                        dict(before_peak=4e-3, after_peak=6e-3))
+    add("macro_post", "spike_at_ready", "wake currents 2 mA in both phases; 2.5 mA (phase 1) and "
+        "4 mA (phase 2) ending 2 ns before READY; 5 mA and 6 mA starting 2 ns after it",
+        dict(files, **{"run.log": log}), 0, [
+            ("inrush_ma", 4.0, 5e-4), ("wake_peak_ua", 2500.0, 0.05),
+            ("wake_pc", 16.25, 5e-4)])
 
     ready1, ready2 = ready_at(ms.PH1, 69.0), ready_at(ms.PH2, 50.0)
     access = lambda k: 8.0  # noqa: E731
