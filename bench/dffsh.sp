@@ -1,213 +1,361 @@
-ankerbit dffsh bench: setup and hold window of the input register at the macro's pins (DR-4)
-* One ankerbit_dff on the periphery supply VDDP = {vdd} - 50 mV (header drop, DR-11), clocked as
-* in the macro: the CLK pin through the sequencer's PCLK gate (kit and2_1 on VDD, EN = 1), which
-* also drives 21 more registers (as the macro's 22) and the control block's clock input.
-* CLK and D reach their pins through kit buffers (sg13g2_buf_2 on VDD) fed by 1 ns edges (R2).
-* Every time is taken at the pins: setup and hold are D pin to CLK pin, both through VDD/2.
-* Timeline: CLAMP resets every register (Q = 0) for 2 ns; CLK rises at 10 ns (loads the old
-* value), falls at 20 ns and rises at 30 ns (the edge under test); Q is judged at 39 ns.
-* Four bisections (ten runs each: the two bracket ends, then eight halvings, 31 ps
-* resolution over -3 to 5 ns):
-*   setup_rise_ns / setup_fall_ns: least D-before-CLK offset at which Q takes the new value
-*     (D rising 0 -> 1 / falling 1 -> 0) with CLK-to-Q no more than 10 % above its value at a
-*     10 ns setup;
-*   hold_rise_ns / hold_fall_ns: least CLK-to-D offset (D changing after the edge) at which Q
-*     keeps the old value and never crosses VDDP/2 before 39 ns.
-* The window a user must keep is setup = max of the two setups, hold = max of the two holds.
-* bench/dffsh_post.py checks that every figure was printed and adds cpu_s.
+ankerbit dffsh bench: setup and hold of the input registers at the macro's pins (DR-4)
+* Two registers under test on one PCLK, each loaded as in the macro: a data register
+* (ankerbit_dff at its default sizes) driving a write driver, and the A0 address register
+* (wck=0.90u wsn=1.20u, R11) driving the decoder, whose other three address inputs come from
+* address registers holding 0. PCLK also carries the clock pins of the seventeen other
+* default registers (CE, WE, D1..D15), so 22 registers in all, as in the macro.
+* Supplies: VDD = {vdd}, periphery VDDP = {vdd} - 50 mV (header drop, DR-11).
+* Pins (R2): CLK, the data pin and the address pin are driven by ankerbit_pin (bench/pins.sp)
+* on VPIN = {vdd} from 1 ns ramps. Setup and hold are taken from pin to pin through VDD/2.
+* Timeline: CLAMP resets every register (Q = 0) for 2 ns; CLK rises at 10 ns, falls at 20 ns
+* and rises at 30 ns (the edge under test); Q is judged at 39 ns.
+* Each register has its own bisection, and both advance in the same transient runs (ten a
+* bisection: the two bracket ends, then eight halvings, 31 ps over -3 to 5 ns):
+*   setup_rise_ns, setup_fall_ns: least D-before-CLK offset at which Q takes the new value with
+*     CLK-to-Q no more than 10 % above its value at a 10 ns setup;
+*   hold_rise_ns, hold_fall_ns: least CLK-to-D offset at which Q keeps the old value and never
+*     crosses VDDP/2 before 39 ns.
+* In the control section register 0 is the data register (D pin d0, Q q0) and register 1 the
+* address register (d1, q1). Every figure is printed with its register's prefix (data_, addr_),
+* and bench/dffsh_post.py gives each register's window and the pins' window, the worse of the two.
 .include $ROOT/spice/ankerbit_dff.spice
+.include $ROOT/spice/ankerbit_decoder.spice
+.include $ROOT/spice/ankerbit_wdrv.spice
+.include $ROOT/bench/pins.sp
+
+* CK pins of the seventeen other default registers, holding D = 0: the first local clock
+* inverter, the second one behind it, every clock device on ckb and ckd, and the slave's device
+* on CK. With D = 0 those clock devices' channels end on nodes at VDDP.
+.subckt dffsh_ckload CK VDDP VSS
+XCB1N ckb CK  VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u m=17
+XCB1P ckb CK  VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=17
+XCB2N ckd ckb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u m=17
+XCB2P ckd ckb VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u m=17
+XM2N  VDDP ckb VDDP VSS  sg13_lv_nmos w=0.30u l=0.13u m=17
+XMK2P VDDP ckb VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=17
+XS2P  VDDP ckb VDDP VDDP sg13_lv_pmos w=1.80u l=0.13u m=17
+XSK2N VDDP ckb VDDP VSS  sg13_lv_nmos w=0.15u l=0.13u m=17
+XM2P  VDDP ckd VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u m=17
+XMK2N VDDP ckd VDDP VSS  sg13_lv_nmos w=0.15u l=0.13u m=17
+XSK2P VDDP ckd VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=17
+XS2N  VDDP CK  VDDP VSS  sg13_lv_nmos w=0.60u l=0.13u m=17
+.ends dffsh_ckload
+
+* supplies
 VVDD  vdd  0 {vdd}
 VVDDP vddp 0 {vdd-0.05}
+VPIN  vpin 0 {vdd}
 VVSS  vss  0 0
 VCLAMP clamp 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
-VCLK clk_s 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
-XBCLK clk clk_s vdd vss sg13g2_buf_2
-* D: d0 until te, then its complement, 1 ns edge
-VD d_s 0 pwl(0 0 20n 0 21n 0)  $ set for each run by alter in the control section
-XBD d d_s vdd vss sg13g2_buf_2
+
+* pins: the control section moves the two D sources by alter
+VCLK clk_s 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
+VD0 d0_s 0 pwl(0 0 20n 0 21n 0)
+VD1 d1_s 0 pwl(0 0 20n 0 21n 0)
+XPCK clk_s clk vpin vss ankerbit_pin
+XPD0 d0_s d0 vpin vss ankerbit_pin
+XPD1 d1_s d1 vpin vss ankerbit_pin
+CWCLK clk vss 4f  $ ~20 um to the PCLK gate
+CWD0 d0  vss 2f  $ ~10 um
+CWD1 d1  vss 2f
+
+* periphery clock: the sequencer's PCLK gate (kit and2_1 on VDD), EN = 1
 XPCLK pclk clk vdd vdd vss sg13g2_and2_1
-XDUT d pclk q clamp vddp vss ankerbit_dff
-CQ q vss 5f  $ decoder or write-driver input and its wire
-* the other 21 registers on PCLK (their D held low) and the control block's clock input
-XL0 vss pclk ql0 clamp vddp vss ankerbit_dff
-XL1 vss pclk ql1 clamp vddp vss ankerbit_dff
-XL2 vss pclk ql2 clamp vddp vss ankerbit_dff
-XL3 vss pclk ql3 clamp vddp vss ankerbit_dff
-XL4 vss pclk ql4 clamp vddp vss ankerbit_dff
-XL5 vss pclk ql5 clamp vddp vss ankerbit_dff
-XL6 vss pclk ql6 clamp vddp vss ankerbit_dff
-XL7 vss pclk ql7 clamp vddp vss ankerbit_dff
-XL8 vss pclk ql8 clamp vddp vss ankerbit_dff
-XL9 vss pclk ql9 clamp vddp vss ankerbit_dff
-XL10 vss pclk ql10 clamp vddp vss ankerbit_dff
-XL11 vss pclk ql11 clamp vddp vss ankerbit_dff
-XL12 vss pclk ql12 clamp vddp vss ankerbit_dff
-XL13 vss pclk ql13 clamp vddp vss ankerbit_dff
-XL14 vss pclk ql14 clamp vddp vss ankerbit_dff
-XL15 vss pclk ql15 clamp vddp vss ankerbit_dff
-XL16 vss pclk ql16 clamp vddp vss ankerbit_dff
-XL17 vss pclk ql17 clamp vddp vss ankerbit_dff
-XL18 vss pclk ql18 clamp vddp vss ankerbit_dff
-XL19 vss pclk ql19 clamp vddp vss ankerbit_dff
-XL20 vss pclk ql20 clamp vddp vss ankerbit_dff
-CPCLK pclk vss 15f  $ control block's clock input (~5 fF) and ~60 um of PCLK wire (~10 fF)
-* KLU: 12 % less analysis time than Sparse 1.3 at typ, the same setup and hold
+CWPCLK pclk vss 27f  $ ~110 um of PCLK wire and the control block's clock input
+
+* registers under test and the other address registers
+XRD0 d0 pclk q0 clamp vddp vss ankerbit_dff
+XRA0 d1 pclk q1 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
+XRA1 vss pclk aq1 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
+XRA2 vss pclk aq2 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
+XRA3 vss pclk aq3 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
+XRDUM pclk vddp vss dffsh_ckload
+
+* data register's load: its write driver, idle (WREN = 0)
+XWD q0 vss wbl wblb vddp vss ankerbit_wdrv
+CWBL  wbl  vss 13f
+CWBLB wblb vss 13f
+
+* address registers' load: the decoder, ~20 um of wire each, and the sixteen SEL lines
+CWAQ0 q1 vss 4f
+CWAQ1 aq1 vss 4f
+CWAQ2 aq2 vss 4f
+CWAQ3 aq3 vss 4f
+XDEC aq3 aq2 aq1 q1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13
++ sel14 sel15 vddp vss ankerbit_decoder
+* each SEL: a wordline driver's two NAND2 inputs (2.4 um of gate) and ~10 um of wire
+CSL0 sel0 vss 4.5f
+CSL1 sel1 vss 4.5f
+CSL2 sel2 vss 4.5f
+CSL3 sel3 vss 4.5f
+CSL4 sel4 vss 4.5f
+CSL5 sel5 vss 4.5f
+CSL6 sel6 vss 4.5f
+CSL7 sel7 vss 4.5f
+CSL8 sel8 vss 4.5f
+CSL9 sel9 vss 4.5f
+CSL10 sel10 vss 4.5f
+CSL11 sel11 vss 4.5f
+CSL12 sel12 vss 4.5f
+CSL13 sel13 vss 4.5f
+CSL14 sel14 vss 4.5f
+CSL15 sel15 vss 4.5f
+
 .option method=gear cshunt=1e-16 klu
+.save v(vdd) v(vddp) v(clk) v(d0) v(d1) v(q0) v(q1)
+
 .control
-* State lives in control variables (set), which every plot sees; each run sets the D source by
-* alter (no reset, so the kit's models are read once). Largest step 0.05 ns: the figures are
-* offsets of tens of ps, so the step is bounded by the resolution wanted, not by convergence.
+* Control variables hold the state, since every plot sees them; each run sets the D sources by
+* alter, so the kit's models are read once. The largest step, 0.05 ns, is set by the tens of ps
+* that the figures resolve, not by convergence.
 op
-let vv = v(vdd)
-let vpp = v(vddp)
-set vdd = "$&vv"
-set vp = "$&vpp"
-let tmp = $vdd/2
+let tmp = v(vdd)
+set vdd = "$&tmp"
+let tmp = v(vdd)/2
 set vh = "$&tmp"
-let tmp = $vp/2
+let tmp = v(vddp)/2
 set vq = "$&tmp"
-* ---- reference CLK-to-Q at a 10 ns setup, D rising (dir 0) and falling (dir 1)
+
+* reference CLK-to-Q at a 10 ns setup, D rising (dir 0) and falling (dir 1)
 foreach dir 0 1
   if $dir = 0
-    alter @vd[pwl] = [ 0 0 20n 0 21n $vdd ]
+    alter @vd0[pwl] = [ 0 0 20n 0 21n $vdd ]
+    alter @vd1[pwl] = [ 0 0 20n 0 21n $vdd ]
   else
-    alter @vd[pwl] = [ 0 $vdd 20n $vdd 21n 0 ]
+    alter @vd0[pwl] = [ 0 $vdd 20n $vdd 21n 0 ]
+    alter @vd1[pwl] = [ 0 $vdd 20n $vdd 21n 0 ]
   end
   tran 0.01n 40n 0 0.05n
-  if $dir = 0
-    meas tran tcq trig v(clk) val=$vh rise=2 targ v(q) val=$vq rise=1
+  foreach r 0 1
+    if $dir = 0
+      meas tran tcq trig v(clk) val=$vh rise=2 targ v(q$r) val=$vq rise=1
+    else
+      meas tran tcq trig v(clk) val=$vh rise=2 targ v(q$r) val=$vq fall=1
+    end
     let tmp = tcq
-    set ref0 = "$&tmp"
-  else
-    meas tran tcq trig v(clk) val=$vh rise=2 targ v(q) val=$vq fall=1
-    let tmp = tcq
-    set ref1 = "$&tmp"
+    if $r = 0
+      set pre = data
+      if $dir = 0
+        set ref_00 = "$&tmp"
+      else
+        set ref_01 = "$&tmp"
+      end
+    else
+      set pre = addr
+      if $dir = 0
+        set ref_10 = "$&tmp"
+      else
+        set ref_11 = "$&tmp"
+      end
+    end
+    let tmp = tcq*1e9
+    echo -n "$pre"
+    if $dir = 0
+      echo "_tcq_rise_ns = $&tmp"
+    else
+      echo "_tcq_fall_ns = $&tmp"
+    end
   end
 end
-let tmp = $ref0*1e9
-echo "tcq_rise_ns = $&tmp"
-let tmp = $ref1*1e9
-echo "tcq_fall_ns = $&tmp"
-* ---- bisections: kind 0 = setup (D changes x before the edge at 30 ns, Q must take the new value
-* with CLK-to-Q within 10 % of the reference) and kind 1 = hold (D changes x after it, Q must keep the
-* old value and never cross VDDP/2); x in [-3 ns, 5 ns]: hi must pass, lo must fail
+
+* bisections: kind 0 is setup (D changes x before the edge at 30 ns, Q must take the new value
+* within 10 % of the reference CLK-to-Q), kind 1 is hold (D changes x after it, Q must keep the
+* old value); x runs over -3 to 5 ns, where hi must pass and lo must fail
 foreach kind 0 1
   foreach dir 0 1
-    set lo = -3e-9
-    set hi = 5e-9
-    set bad = 0
+    set lo_0 = -3e-9
+    set hi_0 = 5e-9
+    set bad_0 = 0
+    set lo_1 = -3e-9
+    set hi_1 = 5e-9
+    set bad_1 = 0
     foreach k 0 1 2 3 4 5 6 7 8 9
-      if $k = 0
-        set x = $hi
-      else
-        if $k = 1
-          set x = $lo
+
+      * set both D sources
+      foreach r 0 1
+        if $r = 0
+          set lo = $lo_0
+          set hi = $hi_0
         else
-          let tmp = ($lo + $hi)/2
-          set x = "$&tmp"
+          set lo = $lo_1
+          set hi = $hi_1
+        end
+        if $k = 0
+          set x = $hi
+        else
+          if $k = 1
+            set x = $lo
+          else
+            let tmp = ($lo + $hi)/2
+            set x = "$&tmp"
+          end
+        end
+        if $kind = 0
+          let te = 30e-9 - $x
+        else
+          let te = 30e-9 + $x
+        end
+        let te1 = te + 1e-9
+        set te = "$&te"
+        set te1 = "$&te1"
+        if $r = 0
+          set x_0 = $x
+          if $dir = 0
+            alter @vd0[pwl] = [ 0 0 $te 0 $te1 $vdd ]
+          else
+            alter @vd0[pwl] = [ 0 $vdd $te $vdd $te1 0 ]
+          end
+        else
+          set x_1 = $x
+          if $dir = 0
+            alter @vd1[pwl] = [ 0 0 $te 0 $te1 $vdd ]
+          else
+            alter @vd1[pwl] = [ 0 $vdd $te $vdd $te1 0 ]
+          end
         end
       end
-      if $kind = 0
-        let te = 30e-9 - $x
+      tran 0.01n 40n 0 0.05n
+
+      * judge each register and move its bracket
+      foreach r 0 1
+        if $r = 0
+          set lo = $lo_0
+          set hi = $hi_0
+          set bad = $bad_0
+          set x = $x_0
+          set ref0 = $ref_00
+          set ref1 = $ref_01
+        else
+          set lo = $lo_1
+          set hi = $hi_1
+          set bad = $bad_1
+          set x = $x_1
+          set ref0 = $ref_10
+          set ref1 = $ref_11
+        end
+        set ok = 0
+        if $kind = 0
+          meas tran qv find v(q$r) at=39n
+          if $dir = 0
+            if qv > $vq
+              meas tran tcq trig v(clk) val=$vh rise=2 targ v(q$r) val=$vq rise=1
+              if tcq <= 1.1*$ref0
+                set ok = 1
+              end
+            end
+          else
+            if qv < $vq
+              meas tran tcq trig v(clk) val=$vh rise=2 targ v(q$r) val=$vq fall=1
+              if tcq <= 1.1*$ref1
+                set ok = 1
+              end
+            end
+          end
+        else
+          meas tran qmax max v(q$r) from=30n to=39n
+          meas tran qmin min v(q$r) from=30n to=39n
+          if $dir = 0
+            if qmax < $vq
+              set ok = 1
+            end
+          else
+            if qmin > $vq
+              set ok = 1
+            end
+          end
+        end
+        if $k = 0
+          if $ok = 0
+            set bad = 1
+          end
+        else
+          if $k = 1
+            if $ok = 1
+              set bad = 1
+            end
+          else
+            if $ok = 1
+              set hi = $x
+            else
+              set lo = $x
+            end
+          end
+        end
+        if $r = 0
+          set lo_0 = $lo
+          set hi_0 = $hi
+          set bad_0 = $bad
+        else
+          set lo_1 = $lo
+          set hi_1 = $hi
+          set bad_1 = $bad
+        end
+      end
+    end
+
+    * rerun both last passing points and take the offsets seen at the pins
+    foreach r 0 1
+      if $r = 0
+        set hi = $hi_0
       else
-        let te = 30e-9 + $x
+        set hi = $hi_1
+      end
+      if $kind = 0
+        let te = 30e-9 - $hi
+      else
+        let te = 30e-9 + $hi
       end
       let te1 = te + 1e-9
       set te = "$&te"
       set te1 = "$&te1"
-      if $dir = 0
-        alter @vd[pwl] = [ 0 0 $te 0 $te1 $vdd ]
-      else
-        alter @vd[pwl] = [ 0 $vdd $te $vdd $te1 0 ]
-      end
-      tran 0.01n 40n 0 0.05n
-      set ok = 0
-      if $kind = 0
-        meas tran qv find v(q) at=39n
+      if $r = 0
         if $dir = 0
-          if qv > $vq
-            meas tran tcq trig v(clk) val=$vh rise=2 targ v(q) val=$vq rise=1
-            if tcq <= 1.1*$ref0
-              set ok = 1
-            end
-          end
+          alter @vd0[pwl] = [ 0 0 $te 0 $te1 $vdd ]
         else
-          if qv < $vq
-            meas tran tcq trig v(clk) val=$vh rise=2 targ v(q) val=$vq fall=1
-            if tcq <= 1.1*$ref1
-              set ok = 1
-            end
-          end
+          alter @vd0[pwl] = [ 0 $vdd $te $vdd $te1 0 ]
         end
       else
-        meas tran qmax max v(q) from=30n to=39n
-        meas tran qmin min v(q) from=30n to=39n
         if $dir = 0
-          if qmax < $vq
-            set ok = 1
-          end
+          alter @vd1[pwl] = [ 0 0 $te 0 $te1 $vdd ]
         else
-          if qmin > $vq
-            set ok = 1
-          end
+          alter @vd1[pwl] = [ 0 $vdd $te $vdd $te1 0 ]
         end
       end
-      if $k = 0
-        if $ok = 0
-          set bad = 1
-        end
-      else
-        if $k = 1
-          if $ok = 1
-            set bad = 1
-          end
-        else
-          if $ok = 1
-            set hi = $x
-          else
-            set lo = $x
-          end
-        end
-      end
-    end
-    * rerun the last passing point and take the offset actually seen at the pins
-    if $kind = 0
-      let te = 30e-9 - $hi
-    else
-      let te = 30e-9 + $hi
-    end
-    let te1 = te + 1e-9
-    set te = "$&te"
-    set te1 = "$&te1"
-    if $dir = 0
-      alter @vd[pwl] = [ 0 0 $te 0 $te1 $vdd ]
-    else
-      alter @vd[pwl] = [ 0 $vdd $te $vdd $te1 0 ]
     end
     tran 0.01n 40n 0 0.05n
-    meas tran tdp when v(d)=$vh cross=1
     meas tran tcp when v(clk)=$vh rise=2
-    if $kind = 0
-      let off = (tcp - tdp)*1e9
-    else
-      let off = (tdp - tcp)*1e9
-    end
-    if $bad = 0
+    foreach r 0 1
+      if $r = 0
+        set pre = data
+        set bad = $bad_0
+      else
+        set pre = addr
+        set bad = $bad_1
+      end
+      meas tran tdp when v(d$r)=$vh cross=1
       if $kind = 0
-        if $dir = 0
-          echo "setup_rise_ns = $&off"
+        let off = (tcp - tdp)*1e9
+      else
+        let off = (tdp - tcp)*1e9
+      end
+      if $bad = 0
+        echo -n "$pre"
+        if $kind = 0
+          if $dir = 0
+            echo "_setup_rise_ns = $&off"
+          else
+            echo "_setup_fall_ns = $&off"
+          end
         else
-          echo "setup_fall_ns = $&off"
+          if $dir = 0
+            echo "_hold_rise_ns = $&off"
+          else
+            echo "_hold_fall_ns = $&off"
+          end
         end
       else
-        if $dir = 0
-          echo "hold_rise_ns = $&off"
-        else
-          echo "hold_fall_ns = $&off"
-        end
+        echo "dffsh: $pre register, kind $kind: bracket not found for direction $dir"
       end
-    else
-      echo "dffsh: $kind bracket not found for direction $dir"
     end
   end
 end

@@ -1,8 +1,18 @@
 #!/usr/bin/env python3
-"""Checks the dffsh bench (bench/dffsh.sp): every figure that its four bisections and its
-reference run print must be in run.log once, as a number; then adds cpu_s and the window
-(setup_ns, hold_ns: the larger of the two data directions). Exits non-zero when a figure is
-missing, repeated or unparsed, or when the deck reports a bracket that was not found."""
+"""Checks the dffsh bench (bench/dffsh.sp) and gives the input windows.
+
+Every figure that the deck's reference runs and bisections print, for the data register (data_)
+and the address register (addr_), must be in run.log once, as a finite number. Prints, as
+'name = number':
+  data_setup_ns, data_hold_ns   the data register's window: the larger of its two data
+                                directions, for setup and for hold
+  addr_setup_ns, addr_hold_ns   the same for the address register
+  setup_ns, hold_ns             the pins' window: the larger of the two registers' figures
+  setup_addr, hold_addr         1 where the address register sets that figure, else 0
+  cpu_s                         ngspice analysis time of the run
+Exits non-zero when a figure is missing, repeated or unparsed, or when the deck reports a
+bisection that did not bracket its boundary.
+"""
 import math
 import os
 import re
@@ -13,7 +23,10 @@ import benchwave as bw  # noqa: E402
 
 WHO = "dffsh_post"
 RUN = os.environ.get("SIGNOFF_DIR", ".")
-NAMES = ("tcq_rise_ns", "tcq_fall_ns", "setup_rise_ns", "setup_fall_ns", "hold_rise_ns", "hold_fall_ns")
+REGISTERS = ("data", "addr")
+FIGURES = ("tcq_rise_ns", "tcq_fall_ns", "setup_rise_ns", "setup_fall_ns", "hold_rise_ns",
+           "hold_fall_ns")
+NAMES = tuple(f"{reg}_{fig}" for reg in REGISTERS for fig in FIGURES)
 
 
 def main():
@@ -23,20 +36,32 @@ def main():
     text = open(log, errors="replace").read()
     if "bracket not found" in text:
         bw.fail(WHO, "a bisection did not bracket its boundary (see run.log)")
+
+    # read every figure once
     got = {}
-    for n in NAMES:
-        hits = re.findall(rf"^{n} = (\S+)\s*$", text, re.M)
+    for name in NAMES:
+        hits = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
         if len(hits) != 1:
-            bw.fail(WHO, f"{n}: {len(hits)} lines in run.log, expected 1")
+            bw.fail(WHO, f"{name}: {len(hits)} lines in run.log, expected 1")
         try:
-            got[n] = float(hits[0])
+            got[name] = float(hits[0])
         except ValueError:
-            bw.fail(WHO, f"{n}: unparsed value {hits[0]!r}")
+            bw.fail(WHO, f"{name}: unparsed value {hits[0]!r}")
         # max() below would pass over a nan silently
-        if not math.isfinite(got[n]):
-            bw.fail(WHO, f"{n}: value {hits[0]!r} is not finite")
-    print(f"setup_ns = {max(got['setup_rise_ns'], got['setup_fall_ns']):.3f}")
-    print(f"hold_ns = {max(got['hold_rise_ns'], got['hold_fall_ns']):.3f}")
+        if not math.isfinite(got[name]):
+            bw.fail(WHO, f"{name}: value {hits[0]!r} is not finite")
+
+    # each register's window, then the pins' window from the worse register
+    window = {}
+    for reg in REGISTERS:
+        for side in ("setup", "hold"):
+            window[reg, side] = max(got[f"{reg}_{side}_rise_ns"], got[f"{reg}_{side}_fall_ns"])
+            print(f"{reg}_{side}_ns = {window[reg, side]:.3f}")
+    for side in ("setup", "hold"):
+        worse = max(REGISTERS, key=lambda reg: window[reg, side])
+        print(f"{side}_ns = {window[worse, side]:.3f}")
+        print(f"{side}_addr = {int(worse == 'addr')}")
+
     cpu = bw.cpu_seconds(RUN, WHO)
     if cpu is None:
         bw.fail(WHO, "no analysis time in run.log")

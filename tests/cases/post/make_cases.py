@@ -512,34 +512,51 @@ def seqpd_cases():
 # bench/dffsh_post.py: run.log alone
 
 def dffsh_log(values, seconds=(3.5, 40.25), extra=""):
-    """run.log with the figures in dffsh_post.NAMES order: tcq rise and fall, setup rise and
-    fall, hold rise and fall."""
-    lines = [f"{name} = {value}" for name, value in zip(dffsh_post.NAMES, values)]
+    """run.log with the figures in dffsh_post.NAMES order: for the data register, then the
+    address register, tcq rise and fall, setup rise and fall, hold rise and fall. A value of
+    None leaves its line out."""
+    lines = [f"{name} = {value}" for name, value in zip(dffsh_post.NAMES, values)
+             if value is not None]
     return run_log(*seconds, extra="\n".join(lines) + "\n" + extra)
 
 
 def dffsh_cases():
-    add("dffsh_post", "rise_worst", "setup 1.25 (rise) and 0.75 ns, hold -0.3 (rise) and -0.1 ns",
-        {"run.log": dffsh_log([4.65, 4.88, 1.25, 0.75, -0.3, -0.1])}, 0, [
-            ("setup_ns", 1.25, 5e-4), ("hold_ns", -0.1, 5e-4), ("cpu_s", 43.75, 0.05)])
-    add("dffsh_post", "fall_worst", "setup 0.75 (rise) and 1.25 ns, hold 0.4 (rise) and 0.2 ns",
-        {"run.log": dffsh_log([4.65, 4.88, 0.75, 1.25, 0.4, 0.2])}, 0, [
-            ("setup_ns", 1.25, 5e-4), ("hold_ns", 0.4, 5e-4)])
-    base = [4.65, 4.88, 1.25, 0.75, -0.3, -0.1]
+    # the address register's setup and the data register's hold are the worse
+    base = [4.65, 4.88, 1.25, 0.75, -0.3, -0.1,
+            5.05, 5.37, 1.40, 1.60, -0.5, -0.2]
+    add("dffsh_post", "addr_setup_data_hold", "data register: setup 1.25 (rise) and 0.75 ns, hold "
+        "-0.3 (rise) and -0.1 ns; address register: setup 1.4 and 1.6 (fall) ns, hold -0.5 and "
+        "-0.2 ns", {"run.log": dffsh_log(base)}, 0, [
+            ("data_setup_ns", 1.25, 5e-4), ("data_hold_ns", -0.1, 5e-4),
+            ("addr_setup_ns", 1.6, 5e-4), ("addr_hold_ns", -0.2, 5e-4),
+            ("setup_ns", 1.6, 5e-4), ("setup_addr", 1, 0),
+            ("hold_ns", -0.1, 5e-4), ("hold_addr", 0, 0), ("cpu_s", 43.75, 0.05)])
+    add("dffsh_post", "data_setup_addr_hold", "data register: setup 0.75 and 1.25 (fall) ns, hold "
+        "0.4 (rise) and 0.2 ns; address register: setup 1.1 (rise) and 0.9 ns, hold 0.3 and 0.6 "
+        "(fall) ns", {"run.log": dffsh_log([4.65, 4.88, 0.75, 1.25, 0.4, 0.2,
+                                             5.05, 5.37, 1.1, 0.9, 0.3, 0.6])}, 0, [
+            ("data_setup_ns", 1.25, 5e-4), ("data_hold_ns", 0.4, 5e-4),
+            ("addr_setup_ns", 1.1, 5e-4), ("addr_hold_ns", 0.6, 5e-4),
+            ("setup_ns", 1.25, 5e-4), ("setup_addr", 0, 0),
+            ("hold_ns", 0.6, 5e-4), ("hold_addr", 1, 0)])
     add("dffsh_post", "missing_file", "no run.log", {}, "fail")
     add("dffsh_post", "short_file", "run.log holds one figure line",
-        {"run.log": "tcq_rise_ns = 4.65\nTotal analysis time (seconds) = 1.0\n"}, "fail")
-    add("dffsh_post", "garbled_number", "hold_fall_ns is no number",
-        {"run.log": dffsh_log(base[:5] + ["-0.1x"])}, "fail")
-    add("dffsh_post", "garbled_nan", "hold_fall_ns is nan",
-        {"run.log": dffsh_log(base[:5] + ["nan"])}, "fail")
-    add("dffsh_post", "garbled_fields", "setup_fall_ns has no value",
-        {"run.log": dffsh_log(base[:3] + [""] + base[4:])}, "fail")
-    add("dffsh_post", "repeated", "setup_rise_ns printed twice",
-        {"run.log": dffsh_log(base, extra="setup_rise_ns = 0.5\n")}, "fail")
+        {"run.log": "data_tcq_rise_ns = 4.65\nTotal analysis time (seconds) = 1.0\n"}, "fail")
+    add("dffsh_post", "missing_addr_figure", "addr_hold_fall_ns is not printed",
+        {"run.log": dffsh_log(base[:11] + [None])}, "fail")
+    add("dffsh_post", "missing_data_figure", "data_setup_rise_ns is not printed",
+        {"run.log": dffsh_log(base[:2] + [None] + base[3:])}, "fail")
+    add("dffsh_post", "garbled_number", "addr_hold_fall_ns is no number",
+        {"run.log": dffsh_log(base[:11] + ["-0.2x"])}, "fail")
+    add("dffsh_post", "garbled_nan", "data_hold_fall_ns is nan",
+        {"run.log": dffsh_log(base[:5] + ["nan"] + base[6:])}, "fail")
+    add("dffsh_post", "garbled_fields", "addr_setup_fall_ns has no value",
+        {"run.log": dffsh_log(base[:9] + [""] + base[10:])}, "fail")
+    add("dffsh_post", "repeated", "addr_setup_rise_ns printed twice",
+        {"run.log": dffsh_log(base, extra="addr_setup_rise_ns = 0.5\n")}, "fail")
     add("dffsh_post", "bracket_not_found", "the deck reports a bisection without a bracket",
-        {"run.log": dffsh_log(base, extra="dffsh: hold bracket not found for direction 1\n")},
-        "fail")
+        {"run.log": dffsh_log(base, extra="dffsh: addr register, kind 1: bracket not found for "
+                                           "direction 1\n")}, "fail")
     add("dffsh_post", "no_analysis_time", "run.log holds no analysis time",
         {"run.log": dffsh_log(base, seconds=())}, "fail")
     add("dffsh_post", "garbled_log", "the analysis time is no number",
