@@ -1558,3 +1558,45 @@ against 20 mV. The peak does not bind a row: every read and write of the macro b
 at every corner. It is not mended yet. A decoupling capacitor on VDDP or wider main fingers
 would cut it, and each must be weighed against the wake's inrush, 1.77 mA at fast_hot against
 2 mA (signoff/pending, header-drop).
+
+## Input window of the address registers (DR-4)
+
+The dffsh bench measured the data register alone, at its default sizes, with a 5 fF load, 21
+more default registers on PCLK and kit buf_2 pin drivers. The four address registers have used
+wck=0.90u and wsn=1.20u since the select path's repair (R11), and they drive the decoder, so
+their window was not known. The bench now holds a data register that drives its write driver
+and the A0 address register that drives the decoder, whose other inputs come from three more
+address registers. PCLK carries 22 registers in all, the four address registers with their
+wider clock inputs, and 27 fF of wire and control input, as in the column bench. Every pin is
+driven by ankerbit_pin, as in the other benches. Each register has its own bisection, and the
+two advance in the same transient runs, so the bench costs no more runs than before.
+
+Run with `signoff sim signoff/ankerbit.toml dffsh --corner slow_cold` and `--corner fast_hot`
+(-j 1, one beside a macro run) on commit eae6e52:
+
+| corner | register | setup rise / fall (ns) | hold rise / fall (ns) | setup_ns | hold_ns | cpu_s |
+|---|---|---|---|---|---|---|
+| slow_cold | data | -1.556 / -2.093 | 1.808 / 2.656 | -1.556 | 2.656 | 126.8 |
+| slow_cold | address | -1.400 / -1.311 | 1.777 / 2.156 | -1.311 | 2.156 | |
+| fast_hot | data | -0.232 / -0.328 | 0.326 / 0.422 | -0.232 | 0.422 | 116.5 |
+| fast_hot | address | -0.202 / -0.265 | 0.265 / 0.327 | -0.202 | 0.327 | |
+
+The address register sets the pins' setup at both corners, because its wider first clock
+inverter closes the master sooner. The data register sets the hold. The pins' window is
+therefore a setup of -0.20 ns (fast_hot) and a hold of 2.66 ns (slow_cold). The data register's
+own hold at slow_cold rose from 1.77 ns to 2.66 ns against the old bench, since PCLK now
+carries the address registers' clock inputs and its full wire, and the CLK pin is driven by a
+kit buf_1: PCLK rises later after the CLK pin, and every offset moves later with it. The
+window stays far inside the 50 ns from the CLK fall, where the inputs change (DR-4).
+
+## Wake inrush window
+
+The macro bench's inrush_ma took the peak VDD current from PD falling to READY + 50 ns, so it
+also took the first access's edges. In phase 1 at fast_hot that window's peak was 0.550 mA at
+451.18 ns, the CLK rise of the first access after READY (401.19 ns), while the wake's own peak
+was 0.334 mA. inrush_ma now ends at READY, as wake_peak_ua and wake_pc already did, so each
+figure covers the wake alone. Run with `signoff sim signoff/ankerbit.toml macro --corner
+fast_hot` on commit 49e4199 (cpu_s 2,029.7): every row was met, and inrush_ma is 1.775 mA under
+both windows. It comes from phase 2 at 151.39 ns, where PD fell inside the synchroniser's window
+and SLEEP_M falls on the early edge. Phase 1's peak fell from 0.550 to 0.334 mA (wake_peak_ua
+334, wake_pc 2.026).
