@@ -1596,7 +1596,7 @@ also took the first access's edges. In phase 1 at fast_hot that window's peak wa
 451.18 ns, the CLK rise of the first access after READY (401.19 ns), while the wake's own peak
 was 0.334 mA. inrush_ma now ends at READY, as wake_peak_ua and wake_pc already did, so each
 figure covers the wake alone. Run with `signoff sim signoff/ankerbit.toml macro --corner
-fast_hot` on commit 49e4199 (cpu_s 2,029.7): every row was met, and inrush_ma is 1.775 mA under
+fast_hot` on commit ba9d99d (cpu_s 2,029.7): every row was met, and inrush_ma is 1.775 mA under
 both windows. It comes from phase 2 at 151.39 ns, where PD fell inside the synchroniser's window
 and SLEEP_M falls on the early edge. Phase 1's peak fell from 0.550 to 0.334 mA (wake_peak_ua
 334, wake_pc 2.026).
