@@ -119,31 +119,37 @@ XLL11 vss le1 lqc11 clamp vddp vss ankerbit_latch
 XLL12 vss le1 lqc12 clamp vddp vss ankerbit_latch
 XLL13 vss le1 lqc13 clamp vddp vss ankerbit_latch
 XLL14 vss le1 lqc14 clamp vddp vss ankerbit_latch
-XLL15 vss le1 lqc15 clamp vddp vss ankerbit_latch
+* Latch 15 is the read-1 edge: LE opens onto SO = 0, held by a sense inverter whose RBL sits at
+* VDDP, from the QC = 0 that CLAMP left. It carries the read-0 latch's load and isolation AND.
+XSNR1 vddp sor1 vddp vss ankerbit_sense
+XLL15 sor1 le1 qcr1 clamp vddp vss ankerbit_latch
+CWQCR1 qcr1 vss 10f
+XISOR1 qr1 qcr1 vdd vdd vss sg13g2_and2_1
+CQR1 qr1 vss 5f
 
 * ---- wordline driver: RDEN from the control's own RDEN driver, row 15 selected ----
 XPRD edgeb_s rdenb4 vpinp vss ankerbit_pin
 XDRV4 rden4 rdenb4 vddp vss ankerbit_ctrl_drvwl
 CWRDEN4 rden4 vss 9f
-XWL0 vss rden4 vss clamp rwl0 wwl0 vddp vss ankerbit_wldrv
-XWL1 vss rden4 vss clamp rwl1 wwl1 vddp vss ankerbit_wldrv
-XWL2 vss rden4 vss clamp rwl2 wwl2 vddp vss ankerbit_wldrv
-XWL3 vss rden4 vss clamp rwl3 wwl3 vddp vss ankerbit_wldrv
-XWL4 vss rden4 vss clamp rwl4 wwl4 vddp vss ankerbit_wldrv
-XWL5 vss rden4 vss clamp rwl5 wwl5 vddp vss ankerbit_wldrv
-XWL6 vss rden4 vss clamp rwl6 wwl6 vddp vss ankerbit_wldrv
-XWL7 vss rden4 vss clamp rwl7 wwl7 vddp vss ankerbit_wldrv
-XWL8 vss rden4 vss clamp rwl8 wwl8 vddp vss ankerbit_wldrv
-XWL9 vss rden4 vss clamp rwl9 wwl9 vddp vss ankerbit_wldrv
-XWL10 vss rden4 vss clamp rwl10 wwl10 vddp vss ankerbit_wldrv
-XWL11 vss rden4 vss clamp rwl11 wwl11 vddp vss ankerbit_wldrv
-XWL12 vss rden4 vss clamp rwl12 wwl12 vddp vss ankerbit_wldrv
-XWL13 vss rden4 vss clamp rwl13 wwl13 vddp vss ankerbit_wldrv
-XWL14 vss rden4 vss clamp rwl14 wwl14 vddp vss ankerbit_wldrv
-XWL15 vddp rden4 vss clamp rwl15 wwl15 vddp vss ankerbit_wldrv
+XWL0 vss rden4 wren4 clamp rwl0 wwl0 vddp vss ankerbit_wldrv
+XWL1 vss rden4 wren4 clamp rwl1 wwl1 vddp vss ankerbit_wldrv
+XWL2 vss rden4 wren4 clamp rwl2 wwl2 vddp vss ankerbit_wldrv
+XWL3 vss rden4 wren4 clamp rwl3 wwl3 vddp vss ankerbit_wldrv
+XWL4 vss rden4 wren4 clamp rwl4 wwl4 vddp vss ankerbit_wldrv
+XWL5 vss rden4 wren4 clamp rwl5 wwl5 vddp vss ankerbit_wldrv
+XWL6 vss rden4 wren4 clamp rwl6 wwl6 vddp vss ankerbit_wldrv
+XWL7 vss rden4 wren4 clamp rwl7 wwl7 vddp vss ankerbit_wldrv
+XWL8 vss rden4 wren4 clamp rwl8 wwl8 vddp vss ankerbit_wldrv
+XWL9 vss rden4 wren4 clamp rwl9 wwl9 vddp vss ankerbit_wldrv
+XWL10 vss rden4 wren4 clamp rwl10 wwl10 vddp vss ankerbit_wldrv
+XWL11 vss rden4 wren4 clamp rwl11 wwl11 vddp vss ankerbit_wldrv
+XWL12 vss rden4 wren4 clamp rwl12 wwl12 vddp vss ankerbit_wldrv
+XWL13 vss rden4 wren4 clamp rwl13 wwl13 vddp vss ankerbit_wldrv
+XWL14 vss rden4 wren4 clamp rwl14 wwl14 vddp vss ankerbit_wldrv
+XWL15 vddp rden4 wren4 clamp rwl15 wwl15 vddp vss ankerbit_wldrv
 XCOL4 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vddp vddp rbl4 vss so4 vdd vddp vss ankerbit_column
++ wbl4 wblb4 rbl4 vss so4 vdd vddp vss ankerbit_column
 XLA4 so4 vss qc4 clamp vddp vss ankerbit_latch
 XLD0 wwl0 rwl0 vdd vddp vss model_rowload
 CWRWL0 rwl0 vss 1f
@@ -194,6 +200,31 @@ XLD15 wwl15 rwl15 vdd vddp vss model_rowload
 CWRWL15 rwl15 vss 1f
 CWWWL15 wwl15 vss 1f
 
+* ---- write: WREN from the control's own WREN driver at 30 ns, row 15 of column 4 ----
+* Row 15 holds 0 and is written to 1 by the column's write driver, while RWL15 is still high
+* from the read above (the read port does not load the cell's nodes). Fifteen more write
+* drivers load WREN as in the macro.
+VEDGEW edgew_s 0 pwl(0 {vdd} 29.5n {vdd} 30.5n 0)
+XPWR edgew_s wrenb4 vpinp vss ankerbit_pin
+XDRVW wren4 wrenb4 vddp vss ankerbit_ctrl_drv
+CWWREN4 wren4 vss 9f
+XWD4 vddp wren4 wbl4 wblb4 vddp vss ankerbit_wdrv
+XWDL0 vss wren4 wbld0 wblbd0 vddp vss ankerbit_wdrv
+XWDL1 vss wren4 wbld1 wblbd1 vddp vss ankerbit_wdrv
+XWDL2 vss wren4 wbld2 wblbd2 vddp vss ankerbit_wdrv
+XWDL3 vss wren4 wbld3 wblbd3 vddp vss ankerbit_wdrv
+XWDL4 vss wren4 wbld4 wblbd4 vddp vss ankerbit_wdrv
+XWDL5 vss wren4 wbld5 wblbd5 vddp vss ankerbit_wdrv
+XWDL6 vss wren4 wbld6 wblbd6 vddp vss ankerbit_wdrv
+XWDL7 vss wren4 wbld7 wblbd7 vddp vss ankerbit_wdrv
+XWDL8 vss wren4 wbld8 wblbd8 vddp vss ankerbit_wdrv
+XWDL9 vss wren4 wbld9 wblbd9 vddp vss ankerbit_wdrv
+XWDL10 vss wren4 wbld10 wblbd10 vddp vss ankerbit_wdrv
+XWDL11 vss wren4 wbld11 wblbd11 vddp vss ankerbit_wdrv
+XWDL12 vss wren4 wbld12 wblbd12 vddp vss ankerbit_wdrv
+XWDL13 vss wren4 wbld13 wblbd13 vddp vss ankerbit_wdrv
+XWDL14 vss wren4 wbld14 wblbd14 vddp vss ankerbit_wdrv
+
 * ---- RBL capacitance, sense, latch, isolation ----
 * Precharge off, every wordline low; the test current (the read stack's at the trip) pulls RBL
 * down from VDDP from 10 ns, so the sense sees the real slope at its trip. The latch is open and
@@ -238,10 +269,6 @@ VCKL ckl_s 0 pwl(0 0 4.5n 0 5.5n {vdd} 14.5n {vdd} 15.5n 0)
 XPCKL ckl_s ckl vpin vss ankerbit_pin
 XSEQL ckl vdds vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss lpclk lst lsm lclamp lready lq0 lq1 lq2 lq3 lq4 lq5 lq6 lq7 lq8 lq9 lq10 lq11 lq12 lq13 lq14 lq15 vdds vss ankerbit_seq
 
-* ---- header trickle finger: VDDP held at half the supply ----
-VVDDT vddt 0 {vdd}
-VVPT vpt 0 {vdd/2}
-XHDRT vss vddt vpt vddt ankerbit_header
 
 * cells: rows 0..7 hold 0, rows 8..15 hold 1 (array leakage); every cell of the other columns
 * holds 1, and row 15 of the wordline driver's column holds 0 (QB = 1 under the selected RA)

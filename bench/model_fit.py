@@ -4,11 +4,14 @@ transistor read path it is compared with, all at the corner that signoff runs it
 
 Decks (ngspice, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR):
   bench/model_stack.sp   read stack current against RBL, sense trip, unselected-row leakage (.dc)
-  bench/model_blocks.sp  clock gate, registers, decoder, control, wordline driver, RBL
-                         capacitance, sense, latch, isolation, EN flop, leakages (.tran)
-  bench/model_ref.sp     the transistor read: a column slice, two cycles
-Prints access_err_pct, access_ns, ref_access_ns, wake_ns, ipd_na, the fitted parameters
-and cpu_s. Exits non-zero when a simulation or a measurement fails.
+  bench/model_blocks.sp  clock gate, registers, decoder, control, wordline driver, write, RBL
+                         capacitance, sense, latch on both data edges, isolation, EN flop,
+                         leakages (.tran)
+  bench/model_vddp.sp    periphery capacitance on VDDP, trickle current, power-down level (.tran)
+  bench/model_ref.sp     the transistor read: a column slice, a read of 1 and a read of 0
+Prints the access and its error on each data edge, the worse as access_err_pct, wake_ns,
+ipd_na, the fitted parameters and cpu_s. Exits non-zero when a simulation or a measurement
+fails.
 """
 import os
 import re
@@ -19,13 +22,14 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import benchwave as bw  # noqa: E402
+import model_measure as mm  # noqa: E402
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK, "ihp-sg13g2")
 CELL_VERILOG = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "verilog")
 PERIPHERY = ["ankerbit_dff", "ankerbit_decoder", "ankerbit_wldrv", "ankerbit_ctrl",
-             "ankerbit_wdrv", "ankerbit_latch", "ankerbit_header"]
-DROP = 0.05                    # VDDP below VDD in every deck, the header's drop
+             "ankerbit_wdrv", "ankerbit_latch", "ankerbit_header", "ankerbit_sense"]
+DROP = mm.DROP
 
 
 def fail(msg):
@@ -87,11 +91,7 @@ def ngspice(run, name, body, analysis, saves, params):
     return bw.load("model_fit", os.path.join(run, data))
 
 
-def cross(t, y, level, t0, t1, edge, what):
-    c = bw.crossings(t, y, level, t0, t1, edge)
-    if not c:
-        fail(f"{what}: no {edge} crossing of {level:.3f} V between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
-    return c[0]
+cross = mm.cross
 
 
 def mean(t, y, t0, t1):
@@ -133,9 +133,10 @@ def stack(run, vdd):
 
 def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
     vddp = vdd - DROP
-    saves = ["v(clk1)", "v(pclk1)", "v(aq0)", "v(aq1)", "v(aq2)", "v(aq3)", "v(sel15)",
+    saves = ["v(vdd)", "v(clk1)", "v(pclk1)", "v(aq0)", "v(aq1)", "v(aq2)", "v(aq3)", "v(sel15)",
              "v(rden1)", "v(le1)", "v(rden4)", "v(rwl15)", "v(rbl6)", "v(so6)", "v(qc6)", "v(q6)",
-             "v(cke)", "v(readye)", "i(vvdda)", "i(vvddh)", "i(vcll)", "i(vvdds)", "i(vvpt)"]
+             "v(qcr1)", "v(qr1)", "v(wren4)", "v(wwl15)", "v(xcol4.q15)", "v(xcol4.qb15)",
+             "v(cke)", "v(readye)", "i(vvdda)", "i(vvddh)", "i(vcll)", "i(vvdds)"]
     t, c = ngspice(run, "model_blocks", "model_blocks.sp", "tran 0.05n 60n 0 0.25n", saves,
                    {"i_test": i_test, "c_rwl_row": c_rwl_row, "c_wwl_row": c_wwl_row})
     p = {}
@@ -151,16 +152,21 @@ def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
 
     t_rden = cross(t, c["v(rden4)"], vddp / 2, 5e-9, 40e-9, "rise", "RDEN, wordline driver")
     p["t_wl_ns"] = (cross(t, c["v(rwl15)"], vddp / 2, t_rden, 50e-9, "rise", "RWL15") - t_rden) * 1e9
+    p.update(mm.write_edge(t, c))
 
     # C = I * t / dV, from the test current's start to the trip
     t_trip = cross(t, c["v(rbl6)"], trip, 10e-9, 60e-9, "fall", "RBL at the trip")
     p["c_rbl_ff"] = i_test * (t_trip - 10e-9) / (vddp - trip) * 1e15
+
+    # Read-0 edge: every node from the RBL trip on, since a latch with a low input trip can
+    # move QC before SO reaches VDDP/2
     t_so = cross(t, c["v(so6)"], vddp / 2, t_trip, 60e-9, "rise", "SO")
-    t_qc = cross(t, c["v(qc6)"], vddp / 2, t_so - 2e-9, 60e-9, "fall", "QC")
-    t_q = cross(t, c["v(q6)"], vdd / 2, t_qc - 2e-9, 60e-9, "fall", "Q")
+    t_qc = cross(t, c["v(qc6)"], vddp / 2, t_trip, 60e-9, "fall", "QC")
+    t_q = cross(t, c["v(q6)"], vdd / 2, t_trip, 60e-9, "fall", "Q")
     p["t_sense_ns"] = (t_so - t_trip) * 1e9
-    p["t_latch_ns"] = (t_qc - t_so) * 1e9
-    p["t_iso_ns"] = (t_q - t_qc) * 1e9
+    p["t_latch0_ns"] = (t_qc - t_so) * 1e9
+    p["t_iso0_ns"] = (t_q - t_qc) * 1e9
+    p.update(mm.read1_edge(t, c))
 
     t_cke = cross(t, c["v(cke)"], vdd / 2, 45e-9, 55e-9, "fall", "CLK fall, EN flop")
     p["t_en_ns"] = (cross(t, c["v(readye)"], vdd / 2, t_cke, 60e-9, "fall", "READY") - t_cke) * 1e9
@@ -170,23 +176,20 @@ def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
     p["i_header_na"] = -mean(t, c["i(vvddh)"], 45e-9, 60e-9) * 1e9
     p["i_clamp_na"] = -mean(t, c["i(vcll)"], 45e-9, 60e-9) * 1e9
     p["i_seq_na"] = -mean(t, c["i(vvdds)"], 45e-9, 60e-9) * 1e9
-    p["i_trickle_ua"] = mean(t, c["i(vvpt)"], 45e-9, 60e-9) * 1e6
     return p
 
 
-def reference(run, vdd, c_rwl_row, c_wwl_row):
+def vddp_load(run):
+    saves = ["v(vdd)", "v(vtrk)", "i(vtrk)"] + [f"i({n})" for n in mm.VDDP_COUNTS]
+    t, c = ngspice(run, "model_vddp", "model_vddp.sp", f"tran 0.05n {mm.VDDP_END * 1e9:g}n 0 0.5n",
+                   saves, {})
+    return mm.vddp_figures(t, c)
+
+
+def reference(run, c_rwl_row, c_wwl_row):
     t, c = ngspice(run, "model_ref", "model_ref.sp", "tran 0.1n 205n 0 0.25n",
-                   ["v(clk)", "v(q)"], {"c_rwl_row": c_rwl_row, "c_wwl_row": c_wwl_row})
-    rises = bw.crossings(t, c["v(clk)"], vdd / 2, 0, t[-1], "rise")
-    if len(rises) != 2:
-        fail(f"model_ref: {len(rises)} CLK rises, expected 2")
-    q = c["v(q)"]
-    if bw.at(t, q, rises[1] - 1e-9) < vdd / 2:
-        fail("model_ref: the read of row 0 did not give Q = 1")
-    if q[-1] > vdd / 2:
-        fail("model_ref: the read of row 15 did not give Q = 0")
-    last = bw.crossings(t, q, vdd / 2, rises[1], t[-1])
-    return (last[-1] - rises[1]) * 1e9
+                   ["v(vdd)", "v(clk)", "v(q)"], {"c_rwl_row": c_rwl_row, "c_wwl_row": c_wwl_row})
+    return mm.reference_edges(t, c)
 
 
 def model(run, params):
@@ -203,13 +206,13 @@ def model(run, params):
     out = subprocess.run(["vvp", "-n", sim] + plusargs, capture_output=True, text=True, cwd=run)
     with open(os.path.join(run, "model_read.log"), "w") as f:
         f.write(out.stdout + out.stderr)
-    figures = dict(re.findall(r"^(model_\w+) = (.*)$", out.stdout, re.M))
-    if out.returncode != 0 or "model_errors" not in figures:
+    if out.returncode != 0:
         fail("the model run did not finish, see model_read.log")
-    if int(figures["model_errors"]) != 0 or figures["model_flags"].split() != ["0"] * 4:
-        fail(f"the model read wrong or raised a flag: errors {figures['model_errors']}, "
+    figures = mm.read_model(os.path.join(run, "model_read.log"))
+    if figures["model_errors"] != 0 or figures["model_flags"].split() != ["0"] * 4:
+        fail(f"the model read wrong or raised a flag: errors {figures['model_errors']:g}, "
              f"flags {figures['model_flags']}")
-    return {k: float(v) for k, v in figures.items() if k not in ("model_flags",)}
+    return figures
 
 
 def main():
@@ -233,17 +236,20 @@ def main():
     params = {"vdd_v": vdd, "vddp_drop_mv": DROP * 1e3, "v_trip_mv": trip * 1e3,
               "i_read_ua": i_read * 1e6, "i_leak_row_na": i_leak * 1e9}
     params.update(blocks(run, vdd, trip, i_trip, c_rwl_row, c_wwl_row))
-    ref = reference(run, vdd, c_rwl_row, c_wwl_row)
+    params.update(vddp_load(run))
+    ref = reference(run, c_rwl_row, c_wwl_row)
     figures = model(run, params)
 
-    access = figures["model_access_ns"]
     for k, v in params.items():
         print(f"{k} = {v:.6g}")
     print(f"c_rbl_wire_ff = {c_rbl_wire * 1e15:.3f}")
-    print(f"access_ns = {access:.3f}")
-    print(f"ref_access_ns = {ref:.3f}")
-    print(f"access_err_pct = {abs(access - ref) / ref * 100:.2f}")
-    print(f"read1_ns = {figures['model_read1_ns']:.3f}")
+    result = mm.agreement(figures["model_read1_ns"], figures["model_access_ns"], ref["read1"], ref["read0"])
+    for name in ("access_read1_ns", "ref_access_read1_ns", "access_err_read1_pct",
+                 "access_read0_ns", "ref_access_read0_ns", "access_err_read0_pct",
+                 "access_ns", "ref_access_ns"):
+        print(f"{name} = {result[name]:.3f}")
+    print(f"access_err_pct = {result['access_err_pct']:.2f}")
+    print(f"vddp_charge_ns = {figures['model_charge_ns']:.2f}")
     print(f"wake_ns = {figures['model_wake_ns']:.2f}")
     print(f"ipd_na = {figures['model_ipd_na']:.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -10,34 +10,45 @@ module ankerbit (
   output logic        READY
 );
 
-  // Parameters fitted at the typical corner (tt, 0.7 V, 27 C), each overridable by +name=value.
-  // make model writes the fitted set of every corner to results/model.csv.
-  real vdd_v          = 0.7;     // always-on supply
-  real vddp_drop_mv   = 50.0;    // header drop under load
-  real t_pclk_ns      = 1.09;    // CLK pin to PCLK (and2_1 into 22 registers and control)
-  real t_cq_ns        = 1.50;    // PCLK to registered address
-  real t_dec_ns       = 1.71;    // registered address to SEL
-  real t_ckd_ns       = 6.63;    // PCLK to RDEN: replica chain, CKd, LE/RDEN drivers
-  real t_le_ns        = 6.27;    // PCLK to LE
-  real t_wl_ns        = 1.10;    // RDEN to RWL, 16 columns of load
-  real t_write_ns     = 1.0;     // WWL to cell flipped
-  real c_rbl_ff       = 21.1;    // RBL, extracted column with its devices
-  real i_read_ua      = 4.97;    // read stack, mean over the swing to the trip
-  real v_trip_mv      = 343.0;   // sense inverter Vin = Vout
-  real i_leak_row_na  = 0.019;   // RBL leakage of one unselected row holding 0
-  real t_sense_ns     = 1.06;    // RBL at the trip to SO at VDDP/2
-  real t_latch_ns     = 1.04;    // SO to QC, latch open
-  real t_iso_ns       = 0.47;    // QC to Q, isolation and2_1
-  real t_en_ns        = 2.01;    // CLK fall to EN (sequencer flop)
-  real t_setup_ns     = 0.0;     // register window around the CLK rise
-  real t_hold_ns      = 1.8;
-  real i_array_na     = 2.76;    // power-down current parts, from VDD
-  real i_header_na    = 1.03;
-  real i_clamp_na     = 0.03;
-  real i_seq_na       = 1.32;
-  real i_trickle_ua   = 24.1;    // header trickle finger charging VDDP
-  real c_vddp_pf      = 1.5;     // periphery capacitance on VDDP, estimated, not fitted
-  real vddp_pd_mv     = 26.0;    // VDDP resting level in power-down
+  function automatic real fitted(input string name);
+    real v;
+    if (!$value$plusargs({name, "=%f"}, v))
+      $fatal(1, "ankerbit model: no +%s=VALUE (the block runs' figure is missing)", name);
+    return v;
+  endfunction
+
+  // Parameters from the block runs at one corner (make model, results/model.csv), each given
+  // as +name=value. A missing one stops the run, so no figure goes unmeasured.
+  real vdd_v = fitted("vdd_v");                   // always-on supply
+  real vddp_drop_mv = fitted("vddp_drop_mv");     // header drop under load
+  real t_pclk_ns = fitted("t_pclk_ns");           // CLK pin to PCLK
+  real t_cq_ns = fitted("t_cq_ns");               // PCLK to registered address
+  real t_dec_ns = fitted("t_dec_ns");             // registered address to SEL
+  real t_ckd_ns = fitted("t_ckd_ns");             // PCLK to RDEN: replica chain, CKd, RDEN driver
+  real t_le_ns = fitted("t_le_ns");               // PCLK to LE
+  real t_wl_ns = fitted("t_wl_ns");               // RDEN to RWL, 16 columns of load
+  real t_write_ns = fitted("t_write_ns");         // WWL to cell flipped
+  real c_rbl_ff = fitted("c_rbl_ff");             // RBL, extracted column with its devices
+  real i_read_ua = fitted("i_read_ua");           // read stack, mean over the swing to the trip
+  real v_trip_mv = fitted("v_trip_mv");           // sense inverter Vin = Vout
+  real i_leak_row_na = fitted("i_leak_row_na");   // RBL leakage of one unselected row holding 0
+  real t_sense_ns = fitted("t_sense_ns");         // RBL at the trip to SO
+  real t_latch0_ns = fitted("t_latch0_ns");       // SO rising to QC falling, latch open (read of 0)
+  real t_latch1_ns = fitted("t_latch1_ns");       // LE opening onto SO = 0 to QC rising (read of 1)
+  real t_iso0_ns = fitted("t_iso0_ns");           // QC to Q falling, isolation and2_1
+  real t_iso1_ns = fitted("t_iso1_ns");           // QC to Q rising
+  real t_en_ns = fitted("t_en_ns");               // CLK fall to EN (sequencer flop)
+  real i_array_na = fitted("i_array_na");         // power-down current parts, from VDD
+  real i_header_na = fitted("i_header_na");
+  real i_clamp_na = fitted("i_clamp_na");
+  real i_seq_na = fitted("i_seq_na");
+  real i_trickle_ua = fitted("i_trickle_ua");     // trickle finger, mean over the VDDP swing
+  real c_vddp_pf = fitted("c_vddp_pf");           // periphery capacitance on VDDP
+  real vddp_pd_mv = fitted("vddp_pd_mv");         // VDDP resting level in power-down
+
+  // The register window is not fitted here: make dffsh's record (slow_cold, fast_hot) bounds it
+  real t_setup_ns = 0.0;
+  real t_hold_ns  = 1.8;
 
   // Observables for testbenches
   logic [15:0] mem [16];
@@ -48,47 +59,16 @@ module ankerbit (
   real ipd_na;
   real vddp_v;
   real wake_ns     = 0.0;
+  real charge_ns   = 0.0;        // trickle charge of VDDP from its power-down level
   real access_ns   = 0.0;        // last read: CLK rise to the last Q change
   real margin_mv   = 0.0;        // last read-1: RBL at the LE fall minus the trip
-
-  function automatic real arg(input string name, input real fallback);
-    real v;
-    if ($value$plusargs({name, "=%f"}, v)) return v;
-    return fallback;
-  endfunction
 
   function automatic real max2(input real a, input real b);
     return a > b ? a : b;
   endfunction
 
-  // Read the plusargs
+  // Sum the power-down current
   initial begin
-    vdd_v         = arg("vdd_v", vdd_v);
-    vddp_drop_mv  = arg("vddp_drop_mv", vddp_drop_mv);
-    t_pclk_ns     = arg("t_pclk_ns", t_pclk_ns);
-    t_cq_ns       = arg("t_cq_ns", t_cq_ns);
-    t_dec_ns      = arg("t_dec_ns", t_dec_ns);
-    t_ckd_ns      = arg("t_ckd_ns", t_ckd_ns);
-    t_le_ns       = arg("t_le_ns", t_le_ns);
-    t_wl_ns       = arg("t_wl_ns", t_wl_ns);
-    t_write_ns    = arg("t_write_ns", t_write_ns);
-    c_rbl_ff      = arg("c_rbl_ff", c_rbl_ff);
-    i_read_ua     = arg("i_read_ua", i_read_ua);
-    v_trip_mv     = arg("v_trip_mv", v_trip_mv);
-    i_leak_row_na = arg("i_leak_row_na", i_leak_row_na);
-    t_sense_ns    = arg("t_sense_ns", t_sense_ns);
-    t_latch_ns    = arg("t_latch_ns", t_latch_ns);
-    t_iso_ns      = arg("t_iso_ns", t_iso_ns);
-    t_en_ns       = arg("t_en_ns", t_en_ns);
-    t_setup_ns    = arg("t_setup_ns", t_setup_ns);
-    t_hold_ns     = arg("t_hold_ns", t_hold_ns);
-    i_array_na    = arg("i_array_na", i_array_na);
-    i_header_na   = arg("i_header_na", i_header_na);
-    i_clamp_na    = arg("i_clamp_na", i_clamp_na);
-    i_seq_na      = arg("i_seq_na", i_seq_na);
-    i_trickle_ua  = arg("i_trickle_ua", i_trickle_ua);
-    c_vddp_pf     = arg("c_vddp_pf", c_vddp_pf);
-    vddp_pd_mv    = arg("vddp_pd_mv", vddp_pd_mv);
     ipd_na = i_array_na + i_header_na + i_clamp_na + i_seq_na;
     vddp_v = vddp_pd_mv * 1e-3;
   end
@@ -105,14 +85,18 @@ module ankerbit (
   );
 
   // The kit cells carry no delay here, so EN's flop delay and the isolation AND are added at
-  // the pins. A Q change that EN causes (the clear after a PD rise) takes both.
+  // the pins, the AND's own delay for each direction. A Q change that EN causes (the clear
+  // after a PD rise) takes both.
   real t_ready_change = -1.0e9;
   always @(ready_seq) begin
     t_ready_change = $realtime;
     READY <= #(t_en_ns) ready_seq;
   end
-  always @(q_iso)
-    Q <= #(t_ready_change == $realtime ? t_en_ns + t_iso_ns : t_iso_ns) q_iso;
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : iso
+    always @(q_iso[bit_index])
+      Q[bit_index] <= #((t_ready_change == $realtime ? t_en_ns : 0.0)
+                        + (q_iso[bit_index] === 1'b1 ? t_iso1_ns : t_iso0_ns)) q_iso[bit_index];
+  end
 
   // Take the pins' first values: the cells settle in time step 0, before the blocks above wait
   initial begin
@@ -131,6 +115,7 @@ module ankerbit (
     real t_charge;
     t_header_on = $realtime;
     t_charge = c_vddp_pf * 1e3 * (vdd_v - vddp_drop_mv * 1e-3 - vddp_pd_mv * 1e-3) / i_trickle_ua;
+    charge_ns = t_charge;
     fork
       begin
         #(t_charge);
@@ -256,8 +241,8 @@ module ankerbit (
     // Read: ones pass when LE opens (SO stays low), zeros once RBL crosses the trip
     if (maybe_read) begin
       word   = bad ? 'x : mem[a_q];
-      t_one  = t_pclk_ns + t_le_ns + t_latch_ns;
-      t_zero = t_wordline() + t_discharge() + t_sense_ns + t_latch_ns;
+      t_one  = t_pclk_ns + t_le_ns + t_latch1_ns;
+      t_zero = t_wordline() + t_discharge() + t_sense_ns + t_latch0_ns;
       rising  = word & ~qc;
       falling = ~word & qc;
       fork
@@ -279,7 +264,7 @@ module ankerbit (
         end
       join_none
       if (!bad && (rising | falling) !== '0)
-        access_ns = max2(rising !== '0 ? t_one : 0.0, falling !== '0 ? t_zero : 0.0) + t_iso_ns;
+        access_ns = max2(rising !== '0 ? t_one + t_iso1_ns : 0.0, falling !== '0 ? t_zero + t_iso0_ns : 0.0);
       check_read_one(a_q, t0);
     end
   endtask

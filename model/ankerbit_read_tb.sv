@@ -66,6 +66,7 @@ module ankerbit_read_tb;
 
     $display("model_read1_ns = %0.4f", read1_ns);
     $display("model_access_ns = %0.4f", read0_ns);
+    $display("model_charge_ns = %0.4f", dut.charge_ns);
     $display("model_wake_ns = %0.4f", dut.wake_ns);
     $display("model_ipd_na = %0.4f", dut.ipd_na);
     $display("model_margin_mv = %0.2f", dut.margin_mv);

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Icarus runs of the sequencer's testbenches"""
 import argparse
+import csv
 import os
 import re
 import resource
@@ -22,6 +23,9 @@ RUNS = {
     "reset": [("rtl", ["tb/ankerbit_seq_reset_tb.sv", "rtl/ankerbit_seq.sv"]),
               ("gates", ["tb/ankerbit_seq_reset_tb.sv", GATES])],
 }
+# The logic bench runs the model on the typical corner's fitted parameters
+MODEL_RECORD = ROOT / "results" / "model.csv"
+MODEL_CORNER = "typ"
 SEQ_INPUTS = ["CLK", "PD", "QC"]
 SEQ_OUTPUTS = ["PCLK", "SLEEP_T", "SLEEP_M", "CLAMP", "READY", "Q"]
 SUPPLIES = {"VDD": "1'b1", "VSS": "1'b0"}
@@ -114,7 +118,29 @@ def gates_from_spice(netlist, out):
     print(f"run_tb: gate netlist from {netlist}: {len(body)} kit cells", flush=True)
 
 
-def simulate(bench, view, sources, workdir):
+def model_plusargs():
+    """The model's parameters at MODEL_CORNER from make model's record, as plusargs"""
+    if not MODEL_RECORD.is_file():
+        fail(f"{MODEL_RECORD} is missing: run `make model` first")
+    rows = [line for line in MODEL_RECORD.read_text().splitlines() if not line.startswith("#")]
+    records = {r["corner"]: r for r in csv.DictReader(rows)}
+    if MODEL_CORNER not in records:
+        fail(f"{MODEL_RECORD} has no row for {MODEL_CORNER}")
+    args = []
+    for name, value in records[MODEL_CORNER].items():
+        if name == "corner":
+            continue
+        try:
+            float(value)
+        except (TypeError, ValueError):
+            fail(f"{MODEL_RECORD}: {name} = {value!r} at {MODEL_CORNER} is not a number")
+        args.append(f"+{name}={value}")
+    print(f"run_tb: model parameters from {MODEL_RECORD.name}, {MODEL_CORNER}: {len(args)} figures",
+          flush=True)
+    return args
+
+
+def simulate(bench, view, sources, workdir, plusargs=()):
     """Compile and run one testbench, return its printed figures"""
     for source in [ROOT / s for s in sources] + KIT_CELLS:
         if not source.is_file():
@@ -132,7 +158,8 @@ def simulate(bench, view, sources, workdir):
         print(f"run_tb: {bench}/{view}: {line}")
 
     print(f"run_tb: {bench}/{view}: running", flush=True)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["vvp", "-n", str(binary)] + list(plusargs), capture_output=True, text=True,
+                            timeout=600)
     log = workdir / f"{bench}_{view}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -163,10 +190,11 @@ def main():
     gates = workdir / "ankerbit_seq_gates.v"
     gates_from_spice(netlist, gates)
 
+    plusargs = model_plusargs() if any("model/ankerbit.sv" in s for _, v in RUNS[args.bench] for s in v) else []
     totals = {}
     for view, sources in RUNS[args.bench]:
         sources = [str(gates) if s == GATES else s for s in sources]
-        figures = simulate(args.bench, view, sources, workdir)
+        figures = simulate(args.bench, view, sources, workdir, plusargs)
         for name, value in figures.items():
             if len(RUNS[args.bench]) > 1:
                 print(f"{view}_{name} = {value:g}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Synthetic cases of the post-script tests"""
+import math
 import os
 import re
 import shutil
@@ -14,6 +15,7 @@ import column_post  # noqa: E402
 import dffsh_post  # noqa: E402
 import macro_post  # noqa: E402
 import macro_sched  # noqa: E402
+import model_measure  # noqa: E402
 import modes_post  # noqa: E402
 import pdcur_post  # noqa: E402
 import seqpd_post  # noqa: E402
@@ -1140,6 +1142,130 @@ def macro_cases():
                extra={"mac2.txt": good["mac2.txt"]}, nan=False)
 
 
+# bench/model_measure.py: the model bench's block edges, VDDP figures and agreement
+
+MODEL_VDD = 0.7
+MODEL_VDDP = MODEL_VDD - model_measure.DROP
+
+
+def model_columns(traces, scale="time"):
+    return wave_text(scale, traces, max(t for tr in traces.values() for t, _ in tr.points) + 5)
+
+
+def model_ref_text(read1_ns, read0_ns, read1_rises=True):
+    """Two reads; Q crosses VDD/2 read1_ns after the first CLK rise (50 ns) and read0_ns after
+    the second (150 ns)."""
+    clk = Trace().edge(49.9, MODEL_VDD).edge(99.9, 0).edge(149.9, MODEL_VDD).edge(199.9, 0)
+    q = Trace()
+    if read1_rises:
+        q.edge(50 + read1_ns - EDGE / 2, MODEL_VDD)
+        q.edge(150 + read0_ns - EDGE / 2, 0)
+    return wave_text("time", {"v(vdd)": Trace(MODEL_VDD).hold(205), "v(clk)": clk, "v(q)": q}, 205)
+
+
+def model_log(read1_ns, read0_ns, drop=None):
+    lines = {"model_read1_ns": f"{read1_ns}", "model_access_ns": f"{read0_ns}",
+             "model_wake_ns": "250.0", "model_errors": "0", "model_flags": "0 0 0 0"}
+    if drop:
+        del lines[drop]
+    return "".join(f"{k} = {v}\n" for k, v in lines.items())
+
+
+def model_blocks_text(le=17.8, qc=18.9, q=19.5, q_cell=33.1, qb_cell=33.5, qc_rises=True):
+    """The read-1 latch edge and the write; each time is a crossing of the half level."""
+    half = EDGE / 2
+    qc_trace = Trace().edge(qc - half, MODEL_VDDP) if qc_rises else Trace()
+    traces = {"v(vdd)": Trace(MODEL_VDD),
+              "v(pclk1)": Trace().edge(11.2, MODEL_VDD),
+              "v(le1)": Trace().edge(le - half, MODEL_VDDP),
+              "v(qcr1)": qc_trace,
+              "v(qr1)": Trace().edge(q - half, MODEL_VDD) if qc_rises else Trace(),
+              "v(wren4)": Trace().edge(31.0 - half, MODEL_VDDP),
+              "v(wwl15)": Trace().edge(32.0 - half, MODEL_VDDP),
+              "v(xcol4.q15)": Trace().edge(q_cell - half, MODEL_VDD),
+              "v(xcol4.qb15)": Trace(MODEL_VDD).edge(qb_cell - half, 0)}
+    traces["v(vdd)"].hold(60)
+    return wave_text("time", traces, 60)
+
+
+def model_vddp_text(header_na=1.0):
+    """VDDP steps and ramp as in the deck. The slice sinks v * 1 nA / 20 mV / 16, so a header
+    of 1 nA balances at 20 mV. Over the ramp (50 to 80 ns) each slice draws 2 uA and each row
+    0.5 uA: 16 * (60 + 15) fC over 586 mV. The trickle carries 40 uA up to 64 mV, then falls
+    linearly to 10 uA at 650 mV."""
+    vtrk = Trace()
+    slice_ = Trace()
+    for k, (level, end) in enumerate(model_measure.VDDP_LEVELS):
+        start = end * 1e9 - 10
+        if k:
+            vtrk.edge(start, level)
+            slice_.edge(start, -level * 1e-9 / 0.020 / 16)
+    vtrk.hold(50).to(80, MODEL_VDDP).hold(90)
+    slice_.edge(50, -2e-6).edge(80, -0.064 * 1e-9 / 0.020 / 16)
+    row = Trace().edge(50, -0.5e-6).edge(80, 0)
+    trickle = Trace(40e-6).hold(50).to(80, 10e-6)
+    traces = {"v(vdd)": Trace(MODEL_VDD), "v(vtrk)": vtrk, "i(vtrk)": trickle, "i(vslice)": slice_,
+              "i(vrow)": row, "i(vreg)": Trace(), "i(vrega)": Trace(), "i(vlogic)": Trace(),
+              "i(vhdr)": Trace(header_na * 1e-9)}
+    traces["v(vdd)"].hold(90)
+    return wave_text("time", traces, 90)
+
+
+def model_trickle_ua(level_pd):
+    """Mean trickle current of model_vddp_text from level_pd to VDDP, by hand."""
+    slope = 30e-6 / (MODEL_VDDP - 0.064)
+    integral = (0.064 - level_pd) / 40e-6 + math.log(40 / 10) / slope
+    return (MODEL_VDDP - level_pd) / integral * 1e6
+
+
+def model_measure_cases():
+    script = "model_measure"
+    add(script, "read1_worse", "model 9.23 / 12.6 ns against the transistors' 11.9 / 12.5 ns: "
+        "read of 1 22.44 % early, read of 0 0.80 % late",
+        {"model_ref.txt": model_ref_text(11.9, 12.5), "model_read.log": model_log(9.23, 12.6)},
+        figures=[("ref_access_read1_ns", 11.9, 0.01), ("ref_access_read0_ns", 12.5, 0.01),
+                 ("access_err_read1_pct", 100 * 2.67 / 11.9, 0.01),
+                 ("access_err_read0_pct", 100 * 0.1 / 12.5, 0.01),
+                 ("access_err_pct", 100 * 2.67 / 11.9, 0.01),
+                 ("access_ns", 9.23, 0.001), ("ref_access_ns", 11.9, 0.01)])
+    add(script, "read0_worse", "model 11.8 / 10.0 ns against 11.9 / 12.5 ns: the read of 0 is "
+        "20 % early and the worse",
+        {"model_ref.txt": model_ref_text(11.9, 12.5), "model_read.log": model_log(11.8, 10.0)},
+        figures=[("access_err_read1_pct", 100 * 0.1 / 11.9, 0.01),
+                 ("access_err_read0_pct", 20.0, 0.01), ("access_err_pct", 20.0, 0.01),
+                 ("access_ns", 10.0, 0.001), ("ref_access_ns", 12.5, 0.01)])
+    add(script, "read1_edge_missing", "Q never rises: the transistors' read of 1 has no edge",
+        {"model_ref.txt": model_ref_text(11.9, 12.5, read1_rises=False),
+         "model_read.log": model_log(9.23, 12.6)}, "fail")
+    add(script, "model_read1_missing", "the model run printed no read of 1",
+        {"model_ref.txt": model_ref_text(11.9, 12.5),
+         "model_read.log": model_log(9.23, 12.6, drop="model_read1_ns")}, "fail")
+    add(script, "model_log_missing", "the model run left no log",
+        {"model_ref.txt": model_ref_text(11.9, 12.5)}, "fail")
+    add_broken(script, "model_ref.txt", model_ref_text(11.9, 12.5), "", 5, 2,
+               extra={"model_read.log": model_log(9.23, 12.6)}, command="bench/model_measure.py")
+
+    add(script, "blocks_qb_later", "LE at 17.8 ns, QC at 18.9, Q at 19.5; WWL at 32.0, cell Q "
+        "at 33.1 and QB at 33.5: the later node sets the write",
+        {"model_blocks.txt": model_blocks_text()},
+        figures=[("t_latch1_ns", 1.1, 0.005), ("t_iso1_ns", 0.6, 0.005), ("t_write_ns", 1.5, 0.005)])
+    add(script, "blocks_q_later", "the write's other order: cell Q at 34.0 ns, QB at 33.2",
+        {"model_blocks.txt": model_blocks_text(q_cell=34.0, qb_cell=33.2)},
+        figures=[("t_latch1_ns", 1.1, 0.005), ("t_write_ns", 2.0, 0.005)])
+    add(script, "blocks_qc_missing", "QC never rises after LE opens: the read-1 edge is missing",
+        {"model_blocks.txt": model_blocks_text(qc_rises=False)}, "fail")
+    add(script, "blocks_qc_before_le", "QC rises at 16.0 ns, before LE opens at 17.8 ns",
+        {"model_blocks.txt": model_blocks_text(qc=16.0, q=16.6)}, "fail")
+
+    add(script, "vddp_balance", "header 1 nA against a sink of 1 nA per 20 mV: 20 mV; "
+        "C = 1.2 pC / 0.586 V; trickle 40 uA to 64 mV, then 40 to 10 uA",
+        {"model_vddp.txt": model_vddp_text()},
+        figures=[("vddp_pd_mv", 20.0, 0.05), ("c_vddp_pf", 1.2 / (MODEL_VDDP - 0.064), 0.005),
+                 ("i_trickle_ua", model_trickle_ua(0.020), 0.05)])
+    add(script, "vddp_no_balance", "a 10 nA header outweighs the periphery at every level: no "
+        "power-down level", {"model_vddp.txt": model_vddp_text(header_na=10.0)}, "fail")
+
+
 # writing
 
 def expect_text(case):
@@ -1156,7 +1282,7 @@ def expect_text(case):
 
 def main():
     for build in (benchwave_cases, snm_cases, pdcur_cases, seqpd_cases, dffsh_cases,
-                  colcore_cases, modes_cases, column_cases, macro_cases):
+                  colcore_cases, modes_cases, column_cases, macro_cases, model_measure_cases):
         build()
     scripts = sorted({s for s, _ in CASES})
     for script in scripts:
