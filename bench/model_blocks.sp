@@ -202,28 +202,15 @@ CWWWL15 wwl15 vss 1f
 
 * ---- write: WREN from the control's own WREN driver at 30 ns, row 15 of column 4 ----
 * Row 15 holds 0 and is written to 1 by the column's write driver, while RWL15 is still high
-* from the read above (the read port does not load the cell's nodes). Fifteen more write
-* drivers load WREN as in the macro.
+* from the read above (the read port does not load the cell's nodes). The other fifteen write
+* drivers' WREN gates (1.5 um each) are a capacitor: as instances they sent the operating point
+* from gmin stepping into source stepping, 100 s of the run at typ.
 VEDGEW edgew_s 0 pwl(0 {vdd} 29.5n {vdd} 30.5n 0)
 XPWR edgew_s wrenb4 vpinp vss ankerbit_pin
 XDRVW wren4 wrenb4 vddp vss ankerbit_ctrl_drv
 CWWREN4 wren4 vss 9f
+CWDL wren4 vss 23f
 XWD4 vddp wren4 wbl4 wblb4 vddp vss ankerbit_wdrv
-XWDL0 vss wren4 wbld0 wblbd0 vddp vss ankerbit_wdrv
-XWDL1 vss wren4 wbld1 wblbd1 vddp vss ankerbit_wdrv
-XWDL2 vss wren4 wbld2 wblbd2 vddp vss ankerbit_wdrv
-XWDL3 vss wren4 wbld3 wblbd3 vddp vss ankerbit_wdrv
-XWDL4 vss wren4 wbld4 wblbd4 vddp vss ankerbit_wdrv
-XWDL5 vss wren4 wbld5 wblbd5 vddp vss ankerbit_wdrv
-XWDL6 vss wren4 wbld6 wblbd6 vddp vss ankerbit_wdrv
-XWDL7 vss wren4 wbld7 wblbd7 vddp vss ankerbit_wdrv
-XWDL8 vss wren4 wbld8 wblbd8 vddp vss ankerbit_wdrv
-XWDL9 vss wren4 wbld9 wblbd9 vddp vss ankerbit_wdrv
-XWDL10 vss wren4 wbld10 wblbd10 vddp vss ankerbit_wdrv
-XWDL11 vss wren4 wbld11 wblbd11 vddp vss ankerbit_wdrv
-XWDL12 vss wren4 wbld12 wblbd12 vddp vss ankerbit_wdrv
-XWDL13 vss wren4 wbld13 wblbd13 vddp vss ankerbit_wdrv
-XWDL14 vss wren4 wbld14 wblbd14 vddp vss ankerbit_wdrv
 
 * ---- RBL capacitance, sense, latch, isolation ----
 * Precharge off, every wordline low; the test current (the read stack's at the trip) pulls RBL

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Collect the model bench's fitted parameters and figures, one row a corner, as CSV.
 
-Reads the 'model CORNER: name=value, ...' line that signoff sim prints into LOGDIR/CORNER.log.
-Exits non-zero when a corner's log or one of its figures is missing.
+Reads the bench's own 'name = value' lines from RUNDIR/CORNER/spec/model/CORNER/command.log,
+since signoff sim's summary line shows only the first thirty figures. Exits non-zero when a
+corner's log or one of its figures is missing.
 """
 import datetime
 import os
@@ -10,7 +11,9 @@ import re
 import subprocess
 import sys
 
-FIGURES = ["access_err_pct", "access_ns", "ref_access_ns", "wake_ns", "ipd_na", "cpu_s"]
+FIGURES = ["access_err_pct", "access_err_read1_pct", "access_err_read0_pct", "access_read1_ns",
+           "ref_access_read1_ns", "access_read0_ns", "ref_access_read0_ns", "vddp_charge_ns",
+           "wake_ns", "ipd_na", "cpu_s"]
 
 
 def fail(msg):
@@ -20,17 +23,16 @@ def fail(msg):
 
 def main():
     if len(sys.argv) < 3:
-        fail("usage: model_table.py LOGDIR CORNER...")
-    logdir, corners = sys.argv[1], sys.argv[2:]
+        fail("usage: model_table.py RUNDIR CORNER...")
+    rundir, corners = sys.argv[1], sys.argv[2:]
     rows = []
     for corner in corners:
-        path = os.path.join(logdir, f"{corner}.log")
+        path = os.path.join(rundir, corner, "spec", "model", corner, "command.log")
         if not os.path.exists(path):
             fail(f"{path} is missing")
-        line = re.search(rf"^model {re.escape(corner)}: (.*)$", open(path).read(), re.M)
-        if not line:
+        values = dict(re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.M))
+        if not values:
             fail(f"{path} holds no figures of the model bench at {corner}")
-        values = dict(item.split("=", 1) for item in line.group(1).split(", "))
         missing = [f for f in FIGURES if f not in values]
         if missing:
             fail(f"{corner}: no {', '.join(missing)}")
