@@ -63,7 +63,7 @@ def read_caps(netlist, cell, net):
     return total
 
 
-def ngspice(run, name, body, analysis, saves, params):
+def ngspice(run, name, body, analysis, saves, params, method="trap"):
     """Write and run one deck; return the columns of its wrdata file."""
     deck = os.path.join(run, f"{name}.sp")
     data = f"{name}.txt"
@@ -75,7 +75,7 @@ def ngspice(run, name, body, analysis, saves, params):
     lines += [f".include {os.path.join(ROOT, 'spice', b + '.spice')}" for b in PERIPHERY]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
     lines += [f".include {os.path.join(ROOT, 'bench', body)}",
-              ".option method=trap cshunt=1e-16",
+              f".option method={method} cshunt=1e-16",
               ".control", "save " + " ".join(saves), analysis,
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data} " + " ".join(saves), "rusage time", ".endc", ".end"]
@@ -180,9 +180,11 @@ def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
 
 
 def vddp_load(run):
+    # Gear: trapezoidal integration rings in the sources' currents (+-0.7 nA every other step at
+    # slow_cold), far above the picoamperes of the levels
     saves = ["v(vdd)", "v(vtrk)", "i(vtrk)"] + [f"i({n})" for n in mm.VDDP_COUNTS]
     t, c = ngspice(run, "model_vddp", "model_vddp.sp", f"tran 0.05n {mm.VDDP_END * 1e9:g}n 0 0.5n",
-                   saves, {})
+                   saves, {}, method="gear")
     return mm.vddp_figures(t, c)
 
 
