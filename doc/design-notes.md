@@ -1558,3 +1558,82 @@ against 20 mV. The peak does not bind a row: every read and write of the macro b
 at every corner. It is not mended yet. A decoupling capacitor on VDDP or wider main fingers
 would cut it, and each must be weighed against the wake's inrush, 1.77 mA at fast_hot against
 2 mA (signoff/pending, header-drop).
+
+## Model on both data edges (R21, R22)
+
+The model times each data edge from its own block run. A read of 1 is t_pclk + t_le + t_latch1
++ t_iso1, where t_latch1 runs from LE at half of VDDP to QC at half of VDDP in an output latch
+that opens onto SO = 0 from the QC = 0 that CLAMP left. Its SO is held low by a sense inverter
+whose RBL sits at VDDP, and its QC carries the isolation AND and the same wire as the read-0
+latch. A read of 0 keeps its own run (LE held high, QC falling as SO rises), and every node of
+that edge is now taken from the RBL trip on, because a latch with a low input trip can move QC
+before SO reaches half of VDDP. The isolation AND has a delay for each direction (t_iso0,
+t_iso1). Every window of the block deck opens at the clock or enable edge that causes it, so
+the run stays valid when the sense or the latch is resized.
+
+The reference read (bench/model_ref.sp) now gives both edges. Cycle 0 reads a 1 into the
+cleared latch and cycle 1 a 0, and each access runs from the CLK rise to the last crossing of
+VDD/2 by Q in that cycle. The model bench prints the access and its error on each edge and
+takes access_err_pct, which the model_agreement row holds, from the worse of the two.
+
+Three figures that the model's source used to carry are fitted at the corner:
+
+| figure | block run |
+|---|---|
+| t_write_ns | bench/model_blocks.sp: row 15 of the wordline drivers' column is written from 0 to 1 by its write driver, WREN from the control's own WREN driver; WWL15 at half of VDDP to the later of the cell's two nodes at VDD/2 |
+| c_vddp_pf | bench/model_vddp.sp: one column slice (column, write driver, latch), one row of wordline drivers, one register of each width, the decoder with the control, and the header, each on its own VDDP source; charge drawn while VDDP ramps from 64 mV to VDD - 50 mV in 30 ns and settles for 10 ns, scaled by each block's count in the macro |
+| vddp_pd_mv | bench/model_vddp.sp: the level where the header's off current meets the periphery's, from 10 ns holds at 0, 8, 16, 32 and 64 mV |
+| i_trickle_ua | bench/model_vddp.sp: the trickle finger alone, its current against VDDP, averaged as dV / integral(dV / I) from the power-down level to VDD - 50 mV |
+
+The power-down level is taken from settled holds in a transient, not from an operating point,
+because a failed operating point silently becomes a transient one. The VDDP deck integrates
+with gear. With trapezoidal integration the sources' currents rang by +-0.7 nA from one step to
+the next at slow_cold, far above the picoamperes that set the balance there, and the bench
+stopped with no balance between 0 and 64 mV.
+
+The model no longer carries a value of its own for any fitted figure. Each is a plusarg and a
+missing one stops the run. The register window (t_setup_ns, t_hold_ns) is the exception: it
+stays in the source, bounded by make dffsh's record and not fitted at the corner. The logic
+bench runs the model on the typ row of results/model.csv, so that record must be made with
+make model before the logic bench runs.
+
+The first version of the write section loaded WREN with fifteen more write drivers as
+instances. With them the block deck's operating point failed gmin stepping at typ and went
+into source stepping, which took 100 s more and moved the leakage averages as described under
+"Model bench at slow_cold". Their gate capacitance (23 fF) replaced them. With the block deck
+as committed now (that capacitor, the read-1 latch and its sense inverter, the write, and the
+trickle finger's run moved to the VDDP deck), the operating point converges in dynamic gmin
+stepping at slow_cold and sf_cold too, where it went through source stepping before. Which
+change did it was not traced. The slow_cold leakage averages moved to the values at rest that
+the section above expected (i_seq_na from 0.144 to 0.052, i_clamp_na from 0.029 to 0.0065),
+i_array_na from 0.675 to 0.048, and the model's ipd_na with them.
+
+A copy of the VDDP deck at slow_cold with 40 ns holds gave the same power-down level as the
+10 ns holds (12.65 mV), and the periphery's current at each level was the same over the last
+two 4 ns windows of a hold.
+
+### Figures at five corners
+
+`signoff sim signoff/ankerbit.toml model --corner CORNER --out build/signoff/new_CORNER` on
+commit a009f96, two corners at a time beside other jobs' runs. Access is from the CLK rise to
+Q at VDD/2, model against transistors.
+
+| corner | read 1 (ns) | error (%) | read 0 (ns) | error (%) | access_err_pct | t_write_ns | c_vddp_pf | vddp_pd_mv | i_trickle_ua | VDDP charge (ns) | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 11.818 / 11.823 | 0.04 | 12.598 / 12.544 | 0.43 | 0.43 | 1.017 | 2.106 | 11.25 | 20.92 | 64.3 | 88.7 |
+| slow_cold | 27.503 / 27.418 | 0.31 | 27.687 / 27.476 | 0.77 | 0.77 | 2.326 | 2.064 | 12.64 | 11.01 | 119.4 | 188.4 |
+| fast_hot | 2.857 / 2.817 | 1.41 | 3.225 / 3.113 | 3.59 | 3.59 | 0.214 | 2.168 | 14.28 | 77.97 | 23.2 | 86.2 |
+| sf_cold | 12.755 / 12.752 | 0.02 | 15.028 / 14.824 | 1.37 | 1.37 | 1.339 | 2.133 | 9.09 | 25.01 | 54.7 | 139.8 |
+| fs_hot | 10.359 / 10.389 | 0.29 | 10.237 / 10.334 | 0.94 | 0.94 | 0.799 | 2.127 | 10.31 | 19.01 | 71.6 | 155.9 |
+
+The model's read of 1 was 19 to 28 % early against the column bench's Q-rising read (typ 9.23
+against 11.90 ns, slow_cold 19.81 against 27.59). It now lies within 1.5 % of the reference
+at every corner, and at fs_hot the read of 1 is the slower edge of the reference, as in the
+column bench. The VDDP deck takes 1.0 to 1.4 s of analysis a corner. At fs_hot the block
+deck's operating point still goes through source stepping (122 s of 156).
+
+At typ the model charged VDDP in 38.8 ns with 1.5 pF, while the macro's VDDP is at 534 mV
+49 ns after the trickle turns on. With the fitted 2.11 pF and the trickle finger's current
+against VDDP (29.0 uA at 0 V, 23.7 at 350 mV, 18.1 at 534 mV, 7.8 at 649 mV), VDDP reaches
+534 mV in 45.4 ns, and the model's charge to VDD - 50 mV takes 64.3 ns. The model's wake is
+still set by the sequencer's cycles (251 ns at typ), since the clamp release comes later.
