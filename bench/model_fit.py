@@ -239,6 +239,9 @@ def main():
               "i_read_ua": i_read * 1e6, "i_leak_row_na": i_leak * 1e9}
     params.update(blocks(run, vdd, trip, i_trip, c_rwl_row, c_wwl_row))
     params.update(vddp_load(run))
+
+    # Take the register window from make dffsh's record, the pins' window of the datasheet
+    params.update(mm.register_window(os.path.join(ROOT, "results", "dffsh.md")))
     ref = reference(run, c_rwl_row, c_wwl_row)
     figures = model(run, params)
 

@@ -194,6 +194,29 @@ def agreement(model_read1, model_read0, ref_read1, ref_read0):
     return out
 
 
+def register_window(path):
+    """The pins' setup and hold from make dffsh's record: the larger figure of its corners."""
+    if not os.path.exists(path):
+        fail(f"{path} is missing: run `make dffsh` first")
+    window = {}
+    for corner, figures in re.findall(r"^dffsh (\w+): (.*)$", open(path).read(), re.M):
+        for side in ("setup", "hold"):
+            found = re.search(rf"(?:^|, ){side}_ns=([^,\s]+)", figures)
+            if not found:
+                fail(f"{path}: no {side}_ns at {corner}")
+            try:
+                value = float(found.group(1))
+            except ValueError:
+                fail(f"{path}: {side}_ns = {found.group(1)!r} at {corner} is not a number")
+            if value != value:
+                fail(f"{path}: {side}_ns at {corner} is not a number")
+            window.setdefault(side, {})[corner] = value
+    corners = set(window.get("setup", {}))
+    if corners != {"slow_cold", "fast_hot"}:
+        fail(f"{path}: the record holds corners {sorted(corners)}, not slow_cold and fast_hot")
+    return {f"t_{side}_ns": max(window[side].values()) for side in ("setup", "hold")}
+
+
 def main():
     """Measure what a run folder holds (the tests' entry point)."""
     run = os.environ.get("SIGNOFF_DIR")
@@ -216,6 +239,10 @@ def main():
         model = read_model(os.path.join(run, "model_read.log"))
         result = agreement(model["model_read1_ns"], model["model_access_ns"], ref["read1"], ref["read0"])
         for name, value in result.items():
+            print(f"{name} = {value:.4f}")
+        done = True
+    if os.path.exists(os.path.join(run, "dffsh.md")):
+        for name, value in register_window(os.path.join(run, "dffsh.md")).items():
             print(f"{name} = {value:.4f}")
         done = True
     if not done:

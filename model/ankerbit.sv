@@ -46,9 +46,8 @@ module ankerbit (
   real c_vddp_pf = fitted("c_vddp_pf");           // periphery capacitance on VDDP
   real vddp_pd_mv = fitted("vddp_pd_mv");         // VDDP resting level in power-down
 
-  // The register window is not fitted here: make dffsh's record (slow_cold, fast_hot) bounds it
-  real t_setup_ns = 0.0;
-  real t_hold_ns  = 1.8;
+  real t_setup_ns = fitted("t_setup_ns");         // pins' window, make dffsh's record
+  real t_hold_ns = fitted("t_hold_ns");
 
   // Observables for testbenches
   logic [15:0] mem [16];

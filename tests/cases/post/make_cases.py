@@ -1249,6 +1249,20 @@ def model_trickle_ua(level_pd):
     return (MODEL_VDDP - level_pd) / integral * 1e6
 
 
+def dffsh_record(*corners):
+    """A make dffsh record with one summary line a corner: (corner, setup, hold); None leaves out"""
+    lines = ["# Register setup and hold at the macro's pins (make dffsh)", "", "```"]
+    for corner, setup, hold in corners:
+        fields = [f"data_setup_ns={setup}", f"addr_setup_ns={setup}", f"setup_ns={setup}",
+                  "setup_addr=1"]
+        # a register's own hold_ns stays when the pins' one is left out
+        fields += [f"data_hold_ns={2.0 if hold is None else hold}"]
+        if hold is not None:
+            fields += [f"hold_ns={hold}"]
+        lines.append(f"dffsh {corner}: " + ", ".join(fields + ["cpu_s=120.0"]))
+    return "\n".join(lines + ["```", ""])
+
+
 def model_measure_cases():
     script = "model_measure"
     add(script, "read1_worse", "model 9.23 / 12.6 ns against the transistors' 11.9 / 12.5 ns: "
@@ -1293,6 +1307,22 @@ def model_measure_cases():
         {"model_vddp.txt": model_vddp_text()},
         figures=[("vddp_pd_mv", 20.0, 0.05), ("c_vddp_pf", 1.2 / (MODEL_VDDP - 0.064), 0.005),
                  ("i_trickle_ua", model_trickle_ua(0.020), 0.05)])
+    add(script, "window_slow_worse", "setup -1.3 / -0.2 ns and hold 2.7 / 0.4 ns at slow_cold / "
+        "fast_hot: setup from fast_hot, hold from slow_cold",
+        {"dffsh.md": dffsh_record(("slow_cold", -1.3, 2.7), ("fast_hot", -0.2, 0.4))},
+        figures=[("t_setup_ns", -0.2, 1e-4), ("t_hold_ns", 2.7, 1e-4)])
+    add(script, "window_fast_worse", "the other order: setup 0.5 ns and hold 3.1 ns at fast_hot, "
+        "listed first",
+        {"dffsh.md": dffsh_record(("fast_hot", 0.5, 3.1), ("slow_cold", -1.3, 2.7))},
+        figures=[("t_setup_ns", 0.5, 1e-4), ("t_hold_ns", 3.1, 1e-4)])
+    add(script, "window_corner_missing", "the record holds slow_cold only",
+        {"dffsh.md": dffsh_record(("slow_cold", -1.3, 2.7))}, "fail")
+    add(script, "window_hold_missing", "fast_hot's line has data_hold_ns but no hold_ns",
+        {"dffsh.md": dffsh_record(("slow_cold", -1.3, 2.7), ("fast_hot", -0.2, None))}, "fail")
+    add(script, "window_garbled", "slow_cold's hold_ns is no number",
+        {"dffsh.md": dffsh_record(("slow_cold", -1.3, "2.7x"), ("fast_hot", -0.2, 0.4))}, "fail")
+    add(script, "window_nan", "fast_hot's setup_ns is nan",
+        {"dffsh.md": dffsh_record(("slow_cold", -1.3, 2.7), ("fast_hot", "nan", 0.4))}, "fail")
     add(script, "vddp_no_balance", "a 10 nA header outweighs the periphery at every level: no "
         "power-down level", {"model_vddp.txt": model_vddp_text(header_na=10.0)}, "fail")
 

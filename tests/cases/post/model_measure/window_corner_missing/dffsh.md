@@ -1,0 +1,5 @@
+# Register setup and hold at the macro's pins (make dffsh)
+
+```
+dffsh slow_cold: data_setup_ns=-1.3, addr_setup_ns=-1.3, setup_ns=-1.3, setup_addr=1, data_hold_ns=2.7, hold_ns=2.7, cpu_s=120.0
+```
