@@ -9,8 +9,8 @@ results are recorded under results/. Figures name the run that made them (the RE
 results table names the runs).
 
 Sources: "ankerbit -- design review of the plan" (findings DR-1 to DR-15, in its section
-"After the first cut" R1 to R10, and in its section "Third review" R11 to R19) and the second
-review of the plan (cases 1 and 2).
+"After the first cut" R1 to R10, in its section "Third review" R11 to R19, and in its section
+"Fourth review" R20 to R23) and the second review of the plan (cases 1 and 2).
 
 Review of the plan (DR-1 to DR-15)
 ==================================
@@ -45,10 +45,11 @@ Review of the plan (DR-1 to DR-15)
    * - DR-4
      - no input window at the registers
      - every bench drives CE, WE, A, D at the CLK fall, through a kit buffer (R2); make dffsh
-       (bench/dffsh.sp) bisects the setup and hold of the input register at the macro's pins
-       at slow_cold and fast_hot, results/dffsh.md, and the README's pin table states the
-       window; macro errors with inputs at CLK fall + 20 ns are not run yet (pending:
-       dff-setup-hold)
+       (bench/dffsh.sp) bisects the setup and hold of a data register and an address register,
+       each under its load in the macro, at the macro's pins at slow_cold and fast_hot,
+       results/dffsh.md, and the README's pin table states the window of the worse register
+       (R23); macro errors with inputs at CLK fall + 20 ns are not run yet (pending:
+       macro-late-inputs)
      - sweep done; second half open
    * - DR-5
      - write bitlines swing during a read
@@ -317,3 +318,39 @@ signoff/pending named beside it.
        by the project row vddp_start (at most 10 mV from the state the phase claims, every
        corner)
      - handled
+
+Fourth review (R20 to R23)
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - R
+     - failing case, in short
+     - test or run that shows it handled
+     - state
+   * - R20
+     - @R20@
+   * - R21
+     - the model's read of a 1 is 19 to 28 % early, and model_agreement times only the read of 0
+     - CI, model bench: a block run of its own for the read-1 edge (LE opening onto SO = 0 from
+       a cleared latch), the reference times both reads, prints access_err_read1_pct and
+       access_err_read0_pct, and model_agreement holds the worse of the two at every corner;
+       tests/cases/post/model_measure (the worse edge in both orders, a missing edge fails)
+     - handled
+   * - R22
+     - C_VDDP, t_write and the VDDP power-down level are typed into the model
+     - CI, model bench: t_write_ns from a write in the block deck, c_vddp_pf, vddp_pd_mv and
+       i_trickle_ua from a VDDP deck of one of each periphery block (bench/model_vddp.sp);
+       the register window from make dffsh's record; every parameter is a required plusarg,
+       so a missing figure stops the model; results/model.csv from make model
+     - handled
+   * - R23
+     - the inrush window runs to READY + 50 ns and takes in the first access's edge
+     - CI, macro bench: inrush_ma, wake_peak_ua and wake_pc end at READY;
+       tests/cases/post/macro_post/spike_at_ready (a spike 2 ns before READY counts, one 2 ns
+       after does not); at fast_hot phase 1 peaks at 0.334 mA against 0.550 mA in the old
+       window (signoff sim, macro at fast_hot on commit ba9d99d)
+     - handled
+
