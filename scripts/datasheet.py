@@ -2,6 +2,7 @@
 """Datasheet tables and plots"""
 import argparse
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -11,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import benchwave  # noqa: E402
+import model_measure  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -123,11 +125,31 @@ def timing_table(run):
             fail(f"row {row} has no figure in the run")
         corner = max(found, key=found.get)
         lines.append(f"| {label} | {found[corner]:.1f} ns at most ({corner}) | {bench} |")
+        if row == "read_access":
+            samples = values.get("mc_read_access", {}).get(corner)
+            if not samples:
+                fail(f"row mc_read_access has no figure at {corner} in the run")
+            lines.append(f"| {label}, worst of {len(samples)} mismatch samples | "
+                         f"{max(samples):.1f} ns at most ({corner}) | {bench} |")
     holds = {c: printed(run_folder(run, "seqpd", c, at_vdd=False), "q_hold_ns") for c in CORNERS}
     corner = min(holds, key=holds.get)
     lines.append(f"| Q hold t_qh after the CLK fall that clears Q | {holds[corner]:.2f} ns at least "
                  f"({corner}) | seqpd bench |")
     return "\n".join(lines)
+
+
+def window_table():
+    """The pins' setup and hold from make dffsh's record, rounded up to the figure a user keeps"""
+    record = ROOT / "results" / "dffsh.md"
+    window = model_measure.register_window(str(record))
+    source = "make dffsh, results/dffsh.md (slow_cold, fast_hot)"
+    rows = []
+    for name, label in (("t_setup_ns", "Setup of CE, WE, A, D to the CLK rise (setup)"),
+                        ("t_hold_ns", "Hold of CE, WE, A, D after the CLK rise (hold)")):
+        measured = window[name]
+        rows.append(f"| {label} | {max(0.0, math.ceil(measured * 10) / 10):.1f} ns "
+                    f"(measured {measured:.2f} ns) | {source} |")
+    return "\n".join(rows)
 
 
 def pd_table():
@@ -259,13 +281,14 @@ def main():
         plot(run, ROOT / "doc" / name)
 
     template = (ROOT / "doc" / "datasheet.in.md").read_text()
-    for key in ("@RESULTS@", "@RUN@", "@TIMING@", "@PDMADE@", "@PDTABLE@", "@VDDPPD@",
+    for key in ("@RESULTS@", "@RUN@", "@WINDOW@", "@TIMING@", "@PDMADE@", "@PDTABLE@", "@VDDPPD@",
                 "@VDDPREL@"):
         if key not in template:
             fail(f"doc/datasheet.in.md lacks {key}")
     made, pd = pd_table()
     wake = run_folder(run, "macro", "slow_cold", at_vdd=False)
     text = template.replace("@RESULTS@", table).replace("@RUN@", args.label)
+    text = text.replace("@WINDOW@", window_table())
     text = text.replace("@TIMING@", timing_table(run))
     text = text.replace("@PDMADE@", made).replace("@PDTABLE@", pd)
     text = text.replace("@VDDPPD@", f"{printed(wake, 'vddp_pd_mv'):.2f} mV")

@@ -65,12 +65,13 @@ carried out. Q is 0 until the first read after a wake.
 
 | Parameter | Figure | Source |
 |---|---|---|
-| Setup of CE, WE, A, D to the CLK rise (setup) | 0 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
-| Hold of CE, WE, A, D after the CLK rise (hold) | 1.8 ns | make dffsh, results/dffsh.md (slow_cold, fast_hot) |
+@WINDOW@
 @TIMING@
 
-The setup and hold figures are the data register's. The four address registers are wider, for
-the select path's timing, and their window has not been measured yet.
+The setup and hold figures are those of the worse register at each corner. The address
+registers set the setup and the data register sets the hold. Each access waits for the
+slowest of the sixteen columns, so a die sits further out than the worst of ten mismatch
+samples of one column.
 
 ## Operating range
 
