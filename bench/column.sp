@@ -84,11 +84,11 @@ XS2N  VDDP CK  VDDP VSS  sg13_lv_nmos w=0.60u l=0.13u m=15
 * and the four clock devices of the input stage and keeper. Their channels end on X and its
 * stack nodes, which sit at XL (VDDP for SO = 0, VSS for SO = 1).
 .subckt column_bench_leload LE XL VDDP VSS n=1
-XLEN leb LE  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u m={n}
+XLEN leb LE  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u m={n}
 XLEP leb LE  VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u m={n}
-XI2N XL  LE  XL   VSS  sg13_lv_nmos w=0.90u l=0.13u m={n}
+XI2N XL  LE  XL   VSS  sg13_lv_nmos w=1.50u l=0.13u m={n}
 XK2P XL  LE  XL   VDDP sg13_lv_pmos w=0.15u l=0.13u m={n}
-XI2P XL  leb XL   VDDP sg13_lv_pmos w=0.30u l=0.13u m={n}
+XI2P XL  leb XL   VDDP sg13_lv_pmos w=0.90u l=0.13u m={n}
 XK2N XL  leb XL   VSS  sg13_lv_nmos w=0.15u l=0.13u m={n}
 .ends column_bench_leload
 

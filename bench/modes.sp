@@ -33,11 +33,11 @@ CCKB ckb VSS 64f
 
 * enable pins of fifteen output latches
 .subckt modes_leload LE VDDP VSS
-XLEN leb LE VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u m=15
+XLEN leb LE VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u m=15
 XLEP leb LE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u m=15
-XI2N VSS LE VSS  VSS  sg13_lv_nmos w=0.90u l=0.13u m=15
+XI2N VSS LE VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u m=15
 XK2P VDDP LE VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
-CLEB leb VSS 10f
+CLEB leb VSS 20f  $ leb of fifteen latches: XI2P and XK2N gates, XLEN and XLEP drains
 .ends modes_leload
 
 * WREN pins of fifteen write drivers, two NAND2 inputs each

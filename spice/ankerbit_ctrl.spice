@@ -20,7 +20,7 @@ XMP Y A VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u  $ line driver: LE, RDEN, WREN ea
 XMN Y A VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
 .ends ankerbit_ctrl_drv
 .subckt ankerbit_ctrl_drvwl Y A VDDP VSS
-XMP Y A VDDP VDDP sg13_lv_pmos w=2.40u l=0.13u  $ RDEN: 16 read-wordline NAND2 inputs (0.9 um nmos + 0.45 um pmos each) and ~45 um of wire, ~40 fF
+XMP Y A VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u  $ RDEN: 16 read-wordline NAND2 inputs (1.2 um nmos + 0.45 um pmos each) and ~45 um of wire, ~45 fF
 XMN Y A VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u  $ its fall is not timing-critical (it follows LE)
 .ends ankerbit_ctrl_drvwl
 .subckt ankerbit_ctrl_nand2 Y A B VDDP VSS
@@ -47,8 +47,8 @@ XMNC Y C VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XMPA n2 A VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ Y rising (RDEN falling) waits for LE: not timing-critical
 XMPB n2 B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u
 XMPC Y  C n2   VDDP sg13_lv_pmos w=0.90u l=0.13u
-XMNA Y  A n1   VSS  sg13_lv_nmos w=1.20u l=0.13u  $ series pair: Y falling on CKd is the read's access path
-XMNB n1 B VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u
+XMNA Y  A n1   VSS  sg13_lv_nmos w=2.00u l=0.13u  $ series pair: Y falling on CKd is the read's access path; drives 5.2 um of gate
+XMNB n1 B VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u
 XMNC Y  C VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ LE only holds RDEN up after CKd has fallen
 .ends ankerbit_ctrl_aoi21
 * delay stages: the decoder's NAND2 and NOR2 at its sizes, the spare input tied to its

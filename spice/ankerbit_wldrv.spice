@@ -9,9 +9,9 @@
 * about 25 fF (the extracted bitcell carries its share of the wordline metal)
 XPR1 RWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u  $ NAND2 pull-ups
 XPR2 RWLB RDEN VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
-XNR1 RWLB SEL  nr   VSS  sg13_lv_nmos w=0.90u l=0.13u  $ series pair, 3x: fast fall = fast RWL rise (the read's access path)
-XNR2 nr   RDEN VSS  VSS  sg13_lv_nmos w=0.90u l=0.13u  $ as XNR1
-XPR  RWL  RWLB VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u  $ RWL rise into ~25 fF at ss, 0 C: 1.2 um gave RDEN-to-RWL 4.2 ns, 2.0 um with the 0.9 um NAND 2.7 ns (column bench, extracted column)
+XNR1 RWLB SEL  nr   VSS  sg13_lv_nmos w=1.20u l=0.13u  $ series pair, 4x: fast fall = fast RWL rise (the read's access path)
+XNR2 nr   RDEN VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u  $ as XNR1
+XPR  RWL  RWLB VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u  $ RWL rise into ~25 fF at ss, 0 C: 2.0 um with the 0.9 um NAND gave RDEN-to-RWL 2.7 ns; 3.0 um with 1.2 um cut CKd-to-RWL by 0.9 ns (R20)
 XNR  RWL  RWLB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u  $ fall: ends the read before precharge
 * write wordline: 32 pass-gate gates (0.46/0.13 um) plus wire
 XPW1 WWLB SEL  VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u
