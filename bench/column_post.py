@@ -25,6 +25,8 @@ Prints, as 'name = number':
   misreads         reads whose Q pin (after the isolation AND) differs from the written data,
                    20 ns after LE has fallen (latch closed)
   access_ns        worst over the reads: CLK rise to the last crossing of VDD/2 by Q in that cycle
+  access_read0_ns  the same for the read of 0 (Q falling from the 1 of the read-1, cycle 19)
+  access_read1_ns  the same for the read of 1 (Q rising from the cleared latch, cycle 2)
   trip_mv          the sense inverter's trip (Vin = Vout): mean of the up- and down-ramp crossings
   read1_margin_mv  RBL where LE falls (the latch closes) in the read-1, minus trip_mv (R4)
   droop_mv         RBL when precharge turns off minus RBL where LE falls, read-1
@@ -42,8 +44,8 @@ Prints, as 'name = number':
                    of VDDP minus the old row's SEL falling through 10 % (its last such fall
                    before the CLK fall); positive when the old select is gone first
   cpu_s            ngspice analysis time of the run, from run.log
-Exits non-zero when a file is missing or unreadable, a required crossing is not found, or run.log
-holds no analysis time.
+Exits non-zero when a file is missing or unreadable, a required crossing is not found, run.log
+holds no analysis time, or Q makes no crossing in a read (the other figures are printed first).
 """
 import os
 import sys
@@ -187,7 +189,7 @@ def main():
         if worst > 0.1 * vddp:
             write_fails += 1
 
-    misreads, access, le_fall = 0, [], {}
+    misreads, access, le_fall = 0, {0: [], 1: []}, {}
     for k, r, d in READS:
         le_fall[k] = first(t, v("lat_en"), vddp / 2, fall(k) - 1e-9, fall(k) + 30e-9, "fall",
                            f"LE, cycle {k}")
@@ -195,7 +197,7 @@ def main():
         if (q > vdd / 2) != bool(d):
             misreads += 1
         c = crossings(t, v("q"), vdd / 2, rise(k), rise(k + 1))
-        access.append(c[-1] - rise(k) if c else None)
+        access[d].append(c[-1] - rise(k) if c else None)
 
     order_faults = 0
     for k, r, d in READS:
@@ -236,10 +238,12 @@ def main():
         print("column_post: a written cell did not flip after its WWL rose; write_ns not printed",
               file=sys.stderr)
     print(f"misreads = {misreads}")
-    if all(a is not None for a in access):
-        print(f"access_ns = {max(access) * 1e9:.3f}")
-    else:
-        print("column_post: Q made no crossing in a read cycle; access_ns not printed", file=sys.stderr)
+    edge = {d: None if None in a else max(a) for d, a in access.items()}
+    for d in (0, 1):
+        if edge[d] is not None:
+            print(f"access_read{d}_ns = {edge[d] * 1e9:.3f}")
+    if None not in edge.values():
+        print(f"access_ns = {max(edge.values()) * 1e9:.3f}")
     print(f"trip_mv = {trip * 1e3:.1f}")
     print(f"read1_margin_mv = {(rbl_sense - trip) * 1e3:.1f}")
     print(f"droop_mv = {droop * 1e3:.2f}")
@@ -254,6 +258,11 @@ def main():
     if cpu is None:
         fail("run.log holds no analysis time: no cpu_s")
     print(f"cpu_s = {cpu:.1f}")
+
+    # fail a read whose Q never crossed, once every other figure is out
+    missing = [f"read of {d}" for d in (0, 1) if edge[d] is None]
+    if missing:
+        fail(f"Q made no crossing in the {' and the '.join(missing)}; no access_ns")
 
 
 if __name__ == "__main__":

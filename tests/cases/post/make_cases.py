@@ -855,7 +855,8 @@ def column_cases():
         "300 / 320 mV; RBL 800 mV at LE's fall in the read-1, 150 mV below its level at "
         "precharge off; no other wordline moves", {"col_tran.txt": good, "run.log": log}, 0, [
             ("write_fails", 0, 0), ("write_ns", 1.5, 5e-4), ("misreads", 0, 0),
-            ("access_ns", 9.0, 5e-4), ("trip_mv", trip * 1e3, 0.06),
+            ("access_ns", 9.0, 5e-4), ("access_read1_ns", 6.0, 5e-4),
+            ("access_read0_ns", 9.0, 5e-4), ("trip_mv", trip * 1e3, 0.06),
             ("read1_margin_mv", (0.80 - trip) * 1e3, 0.06), ("droop_mv", 150.0, 0.006),
             ("latch_trip_mv", latch_rbl * 1e3, 0.06),
             ("latch_in_trip_mv", 0.5 * (X_UP + X_DOWN) * 1e3, 0.06),
@@ -896,6 +897,7 @@ def column_cases():
                                         wren_read=cp.READS[-1][0], fall_delay=0.8),
             "run.log": log}, 0, [
             ("write_fails", 0, 0), ("write_ns", 2.25, 5e-4), ("access_ns", 9.0, 5e-4),
+            ("access_read1_ns", 9.0, 5e-4), ("access_read0_ns", 6.0, 5e-4),
             ("misreads", 0, 0), ("order_faults", 2, 0), ("le_delay_ns", 1.0, 5e-4),
             ("droop_mv", 150.0, 0.006), ("write_pcb_ns", 4.5, 5e-4)])
     stuck = 5
@@ -905,12 +907,19 @@ def column_cases():
         f"write (row {stuck_row}, cycle {stuck_cycle}) is still high 1 ns before the next CLK "
         "rise and falls 0.5 ns after it, so it is also a stray wordline of the next cycle; in the "
         f"read of cycle {last_read} Q stays at the old data and LE falls 2.05 ns after the CLK "
-        f"fall, after RDEN; in the read-1 (cycle {cp.READ1}) precharge turns on before RDEN falls",
+        f"fall, after RDEN; in the read-1 (cycle {cp.READ1}) precharge turns on before RDEN falls; "
+        "the script prints its figures, then fails on the read of 0 with no Q crossing",
         {"col_tran.txt": column_wave(slow_first, read_last, stray=3, wwl_stuck=stuck,
                                      q_stuck=last_read, le_late=last_read, pcb_early=cp.READ1),
-         "run.log": log}, 0, [
+         "run.log": log}, "fail", [
             ("write_fails", 3, 0), ("stray_wl_mv", COLUMN_VDDP * 1e3, 0.06), ("misreads", 1, 0),
-            ("order_faults", 2, 0), ("le_delay_ns", 1.0, 5e-4)], ["access_ns"])
+            ("order_faults", 2, 0), ("le_delay_ns", 1.0, 5e-4), ("access_read1_ns", 6.0, 5e-4)],
+        ["access_ns", "access_read0_ns"])
+    add("column_post", "read1_missing", f"in the read-1 (cycle {cp.READ1}) Q stays at 0, so the "
+        f"read of 0 in cycle {last_read} finds Q at 0 already and neither read moves Q",
+        {"col_tran.txt": column_wave(slow_first, read_last, q_stuck=cp.READ1), "run.log": log},
+        "fail", [("misreads", 1, 0), ("write_fails", 0, 0)],
+        ["access_ns", "access_read0_ns", "access_read1_ns"])
 
     # place stray wordlines 1 mV either side of 10 % of VDDP, on both lines, in writes and reads
     def row_of(cycle):
