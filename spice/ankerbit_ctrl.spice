@@ -19,6 +19,10 @@ XMN Y A VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
 XMP Y A VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u  $ line driver: LE, RDEN, WREN each fan out to 16-32 gates (~20-40 fF)
 XMN Y A VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
 .ends ankerbit_ctrl_drv
+.subckt ankerbit_ctrl_drvle Y A VDDP VSS
+XMP Y A VDDP VDDP sg13_lv_pmos w=2.40u l=0.13u  $ LE rising opens 16 latches (~41 um of gate, ~45 fF): the read-1 access path (R20)
+XMN Y A VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u  $ LE falling closes the latches first at CK fall (DR-3)
+.ends ankerbit_ctrl_drvle
 .subckt ankerbit_ctrl_drvwl Y A VDDP VSS
 XMP Y A VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u  $ RDEN: 16 read-wordline NAND2 inputs (1.2 um nmos + 0.45 um pmos each) and ~45 um of wire, ~45 fF
 XMN Y A VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u  $ its fall is not timing-critical (it follows LE)
@@ -30,7 +34,7 @@ XMNA Y A n1   VSS  sg13_lv_nmos w=0.45u l=0.13u  $ series pair, 1.5x
 XMNB n1 B VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u
 .ends ankerbit_ctrl_nand2
 .subckt ankerbit_ctrl_nand2x Y A B VDDP VSS
-XMPA Y A VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ LEB: drives LE's driver (2 um of gate) and RDEN's first inverter
+XMPA Y A VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ LEB: drives LE's driver (3.6 um of gate)
 XMPB Y B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ as XMPA
 XMNA Y A n1   VSS  sg13_lv_nmos w=0.90u l=0.13u  $ series pair: LEB falling starts the read (LE, RDEN rising)
 XMNB n1 B VSS  VSS  sg13_lv_nmos w=0.90u l=0.13u  $ as XMNA
@@ -95,7 +99,7 @@ XNCD CKDB CK d14 VDDP VSS ankerbit_ctrl_nand2
 XICD CKD CKDB VDDP VSS ankerbit_ctrl_drv  $ CKd drives LE's NAND2, the RDEN AOI21 and WREN's NAND2: 0.5 ns off the access at slow_cold
 * LE = CKd & RD
 XNLE LEB CKD RD VDDP VSS ankerbit_ctrl_nand2x
-XILE LE LEB VDDP VSS ankerbit_ctrl_drv
+XILE LE LEB VDDP VSS ankerbit_ctrl_drvle
 * RDEN = (CKd & RD) | LE: rises with CKd & RD, in parallel with LE's driver, and falls only
 * once LE is low too (order by cause at CK fall, DR-3)
 XARE RDENB CKD RD LE VDDP VSS ankerbit_ctrl_aoi21
