@@ -1558,3 +1558,147 @@ against 20 mV. The peak does not bind a row: every read and write of the macro b
 at every corner. It is not mended yet. A decoupling capacitor on VDDP or wider main fingers
 would cut it, and each must be weighed against the wake's inrush, 1.77 mA at fast_hot against
 2 mA (signoff/pending, header-drop).
+
+## Read path under mismatch (R20)
+
+Each access waits for the slowest of sixteen columns, so the read path is sized for the worst
+fixed-seed mismatch sample at slow_cold, not for the nominal run. In CI on commit 7f98a6c the
+column bench read in 27.62 ns nominal and 30.39 ns in sample 1 of ten, over the 30 ns of the
+specification. Both data edges are access paths. A read of 0 runs RWL, RBL falling through the
+sense trip, SO rising, then the latch's X, Y and QC, and the isolation AND to Q. A read of 1
+after a 0 runs LE rising onto SO = 0, leb falling, X rising, Y falling and QC rising. The
+landed latch had sized only the read-0 edge, and its read of 1 took 27.59 ns, 10.8 ns of it
+from LE to Q.
+
+### What was changed
+
+| block | device | before (um) | after (um) | edge |
+|---|---|---|---|---|
+| ankerbit_latch | XLEN | 0.15 | 0.60 | read 1 |
+| ankerbit_latch | XI1P / XI2P | 0.30 / 0.30 | 0.45 / 0.90 | read 1 |
+| ankerbit_latch | XI1N / XI2N | 0.90 / 0.90 | 1.50 / 1.50 | read 0 |
+| ankerbit_latch | XYN / XYP | 0.30 / 1.20 | 0.75 / 2.40 | read 1 / read 0 |
+| ankerbit_latch | XQN / XQP | 0.90 / 0.60 | 2.00 / 1.50 | read 0 / read 1 |
+| ankerbit_ctrl | LE driver (own subcircuit, ankerbit_ctrl_drvle) | 1.20 / 0.80 | 2.40 / 1.20 | read 1 |
+| ankerbit_ctrl | RDEN AOI21 pull-down pair | 1.20 | 2.00 | both |
+| ankerbit_ctrl | RDEN driver pmos | 2.40 | 4.00 | both |
+| ankerbit_wldrv | XNR1 / XNR2 (read NAND2) | 0.90 | 1.20 | both |
+| ankerbit_wldrv | XPR (RWL pull-up) | 2.00 | 3.00 | both |
+
+XI1P stays the smaller of the input pmos pair because its gate loads SO and it raises the
+latch's input trip, which the read of 0 needs low. The keeper and the CLAMP reset stay at the
+minimum. The LE loads of the column and modes benches follow the latch. The self-timed delay,
+the decoder, the sense inverter and the drawn core are unchanged, and L_RA stays 0.18 um.
+
+### Candidates
+
+Each candidate was run on a scratch copy of the slow_cold column deck that `signoff sim` wrote
+(nominal and seeds 1 to 10), cut to cycles 0 to 5 with row 15 addressed throughout: the read of
+1 from the cleared latch in cycle 2 and the read of 0 after that 1 in cycle 4, as in the bench,
+plus a read of 0 after a 0 in cycle 5. Candidate A is the deck of commit 7f98a6c, B swaps in
+the new latch and its LE loads, C is the deck of commit 6afdf5a and D that of commit 216e605.
+The scratch deck reads row 15 after a write of the same row, so its read of 0 runs 0.14 ns
+ahead of the bench's (27.48 against 27.62 ns for A nominal), and its read of 1 agrees with the
+bench's. Figures in the last four columns come from `signoff sim` column and pdcur runs, where
+given.
+
+| candidate | read 0 / read 1, nominal (ns) | read 0 / read 1, worst of ten (ns) | read-1 margin, fast_hot (mV) | least select cover | pd current, typ 0.8 V (nA) | added channel width |
+|---|---|---|---|---|---|---|
+| A: landed | 27.48 / 27.59 | 30.26 (sample 1) / 28.60 (sample 8) | 294.3 | 1.660 | 5.39 | - |
+| B: A with the new latch | 27.24 / 26.47 | 29.92 / 27.79 (sample 1) | not run | not run | not run | 97 um (16 latches) |
+| C: B with the wordline path | 26.20 / 26.58 | 28.81 / 27.90 (sample 1) | not run | not run | not run | 126 um |
+| D: C with LE's own driver (chosen) | 26.20 / 24.52 | 28.81 / 25.50 (sample 1) | 294.5 | 1.658 | 5.45 | 127 um |
+| E: D with a sense of 1.2 / 0.4 um | 25.82 / 24.53 | 28.51 / 25.51 (sample 1) | 266.2 | not run | not run | 127 um, core redrawn |
+
+The landed figures of A's last three columns are those of CI on the landed design (README).
+D's are `signoff sim signoff/ankerbit.toml column --corner fast_hot --samples 10 -j 3` and
+`pdcur --corner typ --at vdd=0.8 --samples 0` on commit 6f05b04. E's margin is a scratch copy of
+D's fast_hot nominal run with the extracted column's sense devices set to 1.2 / 0.4 um, its trip
+at 361.0 mV against 331.9 mV. Added width counts the channel width over the macro: 16 latches,
+16 wordline drivers and one control block.
+
+The sense inverter with a higher trip and a stronger pull-up (E) takes 0.30 ns off the worst
+read of 0 and 0.38 ns off the nominal one. That is less than expected, because the pmos of the
+sense inverter is still in weak inversion when RBL reaches the trip at slow_cold (VDDP 0.65 V
+against a threshold near 0.55 V), so SO follows RBL's slope, and RBL's slope is set by the cell. A sense
+of 2.0 / 0.3 um gave 0.06 to 0.08 ns more than 1.2 / 0.4 um in sample 1. E costs 28 mV of read-1
+margin at fast_hot, a trip that spreads more with the narrower nmos, and a redrawn core with
+its DRC, LVS and extraction. D was kept, with 1.09 ns in hand in the worst sample.
+
+### Figures of the chosen read path
+
+`signoff sim signoff/ankerbit.toml column` on commit 6f05b04 (circuit as the final commit),
+0.7 V, with `--samples 10 -j 3` at slow_cold and fast_hot, and `--samples 0 -j 2` at typ and
+fs_hot:
+
+| corner | access_read0_ns | access_read1_ns | read1_margin_mv | misreads | write_fails | sel_cover | sel_gap_ns | order_faults |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 26.302 | 24.521 | 334.8 | 0 | 0 | 1.826 | 5.284 | 0 |
+| slow_cold, 10 samples | 24.498-28.912 | 24.046-25.499 | 312.2 (least) | 0 | 0 | 1.713 (least) | 4.658 (least) | 0 |
+| fast_hot | 5.922 | 5.374 | 294.5 | 0 | 0 | 1.737 | 1.026 | 0 |
+| fast_hot, 10 samples | 5.679-6.150 | 5.295-5.488 | 266.1 (least) | 0 | 0 | 1.658 (least) | 0.941 (least) | 0 |
+| fs_hot | 9.824 | 9.464 | 350.1 | 0 | 0 | 1.746 | 1.897 | 0 |
+| typ | 11.975 | 10.958 | 329.1 | 0 | 0 | 1.757 | 2.238 | 0 |
+
+The worst slow_cold sample is sample 1 (28.912 ns). In the scratch deck its read of 0 loses
+0.94 ns between RWL and RBL at 0.33 V and 0.56 ns between there and SO against the nominal run. The next worst is
+26.740 ns (sample 4), and the ten reads of 0 have a mean of 26.32 ns and a sigma of 1.23 ns. At
+fs_hot the read of 0 now sets the column's access. At typ and 0.6 V the column reads without
+error in 28.734 ns. The modes bench passes at slow_cold and fast_hot (failures 0), the macro
+bench at slow_cold reads and wakes without error (errors 0, wake 256.34 ns, access 19.295 ns),
+and pdcur gives 5.45 nA at typ, 0.8 V.
+
+### Q during an access
+
+LE opens while RBL is still precharged, so SO = 0 at every LE rise, and the latch starts toward
+QC = 1 at once. In a read of 1 this is the access. In a read of 0 after a 0 it is a race with
+the RBL trip: once SO rises, X, Y and QC turn back and Q falls. In the scratch runs of D, Q
+rose through VDD/2 at 24.59 ns and fell at 26.06 ns nominal, and at 25.55 ns and 28.72 ns in
+sample 1, in seven of the ten samples and the nominal run. The landed latch did the same in two
+of ten samples (sample 1: 28.22 and 30.18 ns), so this is not new, only more frequent. Q is
+valid from the access time to the next LE rise, as with any SRAM output that is not held by a
+separate output register. The column and macro benches take access as the last Q crossing in
+the cycle and check the data 20 ns after LE falls, and the modes bench checks that Q holds
+outside reads, so every row sees the settled output. A user that samples Q asynchronously must
+wait for the access time.
+
+### Sizing the read-1 edge alone slowed the read of 0
+
+**Cause.** The first candidate widened only the read-1 devices (XLEN 0.45, XI1P 0.60, XI2P
+0.90, XYN 0.90, XQP 1.50 um). The read of 1 in sample 1 fell from 28.38 to 24.49 ns, but the
+read of 0 rose from 30.26 to 30.85 ns: XYN's gate loads X and XQP's gate loads Y, both nodes of
+the read-0 edge, and XI1P's gate loads SO. **Fix.** Size both edges together (the table above)
+and keep XI1P at 0.45 um.
+
+### The read of 1 moved onto LE's rise
+
+**Cause.** With the wider latch, the full column bench read the 1 in 26.58 ns nominal against
+25.12 ns in a scratch deck that still carried the old LE loads. LE drives sixteen latches, now
+about 41 um of gate, and its 1.2 / 0.8 um driver was the one that WREN and CKd also use.
+**Fix.** LE got its own 2.4 / 1.2 um driver: the read of 1 is 24.52 ns nominal and 25.50 ns
+worst, and LE falls earlier at CK fall, which helps the order of DR-3.
+
+### The column at slow_cold and 0.6 V
+
+`signoff sim ... column --corner slow_cold` also runs the deck at 0.6 V for the stretch row,
+which is held at typ only. There the post script stopped on LE not falling within 30 ns of the
+CLK fall in cycle 2, at commits 6afdf5a and 6f05b04. It was not run on the landed commit, and
+its cause is not measured. The specification sets no row at that corner.
+
+### Read-access length on the sized read path
+
+make lsweep was rerun on a clean clone of commit 216e605 (`python3 scripts/lsweep.py -j 4`,
+every length, four runs at once beside other work). results/lsweep.csv and doc/lsweep.png hold
+the figures:
+
+| L_RA (um) | 0.13 | 0.15 | 0.18 | 0.20 | 0.25 | 0.30 | 0.50 | 1.0 |
+|---|---|---|---|---|---|---|---|---|
+| read-1 margin, fast_hot (mV) | 308.8 | 302.8 | 290.0 | 280.3 | 255.7 | 234.4 | 188.8 | 180.5 |
+| read access, slow_cold (ns) | 29.31 | 27.73 | 26.50 | 26.06 | 25.55 | 25.34 | 25.34 | 26.26 |
+
+The stack currents are those of the earlier sweep, since the cell is unchanged. The sweep's
+read of 1 is 24.52 ns at every length, so the read of 0 sets each figure. The rule (the
+shortest length whose slow_cold access is at most 27 ns) keeps L_RA = 0.18 um, so the cell and
+the drawn core are unchanged. Note that the rule looks at the nominal run only: at 0.15 um the
+worst of the ten samples would read near 30 ns, as the 1.5 ns step from 0.18 to 0.15 um adds to
+the 28.91 ns of sample 1.
