@@ -1699,6 +1699,6 @@ the figures:
 The stack currents are those of the earlier sweep, since the cell is unchanged. The sweep's
 read of 1 is 24.52 ns at every length, so the read of 0 sets each figure. The rule (the
 shortest length whose slow_cold access is at most 27 ns) keeps L_RA = 0.18 um, so the cell and
-the drawn core are unchanged. Note that the rule looks at the nominal run only: at 0.15 um the
-worst of the ten samples would read near 30 ns, as the 1.5 ns step from 0.18 to 0.15 um adds to
-the 28.91 ns of sample 1.
+the drawn core are unchanged. Note that the rule looks at the nominal run only. At 0.15 um the worst
+of the ten samples would read in about 30.1 ns, if the 1.23 ns step from 0.18 to 0.15 um adds to
+the 28.91 ns of sample 1 (an estimate, not run).
