@@ -331,7 +331,17 @@ Fourth review (R20 to R23)
      - test or run that shows it handled
      - state
    * - R20
-     - @R20@
+     - read access passes 30 ns in one of ten slow_cold mismatch samples (30.39 ns), and the
+       read of a 1 is as slow, through latch devices sized as off the access path
+     - both data edges sized as access paths: the latch's read-1 devices, its own LE driver, a
+       stronger RDEN pull-down and driver, a wider read wordline NAND2 and pull-up (design notes:
+       read path under mismatch, with the candidates weighed); CI, column bench prints
+       access_read0_ns and access_read1_ns, and the project row mc_read_access holds
+       column.access_ns at 30 ns or less in each of the ten slow_cold samples; make lsweep on
+       a clean clone of commit 216e605 keeps L_RA = 0.18 um by the written rule (26.50 ns at
+       slow_cold); signoff sim of the column on commit 6f05b04: 26.30 ns nominal and 28.91 ns
+       in the worst of ten samples at slow_cold
+     - handled
    * - R21
      - the model's read of a 1 is 19 to 28 % early, and model_agreement times only the read of 0
      - CI, model bench: a block run of its own for the read-1 edge (LE opening onto SO = 0 from

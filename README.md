@@ -10,21 +10,19 @@ longer than the kit minimum, L_RA = 0.18 um. In this kit sg13_lv_nmos has a reve
 short-channel effect, so a longer RA leaks more, not less, and carries more read current up to
 about 0.5 um. The longer device therefore buys read access time and costs read-1 margin, the
 opposite of the 65 nm paper's trade. The figures below come from make lsweep on a clean clone of
-commit af20af2 (results/lsweep.csv, doc/lsweep.png), all at 0.7 V:
+commit 216e605, the present read path (run [L], results/lsweep.csv, doc/lsweep.png), all at
+0.7 V:
 
-| L_RA (um) | 0.13 | 0.18 | 0.25 | 0.50 |
-|---|---|---|---|---|
-| one unselected row's RBL leakage, fast_hot (nA) | 0.35 | 0.92 | 1.98 | 4.17 |
-| read stack current, slow_cold (uA) | 1.86 | 2.66 | 3.12 | 3.32 |
-| read-1 margin, fast_hot (mV) | 308.6 | 289.8 | 255.6 | 188.8 |
-| read access, slow_cold (ns) | 28.96 | 26.19 | 25.23 | 25.02 |
+| L_RA (um) | 0.13 | 0.15 | 0.18 | 0.25 | 0.50 |
+|---|---|---|---|---|---|
+| one unselected row's RBL leakage, fast_hot (nA) | 0.35 | 0.53 | 0.92 | 1.98 | 4.17 |
+| read stack current, slow_cold (uA) | 1.86 | 2.24 | 2.66 | 3.12 | 3.32 |
+| read-1 margin, fast_hot (mV) | 308.8 | 302.8 | 290.0 | 255.7 | 188.8 |
+| read access, slow_cold (ns) | 29.31 | 27.73 | 26.50 | 25.55 | 25.34 |
 
 The sweep's rule takes the shortest length that keeps 10 % of the 30 ns access limit in hand at
-slow_cold, which gives 0.18 um (design notes: read-access length on the current column deck).
-That sweep ran on the periphery before the select path's repair (R11). With the rebuilt select
-path and the wider address registers, the column reads in 27.62 ns at slow_cold at 0.18 um
-(run [CI]), above the rule's 27 ns, so the rule would now pick a longer L_RA. make lsweep is not
-rerun on this periphery yet (signoff/pending, lsweep-periphery).
+slow_cold, which gives 0.18 um (design notes: read-access length on the current column deck,
+and read path under mismatch).
 
 The bitcell and one full column (sixteen cells, the RBL precharge and the sense) are drawn in a
 short klayout.db script and pass the kit's DRC and LVS; every bench simulates their extracted
@@ -232,7 +230,7 @@ Python module, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `sig
 `.ci/run` installs what the project's own scripts use and calls `make check`.
 
 The post scripts' tests (`make post-test`, tests/post_tests.py) run every bench post script and
-bench/benchwave.py on 127 cases: small synthetic waveform files with known figures, and missing,
+bench/benchwave.py on 153 cases: small synthetic waveform files with known figures, and missing,
 short and garbled files that must fail. The cases are written by tests/cases/post/make_cases.py,
 which you rerun after a change of a post script or of a deck's schedule. A case that shows a
 known fault is listed in tests/cases/post/misses.txt and does not fail the run.
@@ -265,8 +263,8 @@ signoff/pending, the list of what is not met or not built yet, which `make check
 | VDD, VSS | supply | always-on supply 0.7-0.9 V, the only supply pin |
 | CLK | in | 10 MHz; high phase (50 ns) = access, low phase = precharge |
 | CE, WE | in | access enable; 1 = write, 0 = read; sampled at CLK rise |
-| A[3:0], D[15:0] | in | word address and write data, sampled at CLK rise. Drive them at CLK fall. Window at the pins (make dffsh, results/dffsh.md, slow_cold and fast_hot only): setup 0 ns (measured -0.73 ns at slow_cold, -0.18 ns at fast_hot: the register's clock comes through the PCLK gate, later than the pin), hold 1.8 ns (measured 1.77 ns at slow_cold, 0.29 ns at fast_hot). These are the data register's figures. The four address registers are wider (R11), and their window is not measured (signoff/pending, dff-setup-hold) |
-| Q[15:0] | out | read data, valid t_acc after the CLK rise of a read, held through later write and idle cycles; 0 while READY = 0. If PD rises during or after a read, Q is cleared a flop delay after the next CLK fall: capture Q by the read's own CLK fall. Hold after that fall: 0.74 ns at least (seqpd q_hold_ns, fast_hot; 5.81 ns at slow_cold; run [CI]) |
+| A[3:0], D[15:0] | in | word address and write data, sampled at CLK rise. Drive them at CLK fall. Window at the pins, from the worse of a data and an address register, each under its load in the macro (run [S], slow_cold and fast_hot only): setup 0 ns (measured -0.20 ns at fast_hot, an address register: the registers' clock comes through the PCLK gate, later than the pin), hold 2.7 ns (measured 2.66 ns at slow_cold, a data register) |
+| Q[15:0] | out | read data, valid t_acc after the CLK rise of a read, held through later write and idle cycles; 0 while READY = 0. Before t_acc a bit can pulse high: the latch opens while RBL is still precharged, so a 0 read after a 0 may rise and fall again. If PD rises during or after a read, Q is cleared a flop delay after the next CLK fall: capture Q by the read's own CLK fall. Hold after that fall: 0.74 ns at least (seqpd q_hold_ns, fast_hot; 5.81 ns at slow_cold; run [CI]) |
 | PD | in | 1 = power down, asynchronous; held 1 while VDD comes up |
 | READY | out | 1 = the access sampled at this CLK rise is carried out |
 
@@ -316,7 +314,7 @@ shows the column.
   (spice.tcl, Yosys write_spice) and the flow bench's figures (flow_figures.py).
 - model/ankerbit.sv: the timed real-number model of the macro; model/ankerbit_read_tb.sv, the
   read that the model bench times; model/Makefile.model and model_table.py (make model);
-  bench/model_fit.py and bench/model_*.sp, the model bench.
+  bench/model_fit.py, bench/model_measure.py and bench/model_*.sp, the model bench.
 - tb/: the sequencer's testbench around the model (ankerbit_tb.sv), its reset test
   (ankerbit_seq_reset_tb.sv) and run_tb.py, which runs both on the RTL and on the routed netlist.
 - bench/: the ngspice decks and their post scripts: column, snm, macro, pdcur, seqpd, dffsh,

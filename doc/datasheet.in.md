@@ -36,6 +36,10 @@ rise. A write stores D in word A during the high phase. A read puts the word on 
 access time and holds it through later write and idle cycles until the next read. Capture Q
 by the read's own CLK fall.
 
+Q is not valid between the CLK rise of a read and the access time. The output latch opens
+while the read bitline is still precharged, so every bit starts toward 1. A bit that reads 0
+after a 0 can pulse high for a few nanoseconds before it settles at 0.
+
 ```
 CLK     ____/‾‾‾‾‾‾‾‾‾‾\__________/‾‾‾‾‾‾‾‾‾‾\__________/‾‾‾‾‾‾‾‾‾‾\____
 CE,WE,A ==X== write ========X== read =========X== idle =========X=====
@@ -132,7 +136,8 @@ The hold butterfly curves of the extracted cell at each corner:
 ![butterfly](butterfly.png)
 
 The read-access length sweep (make lsweep, results/lsweep.csv), with L_RA = 0.18 um dotted. It
-ran before the select path was rebuilt, which added about 1.6 ns to the slow_cold access:
+ran on the present read path, and its rule (the shortest length that reads within 27 ns at
+slow_cold) still picks 0.18 um:
 
 ![length sweep](lsweep.png)
 
