@@ -131,17 +131,25 @@ Other figures of run [CI]:
 | write of a cell | 1.86 ns (slow_cold), 1.08 ns (sf_cold) | column bench |
 | cell write margin (DC), nominal | 100.0 mV (sf_cold) | snm bench |
 
-The model bench prints the model's own wake and power-down current beside the transistor figures
-(run [CI]; results/model.csv holds make model's figures from run [MO]). Model and transistor
-access are at each corner's own supply, 0.9 V at fast_hot:
+The model bench times both data edges, the read of a 1 from a cleared latch and the read of 0,
+in the model and in a transistor slice of the read path at the same corner, and
+model_agreement holds the worse error. The figures below are make model's (run [MO],
+results/model.csv), each corner at its own supply (0.9 V at fast_hot). Every model parameter
+comes from a block run at the corner, except two. The register window is the pins' window of
+run [S], and the header's drop is the 50 mV budget that every deck takes (signoff/pending,
+model-vddp-drop).
 
-| corner | model access | transistor access | model wake | macro wake | model ipd | access error |
+| corner | read of 1, model / transistors | read of 0, model / transistors | worse error | model wake | model VDDP charge | model ipd |
 |---|---|---|---|---|---|---|
-| typ | 12.60 ns | 12.54 ns | 251.0 ns | 254.1 ns | 5.84 nA | 0.43 % |
-| slow_cold | 27.69 ns | 27.48 ns | 252.4 ns | 256.3 ns | 0.862 nA | 0.77 % |
-| fast_hot | 3.23 ns | 3.11 ns | 249.6 ns | 250.2 ns | 606 nA | 3.59 % |
-| sf_cold | 15.03 ns | 14.82 ns | 251.3 ns | 254.2 ns | 3.58 nA | 1.37 % |
-| fs_hot | 10.24 ns | 10.33 ns | 250.7 ns | 251.9 ns | 117 nA | 0.94 % |
+| typ | 10.94 / 10.91 ns | 12.26 / 12.10 ns | 1.32 % | 251.0 ns | 67.9 ns | 5.84 nA |
+| slow_cold | 24.35 / 24.30 ns | 26.57 / 26.19 ns | 1.45 % | 252.4 ns | 126.0 ns | 0.119 nA |
+| fast_hot | 2.85 / 2.68 ns | 3.13 / 3.03 ns | 6.33 % | 249.6 ns | 24.6 ns | 605 nA |
+| sf_cold | 11.92 / 11.92 ns | 14.49 / 14.15 ns | 2.42 % | 251.3 ns | 57.6 ns | 3.58 nA |
+| fs_hot | 9.58 / 9.51 ns | 10.08 / 10.01 ns | 0.77 % | 250.7 ns | 75.6 ns | 117 nA |
+
+The model's VDDP charge is the trickle finger's charge from the power-down level to
+VDD - 50 mV, with the periphery's capacitance (2.17 to 2.30 pF) and the trickle current fitted
+from a deck of one of each VDDP block. The model's wake is set by the sequencer's clock edges.
 
 The specification holds pd_current at typ only. At the hot corners the leakage is far higher,
 so an always-on budget must take it from this table.
@@ -193,12 +201,12 @@ notes (run time, fourth round).
 | run | what | where |
 |---|---|---|
 | CI | `.ci/run` (`make check`), every row above | clean clone of commit 68f3611, 2026-12-25 |
-| MO | make model, results/model.csv | clean clone of commit 68f3611 (the clone of run [CI], after it), 2026-12-25 |
+| MO | make model, results/model.csv | clean clone of commit 69b3631, 2026-12-26 |
 | M1 | `scripts/mc.py --samples 50 --corners sf_cold -j 5`, make mc's script at sf_cold (results/mc.md) | clean clone of commit bae041e, 2026-12-25 |
 | M | make mc, 50 samples at fast_hot, slow_cold, sf_cold (in the history of results/mc.md) | clean clone of commit 08741e9 |
 | W | `scripts/mc.py --samples 50 --corners sf_cold -j 3` on the 0.46 um pass gates (design notes: write margin at sf_cold) | working tree of commit 4325222, documents changed only |
-| L | make lsweep, every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit af20af2, 2026-12-25 |
-| S | make dffsh (results/dffsh.md) | working tree of 2026-12-24, as the file says |
+| L | make lsweep (`scripts/lsweep.py -j 4`), every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit 216e605, 2026-12-25 |
+| S | make dffsh (results/dffsh.md) | clean clone of commit 69b3631, 2026-12-26 |
 | A to E | earlier CI and scratch runs named in the design notes | commits 0efda18 to 7a169c8 |
 
 Run [M1] is on the final cell and select path, before the pin driver's 40 fF: 50 of 50 samples
