@@ -34,14 +34,19 @@ def supply(c, what):
     return c["v(vdd)"][0]
 
 
+def block_columns(c, names):
+    """The block deck's supplies, once every named column is there."""
+    vdd = supply(c, "model_blocks")
+    for name in names:
+        if name not in c:
+            fail(f"model_blocks: no {name} column")
+    return vdd, vdd - DROP
+
+
 def read1_edge(t, c):
     """The latch's read-1 edge: LE opening onto SO = 0 from QC = 0, to QC and Q rising.
     Windows start at the PCLK rise that causes LE and run to the end of the run."""
-    vdd = supply(c, "model_blocks")
-    vddp = vdd - DROP
-    for name in ("v(pclk1)", "v(le1)", "v(qcr1)", "v(qr1)"):
-        if name not in c:
-            fail(f"model_blocks: no {name} column")
+    vdd, vddp = block_columns(c, ("v(pclk1)", "v(le1)", "v(qcr1)", "v(qr1)"))
     t_pclk = cross(t, c["v(pclk1)"], vdd / 2, t[0], t[-1], "rise", "PCLK")
     if bw.at(t, c["v(qcr1)"], t_pclk) > vddp / 2:
         fail("model_blocks: the read-1 latch did not start from QC = 0")
@@ -55,11 +60,7 @@ def read1_edge(t, c):
 
 def write_edge(t, c):
     """WWL rising to the cell flipped: the later of its two nodes through VDD/2."""
-    vdd = supply(c, "model_blocks")
-    vddp = vdd - DROP
-    for name in ("v(wren4)", "v(wwl15)", "v(xcol4.q15)", "v(xcol4.qb15)"):
-        if name not in c:
-            fail(f"model_blocks: no {name} column")
+    vdd, vddp = block_columns(c, ("v(wren4)", "v(wwl15)", "v(xcol4.q15)", "v(xcol4.qb15)"))
     t_wren = cross(t, c["v(wren4)"], vddp / 2, t[0], t[-1], "rise", "WREN")
     t_wwl = cross(t, c["v(wwl15)"], vddp / 2, t_wren, t[-1], "rise", "WWL15")
     t_q = cross(t, c["v(xcol4.q15)"], vdd / 2, t_wren, t[-1], "rise", "cell Q, write")
