@@ -189,25 +189,27 @@ HEAD_INCLUDES = """.include $ROOT/spice/ankerbit.spice
 RELTOL = "1e-4"
 TMAX1 = "5n"
 TMAX2 = "5n"
-# VDDP in power-down, measured by the pdcur deck at each corner at its own supply: the
-# operating point with PD = 1 (header and periphery leakage in equilibrium), which held to
-# 0.01 mV over the 6 us of CLK at typ, 0.8 V (28.58 mV, signoff sim pdcur --at vdd=0.8).
+# VDDP in power-down, measured by the pdcur deck at each corner at its own supply: the average
+# over 0.3-1 us with CLK running, once VDDP has settled (slope under 0.001 mV/us), on the read
+# path of R20 (signoff sim signoff/ankerbit.toml pdcur --corner C --at vdd=V, commit 8683242).
+# The read path's wider devices sink more leakage, so the levels fell from those of the
+# earlier periphery (28.58 mV at typ, 0.8 V, against 19.2 mV now).
 # ngspice has no temper in .param expressions, so the deck finds its corner by the kit's own
 # process parameter sg13g2_lv_nmos_ctl (one value per section of cornerMOSlv.lib) and {vdd}.
 # process: (ctl of that section, {corner: (vdd, level in V)})
 VDDP_PD = {
-    "tt": (1.2080, {"typ": (0.7, 0.02527)}),
-    "ff": (1.4310, {"fast_hot": (0.9, 0.03016)}),
-    "fs": (1.3195, {"fs_hot": (0.7, 0.01565)}),
+    "tt": (1.2080, {"typ": (0.7, 0.0175)}),
+    "ff": (1.4310, {"fast_hot": (0.9, 0.0217)}),
+    "fs": (1.3195, {"fs_hot": (0.7, 0.0108)}),
     # stand-ins, not measured: pdcur's operating point at ss and sf, 0 C did not converge in
     # 35 minutes (gmin stepping, scratch runs); the lowest measured level stands in (the deeper
     # collapse, the longer trickle charge) until those runs are made
-    "ss": (0.4939, {"slow_cold": (0.7, 0.01565)}),
-    "sf": (0.8509, {"sf_cold": (0.7, 0.01565)}),
+    "ss": (0.4939, {"slow_cold": (0.7, 0.0108)}),
+    "sf": (0.8509, {"sf_cold": (0.7, 0.0108)}),
 }
 VDDP_PD_COMMENT = """* Power-down level of VDDP for phase 2 (the wake from a collapsed periphery supply): the level
-* that the pdcur deck finds at the same corner and supply (header and periphery leakage in
-* equilibrium; it held to 0.01 mV over 6 us at typ, 0.8 V). ngspice allows no temper in a
+* that the pdcur deck settles at, at the same corner and supply (header and periphery leakage in
+* equilibrium, VDDP moving less than 0.001 mV/us). ngspice allows no temper in a
 * .param, so the deck knows its corner by the kit's process parameter sg13g2_lv_nmos_ctl (one
 * value per section of cornerMOSlv.lib) and {vdd}: the table is bench/gen_macro.py's VDDP_PD,
 * with the runs that measured it. A process and supply that it lacks give -1 V, and

@@ -1823,3 +1823,27 @@ shortest length whose slow_cold access is at most 27 ns) keeps L_RA = 0.18 um, s
 the drawn core are unchanged. Note that the rule looks at the nominal run only. At 0.15 um the worst
 of the ten samples would read in about 30.1 ns, if the 1.23 ns step from 0.18 to 0.15 um adds to
 the 28.91 ns of sample 1 (an estimate, not run).
+
+## Power-down level of VDDP after the read-path change
+
+**Cause.** CI on a clean clone of commit ca83851 ended with one row missed, vddp_start at
+fast_hot: 10.39 mV against at most 10 mV. Phase 2 of the macro bench starts VDDP at the level
+in the deck's table (30.16 mV at fast_hot, 0.9 V), and VDDP stood at 19.77 mV at the PD
+release. The wider devices of the read path (R20) sink more leakage from VDDP, so the level
+at which the header's off current balances the periphery fell, and the table still held the
+levels of the earlier periphery. Every other row passed in that run.
+
+**Fix.** The table in bench/gen_macro.py now holds the levels that the pdcur deck settles at
+on the present periphery (`signoff sim signoff/ankerbit.toml pdcur --corner C --at vdd=V` on
+commit 8683242, the average over 0.3 to 1 us, slope below 0.001 mV/us):
+
+| corner | supply | before (mV) | now (mV) |
+|---|---|---|---|
+| typ | 0.7 V | 25.27 | 17.5 |
+| fast_hot | 0.9 V | 30.16 | 21.7 |
+| fs_hot | 0.7 V | 15.65 | 10.8 |
+| slow_cold, sf_cold (stand-in, the lowest measured level) | 0.7 V | 15.65 | 10.8 |
+
+The same runs give the power-down current at those corners: 5.04 nA at typ, 0.7 V, 507 nA at
+fast_hot, 0.9 V, and 80.2 nA at fs_hot, 0.7 V. The pd_current row holds typ at 0.8 V only
+(5.45 nA in CI).
