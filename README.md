@@ -56,7 +56,7 @@ the wake until VDDP has settled), so no periphery node rests near mid-rail when 
 ## Results
 
 Every row of the specification and of the project is met in run [CI], `.ci/run` on a clean clone
-of commit 68f3611 (2026-12-25): `make check` built the sequencer through the stock flow and the
+of commit 3cd52fa (2026-12-26): `make check` built the sequencer through the stock flow and the
 drawn core from source, and `signoff run` ended `SIGNOFF PASS` on each configuration
 (ankerbit.toml, bitcell.toml, column.toml), with every planted fault caught. Only `SIGNOFF PASS` is
 signed off. The corners are the locked ones: typ (tt, 0.7 V, 27 C), slow_cold (ss, 0.7 V, 0 C),
@@ -70,27 +70,28 @@ of the periphery from its schematic, and the sequencer from its routed kit-cell 
 | function_typ | 0 | 0 | macro bench | CI |
 | wakeup | <= 500 ns | 256.34 ns (slow_cold) | macro bench | CI |
 | wakeup_data | 0 | 0 at all five | macro bench | CI |
-| read1_margin (0.7 V) | >= 100 mV | 294.3 mV (fast_hot) | column bench, extracted column | CI |
-| read_access (0.7 V) | <= 30 ns | 27.62 ns (slow_cold) | column bench, extracted column | CI |
+| read1_margin (0.7 V) | >= 100 mV | 294.5 mV (fast_hot) | column bench, extracted column | CI |
+| read_access (0.7 V) | <= 30 ns | 26.30 ns (slow_cold; read of 0, the read of 1 24.52 ns) | column bench, extracted column | CI |
+| mc_read_access (project, R20, 10 samples at slow_cold) | <= 30 ns | 28.91 ns (sample 1) | column bench | CI |
 | mc_misreads (10 samples at fast_hot and slow_cold) | 0 | 0 in 20 samples | column bench | CI |
 | mc_write_fails | 0 | 0 in 20 samples | column bench | CI |
-| mc_read1_margin | >= 30 mV | 265.7 mV (fast_hot sample 5) | column bench | CI |
+| mc_read1_margin | >= 30 mV | 266.1 mV (fast_hot sample 5) | column bench | CI |
 | hold_snm (0.7 V) | >= 120 mV | 278.07 mV (fs_hot) | snm bench, extracted cell | CI |
-| pd_current (typ, 0.8 V) | <= 100 nA | 5.39 nA (VDDP rests at 22.9 mV) | pdcur bench, whole macro | CI |
-| model_agreement | <= 15 % | 3.59 % (fast_hot) | model bench: model against the transistor read | CI |
+| pd_current (typ, 0.8 V) | <= 100 nA | 5.45 nA (VDDP rests at 19.2 mV) | pdcur bench, whole macro | CI |
+| model_agreement (the worse of the two data edges) | <= 15 % | 6.33 % (fast_hot, read of 1) | model bench: model against the transistor read | CI |
 | logic_bench | 0 | 0 failures in 1,246 checks | Icarus: RTL and routed netlist around the model | CI |
 | logic_reset | 0 | 0 unknown outputs in 38 checks | Icarus: RTL and routed netlist | CI |
 | flow_routed | 0 | 0 violations | stock OpenROAD flow | CI |
 | flow_setup_slow, flow_hold_slow | >= 0 ns | 0.7835 ns, 0.1350 ns | flow reports, slow Liberty, 5 % derate | CI |
 | flow_setup_fast, flow_hold_fast | >= 0 ns | 0.9127 ns, 0.0558 ns | flow reports, fast Liberty, 5 % derate | CI |
-| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads (access 30.20 ns) | column bench | CI |
-| vddp_start (project, R19) | <= 10 mV | 7.85 mV (fast_hot) | macro bench | CI |
+| read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads (access 28.73 ns) | column bench | CI |
+| vddp_start (project, R19) | <= 10 mV | 3.30 mV (fast_hot) | macro bench | CI |
 | edge_order (project, DR-3) | 0 | 0 at all five | column bench | CI |
-| column_writes (project, R12) | 0 | 0 at all five (stray wordline at most 4.8 mV, slow_cold) | column bench | CI |
-| select_cover (project, R11) | >= 1.5 | 1.739 (fast_hot) | column bench | CI |
-| select_gap (project, R11) | >= 0.5 ns | 1.086 ns (fast_hot) | column bench | CI |
-| mc_select_cover (project, R11, 10 samples at fast_hot and slow_cold) | >= 1.5 | 1.660 (fast_hot sample 9) | column bench | CI |
-| mc_select_gap (project, R11) | >= 0.5 ns | 1.012 ns (fast_hot sample 6) | column bench | CI |
+| column_writes (project, R12) | 0 | 0 at all five (stray wordline at most 23.2 mV, slow_cold, 1.1 ns into the run as the periphery leaves its initial state) | column bench | CI |
+| select_cover (project, R11) | >= 1.5 | 1.737 (fast_hot) | column bench | CI |
+| select_gap (project, R11) | >= 0.5 ns | 1.026 ns (fast_hot) | column bench | CI |
+| mc_select_cover (project, R11, 10 samples at fast_hot and slow_cold) | >= 1.5 | 1.658 (fast_hot sample 9) | column bench | CI |
+| mc_select_gap (project, R11) | >= 0.5 ns | 0.941 ns (fast_hot sample 6) | column bench | CI |
 | write_margin (project, R15: mean - 3 sigma of 50 samples, every corner) | >= 43 mV | 56.4 mV (sf_cold) | snm bench, extracted cell | CI |
 | pd_accepted_access (project, second review case 1) | 0 | 0 at all five | seqpd bench, routed sequencer | CI |
 | modes (project, DR-2, DR-6, DR-8, second review) | 0 | 0 at all five | modes bench, routed sequencer with a column slice | CI |
@@ -108,26 +109,26 @@ DC margin, and a 256-bit macro needs about 4.5 sigma a cell.
 
 The planted faults, each a patch that signoff applies to a copy of the project, were all caught
 in run [CI]: the enable flop clocked at the CLK rise (tests/faults/en_at_clk_rise.patch) by
-logic_bench with 35 failed checks; the read wordline pull-up drawn 0.20 um wide instead of
-2.00 um (rwl_driver_narrow.patch) by read_access at 42.08 ns at slow_cold; the second pull-up
+logic_bench with 35 failed checks; the read wordline pull-up drawn 0.30 um wide instead of
+3.00 um (rwl_driver_narrow.patch) by read_access at 35.01 ns at slow_cold; the second pull-up
 of the decoder's final NOR2 drawn 1.3 um long instead of 0.13 um (decoder_pullup_long.patch) by
-select_cover at 0.654 at fast_hot, and below 1.5 at every corner (at most 1.109); the output
-latch's enable taken from the undelayed clock (le_undelayed_clock.patch) by modes with 1 to 3
-failed checks at the five corners; a contact dropped from the bitcell's pull-down sources
+select_cover at 0.647 at fast_hot, and below 1.5 at every corner (at most 1.102); the output
+latch's enable taken from the undelayed clock (le_undelayed_clock.patch) by modes with 3
+failed checks at each of the five corners; a contact dropped from the bitcell's pull-down sources
 (pd_source_contact.patch) by the column's LVS.
 
 Other figures of run [CI]:
 
 | figure | value | source |
 |---|---|---|
-| macro access, CLK pin to the last Q change | 19.74 ns (slow_cold), 2.63 ns (fast_hot) | macro bench |
+| macro access, CLK pin to the last Q change | 19.31 ns (slow_cold), 2.59 ns (fast_hot) | macro bench |
 | Q hold after the CLK fall that clears Q | 0.74 ns at least (fast_hot), 5.81 ns (slow_cold) | seqpd bench |
-| inrush current at wake | 1.77 mA (fast_hot), architecture budget 2 mA | macro bench |
-| least VDDP while READY = 1 | 658.3 mV (fs_hot, VDD - 41.7 mV) at 0.7 V; 835.0 mV (VDD - 65.0 mV) at fast_hot, 0.9 V, over the header's 50 mV peak budget (signoff/pending, header-drop) | macro bench |
-| VDDP at the PD release, phase 2 (power-down level) | 13.8-23.6 mV (15.65-30.16 mV) | macro bench |
-| wake current peak and charge | 334.0 uA and 2.03 pC at most (fast_hot for the peak) | macro bench |
-| power-down charge per CLK period | -0.003 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
-| sense trip at 0.7 V | 295.6 mV (fs_hot) to 361.4 mV (sf_cold) | column bench |
+| inrush current at wake, PD fall to READY | 2.016 mA (fast_hot), over the architecture's budget of 2 mA (signoff/pending, wake-inrush) | macro bench |
+| least VDDP while READY = 1 | 652.9 mV (fs_hot, VDD - 47.1 mV) at 0.7 V; 827.6 mV (VDD - 72.4 mV) at fast_hot, 0.9 V, over the header's 50 mV peak budget (signoff/pending, header-drop) | macro bench |
+| VDDP at the PD release, phase 2 (power-down level of the deck's table) | 9.8-18.4 mV (10.8-21.7 mV) | macro bench |
+| phase-1 wake (from a collapsed VDDP), current peak and charge | 379.4 uA (fs_hot) and 2.16 pC (fast_hot) at most | macro bench |
+| power-down charge per CLK period | 0.001 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
+| sense trip at 0.7 V | 295.4 mV (fs_hot) to 361.1 mV (sf_cold) | column bench |
 | write of a cell | 1.86 ns (slow_cold), 1.08 ns (sf_cold) | column bench |
 | cell write margin (DC), nominal | 100.0 mV (sf_cold) | snm bench |
 
@@ -156,51 +157,40 @@ so an always-on budget must take it from this table.
 
 ### Run time
 
-Run [CI] took 3,039 s of wall time (50.7 minutes) on 8 cores, on an otherwise idle machine
-(beside it only a package install and text edits), and 19,968 s of CPU time in all (user and
-system, every process). That is over the specification's aim of 30 minutes (signoff/pending, ci-time).
-Two later whole CI runs, `bash .ci/run` on clean clones of commits 98df48c and f39c60b (since
-68f3611 documents, the datasheet script, the pending list and comments in bench/modes.sp and
-signoff/ankerbit.toml changed), again ended `SIGNOFF PASS` on each configuration with every
-figure of the three values tables equal, on the same otherwise idle machine. The last of them,
-on f39c60b, took 3,147 s of wall time (52.5 minutes) and 20,761 s of CPU time; the one on
-98df48c took 2,780 s and 18,217 s.
-The CPU time of each bench's analysis in run [CI], as it prints cpu_s:
+Run [CI] took 2,848 s of wall time (47.5 minutes) on 8 cores, on an otherwise idle machine
+(beside it only text edits), and 18,824 s of CPU time in all (user and system, every process,
+as `/usr/bin/time -v` measured it). That is over the specification's aim of 30 minutes
+(signoff/pending, ci-time). The CPU time of each bench's analysis in run [CI], as it prints
+cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
 |---|---|---|---|
-| macro | 5 corners | 2,249-2,508 | 11,772 |
-| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 150-182 | 4,194 |
-| model | 5 | 102-348 | 1,140 |
-| modes | 5 | 77-89 | 423 |
-| pdcur | 1 | 504 | 504 |
-| seqpd | 5 | 11-14 | 66 |
-| snm | 255 (5 corners, 50 samples at each) | under 5 | 110 |
-| logic | 1 | under 5 | 0 |
-| reset | 1 | under 5 | 0 |
-| flow | 1 | under 5 | 0 |
-| bitcell configuration | 5 | under 5 | 2 |
-| column configuration | 5 | under 5 | 20 |
-| faults: column | 10 | 140-152 | 1,477 |
-| faults: modes | 5 | 67-80 | 375 |
-| all benches | | | 20,082 |
+| macro | 5 corners | 2,155-2,351 | 11,217 |
+| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 137-184 | 4,098 |
+| model | 5 | 82-239 | 807 |
+| modes | 5 | 69-82 | 373 |
+| pdcur | 1 | 236 | 236 |
+| seqpd | 5 | 9-12 | 51 |
+| snm | 255 (5 corners, 50 samples at each) | under 1 | 101 |
+| logic, reset, flow | 3 | under 5 | 0 |
+| bitcell and column configurations | 10 | under 5 | 22 |
+| faults: column | 10 | 131-148 | 1,382 |
+| faults: modes | 5 | 61-75 | 339 |
+| all benches | | | 18,626 |
 
-The sum of the printed cpu_s is 0.6 % above the CPU time that `/usr/bin/time -v` measured for
-the whole run: the two come from different clocks, and the difference was not traced. A run's
-cpu_s also moves with what runs beside it: the same pdcur deck printed 504 s in run [CI] and
-226 s in the CI run on commit 98df48c. The spec
-check took 2,525 s and the planted faults 451 s. The five macro runs set the spec check's wall
-time, 37 to 42 minutes each, side by side. The pin driver's rounding capacitance went from 20 to
-40 fF after the macro stopped at fast_hot on 20 fF, and the macro's runs grew from 1,758-1,929 s
-(CI on commit 48cdd87) to the figures above. The column deck's truncation tolerance (trtol = 1,
-R11) costs it about 1.5 times its time of before. The levers measured so far are in the design
-notes (run time, fourth round).
+The spec check took 2,364 s and the planted faults 424 s. The five macro runs set the spec
+check's wall time, 36 to 39 minutes each, side by side. A run's cpu_s moves with what runs
+beside it, so the table is only as good as one run: the same pdcur deck printed 504 s in one
+earlier CI run and 226 s in the next. The levers measured so far are in the design notes (run
+time, fourth round). The CI run before it, on a clean clone of commit ca83851, took 3,002 s
+and 19,712 s of CPU time and missed vddp_start at fast_hot (design notes: power-down level of
+VDDP after the read-path change).
 
 ### Runs
 
 | run | what | where |
 |---|---|---|
-| CI | `.ci/run` (`make check`), every row above | clean clone of commit 68f3611, 2026-12-25 |
+| CI | `.ci/run` (`make check`), every row above | clean clone of commit 3cd52fa, 2026-12-26 |
 | MO | make model, results/model.csv | clean clone of commit 69b3631, 2026-12-26 |
 | M1 | `scripts/mc.py --samples 50 --corners sf_cold -j 5`, make mc's script at sf_cold (results/mc.md) | clean clone of commit bae041e, 2026-12-25 |
 | M | make mc, 50 samples at fast_hot, slow_cold, sf_cold (in the history of results/mc.md) | clean clone of commit 08741e9 |
