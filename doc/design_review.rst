@@ -300,15 +300,17 @@ signoff/pending named beside it.
        cpu_s and the wall time in the README; CI on a clean clone of commit 48cdd87 took
        39.4 minutes and 15,189 s of CPU time, against 58 minutes and 22,109 s before; after
        the select path's repair, the column's trtol = 1 and the pin driver's 40 fF, CI on a
-       clean clone of commit 68f3611 took 50.7 minutes and 19,968 s (pending: ci-time)
+       clean clone of commit 68f3611 took 50.7 minutes and 19,968 s, and after the read path's
+       resizing (R20) CI on a clean clone of commit 3cd52fa took 47.5 minutes and 18,824 s
+       (pending: ci-time)
      - open
    * - R18
      - the length-sweep record holds one length of eight
      - make lsweep on a clean clone of commit af20af2 (results/lsweep.csv and doc/lsweep.png,
        all eight lengths); its rule now picks L_RA = 0.18 um, which the cell, its layout and the
        benches' row loads carry (design notes: read-access length on the current column deck);
-       the select path's repair (R11) since added 1.64 ns at slow_cold, so the sweep is to be
-       rerun on this periphery (pending: lsweep-periphery)
+       the select path's repair (R11) then added 1.64 ns at slow_cold, and make lsweep on a
+       clean clone of commit 216e605, the read path of R20, keeps 0.18 um (26.50 ns)
      - handled
    * - R19
      - the macro deck's supplies have no initial condition under uic, so VDDP starts well above
