@@ -1599,7 +1599,8 @@ figure covers the wake alone. Run with `signoff sim signoff/ankerbit.toml macro 
 fast_hot` on commit ba9d99d (cpu_s 2,029.7): every row was met, and inrush_ma is 1.775 mA under
 both windows. It comes from phase 2 at 151.39 ns, where PD fell inside the synchroniser's window
 and SLEEP_M falls on the early edge. Phase 1's peak fell from 0.550 to 0.334 mA (wake_peak_ua
-334, wake_pc 2.026).
+334, wake_pc 2.026). After the read path of R20, CI on a clean clone of commit 3cd52fa gives
+inrush_ma 2.016 mA at fast_hot, over the architecture's 2 mA (signoff/pending, wake-inrush).
 
 ## Model on both data edges (R21, R22)
 
@@ -1618,7 +1619,7 @@ cleared latch and cycle 1 a 0, and each access runs from the CLK rise to the las
 VDD/2 by Q in that cycle. The model bench prints the access and its error on each edge and
 takes access_err_pct, which the model_agreement row holds, from the worse of the two.
 
-Three figures that the model's source used to carry are fitted at the corner:
+Four figures that the model's source used to carry are fitted at the corner:
 
 | figure | block run |
 |---|---|
@@ -1634,8 +1635,9 @@ the next at slow_cold, far above the picoamperes that set the balance there, and
 stopped with no balance between 0 and 64 mV.
 
 The model no longer carries a value of its own for any fitted figure. Each is a plusarg and a
-missing one stops the run. The register window (t_setup_ns, t_hold_ns) is the exception: it
-stays in the source, bounded by make dffsh's record and not fitted at the corner. The logic
+missing one stops the run. The register window (t_setup_ns, t_hold_ns) is the pins' window of
+make dffsh's record (results/dffsh.md, the larger figure of slow_cold and fast_hot), which the
+model bench reads at every corner rather than fitting it there. The logic
 bench runs the model on the typ row of results/model.csv, so that record must be made with
 make model before the logic bench runs.
 
@@ -1671,7 +1673,10 @@ Q at VDD/2, model against transistors.
 The model's read of 1 was 19 to 28 % early against the column bench's Q-rising read (typ 9.23
 against 11.90 ns, slow_cold 19.81 against 27.59). It now lies within 1.5 % of the reference
 at every corner, and at fs_hot the read of 1 is the slower edge of the reference, as in the
-column bench. The VDDP deck takes 1.0 to 1.4 s of analysis a corner. At fs_hot the block
+column bench. These runs predate the read path of R20; make model on that read path (clean clone
+of commit 69b3631, results/model.csv) gives 0.77 to 6.33 %, the worst on the read of 1 at
+fast_hot, and those figures are in the README. The VDDP deck takes 1.0 to 1.4 s of analysis a
+corner. At fs_hot the block
 deck's operating point still goes through source stepping (122 s of 156).
 
 At typ the model charged VDDP in 38.8 ns with 1.5 pF, while the macro's VDDP is at 534 mV
