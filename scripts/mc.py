@@ -30,8 +30,14 @@ OUT = os.path.join(ROOT, "build", "mc")
 RESULT = os.path.join(ROOT, "results", "mc.md")
 POST = os.path.join(ROOT, "bench", "column_post.py")
 # the locked limits of the mismatch rows (signoff/ankerbit.limits.toml) and DR-12's write time
-LIMITS = ("misreads = 0, write_fails = 0, read1_margin_mv >= 30 (every sample); write done <= 25 ns "
+LIMITS = ("misreads = 0, write_fails = 0, read1_margin_mv >= 30 (every sample, the locked mismatch rows); "
+          "access_ns <= 30 ns at slow_cold, sel_cover >= 1.5 and sel_gap_ns >= 0.5 ns at fast_hot and slow_cold "
+          "(every sample, the project's rows mc_read_access, mc_select_cover and mc_select_gap); write done <= 25 ns "
           "at sf_cold (DR-12; write_ns: WWL rise to the cell's flip)")
+# per-sample columns: (figure, format)
+COLUMNS = [("misreads", ".0f"), ("write_fails", ".0f"), ("stray_wl_mv", ".1f"), ("read1_margin_mv", ".1f"),
+           ("access_read0_ns", ".3f"), ("access_read1_ns", ".3f"), ("access_ns", ".3f"), ("sel_cover", ".3f"),
+           ("sel_gap_ns", ".3f"), ("write_ns", ".3f"), ("trip_mv", ".1f"), ("cpu_s", ".1f")]
 
 
 def run_corner(corner, samples, jobs):
@@ -68,6 +74,9 @@ def figures(folder):
         m = re.match(r"(\w+) = (\S+)", line)
         if m:
             fig[m.group(1)] = float(m.group(2))
+    missing = [k for k, _ in COLUMNS if k not in fig]
+    if missing:
+        return None, "post script printed no " + ", ".join(missing)
     return fig, None
 
 
@@ -93,17 +102,13 @@ def collect(corners, note=""):
             fig, why = figures(f)
             if fig is None:
                 failed.append((n, why))
-                rows.append(f"| {corner} | {n} | {seed_of(f)} | failed: {why} | | | | | | | |")
+                rows.append(f"| {corner} | {n} | {seed_of(f)} | failed: {why} |" + " |" * (len(COLUMNS) - 1))
                 continue
             meas.append((n, fig))
-            rows.append(f"| {corner} | {n} | {seed_of(f)} | {fig.get('misreads', float('nan')):.0f} | "
-                        f"{fig.get('write_fails', float('nan')):.0f} | {fig.get('stray_wl_mv', float('nan')):.1f} | "
-                        f"{fig.get('read1_margin_mv', float('nan')):.1f} | "
-                        f"{fig.get('access_ns', float('nan')):.3f} | {fig.get('write_ns', float('nan')):.3f} | "
-                        f"{fig.get('trip_mv', float('nan')):.1f} | "
-                        f"{fig.get('cpu_s', float('nan')):.1f} |")
+            rows.append(f"| {corner} | {n} | {seed_of(f)} | "
+                        + " | ".join(format(fig.get(k, float("nan")), spec) for k, spec in COLUMNS) + " |")
         if not folders:
-            summary.append(f"| {corner} | 0 | 0 | - | - | - | - | - | - |")
+            summary.append(f"| {corner} | 0 | 0 | - | - | - | - | - | - | - | - |")
             bad = True
             continue
         mis = sum(fig["misreads"] for _, fig in meas)
@@ -111,14 +116,21 @@ def collect(corners, note=""):
         worst = min(meas, key=lambda x: x[1]["read1_margin_mv"]) if meas else None
         acc = max(meas, key=lambda x: x[1].get("access_ns", 0)) if meas else None
         wr = max(meas, key=lambda x: x[1].get("write_ns", 0)) if meas else None
+        cov = min(meas, key=lambda x: x[1]["sel_cover"]) if meas else None
+        gap = min(meas, key=lambda x: x[1]["sel_gap_ns"]) if meas else None
         if failed or mis or wf or (worst and worst[1]["read1_margin_mv"] < 30) \
-                or (corner == "sf_cold" and wr and wr[1].get("write_ns", 99) > 25):
+                or (corner == "sf_cold" and wr and wr[1].get("write_ns", 99) > 25) \
+                or (corner == "slow_cold" and acc and acc[1]["access_ns"] > 30) \
+                or (corner in ("fast_hot", "slow_cold") and cov
+                    and (cov[1]["sel_cover"] < 1.5 or gap[1]["sel_gap_ns"] < 0.5)):
             bad = True
         summary.append(
             f"| {corner} | {len(folders)} | {len(meas)} | {len(failed)} | {mis:.0f} | {wf:.0f} | "
             + (f"{worst[1]['read1_margin_mv']:.1f} (sample {worst[0]})" if worst else "-") + " | "
             + (f"{acc[1]['access_ns']:.3f} (sample {acc[0]})" if acc else "-") + " | "
-            + (f"{wr[1].get('write_ns', float('nan')):.3f} (sample {wr[0]})" if wr else "-") + " |")
+            + (f"{wr[1].get('write_ns', float('nan')):.3f} (sample {wr[0]})" if wr else "-") + " | "
+            + (f"{cov[1]['sel_cover']:.3f} (sample {cov[0]})" if cov else "-") + " | "
+            + (f"{gap[1]['sel_gap_ns']:.3f} (sample {gap[0]})" if gap else "-") + " |")
     os.makedirs(os.path.dirname(RESULT), exist_ok=True)
     # ask git before this file is opened: an open record counts as a change
     git = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout.strip()
@@ -135,11 +147,11 @@ def collect(corners, note=""):
         if note:
             f.write(note + "\n\n")
         f.write("| corner | samples run | measured | failed runs | misreads | write failures | "
-                "worst read-1 margin (mV) | worst access (ns) | worst write (ns) |\n"
-                "|---|---|---|---|---|---|---|---|---|\n")
+                "worst read-1 margin (mV) | worst access (ns) | worst write (ns) | least sel_cover | "
+                "least sel_gap (ns) |\n|---|---|---|---|---|---|---|---|---|---|---|\n")
         f.write("\n".join(summary) + "\n\n")
-        f.write("| corner | sample | seed | misreads | write_fails | stray_wl_mv | read1_margin_mv | "
-                "access_ns | write_ns | trip_mv | cpu_s |\n|---|---|---|---|---|---|---|---|---|---|---|\n")
+        f.write("| corner | sample | seed | " + " | ".join(k for k, _ in COLUMNS) + " |\n"
+                + "|---" * (3 + len(COLUMNS)) + "|\n")
         f.write("\n".join(rows) + "\n")
     print(open(RESULT).read())
     return bad
