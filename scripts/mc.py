@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""make mc: fixed-seed mismatch runs of the column bench, recorded in results/mc.md.
-
-Runs `signoff sim signoff/ankerbit.toml column --corner C --samples N --at vdd=0.7` at each
-corner (default fast_hot, slow_cold and sf_cold: the specification's two mismatch corners and
-the write corner of DR-12), one corner after another, each in its own folder under build/mc/.
-signoff draws the samples with fixed seeds (sample n of a run has its seed in its run.sp). Every
-sample's figures come from bench/column_post.py run on that sample's own folder; a sample whose
-simulation or post script failed is recorded as failed with the reason, never skipped.
-
-Writes results/mc.md: per corner the number of samples run and measured, failed runs, misreads,
-write failures (wrong cells and stray wordlines), the worst read-1 margin and the worst access,
-then one row a sample.
-
-  python3 scripts/mc.py [--samples 50] [--corners fast_hot,slow_cold,sf_cold] [-j 3]
-  python3 scripts/mc.py --collect        # only re-read existing folders and rewrite mc.md
-Exits non-zero if any sample failed to run or broke a limit (the record is written first).
-"""
+"""Mismatch records of the column bench."""
 import argparse
 import datetime
 import glob

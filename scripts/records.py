@@ -1,34 +1,21 @@
 #!/usr/bin/env python3
-"""Recorded runs of the benches, outside CI: make corners and make crossings.
-
-  records.py corners    every bench of signoff/ankerbit.toml at every locked corner, mismatch
-                        rows left out (make mc records those) -> results/corners.md
-  records.py crossings  each block's shortest bench at slow/cold and at fast/hot, at 0.7 V and
-                        at 0.9 V (the corner's own process and temperature, the supply forced by
-                        --at) -> results/crossings.md
-
-Each corner (and supply) of a bench is one `signoff sim` command with its own output folder
-under build/records/MODE/BENCH/, and the file lists those commands above the bench's table: a
-line a corner (and supply), every figure that the bench printed there, and for a run that failed
-the reason signoff gave. A failed run is written down, never left out; the script exits non-zero
-if any run failed, after writing the file. The file names the commit and the date of the run
-that made it.
-
-Every such run has one job, so that at most JOBS ngspice runs (default: the number of cores),
-each one thread, are ever running together: signoff's time limit of a bench is wall time, and
-runs made beside many others missed it (design notes: records on a loaded machine). The longest
-benches (macro, pdcur) are started first.
-"""
+"""Corner and crossing records."""
 import datetime
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/ankerbit.toml"
 CORNERS = ["typ", "slow_cold", "fast_hot", "sf_cold", "fs_hot"]
+# crossings: the corners' own transistors against the other extreme of the kit's passives
+# (bench/records.toml adds these two corners), and the extremes at both ends of the supply
+CROSS_CONFIG = "bench/records.toml"
+CROSSINGS = [("slow_cold", "vdd=0.7"), ("slow_cold", "vdd=0.9"), ("fast_hot", "vdd=0.7"), ("fast_hot", "vdd=0.9"),
+             ("slow_cold_bcs", "vdd=0.7"), ("fast_hot_wcs", "vdd=0.9")]
 # crossings: the block each bench stands for; the macro is left out (its blocks have these)
 CROSSING_BENCHES = [("snm", "bitcell"), ("column", "column with its periphery slice"),
                     ("dffsh", "input register"), ("seqpd", "sequencer"),
@@ -36,20 +23,23 @@ CROSSING_BENCHES = [("snm", "bitcell"), ("column", "column with its periphery sl
 
 
 def benches():
-    names = re.findall(r'^\[\[bench\]\]\s*\nname\s*=\s*"([^"]+)"',
-                       open(os.path.join(ROOT, CONFIG)).read(), re.M)
-    if not names:
+    """[(name, no_corners reason or None)] of the configuration's benches"""
+    with open(os.path.join(ROOT, CONFIG), "rb") as fh:
+        found = tomllib.load(fh).get("bench", [])
+    if not found:
         sys.exit("records: no [[bench]] found in " + CONFIG)
-    return names
+    return [(b["name"], b.get("no_corners")) for b in found]
 
 
 def run(bench, corner, at, mode):
     tag = corner + (f"_{at.replace('=', '_')}" if at else "")
     out = os.path.join("build", "records", mode, bench, tag)
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out, "-j", "1"]
+    config = CROSS_CONFIG if mode == "crossings" else CONFIG
+    cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", out, "-j", "1"]
     if at:
         cmd += ["--at", at]
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    print(f"records: {bench} {tag} done (exit {p.returncode})", flush=True)
     return " ".join(cmd), p.returncode, p.stdout + p.stderr
 
 
@@ -59,7 +49,7 @@ def parse(bench, text):
     pat = re.compile(rf"^{re.escape(bench)} ((\S+)(?: [^:]*)?): (.*)$")
     for line in text.splitlines():
         m = pat.match(line)
-        if not m or m.group(2) not in CORNERS:
+        if not m or m.group(2) not in CORNERS + [c for c, _ in CROSSINGS]:
             continue
         label, rest = m.group(1), m.group(3)
         first = rest.split(",")[0]
@@ -104,6 +94,7 @@ def table(bench, about, runs):
 
 
 def main(argv):
+    # usage: records.py corners | crossings  (results/corners.md, results/crossings.md)
     if len(argv) != 1 or argv[0] not in ("corners", "crossings"):
         sys.exit("usage: records.py corners|crossings")
     mode = argv[0]
@@ -113,7 +104,7 @@ def main(argv):
     dirty = git("status", "--porcelain", "--untracked-files=no")
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     title = {"corners": "Every bench at every corner (make corners)",
-             "crossings": "Crossings: each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V (make crossings)"}[mode]
+             "crossings": "Crossings: each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V, and against the passives' other extreme (make crossings)"}[mode]
     out = [f"# {title}", "",
            f"GENERATED by scripts/records.py {mode} on {when}, commit {commit}"
            + (" with uncommitted changes" if dirty else "") + ".",
@@ -121,10 +112,13 @@ def main(argv):
            " mismatch rows left out (make mc). The `signoff sim` runs of each table are named above it.", ""]
     failed = 0
     if mode == "corners":
-        plan = [(b, "", [(c, None) for c in CORNERS]) for b in benches()]
+        # a bench without corners runs once, at typ
+        plan = [(b, f"no corners: {why}" if why else "", [(c, None) for c in (["typ"] if why else CORNERS)])
+                for b, why in benches()]
     else:
-        plan = [(b, about, [(c, f"vdd={v}") for c in ("slow_cold", "fast_hot") for v in ("0.7", "0.9")])
-                for b, about in CROSSING_BENCHES]
+        plan = [(b, about, CROSSINGS) for b, about in CROSSING_BENCHES]
+    # Run one single-thread job a core: signoff's bench limit is wall time, and runs on an
+    # overloaded machine missed it (design notes: records on a loaded machine).
     first = {"macro": 0, "pdcur": 1}                  # long runs first, so none is left alone at the end
     todo = sorted([(b, c, at) for b, _, cs in plan for c, at in cs], key=lambda t: first.get(t[0], 2))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
