@@ -66,10 +66,11 @@ def parse(bench, text):
 
 def table(bench, about, runs):
     """runs: [(corner, at, (cmd, rc, text))] of one bench -> markdown lines, failed count"""
-    res, cmds = {}, []
+    res, cmds, verdicts = {}, [], []
     failed = 0
     for corner, at, (cmd, rc, text) in runs:
         cmds.append(f"`{cmd}` (exit {rc})")
+        verdicts += [ln.strip() for ln in text.splitlines() if ln.startswith("row ")]
         got = parse(bench, text)
         if not got:                                   # counted below, as a FAILED row
             tail = " / ".join(text.strip().splitlines()[-3:])
@@ -90,6 +91,10 @@ def table(bench, about, runs):
             lines.append(f"| {label} | FAILED: {err} |" + " |" * max(0, len(keys) - 1))
         else:
             lines.append(f"| {label} | " + " | ".join(figs.get(k, "-") for k in keys) + " |")
+
+    # list signoff's verdict on each row at each run
+    if verdicts:
+        lines += ["", "Rows, as signoff sim judged them:", ""] + [f"- {v}" for v in verdicts]
     return lines + [""], failed
 
 
