@@ -1,9 +1,10 @@
 # ankerbit datasheet
 
-ankerbit is a 256-bit SRAM hard macro, 16 words of 16 bits, built from 8T cells on the IHP
+ankerbit is a 256-bit SRAM hard macro of 16 words of 16 bits, built from 8T cells on the IHP
 SG13G2 sg13_lv devices. It is meant as the always-on buffer of a low-power image sensor. You
 can read and write it at 10 MHz from 0.7 to 0.9 V and 0 to 85 C. It keeps its data in
-power-down at about 5 nA (typ, 0.8 V), and it is ready again within 300 ns of the power-down release.
+power-down at about 5 nA (typ, 0.8 V), and it is ready again within 300 ns of the power-down
+release.
 
 The array and the power-down sequencer sit on the always-on supply VDD. The periphery
 (registers, decoder, wordline drivers, control, write drivers, sense and output latches) runs
@@ -16,15 +17,15 @@ Every figure in this sheet comes from @RUN@, unless another run is named beside 
 
 | Pin | Direction | Meaning |
 |---|---|---|
-| VDD, VSS | supply | always-on supply, 0.7 to 0.9 V, the only supply pin |
-| CLK | input | 10 MHz clock; the high phase (50 ns) is the access, the low phase the precharge |
-| CE | input | access enable, sampled at the CLK rise |
-| WE | input | 1 = write, 0 = read, sampled at the CLK rise |
-| A[3:0] | input | word address, sampled at the CLK rise |
-| D[15:0] | input | write data, sampled at the CLK rise |
-| Q[15:0] | output | read data; 0 while READY = 0 |
-| PD | input | 1 = power down, asynchronous; hold it at 1 while VDD comes up |
-| READY | output | 1 = the access sampled at the next CLK rise is carried out |
+| VDD, VSS | supply | Always-on supply, 0.7 to 0.9 V, and the only supply pin. |
+| CLK | input | 10 MHz clock. The high phase (50 ns) is the access and the low phase the precharge. |
+| CE | input | Access enable, sampled at the CLK rise. |
+| WE | input | Write (1) or read (0), sampled at the CLK rise. |
+| A[3:0] | input | Word address, sampled at the CLK rise. |
+| D[15:0] | input | Write data, sampled at the CLK rise. |
+| Q[15:0] | output | Read data. It is 0 while READY = 0. |
+| PD | input | Power-down (1), asynchronous. Hold it at 1 while VDD comes up. |
+| READY | output | High when the access sampled at the next CLK rise will be carried out. |
 
 Every input lands on transistor gates only, so a driven input draws no current from a
 powered-down periphery.
@@ -48,7 +49,7 @@ Q       ==================( old )=====X== word read ====================
                                  |<- t_acc ->|        held to the next read
 ```
 
-Power-down and wake follow the power-down pin alone:
+Power-down and wake follow the PD pin alone.
 
 ```
 PD      ‾‾‾‾‾‾‾\____________________________________________/‾‾‾‾‾‾‾‾‾‾
@@ -131,13 +132,13 @@ QB = 0). The read-1 margin is the distance from RBL to the sense trip at the sen
 
 ![read-1 at fast_hot](read1_fast_hot.png)
 
-The hold butterfly curves of the extracted cell at each corner:
+The hold butterfly curves of the extracted cell at each corner.
 
 ![butterfly](butterfly.png)
 
-The read-access length sweep (make lsweep, results/lsweep.csv), with L_RA = 0.18 um dotted. It
-ran on the present read path, and its rule (the shortest length that reads within 27 ns at
-slow_cold) still picks 0.18 um:
+The read-access length sweep (make lsweep, results/lsweep.csv) ran on the present read path,
+and its rule (the shortest length that reads within 27 ns at slow_cold) picks L_RA = 0.18 um,
+shown dotted.
 
 ![length sweep](lsweep.png)
 
@@ -146,16 +147,16 @@ level of the bench's table (@VDDPPD@ at this corner) and was @VDDPREL@ when PD f
 
 ![wake](wake_slow_cold.png)
 
-The drawn column (make layout):
+The drawn column (make layout).
 
 ![column layout](column_layout.png)
 
 ## What is not checked
 
-- No feedback amplifier or self-biased block exists, so stability and start-up have nothing to
-  show.
-- The kit's stock OpenROAD flow runs no LVS on this platform as installed (its `make lvs`
-  reports "LVS not supported on this platform"), so the routed sequencer has no LVS. The benches simulate its routed netlist as kit-cell SPICE.
+- No feedback amplifier or self-biased block exists, so there is no stability or start-up case.
+- The routed sequencer has no LVS, because the kit's stock OpenROAD flow runs none on this
+  platform as installed (its `make lvs` reports "LVS not supported on this platform"). The
+  benches simulate its routed netlist as kit-cell SPICE.
 - The periphery is not drawn, so its wiring is estimated in the column bench and absent in the
   macro bench.
 - The kit's Liberty covers about 1.2 V only. The flow's slack is taken there, and the
