@@ -1,35 +1,16 @@
 # ankerbit
 
-ankerbit is a 256-bit 8T SRAM hard macro, 16 words of 16 bits, on IHP SG13G2 sg13_lv devices:
-the always-on frame-statistics buffer of a low-power image sensor. It reads its worst pattern
-correctly at 0.7 V, keeps its data in power-down at no more than 100 nA, and wakes in no more
-than 500 ns. It runs from 0.7 to 0.9 V (nominal 0.8 V), 0 to 85 C, on a 10 MHz clock.
+ankerbit is a 256-bit 8T SRAM hard macro of 16 words of 16 bits on IHP SG13G2 sg13_lv devices.
+It is the always-on frame-statistics buffer of a low-power image sensor. It reads its worst
+pattern correctly at 0.7 V, keeps its data in power-down at no more than 100 nA, and wakes in
+no more than 500 ns. It runs from 0.7 to 0.9 V (nominal 0.8 V) and 0 to 85 C on a 10 MHz clock.
+Its read port uses the specification's channel-length biasing, with a read-access transistor
+longer than the kit minimum (L_RA = 0.18 um).
 
-Its read port uses the specification's channel-length biasing: the read-access transistor RA is
-longer than the kit minimum, L_RA = 0.18 um. In this kit sg13_lv_nmos has a reverse
-short-channel effect, so a longer RA leaks more, not less, and carries more read current up to
-about 0.5 um. The longer device therefore buys read access time and costs read-1 margin, the
-opposite of the 65 nm paper's trade. The figures below come from make lsweep on a clean clone of
-commit 216e605, the present read path (run [L], results/lsweep.csv, doc/lsweep.png), all at
-0.7 V:
-
-| L_RA (um) | 0.13 | 0.15 | 0.18 | 0.25 | 0.50 |
-|---|---|---|---|---|---|
-| one unselected row's RBL leakage, fast_hot (nA) | 0.35 | 0.53 | 0.92 | 1.98 | 4.17 |
-| read stack current, slow_cold (uA) | 1.86 | 2.24 | 2.66 | 3.12 | 3.32 |
-| read-1 margin, fast_hot (mV) | 308.8 | 302.8 | 290.0 | 255.7 | 188.8 |
-| read access, slow_cold (ns) | 29.31 | 27.73 | 26.50 | 25.55 | 25.34 |
-
-The sweep's rule takes the shortest length that keeps 10 % of the 30 ns access limit in hand at
-slow_cold, which gives 0.18 um (design notes: read-access length on the current column deck,
-and read path under mismatch).
-
-The bitcell and one full column (sixteen cells, the RBL precharge and the sense) are drawn in a
-short klayout.db script and pass the kit's DRC and LVS; every bench simulates their extracted
-netlists. The periphery is hand-written transistors (schematic). The sequencer is kit cells,
-placed and routed by the kit's stock OpenROAD flow, and the benches simulate its routed
-netlist. A timed real-number SystemVerilog model (model/ankerbit.sv) stands for the macro in
-logic simulation, and doc/datasheet.md is the user guide, with pins, timing and every figure.
+The bitcell and one column are drawn and extracted, the rest of the periphery is hand-written
+transistors, and the power-down sequencer is kit cells routed by the kit's stock OpenROAD flow.
+A timed real-number SystemVerilog model (model/ankerbit.sv) stands for the macro in logic
+simulation. The datasheet (doc/datasheet.md) gives the pins, the timing and every figure.
 
 ## Block diagram
 
@@ -50,19 +31,19 @@ logic simulation, and doc/datasheet.md is the user guide, with pins, timing and 
              └────── QC[15:0] ◄────── latch ×16 (inverting) ◄────── SO ◄───────────────┴───────────────────┘
 ```
 
-The input registers and the output latches are forced to 0 while CLAMP is high (power-down and
-the wake until VDDP has settled), so no periphery node rests near mid-rail when VDDP comes up.
+The input registers and the output latches are forced to 0 while CLAMP is high (in power-down
+and in the wake until VDDP has settled), so no periphery node rests near mid-rail when VDDP
+comes up.
 
 ## Results
 
-Every row of the specification and of the project is met in run [CI], `.ci/run` on a clean clone
-of commit 3cd52fa (2026-12-26): `make check` built the sequencer through the stock flow and the
-drawn core from source, and `signoff run` ended `SIGNOFF PASS` on each configuration
-(ankerbit.toml, bitcell.toml, column.toml), with every planted fault caught. Only `SIGNOFF PASS` is
-signed off. The corners are the locked ones: typ (tt, 0.7 V, 27 C), slow_cold (ss, 0.7 V, 0 C),
-fast_hot (ff, 0.9 V, 85 C, and 0.7 V where a row says so), sf_cold (sf, 0.7 V, 0 C) and fs_hot
-(fs, 0.7 V, 85 C). The bitcell and column are simulated from their extracted layout, the rest
-of the periphery from its schematic, and the sequencer from its routed kit-cell netlist.
+Every row of the specification and of the project is met in run [CI], and every planted fault
+is caught. `signoff run` ended with `SIGNOFF PASS` on each configuration (ankerbit.toml,
+bitcell.toml and column.toml), and only `SIGNOFF PASS` is signed off. The corners are typ (tt,
+0.7 V, 27 C), slow_cold (ss, 0.7 V, 0 C), fast_hot (ff, 0.9 V, 85 C, and 0.7 V where a row says
+so), sf_cold (sf, 0.7 V, 0 C) and fs_hot (fs, 0.7 V, 85 C). The bitcell and column are
+simulated from their extracted layout, the rest of the periphery from its schematic, and the
+sequencer from its routed kit-cell netlist. The run column names a key of the table of runs.
 
 | row | limit | worst figure (corner) | view | run |
 |---|---|---|---|---|
@@ -71,16 +52,16 @@ of the periphery from its schematic, and the sequencer from its routed kit-cell 
 | wakeup | <= 500 ns | 256.34 ns (slow_cold) | macro bench | CI |
 | wakeup_data | 0 | 0 at all five | macro bench | CI |
 | read1_margin (0.7 V) | >= 100 mV | 294.5 mV (fast_hot) | column bench, extracted column | CI |
-| read_access (0.7 V) | <= 30 ns | 26.30 ns (slow_cold; read of 0, the read of 1 24.52 ns) | column bench, extracted column | CI |
+| read_access (0.7 V) | <= 30 ns | 26.30 ns (slow_cold, read of 0), read of 1 24.52 ns | column bench, extracted column | CI |
 | mc_read_access (project, R20, 10 samples at slow_cold) | <= 30 ns | 28.91 ns (sample 1) | column bench | CI |
 | mc_misreads (10 samples at fast_hot and slow_cold) | 0 | 0 in 20 samples | column bench | CI |
 | mc_write_fails | 0 | 0 in 20 samples | column bench | CI |
 | mc_read1_margin | >= 30 mV | 266.1 mV (fast_hot sample 5) | column bench | CI |
 | hold_snm (0.7 V) | >= 120 mV | 278.07 mV (fs_hot) | snm bench, extracted cell | CI |
 | pd_current (typ, 0.8 V) | <= 100 nA | 5.45 nA (VDDP rests at 19.2 mV) | pdcur bench, whole macro | CI |
-| model_agreement (the worse of the two data edges) | <= 15 % | 6.33 % (fast_hot, read of 1) | model bench: model against the transistor read | CI |
-| logic_bench | 0 | 0 failures in 1,246 checks | Icarus: RTL and routed netlist around the model | CI |
-| logic_reset | 0 | 0 unknown outputs in 38 checks | Icarus: RTL and routed netlist | CI |
+| model_agreement (the worse of the two data edges) | <= 15 % | 6.33 % (fast_hot, read of 1) | model bench, model against the transistor read | CI |
+| logic_bench | 0 | 0 failures in 1,246 checks | Icarus, RTL and routed netlist around the model | CI |
+| logic_reset | 0 | 0 unknown outputs in 38 checks | Icarus, RTL and routed netlist | CI |
 | flow_routed | 0 | 0 violations | stock OpenROAD flow | CI |
 | flow_setup_slow, flow_hold_slow | >= 0 ns | 0.7835 ns, 0.1350 ns | flow reports, slow Liberty, 5 % derate | CI |
 | flow_setup_fast, flow_hold_fast | >= 0 ns | 0.9127 ns, 0.0558 ns | flow reports, fast Liberty, 5 % derate | CI |
@@ -92,30 +73,31 @@ of the periphery from its schematic, and the sequencer from its routed kit-cell 
 | select_gap (project, R11) | >= 0.5 ns | 1.026 ns (fast_hot) | column bench | CI |
 | mc_select_cover (project, R11, 10 samples at fast_hot and slow_cold) | >= 1.5 | 1.658 (fast_hot sample 9) | column bench | CI |
 | mc_select_gap (project, R11) | >= 0.5 ns | 0.941 ns (fast_hot sample 6) | column bench | CI |
-| write_margin (project, R15: mean - 3 sigma of 50 samples, every corner) | >= 43 mV | 56.4 mV (sf_cold) | snm bench, extracted cell | CI |
+| write_margin (project, R15, mean - 3 sigma of 50 samples, every corner) | >= 43 mV | 56.4 mV (sf_cold) | snm bench, extracted cell | CI |
 | pd_accepted_access (project, second review case 1) | 0 | 0 at all five | seqpd bench, routed sequencer | CI |
 | modes (project, DR-2, DR-6, DR-8, second review) | 0 | 0 at all five | modes bench, routed sequencer with a column slice | CI |
-| hold_snm (bitcell configuration) | >= 120 mV | 278.07 mV (fs_hot) | extracted cell; DRC 0, LVS match | CI |
-| rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.75 fF (slow_cold) | extracted column; DRC 0, LVS match | CI |
+| hold_snm (bitcell configuration) | >= 120 mV | 278.07 mV (fs_hot) | extracted cell, DRC 0, LVS match | CI |
+| rbl_cap (column configuration, architecture budget) | <= 30 fF | 21.75 fF (slow_cold) | extracted column, DRC 0, LVS match | CI |
 
 doc/results_table.md gives every row at each corner (scripts/datasheet.py, from run [CI]).
 
 select_cover is CKd - PCLK, the self-timed delay, over PCLK to the new row's select at 90 % of
 VDDP, the least over the column bench's address changes. select_gap is the time from the old
 row's select falling through 10 % to the first of WREN or RDEN rising through 10 %. The limits
-and their reasons are in signoff/ankerbit.toml and the design notes (select race; write margin
-at sf_cold). The write_margin limit comes from make mc: the dynamic write failed near 16 mV of
-DC margin, and a 256-bit macro needs about 4.5 sigma a cell.
+and their reasons are in signoff/ankerbit.toml and in the design notes (select race, and write
+margin at sf_cold). The write_margin limit comes from make mc, where the dynamic write failed
+near 16 mV of DC margin, and a 256-bit macro needs about 4.5 sigma a cell.
 
-The planted faults, each a patch that signoff applies to a copy of the project, were all caught
-in run [CI]: the enable flop clocked at the CLK rise (tests/faults/en_at_clk_rise.patch) by
-logic_bench with 35 failed checks; the read wordline pull-up drawn 0.30 um wide instead of
-3.00 um (rwl_driver_narrow.patch) by read_access at 35.01 ns at slow_cold; the second pull-up
-of the decoder's final NOR2 drawn 1.3 um long instead of 0.13 um (decoder_pullup_long.patch) by
-select_cover at 0.647 at fast_hot, and below 1.5 at every corner (at most 1.102); the output
-latch's enable taken from the undelayed clock (le_undelayed_clock.patch) by modes with 3
-failed checks at each of the five corners; a contact dropped from the bitcell's pull-down sources
-(pd_source_contact.patch) by the column's LVS.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project.
+All were caught in run [CI]:
+
+| patch | slip | caught by | figure |
+|---|---|---|---|
+| en_at_clk_rise.patch | the enable flop clocked at the CLK rise | logic_bench | 35 failed checks |
+| rwl_driver_narrow.patch | the read wordline pull-up drawn 0.30 um wide instead of 3.00 um | read_access | 35.01 ns at slow_cold |
+| decoder_pullup_long.patch | the second pull-up of the decoder's final NOR2 drawn 1.3 um long instead of 0.13 um | select_cover | 0.647 at fast_hot, at most 1.102 at every corner |
+| le_undelayed_clock.patch | the output latch's enable taken from the undelayed clock | modes | 3 failed checks at each of the five corners |
+| pd_source_contact.patch | a contact dropped from the bitcell's pull-down sources | the column's LVS | mismatch |
 
 Other figures of run [CI]:
 
@@ -124,21 +106,23 @@ Other figures of run [CI]:
 | macro access, CLK pin to the last Q change | 19.31 ns (slow_cold), 2.59 ns (fast_hot) | macro bench |
 | Q hold after the CLK fall that clears Q | 0.74 ns at least (fast_hot), 5.81 ns (slow_cold) | seqpd bench |
 | inrush current at wake, PD fall to READY | 2.016 mA (fast_hot), over the architecture's budget of 2 mA (signoff/pending, wake-inrush) | macro bench |
-| least VDDP while READY = 1 | 652.9 mV (fs_hot, VDD - 47.1 mV) at 0.7 V; 827.6 mV (VDD - 72.4 mV) at fast_hot, 0.9 V, over the header's 50 mV peak budget (signoff/pending, header-drop) | macro bench |
-| VDDP at the PD release, phase 2 (power-down level of the deck's table) | 9.8-18.4 mV (10.8-21.7 mV) | macro bench |
-| phase-1 wake (from a collapsed VDDP), current peak and charge | 379.4 uA (fs_hot) and 2.16 pC (fast_hot) at most | macro bench |
+| least VDDP while READY = 1, at 0.7 V | 652.9 mV (fs_hot, VDD - 47.1 mV) | macro bench |
+| least VDDP while READY = 1, at fast_hot, 0.9 V | 827.6 mV (VDD - 72.4 mV), over the header's 50 mV peak budget (signoff/pending, header-drop) | macro bench |
+| VDDP at the PD release in phase 2 (power-down level of the deck's table) | 9.8-18.4 mV (10.8-21.7 mV) | macro bench |
+| phase-1 wake from a collapsed VDDP, current peak and charge | 379.4 uA (fs_hot) and 2.16 pC (fast_hot) at most | macro bench |
 | power-down charge per CLK period | 0.001 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
 | sense trip at 0.7 V | 295.4 mV (fs_hot) to 361.1 mV (sf_cold) | column bench |
 | write of a cell | 1.86 ns (slow_cold), 1.08 ns (sf_cold) | column bench |
 | cell write margin (DC), nominal | 100.0 mV (sf_cold) | snm bench |
 
+### Model
+
 The model bench times both data edges, the read of a 1 from a cleared latch and the read of 0,
 in the model and in a transistor slice of the read path at the same corner, and
-model_agreement holds the worse error. The figures below are make model's (run [MO],
-results/model.csv), each corner at its own supply (0.9 V at fast_hot). Every model parameter
-comes from a block run at the corner, except two. The register window is the pins' window of
-run [S], and the header's drop is the 50 mV budget that every deck takes (signoff/pending,
-model-vddp-drop).
+model_agreement holds the worse error. The figures below come from run [MO], each corner at its
+own supply (0.9 V at fast_hot). Every model parameter comes from a block run at the corner,
+except two. The register window is the pins' window of run [S], and the header's drop is the
+50 mV budget that every deck takes (signoff/pending, model-vddp-drop).
 
 | corner | read of 1, model / transistors | read of 0, model / transistors | worse error | model wake | model VDDP charge | model ipd |
 |---|---|---|---|---|---|---|
@@ -149,19 +133,151 @@ model-vddp-drop).
 | fs_hot | 9.58 / 9.51 ns | 10.08 / 10.01 ns | 0.77 % | 250.7 ns | 75.6 ns | 117 nA |
 
 The model's VDDP charge is the trickle finger's charge from the power-down level to
-VDD - 50 mV, with the periphery's capacitance (2.17 to 2.30 pF) and the trickle current fitted
-from a deck of one of each VDDP block. The model's wake is set by the sequencer's clock edges.
+VDD - 50 mV into the periphery's fitted capacitance (2.17 to 2.30 pF). Its wake is set by the
+sequencer's clock edges.
 
 The specification holds pd_current at typ only. At the hot corners the leakage is far higher,
-so an always-on budget must take it from this table.
+so you must take an always-on budget from this table.
 
-### Run time
+### Mismatch
 
-Run [CI] took 2,848 s of wall time (47.5 minutes) on 8 cores, on an otherwise idle machine
-(beside it only text edits), and 18,824 s of CPU time in all (user and system, every process,
-as `/usr/bin/time -v` measured it). That is over the specification's aim of 30 minutes
-(signoff/pending, ci-time). The CPU time of each bench's analysis in run [CI], as it prints
-cpu_s:
+The mismatch rows of CI run 10 samples at fast_hot and slow_cold. make mc runs 50 samples of the
+column bench outside CI:
+
+| run | corner | samples measured | misreads | write failures | worst read-1 margin | worst access |
+|---|---|---|---|---|---|---|
+| M1 | sf_cold | 50 of 50 | 0 | 0 | 273.4 mV (sample 5) | 16.11 ns (sample 1) |
+| M | fast_hot | 49 of 50 | 0 | 0 | 226.9 mV | 7.73 ns |
+| M | slow_cold | 50 of 50 | 0 | 0 | 315.5 mV | 28.40 ns |
+| M | sf_cold | 50 of 50 | 0 | samples 9 and 19 | 276.9 mV | 15.89 ns |
+
+Run [M1] is on the final cell and select path, before the pin driver's 40 fF and the read path
+of R20. Its slowest write took 1.80 ns (sample 43) and its select cover was 1.626 at least. Run
+[M] is on the old cell, with L_RA = 0.25 um and 0.30 um pass gates. Its failed writes of a 1 at
+sf_cold (DR-12, R15) are fixed by wider pass gates (runs [W] and [M1]). Its fast_hot sample 48
+stopped on 'timestep too small'.
+
+## Set-up and use
+
+Two commands do all the set-up and the work on a fresh machine of the project's kind. That
+machine has ngspice, Yosys, OpenROAD with the kit's stock flow under $FLOW_HOME, Icarus Verilog,
+KLayout's Python module, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`.
+
+    make typ      # main job: routed sequencer, drawn core, whole-macro bench at typ
+    make check    # tests: flow and drawn core from source, layout rule and post script
+                  # tests, `signoff run` whole on each configuration, then the open items
+
+`.ci/run` installs what the project's own scripts use and calls `make check`.
+
+`signoff` is the project's sign-off command, a tool on this machine that the project needs and
+does not contain. It runs the benches at the locked corners, runs DRC, LVS and extraction on the
+drawn blocks, and holds each figure to the specification's limits. Only a last line of
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is
+listed in signoff/pending, the list of what is not met or not built yet, which `make check`
+prints.
+
+The post scripts' tests (`make post-test`) run every bench post script and bench/benchwave.py
+on 153 small synthetic waveform files with known figures, and on missing, short and garbled
+files that must fail. If you change a post script or a deck's schedule, rerun
+tests/cases/post/make_cases.py, which writes the cases. A case that shows a known fault is
+listed in tests/cases/post/misses.txt and does not fail the run.
+
+Each of the other targets writes its record with the command and commit that made it:
+
+    make flow       # sequencer through the stock flow, routed-netlist check, SPICE netlist
+    make model      # model bench at every corner             -> results/model.csv
+    make logic      # sequencer testbench and reset test around the model (Icarus)
+    make datasheet  # tables and plots of the last make check  -> doc/datasheet.md, doc/*.png
+    make lsweep     # read-access length sweep                 -> results/lsweep.csv, doc/lsweep.png
+    make dffsh      # register setup and hold                  -> results/dffsh.md
+    make mc         # 50 mismatch samples at fast_hot, slow_cold, sf_cold -> results/mc.md
+    make corners    # every bench at every corner              -> results/corners.md
+    make crossings  # each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V
+    make layout     # drawn bitcell and column (build/layout/*.gds, doc/column_layout.png)
+    make pex        # DRC, LVS, extraction and the row of each drawn block
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | Always-on supply, 0.7 to 0.9 V, and the only supply pin. |
+| CLK | input | 10 MHz clock. The high phase (50 ns) is the access and the low phase the precharge. |
+| CE | input | Access enable, sampled at the CLK rise. |
+| WE | input | Write (1) or read (0), sampled at the CLK rise. |
+| A[3:0], D[15:0] | input | Word address and write data, sampled at the CLK rise. |
+| Q[15:0] | output | Read data, valid t_acc after the CLK rise of a read and held through later write and idle cycles. It is 0 while READY = 0. |
+| PD | input | Power-down (1), asynchronous. Hold it at 1 while VDD comes up. |
+| READY | output | High when the access sampled at this CLK rise is carried out. |
+
+Drive CE, WE, A and D at the CLK fall. Their window at the pins is that of the worse of a data
+and an address register, each under its load in the macro (run [S], slow_cold and fast_hot
+only). The setup is 0 ns, measured -0.20 ns at fast_hot on an address register, whose clock
+comes through the PCLK gate later than the pin. The hold is 2.7 ns, measured 2.66 ns at
+slow_cold on a data register.
+
+Before t_acc a bit can pulse high. The output latch opens while RBL is still precharged, so a 0
+read after a 0 may rise and fall again. If PD rises during or after a read, Q is cleared a flop
+delay after the next CLK fall, so you must capture Q by the read's own CLK fall. Q holds for at
+least 0.74 ns after that fall (seqpd q_hold_ns at fast_hot, 5.81 ns at slow_cold, run [CI]).
+
+## Read-access length
+
+In this kit sg13_lv_nmos has a reverse short-channel effect, so a longer read-access device
+leaks more, not less, and carries more read current up to about 0.5 um. The longer device
+therefore buys read access time and costs read-1 margin, the opposite of the 65 nm paper's
+trade. make lsweep takes the shortest length that keeps 10 % of the 30 ns access limit in hand
+at slow_cold, which gives 0.18 um (design notes: read-access length on the current column deck,
+and read path under mismatch). Run [L], all at 0.7 V:
+
+| L_RA (um) | 0.13 | 0.15 | 0.18 | 0.25 | 0.50 |
+|---|---|---|---|---|---|
+| one unselected row's RBL leakage, fast_hot (nA) | 0.35 | 0.53 | 0.92 | 1.98 | 4.17 |
+| read stack current, slow_cold (uA) | 1.86 | 2.24 | 2.66 | 3.12 | 3.32 |
+| read-1 margin, fast_hot (mV) | 308.8 | 302.8 | 290.0 | 255.7 | 188.8 |
+| read access, slow_cold (ns) | 29.31 | 27.73 | 26.50 | 25.55 | 25.34 |
+
+## Area of the drawn core
+
+| block | size | extracted capacitance |
+|---|---|---|
+| bitcell | pitch 2.83 x 2.97 um = 8.41 um2 | |
+| column (sixteen cells, precharge and sense at the foot) | 3.12 x 50.74 um = 158.3 um2 | 104.0 fF in all (RBL 15.9 fF, WBL 19.8 fF, WBLB 21.0 fF) |
+
+The figures come from `signoff run signoff/bitcell.toml` and `signoff/column.toml` (LVS, run
+[CI]). signoff gives the bitcell's bounding box with the shared rails, ties and well overhang
+as area_um2, 11.51 um2. The pitch misses the architecture's budget of 8 um2 by 5 %. The redrawn
+cell (R15, pass gates 0.46 um wide) keeps that pitch, since its N strip grows at the pass gates
+only.
+
+scripts/layout_rules.py (make layout) measures two of the kit's rules on the drawn GDS that the
+kit's deck does not cover this way. Every N+ area outside a well lies within 20 um of a
+substrate tie (LU.b, largest distance 2.54 um), and the spacing beside wide Metal1 to TopMetal2
+lines has 0 violations. Its tests (make layout-test) give 12 passed and 0 failed.
+doc/column_layout.png shows the column.
+
+## What is not checked
+
+- No feedback amplifier or self-biased block exists, so there is no stability or start-up case.
+- The periphery (registers, decoder, wordline drivers, control, write drivers, latches and
+  header) is not drawn. Its wiring is estimated in the column bench and absent in the macro
+  bench.
+- make mc was rerun at sf_cold alone on the final cell and select path (run [M1]). fast_hot and
+  slow_cold are not rerun on this design, and one fast_hot sample of run [M] stops on
+  'timestep too small' (signoff/pending, make-mc).
+- make corners and make crossings were not recorded on this state (signoff/pending).
+- The routed sequencer has no LVS. The stock flow's `make lvs` exited 0 after writing only
+  "LVS not supported on this platform" into its lvsdb, and signoff's LVS is not asked of the
+  logic. The benches simulate its routed netlist as kit-cell SPICE, and the flow's check
+  confirms its CLK and QC loads (DR-9, DR-10).
+- The kit's Liberty covers 1.08 to 1.32 V only. The flow's slack is taken there, and the
+  sequencer's timing at 0.7 to 0.9 V comes from its transistor benches (seqpd, modes, macro).
+
+## Run time
+
+Run [CI] took 2,848 s of wall time (47.5 minutes) on 8 cores, on an otherwise idle machine, and
+18,824 s of CPU time in all (user and system time of every process, as `/usr/bin/time -v`
+measured it). That is over the specification's aim of 30 minutes (signoff/pending, ci-time).
+Each bench's analysis time in run [CI], as it prints cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
 |---|---|---|---|
@@ -178,154 +294,37 @@ cpu_s:
 | faults: modes | 5 | 61-75 | 339 |
 | all benches | | | 18,626 |
 
-The spec check took 2,364 s and the planted faults 424 s. The five macro runs set the spec
-check's wall time, 36 to 39 minutes each, side by side. A run's cpu_s moves with what runs
-beside it, so the table is only as good as one run: the same pdcur deck printed 504 s in one
-earlier CI run and 226 s in the next. The levers measured so far are in the design notes (run
-time, fourth round). The CI run before it, on a clean clone of commit ca83851, took 3,002 s
-and 19,712 s of CPU time and missed vddp_start at fast_hot (design notes: power-down level of
-VDDP after the read-path change).
+The spec check took 2,364 s, set by the five macro runs side by side (36 to 39 minutes each),
+and the planted faults 424 s. A run's cpu_s moves with what runs beside it (the same pdcur deck
+printed 504 s in one earlier CI run and 226 s in the next). The levers measured so far are in
+the design notes (run time, fourth round).
 
-### Runs
+## Runs
 
-| run | what | where |
-|---|---|---|
-| CI | `.ci/run` (`make check`), every row above | clean clone of commit 3cd52fa, 2026-12-26 |
-| MO | make model, results/model.csv | clean clone of commit 69b3631, 2026-12-26 |
-| M1 | `scripts/mc.py --samples 50 --corners sf_cold -j 5`, make mc's script at sf_cold (results/mc.md) | clean clone of commit bae041e, 2026-12-25 |
-| M | make mc, 50 samples at fast_hot, slow_cold, sf_cold (in the history of results/mc.md) | clean clone of commit 08741e9 |
-| W | `scripts/mc.py --samples 50 --corners sf_cold -j 3` on the 0.46 um pass gates (design notes: write margin at sf_cold) | working tree of commit 4325222, documents changed only |
-| L | make lsweep (`scripts/lsweep.py -j 4`), every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit 216e605, 2026-12-25 |
-| S | make dffsh (results/dffsh.md) | clean clone of commit 69b3631, 2026-12-26 |
-| A to E | earlier CI and scratch runs named in the design notes | commits 0efda18 to 7a169c8 |
-
-Run [M1] is on the final cell and select path, before the pin driver's 40 fF: 50 of 50 samples
-measured, 0 misreads, 0 write failures, worst read-1 margin 273.4 mV (sample 5), worst access
-16.11 ns (sample 1), slowest write 1.80 ns (sample 43), select cover 1.626 at least. Run [M],
-on the cell with L_RA = 0.25 um and 0.30 um pass gates, found writes of a 1 that fail at
-sf_cold in 2 of 50 samples (DR-12, R15, since fixed by wider pass gates, runs [W] and [M1]):
-fast_hot 49 of 50 samples measured (sample 48 stopped on 'timestep too small'), 0 misreads, 0
-write failures, worst read-1 margin 226.9 mV, worst access 7.73 ns; slow_cold 0 misreads, 0
-write failures, 315.5 mV, 28.40 ns; sf_cold 0 misreads, write failures in samples 9 and 19,
-276.9 mV, 15.89 ns. The earlier runs: [A] make check on commit 0efda18; [B] the column at a
-0.5 ns step (gear) and [D] with trap, scratch copies of commits 0efda18 and 1b64815; [C] pdcur
-with bare pin ramps on a scratch copy of 0efda18; [E] the column runs of CI's set that [M]
-does not hold, on a clean clone of commit 7a169c8.
-
-## Set-up and use
-
-Two commands do all the set-up and the work on a fresh machine of the project's kind (chip:
-ngspice, Yosys, OpenROAD with the kit's stock flow under $FLOW_HOME, Icarus Verilog, KLayout's
-Python module, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`):
-
-    make typ      # the main job: the routed sequencer and the drawn core, then the whole-macro
-                  # bench at the typical corner
-    make check    # the tests: the sequencer through the stock flow and the drawn core from
-                  # source, the layout rule script's tests, the post scripts' tests,
-                  # `signoff run` whole on each configuration in signoff/, then the list of
-                  # open items
-
-`.ci/run` installs what the project's own scripts use and calls `make check`.
-
-The post scripts' tests (`make post-test`, tests/post_tests.py) run every bench post script and
-bench/benchwave.py on 153 cases: small synthetic waveform files with known figures, and missing,
-short and garbled files that must fail. The cases are written by tests/cases/post/make_cases.py,
-which you rerun after a change of a post script or of a deck's schedule. A case that shows a
-known fault is listed in tests/cases/post/misses.txt and does not fail the run.
-
-Other targets, each writing its record with the command and commit that made it:
-
-    make flow       # the sequencer through the kit's stock OpenROAD flow (build/flow/), its
-                    # routed-netlist check and the routed netlist as SPICE
-    make model      # the model bench at every corner        -> results/model.csv
-    make logic      # the sequencer's testbench around the model and its reset test (Icarus)
-    make datasheet  # tables and plots of the last make check -> doc/datasheet.md, doc/*.png
-    make lsweep     # read-access length sweep   -> results/lsweep.csv, doc/lsweep.png
-    make dffsh      # register setup and hold    -> results/dffsh.md
-    make mc         # 50 mismatch samples of the column at fast_hot, slow_cold, sf_cold -> results/mc.md
-    make corners    # every bench at every corner -> results/corners.md
-    make crossings  # each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V
-    make layout     # the drawn bitcell and column (build/layout/*.gds, doc/column_layout.png)
-    make pex        # DRC, LVS, extraction and the row of each drawn block
-
-**signoff** is the project's sign-off: a tool on this machine that the project needs and does
-not contain. It runs the benches at the locked corners, runs DRC, LVS and extraction on the
-drawn blocks, and holds each figure to the specification's limits. Only a last line of
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, the list of what is not met or not built yet, which `make check` prints.
-
-## Pins
-
-| pin | dir | meaning |
-|---|---|---|
-| VDD, VSS | supply | always-on supply 0.7-0.9 V, the only supply pin |
-| CLK | in | 10 MHz; high phase (50 ns) = access, low phase = precharge |
-| CE, WE | in | access enable; 1 = write, 0 = read; sampled at CLK rise |
-| A[3:0], D[15:0] | in | word address and write data, sampled at CLK rise. Drive them at CLK fall. Window at the pins, from the worse of a data and an address register, each under its load in the macro (run [S], slow_cold and fast_hot only): setup 0 ns (measured -0.20 ns at fast_hot, an address register: the registers' clock comes through the PCLK gate, later than the pin), hold 2.7 ns (measured 2.66 ns at slow_cold, a data register) |
-| Q[15:0] | out | read data, valid t_acc after the CLK rise of a read, held through later write and idle cycles; 0 while READY = 0. Before t_acc a bit can pulse high: the latch opens while RBL is still precharged, so a 0 read after a 0 may rise and fall again. If PD rises during or after a read, Q is cleared a flop delay after the next CLK fall: capture Q by the read's own CLK fall. Hold after that fall: 0.74 ns at least (seqpd q_hold_ns, fast_hot; 5.81 ns at slow_cold; run [CI]) |
-| PD | in | 1 = power down, asynchronous; held 1 while VDD comes up |
-| READY | out | 1 = the access sampled at this CLK rise is carried out |
-
-## Area of the drawn core
-
-From `signoff run signoff/bitcell.toml` and `signoff/column.toml` (LVS, run [CI]): the bitcell's
-pitch is 2.83 x 2.97 um = 8.41 um2 (its bounding box with the shared rails, ties and well
-overhang, as signoff gives area_um2: 11.51 um2; the architecture's budget is 8 um2, missed by
-5 %). The redrawn cell (R15: pass gates 0.46 um wide) keeps that pitch, since its N strip grows
-at the pass gates only. The column, sixteen cells with the precharge and sense at the foot, is
-3.12 x 50.74 um = 158.3 um2, with 104.0 fF of extracted capacitance in its netlist (RBL 15.9 fF,
-WBL 19.8 fF, WBLB 21.0 fF, counted from the extracted netlist of run [CI]). Two of the
-kit's rules that the kit's deck does not cover this way are measured on the drawn GDS by
-scripts/layout_rules.py (make layout): LU.b, every N+ area outside a well within 20 um of a
-substrate tie (largest distance 2.54 um), and the spacing beside wide Metal1 to TopMetal2 lines
-(0 violations); its tests (make layout-test) give 12 passed, 0 failed. doc/column_layout.png
-shows the column.
-
-## What is not checked
-
-- No feedback amplifier or self-biased block exists, so there is no stability or start-up case.
-- The periphery (registers, decoder, wordline drivers, control, write drivers, latches, header)
-  is not drawn: its wiring is estimated (column bench) or absent (macro).
-- The mismatch rows run 10 samples at fast_hot and slow_cold in CI, and write_margin runs 50 at
-  every corner on the cell alone. make mc runs 50 samples of the column at fast_hot, slow_cold
-  and sf_cold outside CI. On the old cell ([M]) it found writes of a 1 that fail at sf_cold in 2
-  of 50 samples. On the final cell and select path, make mc's script at sf_cold alone ([M1])
-  wrote every cell in 50 of 50 samples. fast_hot and slow_cold are not rerun on this design, and
-  one fast_hot sample of [M] stops on 'timestep too small' (signoff/pending, make-mc).
-- make corners and make crossings were not recorded on this state (signoff/pending).
-- The stock flow's own LVS does not run on this platform as installed: `make lvs` on the routed
-  sequencer exited 0 after writing only "LVS not supported on this platform" into its lvsdb.
-  signoff's LVS is not asked of the logic, so the routed sequencer has no LVS. The benches simulate its routed netlist as kit-cell
-  SPICE, and the flow's check confirms its CLK and QC loads (DR-9, DR-10).
-- The kit's Liberty covers 1.08 to 1.32 V only. The flow's slack is taken there, and the
-  sequencer's timing at 0.7 to 0.9 V comes from its transistor benches (seqpd, modes, macro).
+| run | command | commit | wall time, CPU time |
+|---|---|---|---|
+| CI | `.ci/run` (`make check`), every row above | clean clone of commit 3cd52fa, 2026-12-26 | 2,848 s, 18,824 s |
+| C4 | `.ci/run`, missed vddp_start at fast_hot (design notes: power-down level of VDDP after the read-path change) | clean clone of commit ca83851 | 3,002 s, 19,712 s |
+| C3 | `.ci/run`, before the read path of R20 | clean clone of commit 68f3611 | 3,039 s, 19,968 s |
+| C2 | `.ci/run`, before the select path's repair | clean clone of commit 48cdd87 | 2,364 s, 15,189 s |
+| C1 | `.ci/run` | clean clone of commit fab9b81 | 3,467 s, 22,109 s |
+| MO | make model (results/model.csv) | clean clone of commit 69b3631, 2026-12-26 | |
+| S | make dffsh (results/dffsh.md) | clean clone of commit 69b3631, 2026-12-26 | |
+| L | make lsweep (`scripts/lsweep.py -j 4`), every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit 216e605, 2026-12-25 | |
+| M1 | `scripts/mc.py --samples 50 --corners sf_cold -j 5`, make mc's script at sf_cold (results/mc.md) | clean clone of commit bae041e, 2026-12-25 | |
+| W | `scripts/mc.py --samples 50 --corners sf_cold -j 3` on the 0.46 um pass gates | working tree of commit 4325222, documents changed only | |
+| M | make mc, 50 samples at fast_hot, slow_cold and sf_cold (in the history of results/mc.md) | clean clone of commit 08741e9 | |
 
 ## Files
 
-- spice/: one block a file: ankerbit_bitcell, _precharge, _sense, _column, _dff, _decoder,
-  _wldrv, _ctrl, _wdrv, _latch, _header and the top ankerbit.
-- layout/ankerbit_layout.py: the drawn bitcell and column (klayout.db); layout/Makefile.layout
-  (make layout, pex, layout-test); scripts/layout_rules.py (LU.b and wide-metal spacing).
-- rtl/ankerbit_seq.sv: the power-down and wake-up sequencer. flow/: its synthesis to kit cells
-  (synth.tcl, make netlist), the stock OpenROAD flow (flow.sh, config.mk, ankerbit_seq.sdc and
-  the flow's hooks, make flow), the routed-netlist check (check_routed.tcl), the SPICE writer
-  (spice.tcl, Yosys write_spice) and the flow bench's figures (flow_figures.py).
-- model/ankerbit.sv: the timed real-number model of the macro; model/ankerbit_read_tb.sv, the
-  read that the model bench times; model/Makefile.model and model_table.py (make model);
-  bench/model_fit.py, bench/model_measure.py and bench/model_*.sp, the model bench.
-- tb/: the sequencer's testbench around the model (ankerbit_tb.sv), its reset test
-  (ankerbit_seq_reset_tb.sv) and run_tb.py, which runs both on the RTL and on the routed netlist.
-- bench/: the ngspice decks and their post scripts: column, snm, macro, pdcur, seqpd, dffsh,
-  modes, colcore (the drawn column alone), lsweep_stack; bench/pins.sp, the pin driver of every bench.
-  bench/macro.sp, bench/pdcur.sp and bench/macro_sched.py are generated by bench/gen_macro.py.
-- signoff/: ankerbit.toml (the macro's configuration), ankerbit.limits.toml (the locked limits,
-  an equal copy), bitcell.toml and column.toml (the drawn blocks, kind analog), pending.
-- scripts/: lsweep.py, mc.py, records.py (corners, crossings), the records' generators.
-- results/: recorded runs (lsweep.csv, dffsh.md, mc.md, model.csv). tests/: the layout rule
-  cases' generator (tests/cases/layout), the post scripts' tests (post_tests.py and
-  benchwave_probe.py, with the cases and their generator under tests/cases/post) and the
-  planted faults (tests/faults), each a patch that signoff applies to a copy of the project.
-- scripts/datasheet.py and doc/datasheet.in.md: make datasheet.
-- doc/: datasheet.md (the user guide, generated), design-notes.md (design failures, causes and
-  fixes, the step and lsweep tables), design_review.rst (every review finding with the test
-  that shows it handled), the PNG plots.
+| folder | contents |
+|---|---|
+| spice/ | one block a file and the top, ankerbit.spice |
+| rtl/, flow/ | the sequencer and its synthesis, stock flow, routed-netlist check and SPICE writer |
+| model/, tb/ | the timed model, its read testbench, the sequencer's testbench and reset test |
+| bench/ | the ngspice decks, their post scripts and pins.sp, the pin driver of every bench (gen_macro.py writes macro.sp and pdcur.sp) |
+| layout/ | the drawn bitcell and column (klayout.db) |
+| signoff/ | the configurations, the locked limits (an equal copy) and pending |
+| scripts/, results/ | the record scripts (lsweep, mc, records, layout_rules, datasheet) and their records |
+| tests/ | the layout rule cases, the post scripts' tests and the planted faults |
+| doc/ | the datasheet and its template, the design notes, the review table (design_review.rst) and the PNG plots |
