@@ -1,13 +1,11 @@
-* ankerbit_column: one bit of the array: 16 bitcells on shared WBL, WBLB and RBL, the RBL
-* precharge and the sense inverter. The cells keep the always-on VDD; precharge and sense
-* are on the gated VDDP. This is the core to be drawn. It holds devices only, so that its
-* layout can be compared with it; the bitlines' wire capacitance sits in the levels above
-* (spice/ankerbit.spice, the column bench) until the extracted layout stands in.
-* Storage nodes are named Q<r>, QB<r> (row r) so that benches can probe them.
-* Ports: RWL0 .. RWL15 WWL0 .. WWL15 WBL WBLB RBL PCB SO VDD VDDP VSS
+* ankerbit column, one bit
 .subckt ankerbit_column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WBL WBLB RBL PCB SO VDD VDDP VSS
+* The bitlines' wire capacitance is placed in the levels above, so that the layout can be
+* compared with this netlist.
+
+* bitcells, storage nodes Q<r> and QB<r>
 XC0 WWL0 RWL0 WBL WBLB RBL Q0 QB0 VDD VSS ankerbit_bitcell
 XC1 WWL1 RWL1 WBL WBLB RBL Q1 QB1 VDD VSS ankerbit_bitcell
 XC2 WWL2 RWL2 WBL WBLB RBL Q2 QB2 VDD VSS ankerbit_bitcell
@@ -24,6 +22,8 @@ XC12 WWL12 RWL12 WBL WBLB RBL Q12 QB12 VDD VSS ankerbit_bitcell
 XC13 WWL13 RWL13 WBL WBLB RBL Q13 QB13 VDD VSS ankerbit_bitcell
 XC14 WWL14 RWL14 WBL WBLB RBL Q14 QB14 VDD VSS ankerbit_bitcell
 XC15 WWL15 RWL15 WBL WBLB RBL Q15 QB15 VDD VSS ankerbit_bitcell
+
+* precharge and sense
 XPRE RBL PCB VDDP ankerbit_precharge
 XSEN RBL SO VDDP VSS ankerbit_sense
 .ends ankerbit_column

@@ -1,23 +1,20 @@
-* ankerbit_decoder: 4 -> 16 row decoder, static CMOS, gated periphery (VDDP).
-* Two 2 -> 4 predecoders (NAND2 of the address and its complement, active-low lines) and sixteen
-* NOR2 final gates: SEL<r> = 1 selects row r = 4*A3:A2 + A1:A0, the active level that the wordline
-* drivers' NAND2 takes without a select inverter (R11: three stages from the registered address,
-* where the first cut had five).
-* Ports: A3 A2 A1 A0 SEL0 .. SEL15 VDDP VSS  (A[3:0], SEL[0:15])
+* ankerbit row decoder, 4 to 16
+
+* gates
 .subckt ankerbit_decoder_inv Y A VDDP VSS
-XMP Y A VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u  $ skewed: rising after a falling Q is the select's worst path; drives two NAND2 inputs (4.5 um)
-XMN Y A VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ falling only releases the old row
+XMP Y A VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u  $ 1.5u, skewed: rise is the select's worst path, 4.5 um of gate
+XMN Y A VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ fall only releases the old row
 .ends ankerbit_decoder_inv
 .subckt ankerbit_decoder_nand2 Y A B VDDP VSS
-XMPA Y A VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ the old row's line rising ends its select: drives four NOR2 inputs
+XMPA Y A VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u  $ old row's line rising, four NOR2 inputs
 XMPB Y B VDDP VDDP sg13_lv_pmos w=0.90u l=0.13u
-XMNA Y A n1   VSS  sg13_lv_nmos w=1.35u l=0.13u  $ series pair, 1.5x the pmos: the new row's line falling
+XMNA Y A n1   VSS  sg13_lv_nmos w=1.35u l=0.13u  $ series pair, 1.5x: new row's line falling
 XMNB n1 B VSS  VSS  sg13_lv_nmos w=1.35u l=0.13u
 .ends ankerbit_decoder_nand2
 .subckt ankerbit_decoder_nor2 Y A B VDDP VSS
-XMPA Y  A n1   VDDP sg13_lv_pmos w=1.50u l=0.13u  $ series pair: SEL rising into two wordline NAND2 inputs and wire (~5 fF)
+XMPA Y  A n1   VDDP sg13_lv_pmos w=1.50u l=0.13u  $ series pair: SEL rise into ~5 fF
 XMPB n1 B VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u
-XMNA Y  A VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ SEL falling (old row released) ahead of WREN and RDEN
+XMNA Y  A VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u  $ old row released ahead of WREN and RDEN
 XMNB Y  B VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u
 .ends ankerbit_decoder_nor2
 
@@ -28,17 +25,20 @@ XI0 A0B A0 VDDP VSS ankerbit_decoder_inv
 XI1 A1B A1 VDDP VSS ankerbit_decoder_inv
 XI2 A2B A2 VDDP VSS ankerbit_decoder_inv
 XI3 A3B A3 VDDP VSS ankerbit_decoder_inv
-* low predecoder: PLB<k> = 0 when A1:A0 = k
+
+* low predecoder, PLB<k> low for A1:A0 = k
 XNL0 PLB0 A1B A0B VDDP VSS ankerbit_decoder_nand2
 XNL1 PLB1 A1B A0  VDDP VSS ankerbit_decoder_nand2
 XNL2 PLB2 A1  A0B VDDP VSS ankerbit_decoder_nand2
 XNL3 PLB3 A1  A0  VDDP VSS ankerbit_decoder_nand2
-* high predecoder: PHB<j> = 0 when A3:A2 = j
+
+* high predecoder, PHB<j> low for A3:A2 = j
 XNH0 PHB0 A3B A2B VDDP VSS ankerbit_decoder_nand2
 XNH1 PHB1 A3B A2  VDDP VSS ankerbit_decoder_nand2
 XNH2 PHB2 A3  A2B VDDP VSS ankerbit_decoder_nand2
 XNH3 PHB3 A3  A2  VDDP VSS ankerbit_decoder_nand2
-* final NOR2 per row
+
+* row selects, SEL<r> high for A = r
 XR0  SEL0  PHB0 PLB0 VDDP VSS ankerbit_decoder_nor2
 XR1  SEL1  PHB0 PLB1 VDDP VSS ankerbit_decoder_nor2
 XR2  SEL2  PHB0 PLB2 VDDP VSS ankerbit_decoder_nor2
