@@ -19,6 +19,7 @@ set work [file rootname $::env(SPICE_OUT)]
 file mkdir [file dirname $work]
 
 # Write kit cell stubs in their .subckt pin order
+puts "spice.tcl: kit cell stubs from $kit_spice"
 set in [open $kit_spice]
 set stubs [open $work.cells.v w]
 set cells {}
@@ -65,6 +66,7 @@ puts $wrapper "endmodule"
 close $wrapper
 
 # Read the stubs, the gate netlist and the wrapper
+puts "spice.tcl: reading $::env(NETLIST_IN)"
 read_verilog $work.cells.v
 read_verilog $::env(NETLIST_IN)
 hierarchy -top $top
@@ -113,6 +115,7 @@ setattr -mod -unset top $top
 write_spice -pos VDD -neg VSS $work.tmp
 
 # Append the kit's definitions of the cells used
+puts "spice.tcl: writing $::env(SPICE_OUT)"
 set in [open $work.tmp]
 set text [read $in]
 close $in
