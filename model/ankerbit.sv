@@ -72,7 +72,7 @@ module ankerbit (
     vddp_v = vddp_pd_mv * 1e-3;
   end
 
-  // ---- sequencer (RTL on the kit's cell models) ----
+  // sequencer on the kit's cell models
 
   logic [15:0] qc = '0;
   wire  [15:0] q_iso;
@@ -104,7 +104,7 @@ module ankerbit (
     READY = ready_seq;
   end
 
-  // ---- header and VDDP ----
+  // header and VDDP
 
   real t_header_on = 0.0;
   bit  vddp_settled = 1'b0;
@@ -149,12 +149,12 @@ module ankerbit (
   always @(negedge PD) t_pd_fall = $realtime;
   always @(posedge READY) if (t_pd_fall > 0.0) wake_ns = $realtime - t_pd_fall;
 
-  // ---- accesses before READY ----
+  // accesses before READY
 
   always @(posedge CLK)
     if (CE === 1'b1 && ready_seq !== 1'b1) n_early++;
 
-  // ---- input registers and their window ----
+  // input registers and their window
 
   logic        ce_now = 1'b0, we_now = 1'b0;
   logic [3:0]  a_now  = '0;
@@ -202,7 +202,7 @@ module ankerbit (
     join_none
   end
 
-  // ---- one access, timed from the CLK rise ----
+  // one access from the CLK rise
 
   // Select path and self-timed path meet at the wordline driver, RWL = SEL & RDEN:
   // the wordline starts at the later of the two, and CKd is sized to be the later one.

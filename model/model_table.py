@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Collect the model bench's fitted parameters and figures, one row a corner, as CSV.
-
-Reads the bench's own 'name = value' lines from RUNDIR/CORNER/spec/model/CORNER/command.log,
-since signoff sim's summary line shows only the first thirty figures. Exits non-zero when a
-corner's log or one of its figures is missing.
-"""
+"""Model figures by corner"""
 import datetime
 import os
 import re
@@ -26,6 +21,8 @@ def main():
         fail("usage: model_table.py RUNDIR CORNER...")
     rundir, corners = sys.argv[1], sys.argv[2:]
     rows = []
+
+    # Read the bench's own log, because signoff's summary line shows only thirty figures
     for corner in corners:
         path = os.path.join(rundir, corner, "spec", "model", corner, "command.log")
         if not os.path.exists(path):
@@ -37,7 +34,9 @@ def main():
         if missing:
             fail(f"{corner}: no {', '.join(missing)}")
         rows.append((corner, values))
+        print(f"model_table: {corner}, {len(values)} figures", file=sys.stderr)
 
+    # Write the table
     names = FIGURES + [k for k in rows[0][1] if k not in FIGURES]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
