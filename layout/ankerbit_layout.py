@@ -1,31 +1,5 @@
 #!/usr/bin/env python3
-"""ankerbit drawn core: the 8T bitcell and one full column, IHP SG13G2, ordinary logic rules.
-
-    python3 layout/ankerbit_layout.py OUTDIR     writes OUTDIR/ankerbit_bitcell.gds and
-                                                  OUTDIR/ankerbit_column.gds (klayout.db)
-
-Bitcell (origin: bottom boundary, mirror axis x = 0). From the bottom up:
-  VSS rail (M1, on the cell boundary, shared with the mirrored cell below; substrate tie on it)
-  read strip     VSS | RD (gate QB) | RA (gate RWL, L_RA) | RBL          horizontal N+ Activ
-  RWL, WWL       M1 lines across the cell, poly contacts to RA and to PG1/PG2
-  N strip        WBL | PG1 | Q | PD1 | VSS | PD2 | QB | PG2 | WBLB      mirror image about x = 0
-  QB, Q          two M1 tracks of the cross-coupling (the only part that is not mirrored)
-  P strip        Q | PU1 | VDD | PU2 | QB                               mirror image about x = 0
-  VDD rail (M1, on the boundary, shared with the cell above; NWell tie on it)
-Metal2 runs vertically: VDD WBL VSS (RBL's via stack) WBLB VDD; Metal3: VSS RBL VDD. Each
-bitline lies between a supply and a ground line. Gates run vertically, so both storage halves have
-the same current direction and the same surroundings (mirror, not 180-degree rotation); only the
-two cross-coupling tracks and their poly contacts differ between the halves.
-
-Column: sixteen bitcells, every other one mirrored in y (rails and ties shared), rows r = 0..15
-from the foot up; at the foot the RBL precharge PMOS and the sense inverter, in their own NWell
-on VDDP (1.8 um of PWell from the cells' NWell, NW.b1).
-
-Every size here is a kit rule (its name in sg13g2_tech_default.json beside it) or a device size of
-the schematics. L_RA and the precharge and sense widths are read from spice/*.spice, so a change
-there is the one edit; the other bitcell sizes shape the drawing and are checked against the
-schematic at the start (LVS would catch a difference too).
-"""
+"""Drawn bitcell and column"""
 import math
 import os
 import re
@@ -37,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def schematic_size(block, device, key):
-    """w or l (um) of one device in spice/BLOCK.spice: sizes that the schematic owns are read, not copied."""
+    """w or l (um) of one device in spice/BLOCK.spice"""
     text = open(os.path.join(ROOT, "spice", block + ".spice")).read()
     found = re.findall(rf"^{device}\s.*?\b{key}=([0-9.]+)u", text, re.M | re.I)
     if len(found) != 1:
@@ -45,17 +19,19 @@ def schematic_size(block, device, key):
     return float(found[0])
 
 
+# Read the sizes that the schematics own, so that a change there is the one edit
 L_RA = schematic_size("ankerbit_bitcell", "XRA", "l")   # read access length: the sweep sets it there
 W_PG = schematic_size("ankerbit_bitcell", "XPG1", "w")  # write pass gate: the write margin sets it there
 W_SP = schematic_size("ankerbit_sense", "XMP", "w")     # sense pmos
 W_SN = schematic_size("ankerbit_sense", "XMN", "w")     # sense nmos
 W_PRE = schematic_size("ankerbit_precharge", "XMP", "w")  # RBL precharge pmos
 
-# ---- devices (um), as in the schematics ----------------------------------------------------------
+# devices (um), as in the schematics
 L_N = 0.13                   # PD, PG, RD, sense nmos, precharge and sense pmos
 L_PU = 0.20                  # pull-up length
 W_N = 0.30                   # PD, RD, RA width = the contacted Activ width (0.16 + 2 x 0.07)
 W_PU = 0.15                  # pull-up width: narrow neck of a dog-bone P strip
+# Check the drawn bitcell sizes against the schematic
 for _dev, _w, _l in (("XPU1", W_PU, L_PU), ("XPU2", W_PU, L_PU), ("XPD1", W_N, L_N), ("XPD2", W_N, L_N),
                      ("XPG1", W_PG, L_N), ("XPG2", W_PG, L_N), ("XRD", W_N, L_N), ("XRA", W_N, L_RA)):
     if (schematic_size("ankerbit_bitcell", _dev, "w"), schematic_size("ankerbit_bitcell", _dev, "l")) != (_w, _l):
@@ -65,7 +41,7 @@ for _block in ("ankerbit_sense", "ankerbit_precharge"):
         if schematic_size(_block, _dev, "l") != L_N:
             sys.exit(f"ankerbit_layout: {_dev} of spice/{_block}.spice is not L = {L_N} um as drawn here")
 
-# ---- rules (um) ----------------------------------------------------------------------------------
+# rules (um)
 CNT = 0.16                   # Cnt.a
 CNT_ACT = 0.07               # Cnt.c  Activ enclosure of Cont
 CNT_GATE = 0.11              # Cnt.f  Cont on Activ to GatPoly
@@ -86,14 +62,14 @@ NW_N = 0.31                  # NW.d   NWell to N+Activ
 NW_TIE = 0.24                # NW.e   NWell enclosure of its tie
 PSD_P = 0.18                 # pSD.c  pSD enclosure of P+Activ in NWell
 
-# ---- layers (layer, datatype) --------------------------------------------------------------------
+# layers (layer, datatype)
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 METAL1, M1PIN, M1TXT = (8, 0), (8, 2), (8, 25)
 VIA1, METAL2, M2PIN, M2TXT = (19, 0), (10, 0), (10, 2), (10, 25)
 VIA2, METAL3, M3PIN, M3TXT = (29, 0), (30, 0), (30, 2), (30, 25)
 NWELL, BOUNDARY = (31, 0), (189, 0)
 
-# ---- bitcell geometry (um) -----------------------------------------------------------------------
+# bitcell geometry (um)
 XG = 0.32            # gate centres of the two inverters: the P strip's neck ends POLY_ACT from the
                      # 0.20 gate, and its contact sits CNT_ACT inside the wide part
 XQ = XG + L_PU / 2 + POLY_ACT + CNT_ACT + CNT / 2          # Q / QB contacts (0.64)
@@ -112,13 +88,10 @@ Y_P = Y_Q + CNT / 2 + CNT_POLY_ACT + W_N / 2               # 2.60
 H = math.ceil((Y_P + CNT / 2 + M1_SP + RAIL / 2) * 100 - 1e-6) / 100   # 2.97 cell pitch in y, on a 10 nm grid
                                                            # (P contacts' end caps in x, so the rail is near)
 XPC = XQ - CNT / 2 - M1_SP - M1_END - CNT / 2              # 0.25 gate-line poly contacts, M1.b from the Q/QB wires
-# Metal2 tracks: VSS near the centre takes the N strip's shared source; WBL/WBLB vias keep 0.18
-# of M1 from the Q/QB wires; VDD at both edges, 0.41 um pitch (Mn.a + Mn.b) from the bitlines.
-# RBL rises to Metal3 at the read strip (T_RBL holds only that via stack in Metal2, 0.215 from
-# WBLB) and runs in Metal3 midway between a VSS line over the centre track and a VDD line over
-# the right edge. With RBL in Metal2 between its neighbours at 0.21 um, the extracted RBL wiring
-# was 27 fF of the column's 33 fF (colcore at typ), over the architecture's 30 fF budget; with a
-# VDD track between RBL's slot and WBLB, WBLB carried 26.5 fF against WBL's 20.1 fF.
+# Metal2 tracks
+# RBL rises to Metal3 at the read strip and runs there between a VSS and a VDD line, because in
+# Metal2 beside the other bitlines it took the column over its RBL capacitance budget (design
+# notes, drawn core). T_RBL holds only that via stack in Metal2.
 T_VDD_L, T_WBL, T_VSS_C, T_RBL, T_WBLB, T_VDD_R = -1.415, -1.005, -0.235, 0.59, 1.005, 1.415
 X_SENSE_C = 0.175    # the sense gate's poly contact in the foot (RBL's Metal2 reaches it)
 
@@ -160,14 +133,17 @@ class Drawer:
         self.cell.shapes(self.layout.layer(*txt)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
+# Bitcell from the bottom up: VSS rail, read strip, RWL and WWL, N strip, the Q and QB tracks,
+# P strip, VDD rail. The halves mirror about x = 0, all but the cross-coupling, so that both
+# storage halves have the same current direction and surroundings.
 def draw_bitcell(layout):
     cell = layout.create_cell("ankerbit_bitcell")
     d = Drawer(layout, cell)
     wn2 = W_N / 2
 
-    # -- N strip: WBL PG1 Q PD1 VSS PD2 QB PG2 WBLB, mirror image about x = 0. The pass gates'
-    #    part, from the Q / QB contacts out, is W_PG wide, grown upward only: the PG poly
-    #    contacts on the WWL line below leave no room (Cnt.e)
+    # N strip: WBL PG1 Q PD1 VSS PD2 QB PG2 WBLB
+    # Grow the pass gates' part upward only, because the PG poly contacts on the WWL line below
+    # leave no room (Cnt.e).
     wide = CNT / 2 + CNT_ACT                            # half width of a contact's Activ
     d.box(ACTIV, -XN_END, Y_N - wn2, XN_END, Y_N + wn2)
     for s in (-1, 1):
@@ -181,7 +157,7 @@ def draw_bitcell(layout):
         d.box(GATPOLY, s * XPG - L_N / 2, Y_WWL, s * XPG + L_N / 2, Y_N - wn2 + W_PG + ENDCAP)
         d.poly_cont(s * XPG, Y_WWL)
 
-    # -- P strip (dog bone: 0.30 at the contacts, W_PU in the necks): Q PU1 VDD PU2 QB
+    # P strip, a dog bone: Q PU1 VDD PU2 QB
     d.box(ACTIV, -wide, Y_P - wn2, wide, Y_P + wn2)     # VDD source
     for s in (-1, 1):
         d.box(ACTIV, s * (XQ - wide), Y_P - wn2, s * (XQ + wide), Y_P + wn2)
@@ -190,8 +166,8 @@ def draw_bitcell(layout):
     d.cont(0, Y_P, m1=False)
     d.box(METAL1, -CNT / 2 - M1_END, Y_P - CNT / 2, CNT / 2 + M1_END, H)   # PU source up to the VDD rail
 
-    # -- gate lines: QB (x < 0: PD1, PU1, RD) and Q (x > 0: PD2, PU2); L_PU over the P strip,
-    #    the step off Activ between the poly contact rows and the P strip
+    # gate lines, QB on the left and Q on the right
+    # Step the line to L_PU off Activ, between the poly contact rows and the P strip.
     y_step = Y_P - W_PU / 2 - ENDCAP                     # Gat.c for the wider gate
     y_top = Y_P + W_PU / 2 + ENDCAP
     for s in (-1, 1):
@@ -202,13 +178,13 @@ def draw_bitcell(layout):
         d.poly_cont(s * XPC, y)
         d.box(GATPOLY, s * XG, y - CNT / 2 - POLY_CNT, s * XPC, y + CNT / 2 + POLY_CNT)
 
-    # -- cross-coupling: Q and QB wires (M1), vertical at the strips' contacts, one track each
+    # cross-coupling in Metal1
     for s, y_track, x_end in ((-1, Y_Q, XPC), (1, Y_QB, -XPC)):
         x = s * XQ
         d.box(METAL1, x - CNT / 2, Y_N - CNT / 2 - M1_END, x + CNT / 2, Y_P + CNT / 2)
         d.box(METAL1, min(x, x_end) - CNT / 2, y_track - CNT / 2, max(x, x_end) + CNT / 2, y_track + CNT / 2)
 
-    # -- read strip: VSS | RD (QB line) | RA (RWL) | RBL
+    # read strip: VSS RD RA RBL
     x_rd = -XG
     x_vss_r = x_rd - L_N / 2 - CNT_GATE - CNT / 2
     x_ra0 = x_rd + L_N / 2 + POLY_SP                   # RA's left edge: Gat.b from RD
@@ -224,18 +200,17 @@ def draw_bitcell(layout):
     d.poly_cont(x_rac, Y_RWL)
     d.box(GATPOLY, x_ra0, Y_RWL - CNT / 2 - POLY_CNT, x_ra1, Y_RWL + CNT / 2 + POLY_CNT)
 
-    # -- wordlines and rails (M1 across the cell)
+    # wordlines and rails in Metal1
     d.box(METAL1, -HALF_W, Y_RWL - CNT / 2, HALF_W, Y_RWL + CNT / 2)
     d.box(METAL1, -HALF_W, Y_WWL - CNT / 2, HALF_W, Y_WWL + CNT / 2)
     rx = HALF_W + V1 / 2 + V1_END                                          # rails reach past the edge vias
     d.box(METAL1, -rx, -RAIL / 2, rx, RAIL / 2)                            # VSS
     d.box(METAL1, -rx, H - RAIL / 2, rx, H + RAIL / 2)                     # VDD
 
-    # -- Metal2 tracks and their vias
+    # Metal2 tracks and vias
     for x in (T_VDD_L, T_WBL, T_VSS_C, T_WBLB, T_VDD_R):
         d.box(METAL2, x - M2_W / 2, -V1 / 2 - V1_END, x + M2_W / 2, H + V1 / 2 + V1_END)
-    # Metal3: RBL, and the VSS (centre) and VDD (right edge) lines beside it, each tied by a Via2
-    # to the Metal2 track below it
+    # Metal3 RBL between VSS and VDD lines
     for x in (T_VSS_C, T_RBL, T_VDD_R):
         d.box(METAL3, x - M2_W / 2, -V1 / 2 - V1_END, x + M2_W / 2, H + V1 / 2 + V1_END)
     for x in (T_VSS_C, T_VDD_R):
@@ -243,7 +218,7 @@ def draw_bitcell(layout):
     for x in (T_VDD_L, T_VDD_R):
         d.via1(x, H, m1=False)
     d.via1(T_VSS_C, 0, m1=False)
-    # N strip VSS, WBL, WBLB, and the read strip's RBL: Metal1 landings joined to the contacts
+    # Metal1 landings for the N strip and RBL
     # shared PD source: landing end caps in x (V1.c1), M1.b from the Q wire
     d.via1(T_VSS_C, Y_N, m1=False)
     d.box(METAL1, T_VSS_C - V1 / 2 - V1_END, Y_N - V1 / 2 - V1_ENC, CNT / 2 + M1_END, Y_N + V1 / 2 + V1_ENC)
@@ -261,7 +236,7 @@ def draw_bitcell(layout):
     hi = max(x_rbl + CNT / 2 + M1_END, T_RBL + V1 / 2 + V1_END)
     d.box(METAL1, min(lo, hi - 0.43), Y_R - V1 / 2 - V1_ENC, hi, Y_R + V1 / 2 + V1_ENC)   # M1.d: >= 0.09 um2
 
-    # -- substrate tie on the VSS rail (P+ Activ in pSD), beside the read strip
+    # substrate tie on the VSS rail
     tie_w, tie_h = 0.44, 0.30                                              # Act.d: >= 0.122 um2
     psd_half = 0.25                                                        # pSD.k: >= 0.25 um2
     x_st = max(0.95, x_r_end + 0.18 + psd_half)                            # pSD.d from the read strip
@@ -271,12 +246,12 @@ def draw_bitcell(layout):
     d.centred(PSD, x_st, 0, 2 * psd_half, 2 * psd_half)
     d.cont(x_st, 0, m1=False)
 
-    # -- NWell tie on the VDD rail (N+ Activ in NWell, outside pSD), left of the P strip
+    # NWell tie on the VDD rail
     xp_end = XQ + wide
     x_nt = -(xp_end + PSD_P + 0.03 + 0.15)                                 # pSD.d1 from pSD
     d.centred(ACTIV, x_nt, H, 0.30, 0.46)
     d.cont(x_nt, H, m1=False)
-    # pSD over the P strip (pSD.c, pSD.i), up to the boundary; NWell (NW.c, NW.e), symmetric
+    # pSD and NWell over the P strip
     psd_y0 = min(Y_P - wn2 - PSD_P, Y_P - W_PU / 2 - PSD_GATE)
     y_n_top = Y_N - wn2 + max(W_N, W_PG)
     assert psd_y0 >= y_n_top + PSD_GATE - 1e-9, "pSD meets the NFET gates (pSD.j)"
@@ -313,7 +288,7 @@ def draw_column(layout, bitcell):
             t = db.DCplxTrans(1, 0, True, 0, (r + 1) * H)     # mirrored in y: rails and ties shared
         col.insert(db.DCellInstArray(bitcell.cell_index(), t))
 
-    # ---- foot: sense inverter (N strip on top, P strip below) and RBL precharge, NWell on VDDP
+    # foot: sense inverter and precharge in their own NWell on VDDP
     wn2 = W_SN / 2
     x_so = -0.235                                  # SO contacts (N and P strips)
     x_g = x_so + CNT / 2 + CNT_ACT + POLY_ACT + L_N / 2     # sense gate (RBL line), 0.05
@@ -323,7 +298,7 @@ def draw_column(layout, bitcell):
     d.cont(x_so, y_n)
     d.cont(x_vss, y_n)
     d.box(METAL1, x_vss - CNT / 2, y_n, x_vss + CNT / 2, 0)                # to the VSS rail of row 0
-    # P strip: SO | sense pmos (RBL) | VDDP | precharge (PCB) | RBL, top edges aligned
+    # P strip: SO, sense pmos, VDDP, precharge, RBL
     assert W_PRE >= 2 * (CNT / 2 + CNT_ACT), "a precharge narrower than a contact needs a dog bone here"
     p_top = y_n - wn2 - max(PSD_GATE + PSD_P, NW_N + NW_P)                # pSD.j + pSD.c, NW.d + NW.c
     wide = CNT / 2 + CNT_ACT
@@ -344,20 +319,20 @@ def draw_column(layout, bitcell):
     d.cont(x_rblc, y_pre)
     d.box(METAL1, x_so - CNT / 2, y_pc, x_so + CNT / 2, y_n)               # SO
     p_bot = p_top - max(h_so, h_v, W_PRE)
-    # sense gate line (RBL) through both strips, its contact between them
+    # sense gate line
     y_rc = y_n - wn2 - CNT_POLY_ACT - CNT / 2
     d.box(GATPOLY, x_g - L_N / 2, p_top - W_SP - ENDCAP, x_g + L_N / 2, y_n + wn2 + ENDCAP)
     x_rc = X_SENSE_C                               # Via1 on the contact
     d.box(GATPOLY, x_g - L_N / 2, y_rc - CNT / 2 - POLY_CNT, x_rc + CNT / 2 + POLY_CNT, y_rc + CNT / 2 + POLY_CNT)
     d.poly_cont(x_rc, y_rc, m1_dir="y")
-    # precharge gate (PCB), contact below the P strip, offset clear of the VDDP wire
+    # precharge gate, contact clear of the VDDP wire
     y_pcb = p_top - W_PRE - CNT_POLY_ACT - CNT / 2
     x_pcbc = x_pcb + 0.15                         # its M1 0.18 from the VDDP wire
     d.box(GATPOLY, x_pcb - L_N / 2, y_pcb, x_pcb + L_N / 2, p_top + ENDCAP)
     d.poly_cont(x_pcbc, y_pcb)
     d.box(GATPOLY, x_pcb - L_N / 2, y_pcb - CNT / 2 - POLY_CNT, x_pcbc, y_pcb + CNT / 2 + POLY_CNT)
     d.box(METAL1, x_pcbc - CNT / 2 - M1_END, y_pcb - CNT / 2, HALF_W, y_pcb + CNT / 2)
-    # RBL: down in Metal3 to a Via2, then Metal2 to the sense gate's contact and the precharge drain
+    # RBL down to the sense gate and the precharge drain
     y_v2 = -0.60                                   # Via2: its Metal2 Mn.b below the cells' track ends
     d.box(METAL2, T_RBL - M2_W / 2, y_rc, T_RBL + M2_W / 2, y_v2 + V1 / 2 + V1_END)
     d.box(METAL3, T_RBL - M2_W / 2, y_v2 - V1 / 2 - V1_END, T_RBL + M2_W / 2, 0)
@@ -380,7 +355,7 @@ def draw_column(layout, bitcell):
     d.box(PSD, p_x0 - PSD_P, p_bot - PSD_GATE, p_x1 + PSD_P, p_top + PSD_GATE)   # pSD.c, pSD.i
     d.box(NWELL, min(p_x0 - NW_P, x_ntf - 0.23 - NW_TIE), y_vddp - 0.15 - NW_TIE, p_x1 + NW_P, p_top + NW_P)
 
-    # ---- ports, on metal in the top cell
+    # ports
     top = 16 * H
     for r in range(16):
         base = r * H
@@ -410,19 +385,22 @@ def main():
         sys.exit("usage: ankerbit_layout.py OUTDIR")
     out = sys.argv[1]
     os.makedirs(out, exist_ok=True)
-    # the bitcell's own top cell (labelled) for its LVS and the snm bench
+    # Draw the labelled bitcell alone for its LVS and the snm bench
     layout = db.Layout()
     layout.dbu = 0.001
     cell = draw_bitcell(layout)
     label_bitcell(cell)
     write(cell, os.path.join(out, "ankerbit_bitcell.gds"))
-    # the column: the same bitcell drawing (its labels sit in the child and are not ports here)
+    print(f"ankerbit_layout: wrote {os.path.join(out, 'ankerbit_bitcell.gds')}", flush=True)
+
+    # Draw the column on the same bitcell, whose labels are not ports there
     layout = db.Layout()
     layout.dbu = 0.001
     cell = draw_bitcell(layout)
     label_bitcell(cell)
     col = draw_column(layout, cell)
     write(col, os.path.join(out, "ankerbit_column.gds"))
+    print(f"ankerbit_layout: wrote {os.path.join(out, 'ankerbit_column.gds')}", flush=True)
     print(f"L_RA = {L_RA:.3f} um; bitcell pitch {2 * HALF_W:.3f} x {H:.3f} um = {2 * HALF_W * H:.3f} um2")
 
 

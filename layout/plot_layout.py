@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""PNG of a drawn cell with the kit's layer colours (front-end layers, Metal1-3 and Vias):
-
-    plot_layout.py GDS CELL PNG [WIDTH_PX] [--rotate] [--box X1 Y1 X2 Y2]
-
---rotate turns the cell by 90 degrees (a column lies on its side); --box zooms to a window (um).
-"""
+"""Layout plot in the kit's colours"""
 import argparse
 import os
 
@@ -17,14 +12,16 @@ SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("gds")
     ap.add_argument("cell")
     ap.add_argument("png")
-    ap.add_argument("width", nargs="?", type=int, default=600)
-    ap.add_argument("--rotate", action="store_true")
-    ap.add_argument("--box", nargs=4, type=float)
+    ap.add_argument("width", nargs="?", type=int, default=600, help="image width in pixels")
+    ap.add_argument("--rotate", action="store_true", help="turn the cell by 90 degrees")
+    ap.add_argument("--box", nargs=4, type=float, help="zoom window X1 Y1 X2 Y2 (um)")
     args = ap.parse_args()
+
+    # Load the cell with the kit's layer properties
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -38,16 +35,21 @@ def main():
         turned.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 90, False, 0, 0)))
         cell = turned
     view.active_cellview().cell = cell
+
+    # Show the front-end layers, Metal1-3 and the vias
     view.max_hier()
     it = view.begin_layers()
     while not it.at_end():
         node = it.current()
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
         it.next()
+
+    # Save the window
     box = db.DBox(*args.box) if args.box else cell.dbbox()
     box = box.enlarged(0.3, 0.3)
     view.zoom_box(box)
     view.save_image(args.png, args.width, max(1, int(args.width * box.height() / box.width())))
+    print(f"plot_layout: wrote {args.png}", flush=True)
 
 
 if __name__ == "__main__":

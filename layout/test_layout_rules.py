@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of scripts/layout_rules.py: builds the cases (tests/cases/layout/make_cases.py) into
-build/layout/rule_cases, runs the rule script on each, and compares its exit status and figures.
-
-    python3 layout/test_layout_rules.py        (make -f layout/Makefile.layout layout-test)
-
-A case that breaks a rule must fail with that rule's violation figure above 0 and every other
-rule's at 0; the clean case (near misses of each rule) must pass; a missing and an unreadable
-GDS must fail with status 2 and print no figure. Closing line 'N passed, N failed'; exit 1 on any
-failure.
-"""
+"""Layout rule script tests"""
 import os
 import re
 import subprocess
@@ -19,7 +10,8 @@ CASES = os.path.join(ROOT, "build", "layout", "rule_cases")
 RULES = ["lu_b", "m1_e", "m1_f", "mn_e", "mn_f", "tm2_b"]
 PY = os.environ.get("PYTHON_EXE", sys.executable)
 
-# case: (exit status, the rule that must fire, figures that must be present with their values)
+# case: (exit status, the rule that must fire, figures and their checks)
+# A broken rule must fire alone, and a missing or unreadable GDS must exit 2 with no figure.
 EXPECTED = {
     "clean": (0, None, {"lu_b_max_um": lambda v: 19.0 < v < 20.0, "m1_e_min_space_um": lambda v: abs(v - 0.22) < 1e-6,
                         "mn_e_min_space_um": lambda v: abs(v - 0.24) < 1e-6, "m1_f_min_space_um": lambda v: abs(v - 0.6) < 1e-6,
@@ -70,6 +62,8 @@ def check(case):
 
 
 def main():
+    # Build the cases
+    print(f"test_layout_rules: building the cases in {CASES}", flush=True)
     made = subprocess.run([PY, os.path.join(ROOT, "tests", "cases", "layout", "make_cases.py"), CASES],
                           capture_output=True, text=True)
     if made.returncode:
@@ -78,6 +72,8 @@ def main():
         return 1
     if os.path.exists(os.path.join(CASES, "missing.gds")):
         os.remove(os.path.join(CASES, "missing.gds"))
+
+    # Run the rule script on each case
     passed = failed = 0
     for case in EXPECTED:
         problems, text = check(case)
@@ -86,7 +82,7 @@ def main():
             print(f"FAIL {case}: {'; '.join(problems)}\n" + "".join("    " + line + "\n" for line in text.splitlines()))
         else:
             passed += 1
-            print(f"pass {case}")
+            print(f"pass {case}", flush=True)
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
 
