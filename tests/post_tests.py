@@ -58,16 +58,14 @@ def read_misses():
 
 
 def run_case(name):
-    """Problems found with one case (an empty list: it passed). The case's files are copied
-    into a fresh folder and its command is run from the project root with SIGNOFF_DIR set to
-    that folder, as signoff runs a post script."""
+    """Problems found with one case, none when it passed"""
     folder = os.path.join(CASES, name)
     command, status, figures, absent = read_expect(os.path.join(folder, "expect.txt"))
     script = os.path.join(ROOT, command)
     if not os.path.exists(script):
         raise Unusable(f"{name}: {command} does not exist")
 
-    # copy the inputs into a fresh run folder and run the script there
+    # Run the script from the project root on a fresh copy of the inputs, as signoff does
     with tempfile.TemporaryDirectory(prefix="post_test_") as run:
         for entry in os.listdir(folder):
             if entry != "expect.txt":
@@ -80,7 +78,7 @@ def run_case(name):
         except subprocess.TimeoutExpired:
             return [f"no exit within {TIMEOUT} s"]
 
-    # compare the exit status and the figures
+    # Compare the exit status and the figures
     problems = []
     printed = {k: v for k, v in FIGURE.findall(done.stdout)}
     crashed = "Traceback (most recent call last)" in done.stderr
@@ -126,6 +124,8 @@ def main():
         print(f"post_tests: {MISSES} unreadable: {e}")
         return 1
     unknown = sorted(set(misses) - set(names))
+
+    # Run each case
 
     passed = failed = listed = 0
     bad = False

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the test cases of scripts/layout_rules.py: small GDS files, each with one top cell CASE.
-
-    python3 tests/cases/layout/make_cases.py OUTDIR     (make -f layout/Makefile.layout layout-test)
-
-Each case is drawn so that only the rule it names is broken; 'clean' holds a near miss of each
-rule (a space just at the limit, a run just under it, a tie just inside 20 um), so that a rule that
-fires too early fails the test as one that never fires does. The expected verdicts are in
-layout/test_layout_rules.py.
-"""
+"""Layout rule test cases"""
 import os
 import sys
 
@@ -39,6 +31,8 @@ def pair(cell, layer, wide_w, length, gap, narrow_w=0.2, run=None, x=0.0, y=0.0)
     box(cell, layer, x + wide_w + gap, y, x + wide_w + gap + narrow_w, y + run)
 
 
+# Draw a near miss of every rule, so that a rule that fires too early fails as one that
+# never fires does. Every other case breaks only the rule it names.
 def clean(c):
     nplus(c, 0, 0)
     tie(c, 19.5, 0)                                  # N+ far end (x = 1) 18.5 um from the tie
@@ -78,6 +72,7 @@ def main():
         cell = layout.create_cell(name)
         draw(cell)
         layout.write(os.path.join(out, name + ".gds"))
+        print(f"make_cases: {name}", flush=True)
     with open(os.path.join(out, "unreadable.gds"), "wb") as f:
         f.write(b"this is not a GDSII stream\n" * 4)
     print(f"make_cases: {len(CASES) + 1} cases in {out}")

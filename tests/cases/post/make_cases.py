@@ -21,23 +21,19 @@ import pdcur_post  # noqa: E402
 import seqpd_post  # noqa: E402
 import snm_post  # noqa: E402
 
-# Signals are piecewise linear and every figure follows by hand from the breakpoints named
-# beside it. Windows, event times and schedules are taken from the scripts and
-# bench/macro_sched.py, and the column lists from the decks' wrdata lines, so that a rerun
-# follows a change of those.
+# Every figure follows by hand from the breakpoints named beside it. Windows, schedules and
+# column lists are read from the scripts and decks, so that a rerun follows a change of those.
 NS = 1e-9
 EDGE = 0.2          # ns, every synthetic edge: a crossing of the half level lies 0.1 ns in
-# CLK edges are 50 ns ramps, so the clock is a triangle with its half-level crossings where the
-# pin's are: it needs half the rows of a square wave, and the scripts read only its crossings
-# and its peak.
+# Draw the clock as a triangle of 50 ns ramps, because the scripts read only its crossings and
+# its peak and it needs half the rows of a square wave.
 CLOCK = 50.0
+VDD = 1.0
 
 
 def clock_width(fall_delay):
-    """Ramp of the clock's edges: the triangle while the CLK pin's high phase is exactly 50 ns,
-    square edges when its fall is delayed more than its rise (0.5 ns)."""
+    """Ramp of the clock's edges, square once the fall is delayed more than the rise"""
     return CLOCK if fall_delay == 0.5 else EDGE
-VDD = 1.0
 CASES = {}
 
 
@@ -1351,9 +1347,12 @@ def expect_text(case):
 
 
 def main():
+    # Build every case in memory
     for build in (benchwave_cases, snm_cases, pdcur_cases, seqpd_cases, dffsh_cases,
                   colcore_cases, modes_cases, column_cases, macro_cases, model_measure_cases):
         build()
+
+    # Clear the old folders and write the new ones
     scripts = sorted({s for s, _ in CASES})
     for script in scripts:
         folder = os.path.join(HERE, script)
