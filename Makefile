@@ -1,28 +1,4 @@
-# ankerbit -- 256-bit 8T SRAM macro on IHP SG13G2. Make targets of the project.
-#
-#   make typ        the main job: the whole-macro bench at the typical corner (signoff sim)
-#   make check      what CI runs: build from source, the generated decks up to date, the
-#                   layout rule script's tests and the post scripts' tests, then `signoff run`
-#                   whole on each configuration in signoff/, and the pending list
-#   make post-test  the bench post scripts on synthetic waveforms (tests/post_tests.py, cases
-#                   written by tests/cases/post/make_cases.py)
-#   make corners    every bench at every corner          -> results/corners.md
-#   make crossings  each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V
-#                                                        -> results/crossings.md
-#   make mc         fixed-seed mismatch of the column bench at fast_hot, slow_cold, sf_cold
-#                                                        -> results/mc.md
-#   make lsweep     read-access length sweep             -> results/lsweep.csv, doc/lsweep.png
-#   make dffsh      register setup and hold at slow_cold and fast_hot (DR-4)
-#                                                        -> results/dffsh.md
-#   make layout     the drawn bitcell and column (GDS under build/, doc/column_layout.png)
-#   make pex        DRC, LVS and extraction of the drawn blocks (their analog configurations)
-#   make netlist    the sequencer's kit-cell gate netlist (build/logic/ankerbit_seq.spice)
-#   make flow       the sequencer through the kit's stock OpenROAD flow (build/flow/)
-#   make model      the model bench at every corner               -> results/model.csv
-#   make logic      the sequencer's testbench around the model and its reset test (Icarus)
-#   make datasheet  tables and plots of the last `make check`     -> doc/datasheet.md, doc/*.png
-#   make decks      regenerate bench/macro.sp and bench/pdcur.sp from bench/gen_macro.py
-#   make clean
+# ankerbit make targets
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
@@ -36,19 +12,22 @@ include model/Makefile.model
 
 .PHONY: typ check decks decks-check post-test corners crossings dffsh mc lsweep logic datasheet clean
 
+# whole-macro bench at typ
 typ: flow layout
 	$(SIGNOFF) sim signoff/ankerbit.toml macro --corner typ
 
+# generated decks
 decks:
 	$(PYTHON) bench/gen_macro.py
 
-# the committed generated decks must equal what their generator writes now
 decks-check:
 	$(PYTHON) bench/gen_macro.py --check
 
+# post-script tests
 post-test:
 	$(PYTHON) tests/post_tests.py
 
+# records: every bench at every corner, the crossings, mismatch, length sweep, register window
 corners: flow layout
 	$(PYTHON) scripts/records.py corners
 
@@ -58,7 +37,7 @@ crossings: flow layout
 mc: flow layout
 	$(PYTHON) scripts/mc.py --samples 50 --corners fast_hot,slow_cold,sf_cold -j $$(nproc)
 
-# the plot needs matplotlib: installed from PyPI when missing
+# Install matplotlib from PyPI when missing, for the plot
 lsweep: flow
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/lsweep.py -j $$(nproc)
@@ -77,16 +56,19 @@ dffsh:
 	  echo '```'; } > results/dffsh.md.tmp && mv results/dffsh.md.tmp results/dffsh.md
 	@cat results/dffsh.md
 
+# sequencer testbenches
 logic: flow
 	$(PYTHON) tb/run_tb.py logic
 	$(PYTHON) tb/run_tb.py reset
 
-# the plots need matplotlib: installed from PyPI when missing
+# datasheet tables and plots from the last make check
+# Install matplotlib from PyPI when missing, for the plots
 DATASHEET_RUN ?= make check on commit $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/datasheet.py --run build/signoff --label "$(DATASHEET_RUN)"
 
+# CI: build, tests, signoff run on each configuration, then the pending list
 check: flow decks-check layout layout-test post-test
 	@set -o pipefail; rc=0; \
 	for c in $(CONFIGS); do \
