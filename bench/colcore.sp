@@ -1,35 +1,22 @@
-ankerbit colcore bench: the drawn column alone; RBL capacitance, worst-pattern read-1, read-0, sense trip
-* Bench colcore (signoff/column.toml): the extracted ankerbit_column and nothing else of the macro.
-* Supplies: cells on VDD = {vdd}; precharge and sense on VDDP = {vdd} - 50 mV (header drop, DR-11).
-* Drivers: PCB, RWL0 and RWL15 each through the kit's buf_1 (bench/pins.sp, ankerbit_pin) on VDDP,
-* fed by an ideal PWL with 1 ns edges; the other wordlines are held at VSS, WBL and WBLB at VDDP
-* (write drivers idle high). Preset by .ic: rows 0..14 hold 0 (QB = 1: RD on, each leaks into RBL
-* through its RA), row 15 holds 1, RBL precharged.
-* Three transient phases, 220 ns, and a DC sweep:
-*   A  10-60 ns    precharge off, RWL15 high: read-1 under worst leakage; RBL is taken at the sensing
-*                  edge (60 ns, RWL15 starts to fall). The drivers are light (one buf_1, no row load),
-*                  so this is the column's own margin, not the macro's (that is the column bench's)
-*   B  110-160 ns  RWL0 high: read-0; read0_ns is RWL0 at VDDP/2 to SO at VDDP/2
-*   C  200-215 ns  precharge off, wordlines low; 1 uA drawn from RBL for 3 ns (212-215 ns):
-*                  rbl_cap_ff = 3 fC / (RBL drop in the pulse - the leakage drop of the 3 ns before)
-*                  (about 0.15 V of swing, well above the trip, so the sense inverter does not switch)
-*   D  after the transient: RBL forced through 1 ohm and swept 0..1 V in DC; trip_mv is the static
-*                  trip of the sense inverter (Vin = Vout), and read1_margin_mv is RBL at the sensing
-*                  edge minus it. A current ramp of RBL read the trip 22 mV low at 50 nA and 7 mV low
-*                  at 12.5 nA (typ, against this DC sweep): the sense is slow near its trip.
-* Largest time step: see the note at tran. bench/colcore_post.py adds cpu_s from run.log.
+ankerbit colcore bench
 .include $ROOT/bench/pins.sp
 
+* Supplies
 VVDD  vdd  0 {vdd}
-VVDDP vddp 0 {vdd-0.05}
+VVDDP vddp 0 {vdd-0.05}  $ header drop
 VVSS  vss  0 0
 
-* ports: RWL0..15 WWL0..15 WBL WBLB RBL PCB SO VDD VDDP VSS
+* Extracted column
+* Rows 0..14 hold 0, so each leaks into RBL through its RA, and row 15 holds 1. The other
+* wordlines are held low and the write bitlines at VDDP.
 XCOL rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vddp vddp rbl pcb so vdd vddp vss ankerbit_column
 
-* drivers: ideal 1 ns edges into the kit buffer, buffer on VDDP
+* Drivers on VDDP
+* Read a 1 under worst leakage from 10 to 60 ns, a 0 from 110 to 160 ns, and let RBL float from
+* 200 ns for the capacitance step. The buffers are light, so the read-1 margin is the column's
+* own and not the macro's.
 VPCB  pcb_s 0 pwl(0 0 9.5n 0 10.5n {vdd-0.05} 60.5n {vdd-0.05} 61.5n 0 109.5n 0 110.5n {vdd-0.05}
 + 160.5n {vdd-0.05} 161.5n 0 199.5n 0 200.5n {vdd-0.05} 219.5n {vdd-0.05} 220.5n 0 259.5n 0 260.5n {vdd-0.05})
 VR15  r15_s 0 pwl(0 0 10.5n 0 11.5n {vdd-0.05} 59.5n {vdd-0.05} 60.5n 0)
@@ -38,12 +25,15 @@ XBPCB pcb_s pcb  vddp vss ankerbit_pin
 XBR15 r15_s rwl15 vddp vss ankerbit_pin
 XBR0  r0_s  rwl0  vddp vss ankerbit_pin
 
-* measuring currents drawn from RBL (phases C and D)
+* RBL capacitance step
+* Draw 1 uA for 3 ns, about 0.15 V of swing, which stays well above the sense trip.
 ICAP  rbl 0 pwl(0 0 211.95n 0 212n 1u 215n 1u 215.05n 0)
-* the trip: a DC sweep of RBL through RFORCE (open, 1 Tohm, during the transient; 1 ohm after it)
+* Trip sweep
+* Hold RFORCE open (1 Tohm) during the transient and close it (1 ohm) for the DC sweep.
 RFORCE rbl rbl_f 1e12
 VFORCE rbl_f 0 0
 
+* Cells and precharged RBL
 .ic v(rbl)={vdd-0.05} v(so)=0
 + v(xcol.q0)=0 v(xcol.qb0)={vdd} v(xcol.q1)=0 v(xcol.qb1)={vdd} v(xcol.q2)=0 v(xcol.qb2)={vdd}
 + v(xcol.q3)=0 v(xcol.qb3)={vdd} v(xcol.q4)=0 v(xcol.qb4)={vdd} v(xcol.q5)=0 v(xcol.qb5)={vdd}
@@ -51,7 +41,7 @@ VFORCE rbl_f 0 0
 + v(xcol.q9)=0 v(xcol.qb9)={vdd} v(xcol.q10)=0 v(xcol.qb10)={vdd} v(xcol.q11)=0 v(xcol.qb11)={vdd}
 + v(xcol.q12)=0 v(xcol.qb12)={vdd} v(xcol.q13)=0 v(xcol.qb13)={vdd} v(xcol.q14)=0 v(xcol.qb14)={vdd}
 + v(xcol.q15)={vdd} v(xcol.qb15)=0
-* the same state for the DC sweep of the trip
+* Same state for the DC sweep
 .nodeset v(xcol.q0)=0 v(xcol.qb0)={vdd} v(xcol.q1)=0 v(xcol.qb1)={vdd} v(xcol.q2)=0 v(xcol.qb2)={vdd}
 + v(xcol.q3)=0 v(xcol.qb3)={vdd} v(xcol.q4)=0 v(xcol.qb4)={vdd} v(xcol.q5)=0 v(xcol.qb5)={vdd}
 + v(xcol.q6)=0 v(xcol.qb6)={vdd} v(xcol.q7)=0 v(xcol.qb7)={vdd} v(xcol.q8)=0 v(xcol.qb8)={vdd}
@@ -63,10 +53,10 @@ VFORCE rbl_f 0 0
 .option reltol=1e-4 method=gear
 
 .control
-* Largest step 0.1 ns, from runs at typ: with 2 ns and 0.5 ns read0_ns came out 0.10 ns (4 %) short
-* of the 0.1 ns run, which 0.05 ns matched within 0.006 ns; rbl_cap_ff was the same to 5 digits at
-* all four and read1_margin_mv within 0.7 mV.
+* Transient
+* Bound the step at 0.1 ns, since 0.5 and 2 ns gave read0_ns 4 % short at typ.
 tran 0.02n 220n 0 0.1n
+* Read and capacitance figures
 let hv = 0.5 * mean(v(vddp))
 meas tran rbl_sense find v(rbl) at=60n
 meas tran rbl_c0 find v(rbl) at=209n
@@ -82,6 +72,9 @@ let rbl_read0_mv = 1000 * rbl_end0
 echo "rbl_cap_ff = $&rbl_cap_ff"
 echo "read0_ns = $&read0_ns"
 echo "rbl_read0_mv = $&rbl_read0_mv"
+* Trip from a DC sweep
+* Sweep RBL in DC, since the sense is slow near its trip and a current ramp read it
+* 7 to 22 mV low.
 alter RFORCE = 1
 dc VFORCE 0 1 0.001
 meas dc v_trip when v(so)=v(rbl)

@@ -1,39 +1,4 @@
-ankerbit column bench: one column with its periphery slice, loaded as in the macro; writes, worst-leakage read-1, read-0, trips
-* The column (16 cells, precharge, sense) with the schematic periphery of one bit: input
-* registers (CE, WE, A3..A0, D), decoder, 16 wordline drivers, control, write driver, output
-* latch and the always-on isolation AND; each wordline carries the load of fifteen more cells.
-* Supplies: cells and AND on VDD = {vdd}; periphery on VDDP = {vdd} - 50 mV (header drop, DR-11).
-* Pins (R2): every input pin, CLK included, is driven by the kit's buf_1 (bench/pins.sp) on its
-* own always-on supply VPIN = {vdd}, fed by an ideal PWL with 1 ns edges (0-100 %) centred on
-* the nominal edge time. Clock 10 MHz, high phase = access: the CLK pin rises at 50 + 100k ns and
-* falls (sensing edge) at 100 + 100k ns; inputs change only at CLK fall (DR-4). The post script
-* takes every edge time from the CLK pin itself, after the buffer.
-* Sequence (cycle k), R3, R12 and the architecture's worst-leakage pattern:
-*   k = 0, 1    write row 14 with D = 0 and row 15 with D = 1: with rows 0..13 preset to 0,
-*               rows 0..14 hold 0 (QB = 1) and row 15 holds 1
-*   k = 2       read row 15: read-1 under worst leakage; the D pin toggles (DR-5)
-*   k = 3       write row 15 with D = 0
-*   k = 4..18   write row r = k - 4 (0..14) with D = 1 for even r and 0 for odd r: every write's
-*               data differs from what the row addressed before it holds, and the address
-*               makes its all-bit changes 15 to 0 (k = 4) and 7 to 8 (k = 12)
-*   k = 19      read row 15: read-0 (rows 0, 2, .., 14 hold 1, rows 1, 3, .., 13 hold 0)
-*   k = 20      read row 15 with the clock held high (LE and RWL stay up): trip ramps, below
-* The cells start (.ic) with rows 0..13 at 0 (the read-1 pattern is preset rather than written
-* fourteen times over: run time), row 14 at 1 and row 15 at 0. The writes of 0 into the odd
-* rows leave their cell as it was; every other write flips its cell.
-* After each write the post script checks Q and QB of all sixteen cells once WWL has fallen,
-* before the next CLK rise, against the expected array (R3), and in every cycle it counts any
-* wordline of a row other than the addressed one that rises above 10 % of VDDP (R12).
-* The periphery starts from .ic in the state of its first cycle's inputs, so no idle cycle is
-* spent settling it.
-* The output latch starts at QC = 0, so the read-1 must move Q up and the read-0 down.
-* Loads (R1, R13, R14): each block carries the next stage that it drives in the macro, and each
-* long net its estimated wire (metal at 0.2 fF/um, cell pitch about 2.2 um along the column and
-* 3.6 um along the row, where no extraction gives it). The loads of the fifteen other columns
-* (cells on each wordline, register clock pins, precharge gates, latch enables, write driver
-* enables) are the kit's own devices with a multiplier m, in the state those columns hold, in
-* the load subcircuits below. The fifteen copies of a load share one mismatch draw.
-* Figures come from bench/column_post.py, which reads col_tran.txt.
+ankerbit column bench
 .include $ROOT/spice/ankerbit_column.spice
 .include $ROOT/spice/ankerbit_dff.spice
 .include $ROOT/spice/ankerbit_decoder.spice
@@ -43,13 +8,10 @@ ankerbit column bench: one column with its periphery slice, loaded as in the mac
 .include $ROOT/spice/ankerbit_latch.spice
 .include $ROOT/bench/pins.sp
 
-* fifteen more cells on one row's wordlines, the other bits of the word, holding 0 (QB = 1) as
-* in the worst-leakage word: RA's source sits on a conducting RD, and PG1 opens onto Q = 0 held
-* by PD1. PG2 joins WBLB to QB = VDD, so it never conducts. Their bitlines are at VDDP
-* (precharged, write drivers idle high).
-* Wordline metal of fifteen drawn cells, from the bitcell's Magic extraction in signoff's run
-* folder (netlists/ankerbit_bitcell.spice): WWL 0.659 fF a cell to the cell's other nets,
-* RWL 0.522 fF, and 0.632 fF between the two lines.
+* Fifteen more cells a row
+* The other bits of the word hold 0 (QB = 1), the worst-leakage word. The wordline metal is
+* that of fifteen extracted cells (WWL 0.659 fF and RWL 0.522 fF a cell, 0.632 fF between).
+* The fifteen copies of a load share one mismatch draw.
 .subckt column_bench_rowload WWL RWL VDD VDDP VSS
 XRA VDDP RWL nrd VSS sg13_lv_nmos w=0.30u l=0.18u m=15
 XRD nrd  VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15
@@ -61,10 +23,8 @@ CRWL RWL VSS 7.83f
 CWR WWL RWL 9.47f
 .ends column_bench_rowload
 
-* CK pins of fifteen registers holding D = 0 (ankerbit_dff): the first local clock inverter,
-* the second one behind it, every clock device gated by ckb and ckd, and the slave's device on
-* CK. With D = 0 every channel of those clock devices ends on a node at VDDP (m, s and their
-* stack nodes), so they sit between VDDP and their gate.
+* CK pins of fifteen registers
+* Every channel of these clock devices ends on a node at VDDP, since the registers hold D = 0.
 .subckt column_bench_ckload CK VDDP VSS
 XCB1N ckb CK  VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u m=15
 XCB1P ckb CK  VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
@@ -80,9 +40,8 @@ XSK2P VDDP ckd VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
 XS2N  VDDP CK  VDDP VSS  sg13_lv_nmos w=0.60u l=0.13u m=15
 .ends column_bench_ckload
 
-* LE pins of n output latches (ankerbit_latch) reading one SO level: the local enable inverter
-* and the four clock devices of the input stage and keeper. Their channels end on X and its
-* stack nodes, which sit at XL (VDDP for SO = 0, VSS for SO = 1).
+* LE pins of n latches
+* The channels end on X and its stack nodes, at XL (VDDP for SO = 0, VSS for SO = 1).
 .subckt column_bench_leload LE XL VDDP VSS n=1
 XLEN leb LE  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u m={n}
 XLEP leb LE  VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u m={n}
@@ -92,8 +51,8 @@ XI2P XL  leb XL   VDDP sg13_lv_pmos w=0.90u l=0.13u m={n}
 XK2N XL  leb XL   VSS  sg13_lv_nmos w=0.15u l=0.13u m={n}
 .ends column_bench_leload
 
-* WREN pins of fifteen write drivers holding D = 0 (ankerbit_wdrv): the WBL side's NAND
-* switches with WREN and drives its buffer's input stage; the WBLB side's NAND stays high.
+* WREN pins of fifteen write drivers
+* Only the WBL side's NAND switches, since the drivers hold D = 0.
 .subckt column_bench_wrenload WREN VDDP VSS
 XAP1 na  WREN VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
 XAP2 na  VDDP VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
@@ -105,18 +64,25 @@ XBP1 VDDP WREN VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
 XBN2 VDDP WREN VDDP VSS  sg13_lv_nmos w=0.60u l=0.13u m=15
 .ends column_bench_wrenload
 
+* Supplies
 VVDD  vdd  0 {vdd}
-VVDDP vddp 0 {vdd-0.05}
+VVDDP vddp 0 {vdd-0.05}  $ header drop
 VVSS  vss  0 0
 VPIN  vpin 0 {vdd}
-VCLAMP clamp 0 0  $ the registers' and latches' reset (R8) stays low: no power-down here
+VCLAMP clamp 0 0  $ reset held low, no power-down
 
-* ---- pin drivers (R2) ----
-* CLK: 1 ns edges centred on 50 + 100k (rise) and 100 + 100k ns (fall); from 2099.5 ns VCKH adds
-* the complement of the pulse, so the clock stays high through the trip ramps of cycle 20
+* Pin drivers
+* Cycle k rises at 50 + 100k ns, and every input changes at the CLK fall before its cycle:
+*   0, 1    write row 14 with 0 and row 15 with 1
+*   2       read row 15, a 1 under worst leakage
+*   3       write row 15 with 0
+*   4..18   write row k - 4, 1 on even rows and 0 on odd rows
+*   19      read row 15, a 0
+*   20      read row 15 with CLK held high for the trip ramps
+* Hold CLK high from 2099.5 ns by adding the pulse's complement.
 VCLK clk_s 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 VCKH clk_h clk_s pulse(0 {vdd} 2099.5n 1n 1n 49n 100n)
-* CE, WE, A3..A0, D: 1 ns edges centred on the CLK fall before their cycle (100k ns)
+* CE, WE, A3..A0, D
 VCE ce_s 0 {vdd}  $ every cycle is an access
 VWE we_s 0 pwl(0n {vdd} 199.5n {vdd} 200.5n 0 299.5n 0 300.5n {vdd} 1899.5n {vdd} 1900.5n 0)
 VA0 a0_s 0 pwl(0n 0 99.5n 0 100.5n {vdd} 399.5n {vdd} 400.5n 0 499.5n 0 500.5n {vdd}
@@ -143,7 +109,8 @@ XPA1 a1_s  a1  vpin vss ankerbit_pin
 XPA2 a2_s  a2  vpin vss ankerbit_pin
 XPA3 a3_s  a3  vpin vss ankerbit_pin
 XPD  d_s   d   vpin vss ankerbit_pin
-* pin wires: CLK runs from its pad to the sequencer's PCLK gate, the others to their registers
+* Pin wires
+* Wires are estimated at 0.2 fF/um where no extraction gives them.
 CWCLK clk vss 4f  $ ~20 um
 CWCE  ce  vss 2f  $ ~10 um
 CWWE  we  vss 2f
@@ -153,10 +120,9 @@ CWA2  a2  vss 2f
 CWA3  a3  vss 2f
 CWD   d   vss 2f
 
-* ---- periphery ----
-* periphery clock: the sequencer's PCLK = CLK & EN gate (kit and2_1 on VDD), EN = 1
+* Periphery clock gate, EN = 1
 XPCLK pclk clk vdd vdd vss sg13g2_and2_1
-* input registers of this slice
+* Input registers
 XRCE ce pclk ceq clamp vddp vss ankerbit_dff
 XRWE we pclk weq clamp vddp vss ankerbit_dff
 XRA0 a0 pclk aq0 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
@@ -164,18 +130,18 @@ XRA1 a1 pclk aq1 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 XRA2 a2 pclk aq2 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 XRA3 a3 pclk aq3 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 XRD  d  pclk dq clamp vddp vss ankerbit_dff
-* R1: the CK pins of the fifteen other data registers on PCLK (22 in all, as in the macro)
+* Other fifteen data registers on PCLK
 XRDUM pclk vddp vss column_bench_ckload
-* PCLK wire: along the 16 data registers under the columns (~58 um), past the six address and
-* control registers beside the decoder (~30 um), and from the sequencer (~20 um): ~110 um
+* PCLK wire, ~110 um
 CWPCLK pclk vss 22f
-* register outputs to the decoder and control: ~20 um each
+* Register outputs, ~20 um each
 CWAQ0 aq0 vss 4f
 CWAQ1 aq1 vss 4f
 CWAQ2 aq2 vss 4f
 CWAQ3 aq3 vss 4f
 CWCEQ ceq vss 2f
 CWWEQ weq vss 2f
+* Decoder and wordline drivers
 XDEC aq3 aq2 aq1 aq0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddp vss ankerbit_decoder
 XWL0 sel0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
 XWL1 sel1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
@@ -193,7 +159,7 @@ XWL12 sel12 rden wren clamp rwl12 wwl12 vddp vss ankerbit_wldrv
 XWL13 sel13 rden wren clamp rwl13 wwl13 vddp vss ankerbit_wldrv
 XWL14 sel14 rden wren clamp rwl14 wwl14 vddp vss ankerbit_wldrv
 XWL15 sel15 rden wren clamp rwl15 wwl15 vddp vss ankerbit_wldrv
-* SEL: decoder gate to its wordline driver, ~10 um each
+* SEL wires, ~10 um each
 CWSL0 sel0 vss 2f
 CWSL1 sel1 vss 2f
 CWSL2 sel2 vss 2f
@@ -210,11 +176,13 @@ CWSL12 sel12 vss 2f
 CWSL13 sel13 vss 2f
 CWSL14 sel14 vss 2f
 CWSL15 sel15 vss 2f
-* RDEN: along the sixteen wordline drivers (~35 um) from the control (~10 um): ~45 um
+* RDEN wire, ~45 um
 CWRDEN rden vss 9f
-* WREN: the same run, and on along the sixteen write drivers under the columns (~58 um): ~105 um
+* WREN wire, ~105 um
 CWWREN wren vss 21f
+* Control
 XCTL pclk ceq weq pcb rden wren lat_en vddp vss ankerbit_ctrl
+* Column and row loads
 XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wbl wblb rbl pcb so vdd vddp vss ankerbit_column
@@ -234,9 +202,9 @@ XLD12 wwl12 rwl12 vdd vddp vss column_bench_rowload
 XLD13 wwl13 rwl13 vdd vddp vss column_bench_rowload
 XLD14 wwl14 rwl14 vdd vddp vss column_bench_rowload
 XLD15 wwl15 rwl15 vdd vddp vss column_bench_rowload
-* wordline wires: the metal across the sixteen columns is in the extracted column and in the
-* row loads' capacitors; what is left is the run from the driver to the array's edge, ~5 um,
-* 1 fF a line
+* Wordline wires
+* Only the run from the driver to the array's edge is left (~5 um), since the extracted column
+* and the row loads carry the metal across the columns.
 CWRWL0 rwl0 vss 1f
 CWRWL1 rwl1 vss 1f
 CWRWL2 rwl2 vss 1f
@@ -269,50 +237,46 @@ CWWWL12 wwl12 vss 1f
 CWWWL13 wwl13 vss 1f
 CWWWL14 wwl14 vss 1f
 CWWWL15 wwl15 vss 1f
+* Write driver
 XWD dq wren wbl wblb vddp vss ankerbit_wdrv
-* R14: the fifteen other write drivers on WREN
+* Other fifteen write drivers on WREN
 XWDDUM wren vddp vss column_bench_wrenload
-* R1: the fifteen other precharge pmos (ankerbit_precharge) on PCB, their RBL precharged
+* Other fifteen precharge devices on PCB
 XPREDUM vddp pcb vddp vddp sg13_lv_pmos w=0.50u l=0.13u m=15
-* PCB wire: along the sixteen precharge devices (~58 um) from the control: ~70 um
+* PCB wire, ~70 um
 CWPCB pcb vss 14f
+* Output latch
 XLA so lat_en qc clamp vddp vss ankerbit_latch
-* R1: the fifteen other output latches on LE, eight reading SO = 0 and seven SO = 1
+* Other fifteen latches on LE
+* Eight read SO = 0 and seven SO = 1.
 XLADUM0 lat_en vddp vddp vss column_bench_leload n=8
 XLADUM1 lat_en vss  vddp vss column_bench_leload n=7
-* LE wire: along the sixteen latches (~58 um) from the control: ~70 um
+* LE wire, ~70 um
 CWLE lat_en vss 14f
-* QC wire to the sequencer's isolation AND, ~50 um
+* QC wire, ~50 um
 CWQC qc vss 10f
-* isolation AND of the sequencer (kit and2_1 on VDD), READY = 1
+* Isolation AND, READY = 1
 XISO q qc vdd vdd vss sg13g2_and2_1
 CQ q vss 5f  $ output pin load
 
-* ---- trip of this very sense inverter and of the latch behind it (R4) ----
-* In the last cycle (k = 20, a read of row 15) the clock stays high, so precharge stays off and
-* LE stays high (the latch is transparent). A switch closes at 2075 ns and VTS ramps RBL from 0
-* to VDD over 150 ns (2080-2230 ns) and back over 150 ns (to 2380 ns); the switch's 1 ohm
-* swamps the read stack's few uA. On the same ramps the post script takes:
-*   trip: the sense inverter's Vin = Vout (SO = RBL), the mean of the up- and down-ramp
-*         crossings, so the inverter's lag, which raises one and lowers the other, cancels to
-*         first order;
-*   the latch's own input trip: its input stage's Vin = Vout (X = SO), as SO and as the RBL
-*         level at which it happens, to set beside the sense trip.
+* Trip ramps
+* Close the switch at 2075 ns and ramp RBL up and down over 150 ns each, while CLK stays high.
+* Its 1 ohm swamps the read stack's few uA. The post script takes the mean of the two ramps'
+* crossings, so the inverter's lag cancels to first order.
 VTS ts 0 pwl(0 0 2080n 0 2230n {vdd} 2380n 0)
 VTC tc 0 pwl(0 0 2075n 0 2076n 1)
 STRIP ts rbl tc 0 swtrip
 .model swtrip sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
-* ---- initial state: .ic with uic ----
-* column cells: rows 0..13 hold 0 (read-1 pattern), row 14 holds 1, row 15 holds 0
+* Cells
+* Preset rows 0..13 to 0 instead of writing them, to save run time.
 .ic v(xcol.q0)=0 v(xcol.qb0)={vdd} v(xcol.q1)=0 v(xcol.qb1)={vdd} v(xcol.q2)=0 v(xcol.qb2)={vdd} v(xcol.q3)=0 v(xcol.qb3)={vdd}
 .ic v(xcol.q4)=0 v(xcol.qb4)={vdd} v(xcol.q5)=0 v(xcol.qb5)={vdd} v(xcol.q6)=0 v(xcol.qb6)={vdd} v(xcol.q7)=0 v(xcol.qb7)={vdd}
 .ic v(xcol.q8)=0 v(xcol.qb8)={vdd} v(xcol.q9)=0 v(xcol.qb9)={vdd} v(xcol.q10)=0 v(xcol.qb10)={vdd} v(xcol.q11)=0 v(xcol.qb11)={vdd}
 .ic v(xcol.q12)=0 v(xcol.qb12)={vdd} v(xcol.q13)=0 v(xcol.qb13)={vdd} v(xcol.q14)={vdd} v(xcol.qb14)=0 v(xcol.q15)=0 v(xcol.qb15)={vdd}
-* registers: Q = 0, CK = 0 and the master already holding the first cycle's input D (write row
-* 14, D = 0): m = NOT D, mb = D; slave s = 1, sb = 0. The wordline drivers' NAND outputs start
-* high, so no wordline pulses while the periphery settles (architecture amendment: periphery
-* state defined before the first PCLK edge).
+* Registers on the first cycle's inputs
+* Start the wordline drivers' NAND outputs high, so no wordline pulses while the periphery
+* settles (architecture: amendments after the first cut).
 .ic v(xrce.m)=0 v(xrce.mb)={vdd-0.05} v(xrce.s)={vdd-0.05} v(xrce.sb)=0 v(ceq)=0
 .ic v(xrwe.m)=0 v(xrwe.mb)={vdd-0.05} v(xrwe.s)={vdd-0.05} v(xrwe.sb)=0 v(weq)=0
 .ic v(xra0.m)={vdd-0.05} v(xra0.mb)=0 v(xra0.s)={vdd-0.05} v(xra0.sb)=0 v(aq0)=0
@@ -324,40 +288,25 @@ STRIP ts rbl tc 0 swtrip
 .ic v(xwl4.rwlb)={vdd-0.05} v(xwl4.wwlb)={vdd-0.05} v(xwl5.rwlb)={vdd-0.05} v(xwl5.wwlb)={vdd-0.05} v(xwl6.rwlb)={vdd-0.05} v(xwl6.wwlb)={vdd-0.05} v(xwl7.rwlb)={vdd-0.05} v(xwl7.wwlb)={vdd-0.05}
 .ic v(xwl8.rwlb)={vdd-0.05} v(xwl8.wwlb)={vdd-0.05} v(xwl9.rwlb)={vdd-0.05} v(xwl9.wwlb)={vdd-0.05} v(xwl10.rwlb)={vdd-0.05} v(xwl10.wwlb)={vdd-0.05} v(xwl11.rwlb)={vdd-0.05} v(xwl11.wwlb)={vdd-0.05}
 .ic v(xwl12.rwlb)={vdd-0.05} v(xwl12.wwlb)={vdd-0.05} v(xwl13.rwlb)={vdd-0.05} v(xwl13.wwlb)={vdd-0.05} v(xwl14.rwlb)={vdd-0.05} v(xwl14.wwlb)={vdd-0.05} v(xwl15.rwlb)={vdd-0.05} v(xwl15.wwlb)={vdd-0.05}
-* supplies at their values from t = 0: without it the first step kicks every wordline to
-* 0.21-0.26 V through the devices' overlap capacitance
+* Supplies from t = 0
+* Without them the first step kicks every wordline to 0.21-0.26 V through overlap capacitance.
 .ic v(vdd)={vdd} v(vddp)={vdd-0.05} v(vpin)={vdd}
-* wordlines start low, as the drivers hold them
+* Wordlines low
 .ic v(rwl0)=0 v(wwl0)=0 v(rwl1)=0 v(wwl1)=0 v(rwl2)=0 v(wwl2)=0 v(rwl3)=0 v(wwl3)=0 v(rwl4)=0 v(wwl4)=0 v(rwl5)=0 v(wwl5)=0 v(rwl6)=0 v(wwl6)=0 v(rwl7)=0 v(wwl7)=0
 .ic v(rwl8)=0 v(wwl8)=0 v(rwl9)=0 v(wwl9)=0 v(rwl10)=0 v(wwl10)=0 v(rwl11)=0 v(wwl11)=0 v(rwl12)=0 v(wwl12)=0 v(rwl13)=0 v(wwl13)=0 v(rwl14)=0 v(wwl14)=0 v(rwl15)=0 v(wwl15)=0
-* output latches hold QC = 0: loop nodes X = 0, Y = 1 (uic sets nodes, not states)
+* Latch at QC = 0
+* Set both loop nodes, since uic sets nodes and not states.
 .ic v(xla.x)=0 v(xla.y)={vdd-0.05} v(qc)=0
 
-* cshunt: 0.1 fF from every node to ground; without it 6 of 20 mismatch samples of the first cut
-* stopped on 'timestep too small' at a clock or address node (design notes: convergence)
-* Time steps from measured failures (design notes: convergence at the pin ramps; column
-* integration method): largest step 0.25 ns, print step 0.1 ns (it sizes the first step after
-* each PWL corner). Larger steps stopped now and then on 'timestep too small' at a node of the
-* CLK pin's buffer or of the kit and2 behind it (xpck.net1, xpck.ain, xpclk.net4, xpd.net1), most
-* often in a write cycle 5.5-6 ns after the CLK rise (in the one waveform read, fast_hot sample 13,
-* as WREN rises, with trap ringing on CLK and the clock gate's inner nodes after the edge): at
-* 5 ns fs_hot and typ at 0.6 V; at
-* 3 ns fast_hot sample 2 and slow_cold samples 3, 4, 5 and 9; at 1 ns the length sweep's 0.13 um
-* run; at 0.5 ns fast_hot samples 4, 6 and 10 with gear and 10 of make mc's fast_hot samples 11-50
-* with trap. At 0.25 ns those thirteen samples all ran through, with trap and with gear (scratch
-* runs, design notes), at about 1.5 times the time of 0.5 ns; access moved by 0.34 ns or less.
-* Integration: trap (gear gave the same figures at 0.25 ns within 0.07 ns). With this round's
-* loads, 0.5 ns stopped fast_hot samples 8 and 9 with trap, and with gear it passed all of CI's
-* runs but read the slow_cold access 1.07 ns late, so 0.25 ns stays.
-* Truncation tolerance trtol=1 (default 7): at 0.25 ns and the default, CKd - PCLK at fast_hot
-* read 2.75 ns with trap and 2.54 ns with gear against 2.43 ns at a 0.02 ns largest step with
-* either; trtol=1 reads 2.48-2.50 ns and SEL within 0.03 ns, for about 1.5 times the time
-* (design notes: column step error at fast_hot).
-* Solver: KLU, which gave the same time points and figures as Sparse 1.3 in 2 % (typ) and 9 %
-* (slow_cold) less time (design notes: column bench to the bench rules).
+* Options
+* Add 0.1 fF on every node, against 'timestep too small' in mismatch samples (design notes:
+* macro bench convergence). Keep trap at a 0.25 ns largest step, since longer steps stopped at
+* the CLK buffer and clock gate (design notes: convergence at the pin ramps, column integration
+* method). Set trtol=1, since the default read CKd - PCLK 0.3 ns late at fast_hot (design
+* notes: column step error at fast_hot). KLU ran faster here than Sparse 1.3.
 .option method=trap trtol=1 cshunt=1e-16 klu
 .control
-* save only what the post script reads
+* Save what the post script reads
 save clk vdd vddp q qc so rbl lat_en rden wren pcb xla.x rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9
 + wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 xcol.q0 xcol.q1 xcol.q2 xcol.q3 xcol.q4 xcol.q5 xcol.q6

@@ -1,31 +1,11 @@
-ankerbit dffsh bench: setup and hold of the input registers at the macro's pins (DR-4)
-* Two registers under test on one PCLK, each loaded as in the macro: a data register
-* (ankerbit_dff at its default sizes) driving a write driver, and the A0 address register
-* (wck=0.90u wsn=1.20u, R11) driving the decoder, whose other three address inputs come from
-* address registers holding 0. PCLK also carries the clock pins of the seventeen other
-* default registers (CE, WE, D1..D15), so 22 registers in all, as in the macro.
-* Supplies: VDD = {vdd}, periphery VDDP = {vdd} - 50 mV (header drop, DR-11).
-* Pins (R2): CLK, the data pin and the address pin are driven by ankerbit_pin (bench/pins.sp)
-* on VPIN = {vdd} from 1 ns ramps. Setup and hold are taken from pin to pin through VDD/2.
-* Timeline: CLAMP resets every register (Q = 0) for 2 ns; CLK rises at 10 ns, falls at 20 ns
-* and rises at 30 ns (the edge under test); Q is judged at 39 ns.
-* Each register has its own bisection, and both advance in the same transient runs (ten a
-* bisection: the two bracket ends, then eight halvings, 31 ps over -3 to 5 ns):
-*   setup_rise_ns, setup_fall_ns: least D-before-CLK offset at which Q takes the new value with
-*     CLK-to-Q no more than 10 % above its value at a 10 ns setup;
-*   hold_rise_ns, hold_fall_ns: least CLK-to-D offset at which Q keeps the old value and never
-*     crosses VDDP/2 before 39 ns.
-* In the control section register 0 is the data register (D pin d0, Q q0) and register 1 the
-* address register (d1, q1). Every figure is printed with its register's prefix (data_, addr_),
-* and bench/dffsh_post.py gives each register's window and the pins' window, the worse of the two.
+ankerbit dffsh bench
 .include $ROOT/spice/ankerbit_dff.spice
 .include $ROOT/spice/ankerbit_decoder.spice
 .include $ROOT/spice/ankerbit_wdrv.spice
 .include $ROOT/bench/pins.sp
 
-* CK pins of the seventeen other default registers, holding D = 0: the first local clock
-* inverter, the second one behind it, every clock device on ckb and ckd, and the slave's device
-* on CK. With D = 0 those clock devices' channels end on nodes at VDDP.
+* CK pins of seventeen registers
+* CE, WE and D1..D15 hold D = 0, so the clock devices' channels end on nodes at VDDP.
 .subckt dffsh_ckload CK VDDP VSS
 XCB1N ckb CK  VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u m=17
 XCB1P ckb CK  VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=17
@@ -41,14 +21,17 @@ XSK2P VDDP ckd VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=17
 XS2N  VDDP CK  VDDP VSS  sg13_lv_nmos w=0.60u l=0.13u m=17
 .ends dffsh_ckload
 
-* supplies
+* Supplies
+* CLAMP resets every register for the first 2 ns.
 VVDD  vdd  0 {vdd}
 VVDDP vddp 0 {vdd-0.05}
 VPIN  vpin 0 {vdd}
 VVSS  vss  0 0
 VCLAMP clamp 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
 
-* pins: the control section moves the two D sources by alter
+* Pins
+* CLK rises at 10 and 30 ns, and the rise at 30 ns is the edge under test. The control section
+* moves the two D sources by alter.
 VCLK clk_s 0 pulse(0 {vdd} 9.5n 1n 1n 9n 20n)
 VD0 d0_s 0 pwl(0 0 20n 0 21n 0)
 VD1 d1_s 0 pwl(0 0 20n 0 21n 0)
@@ -59,11 +42,11 @@ CWCLK clk vss 4f  $ ~20 um to the PCLK gate
 CWD0 d0  vss 2f  $ ~10 um
 CWD1 d1  vss 2f
 
-* periphery clock: the sequencer's PCLK gate (kit and2_1 on VDD), EN = 1
+* Periphery clock gate, EN = 1
 XPCLK pclk clk vdd vdd vss sg13g2_and2_1
 CWPCLK pclk vss 27f  $ ~110 um of PCLK wire and the control block's clock input
 
-* registers under test and the other address registers
+* Data register and A0 register under test
 XRD0 d0 pclk q0 clamp vddp vss ankerbit_dff
 XRA0 d1 pclk q1 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 XRA1 vss pclk aq1 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
@@ -71,19 +54,19 @@ XRA2 vss pclk aq2 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 XRA3 vss pclk aq3 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
 XRDUM pclk vddp vss dffsh_ckload
 
-* data register's load: its write driver, idle (WREN = 0)
+* Data register's load, an idle write driver
 XWD q0 vss wbl wblb vddp vss ankerbit_wdrv
 CWBL  wbl  vss 13f
 CWBLB wblb vss 13f
 
-* address registers' load: the decoder, ~20 um of wire each, and the sixteen SEL lines
+* Address registers' load
 CWAQ0 q1 vss 4f
 CWAQ1 aq1 vss 4f
 CWAQ2 aq2 vss 4f
 CWAQ3 aq3 vss 4f
 XDEC aq3 aq2 aq1 q1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13
 + sel14 sel15 vddp vss ankerbit_decoder
-* each SEL: a wordline driver's two NAND2 inputs (2.4 um of gate) and ~10 um of wire
+* SEL loads, two NAND2 inputs and ~10 um each
 CSL0 sel0 vss 4.5f
 CSL1 sel1 vss 4.5f
 CSL2 sel2 vss 4.5f
@@ -105,9 +88,11 @@ CSL15 sel15 vss 4.5f
 .save v(vdd) v(vddp) v(clk) v(d0) v(d1) v(q0) v(q1)
 
 .control
-* Control variables hold the state, since every plot sees them; each run sets the D sources by
-* alter, so the kit's models are read once. The largest step, 0.05 ns, is set by the tens of ps
-* that the figures resolve, not by convergence.
+* Supply levels
+* Keep the state in control variables, since every plot sees them, and move the D sources by
+* alter, so the kit's models are read once. The 0.05 ns step is set by the tens of ps that the
+* figures resolve, not by convergence. Register 0 is the data register and register 1 the
+* address register.
 op
 let tmp = v(vdd)
 set vdd = "$&tmp"
@@ -116,7 +101,7 @@ set vh = "$&tmp"
 let tmp = v(vddp)/2
 set vq = "$&tmp"
 
-* reference CLK-to-Q at a 10 ns setup, D rising (dir 0) and falling (dir 1)
+* Reference CLK-to-Q at a 10 ns setup
 foreach dir 0 1
   if $dir = 0
     alter @vd0[pwl] = [ 0 0 20n 0 21n $vdd ]
@@ -158,9 +143,10 @@ foreach dir 0 1
   end
 end
 
-* bisections: kind 0 is setup (D changes x before the edge at 30 ns, Q must take the new value
-* within 10 % of the reference CLK-to-Q), kind 1 is hold (D changes x after it, Q must keep the
-* old value); x runs over -3 to 5 ns, where hi must pass and lo must fail
+* Bisections
+* Kind 0 is setup, where Q must take the new value within 10 % of the reference CLK-to-Q. Kind
+* 1 is hold, where Q must keep the old value until 39 ns. The offset x runs over -3 to 5 ns,
+* where hi must pass and lo must fail.
 foreach kind 0 1
   foreach dir 0 1
     set lo_0 = -3e-9
@@ -171,7 +157,7 @@ foreach kind 0 1
     set bad_1 = 0
     foreach k 0 1 2 3 4 5 6 7 8 9
 
-      * set both D sources
+      * Set both D sources
       foreach r 0 1
         if $r = 0
           set lo = $lo_0
@@ -216,7 +202,7 @@ foreach kind 0 1
       end
       tran 0.01n 40n 0 0.05n
 
-      * judge each register and move its bracket
+      * Judge each register and move its bracket
       foreach r 0 1
         if $r = 0
           set lo = $lo_0
@@ -293,7 +279,7 @@ foreach kind 0 1
       end
     end
 
-    * rerun both last passing points and take the offsets seen at the pins
+    * Rerun the last passing points and take the offsets at the pins
     foreach r 0 1
       if $r = 0
         set hi = $hi_0

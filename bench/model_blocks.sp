@@ -1,8 +1,7 @@
-* ankerbit model bench: block characterisation
-* Each block is driven by a kit pin buffer or by the block before it, and carries its own next
-* stage as load. One edge at 10 ns; the leakage parts are averaged from 45 to 60 ns.
-* Parameters from the bench script: i_test (the read stack's current at the trip), c_rwl_row,
-* c_wwl_row.
+* ankerbit model bench: blocks
+
+* Supplies and edges
+* Every block switches at 10 ns, and the leakages are averaged from 45 to 60 ns.
 VVDD  vdd  0 {vdd}
 VVDDP vddp 0 {vdd-0.05}
 VVSS  vss  0 0
@@ -13,9 +12,9 @@ RCLAMP clamp_s clamp 1k
 VEDGE edge_s 0 pwl(0 0 9.5n 0 10.5n {vdd})
 VEDGEB edgeb_s 0 pwl(0 {vdd} 9.5n {vdd} 10.5n 0)
 
-* ---- clock gate, registers, decoder, control: PCLK as in the macro ----
-* Registers reset by CLAMP to address 0; all four address bits rise at the PCLK edge.
-* The control's CE and WE are held at a read, as in a read that follows a read.
+* Clock gate, registers, decoder, control
+* CLAMP resets the registers to address 0, so all four address bits rise at the PCLK edge. CE
+* and WE are held at a read.
 XPCK1 edge_s clk1 vpin vss ankerbit_pin
 CWCLK1 clk1 vss 4f
 XPCLK1 pclk1 clk1 vdd vdd vss sg13g2_and2_1
@@ -47,7 +46,7 @@ XRDUM15 vss pclk1 dqd15 clamp vddp vss ankerbit_dff
 XRDUM16 vss pclk1 dqd16 clamp vddp vss ankerbit_dff
 XRDUM17 vss pclk1 dqd17 clamp vddp vss ankerbit_dff
 XDEC1 aq3 aq2 aq1 aq0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddp vss ankerbit_decoder
-* select loads: the sixteen wordline drivers' select inputs, enables held low
+* Select loads, enables held low
 XSL0 sel0 vss vss clamp srwl0 swwl0 vddp vss ankerbit_wldrv
 CWSL0 sel0 vss 2f
 XSL1 sel1 vss vss clamp srwl1 swwl1 vddp vss ankerbit_wldrv
@@ -81,7 +80,7 @@ CWSL14 sel14 vss 2f
 XSL15 sel15 vss vss clamp srwl15 swwl15 vddp vss ankerbit_wldrv
 CWSL15 sel15 vss 2f
 XCTL1 pclk1 vddp vss pcb1 rden1 wren1 le1 vddp vss ankerbit_ctrl
-* control loads: sixteen unselected wordline drivers, sixteen latches, sixteen precharge gates
+* Control loads
 CWRDEN1 rden1 vss 9f
 CWWREN1 wren1 vss 9f
 CWLE1 le1 vss 14f
@@ -119,15 +118,15 @@ XLL11 vss le1 lqc11 clamp vddp vss ankerbit_latch
 XLL12 vss le1 lqc12 clamp vddp vss ankerbit_latch
 XLL13 vss le1 lqc13 clamp vddp vss ankerbit_latch
 XLL14 vss le1 lqc14 clamp vddp vss ankerbit_latch
-* Latch 15 is the read-1 edge: LE opens onto SO = 0, held by a sense inverter whose RBL sits at
-* VDDP, from the QC = 0 that CLAMP left. It carries the read-0 latch's load and isolation AND.
+* Read-1 latch
+* LE opens onto SO = 0 from the QC = 0 that CLAMP left.
 XSNR1 vddp sor1 vddp vss ankerbit_sense
 XLL15 sor1 le1 qcr1 clamp vddp vss ankerbit_latch
 CWQCR1 qcr1 vss 10f
 XISOR1 qr1 qcr1 vdd vdd vss sg13g2_and2_1
 CQR1 qr1 vss 5f
 
-* ---- wordline driver: RDEN from the control's own RDEN driver, row 15 selected ----
+* Wordline driver, row 15 selected
 XPRD edgeb_s rdenb4 vpinp vss ankerbit_pin
 XDRV4 rden4 rdenb4 vddp vss ankerbit_ctrl_drvwl
 CWRDEN4 rden4 vss 9f
@@ -200,11 +199,10 @@ XLD15 wwl15 rwl15 vdd vddp vss model_rowload
 CWRWL15 rwl15 vss 1f
 CWWWL15 wwl15 vss 1f
 
-* ---- write: WREN from the control's own WREN driver at 30 ns, row 15 of column 4 ----
-* Row 15 holds 0 and is written to 1 by the column's write driver, while RWL15 is still high
-* from the read above (the read port does not load the cell's nodes). The other fifteen write
-* drivers' WREN gates (1.5 um each) are a capacitor: as instances they sent the operating point
-* from gmin stepping into source stepping, 100 s of the run at typ.
+* Write of row 15 from 0 to 1
+* RWL15 is still high from the read, which does not disturb the cell. Load WREN with a
+* capacitor for the other fifteen drivers, since as instances they sent the operating point
+* into source stepping (100 s of the run at typ).
 VEDGEW edgew_s 0 pwl(0 {vdd} 29.5n {vdd} 30.5n 0)
 XPWR edgew_s wrenb4 vpinp vss ankerbit_pin
 XDRVW wren4 wrenb4 vddp vss ankerbit_ctrl_drv
@@ -212,14 +210,12 @@ CWWREN4 wren4 vss 9f
 CWDL wren4 vss 23f
 XWD4 vddp wren4 wbl4 wblb4 vddp vss ankerbit_wdrv
 
-* ---- RBL capacitance, sense, latch, isolation ----
-* Precharge off, every wordline low; the test current (the read stack's at the trip) pulls RBL
-* down from VDDP from 10 ns, so the sense sees the real slope at its trip. The latch is open and
-* the isolation AND passes, as in a read.
+* RBL capacitance, sense, latch, isolation
+* Pull RBL down from VDDP with the read stack's current at the trip, so the sense sees the real
+* slope there.
 XCOL6 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vddp vddp rbl6 vddp so6 vdd vddp vss ankerbit_column
-* The current fades out within about 50 mV of VSS, so RBL comes to rest there instead of being
-* driven below it.
+* Fade the current out within about 50 mV of VSS, so RBL is never driven below it.
 BTEST rbl6 vss I={i_test}*min(max((time-9.95n)/0.1n, 0), 1)*tanh(max(v(rbl6), 0)/0.02)
 XLA6 so6 vddp qc6 vss vddp vss ankerbit_latch
 CWQC6 qc6 vss 10f
@@ -227,8 +223,8 @@ XISO6 q6 qc6 vdd vdd vss sg13g2_and2_1
 CQ6 q6 vss 5f
 CWLE6 vddp vss 1f
 
-* ---- power-down leakage: array, header, clamps, sequencer, each on its own VDD ----
-* VDDP collapsed to VSS, every wordline clamped, CLK stopped low after one pulse.
+* Power-down leakage, each on its own VDD
+* VDDP is collapsed, every wordline clamped, and CLK stops low after one pulse.
 VVDDA vdda 0 {vdd}
 XCOLL vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss rbll vss sol vdda vss vss ankerbit_column
@@ -257,8 +253,8 @@ XPCKL ckl_s ckl vpin vss ankerbit_pin
 XSEQL ckl vdds vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss lpclk lst lsm lclamp lready lq0 lq1 lq2 lq3 lq4 lq5 lq6 lq7 lq8 lq9 lq10 lq11 lq12 lq13 lq14 lq15 vdds vss ankerbit_seq
 
 
-* cells: rows 0..7 hold 0, rows 8..15 hold 1 (array leakage); every cell of the other columns
-* holds 1, and row 15 of the wordline driver's column holds 0 (QB = 1 under the selected RA)
+* Cells
+* Row 15 of the wordline driver's column holds 0, under the selected RA.
 .ic v(xcol4.q0)={vdd} v(xcol4.qb0)=0 v(xcol4.q1)={vdd} v(xcol4.qb1)=0 v(xcol4.q2)={vdd} v(xcol4.qb2)=0 v(xcol4.q3)={vdd} v(xcol4.qb3)=0
 .ic v(xcol4.q4)={vdd} v(xcol4.qb4)=0 v(xcol4.q5)={vdd} v(xcol4.qb5)=0 v(xcol4.q6)={vdd} v(xcol4.qb6)=0 v(xcol4.q7)={vdd} v(xcol4.qb7)=0
 .ic v(xcol4.q8)={vdd} v(xcol4.qb8)=0 v(xcol4.q9)={vdd} v(xcol4.qb9)=0 v(xcol4.q10)={vdd} v(xcol4.qb10)=0 v(xcol4.q11)={vdd} v(xcol4.qb11)=0
@@ -273,9 +269,8 @@ XSEQL ckl vdds vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss l
 .ic v(xcoll.q12)={vdd} v(xcoll.qb12)=0 v(xcoll.q13)={vdd} v(xcoll.qb13)=0 v(xcoll.q14)={vdd} v(xcoll.qb14)=0 v(xcoll.q15)={vdd} v(xcoll.qb15)=0
 .ic v(rbl6)={vdd-0.05} v(rbl4)={vdd-0.05}
 
-* ---- EN flop: CLK fall to READY, as in the sequencer (clock gate, inverter, flop) ----
-* The flop takes D = 1 at the CLK fall at 30 ns and D = 0 at the one at 50 ns; READY carries
-* the sixteen isolation ANDs.
+* EN flop, CLK fall to READY
+* The flop takes D = 1 at the CLK fall at 30 ns and D = 0 at 50 ns.
 VCKE cke_s 0 pwl(0 0 19.5n 0 20.5n {vdd} 29.5n {vdd} 30.5n 0 39.5n 0 40.5n {vdd} 49.5n {vdd} 50.5n 0)
 VDE  de 0 pwl(0 {vdd} 39n {vdd} 40n 0)
 XPCKE cke_s cke vpin vss ankerbit_pin

@@ -1,8 +1,8 @@
 * ankerbit model bench loads
-* Fifteen more cells on one row's wordlines, as kit devices with their own multiplier: the RA
-* and RD of fifteen cells that hold 0 (RD on, the heavier RWL load), the two pass gates of each
-* on WWL, and the wordline metal of fifteen extracted cells (c_rwl_row, c_wwl_row, read from the
-* extracted bitcell by the bench script).
+
+* Fifteen more cells a row
+* The cells hold 0, the heavier RWL load. The bench script reads c_rwl_row and c_wwl_row from
+* the extracted bitcell.
 .subckt model_rowload WWL RWL VDD VDDP VSS
 XRA  VDDP RWL nrd VSS sg13_lv_nmos w=0.30u l=0.18u m=15  $ read access, bitline precharged
 XRD  nrd  VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=15  $ read driver, QB = 1
@@ -12,7 +12,7 @@ CRWL RWL VSS {c_rwl_row}
 CWWL WWL VSS {c_wwl_row}
 .ends model_rowload
 
-* Fifteen precharge gates on PCB, kit pmos with its own multiplier, bitlines precharged
+* Fifteen precharge gates
 .subckt model_pcbload PCB VDDP
 XMP VDDP PCB VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u m=15
 .ends model_pcbload

@@ -1,7 +1,8 @@
-* ankerbit model bench: transistor read path
-* A short column slice, loaded as in the column bench: CLAMP resets the registers and the
-* output latch for the first 5 ns, then cycle 0 reads row 0 (a 1, Q rises) and cycle 1 reads
-* row 15 (a 0, Q falls) with all four address bits changing. The CLK pin rises at 50 and 150 ns.
+* ankerbit model bench: read path
+
+* Supplies and reset
+* CLAMP resets the registers and the latch for 5 ns. Cycle 0 then reads a 1 from row 0 and
+* cycle 1 a 0 from row 15, with all four address bits changing.
 VVDD  vdd  0 {vdd}
 VVDDP vddp 0 {vdd-0.05}
 VVSS  vss  0 0
@@ -9,7 +10,7 @@ VPIN  vpin 0 {vdd}
 VCLAMP clamp_s 0 pwl(0 {vdd} 4.5n {vdd} 5.5n 0)
 RCLAMP clamp_s clamp 1k
 
-* pin drivers
+* Pin drivers
 VCLK clk_s 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 VA   a_s   0 pwl(0 0 99.5n 0 100.5n {vdd})
 XPCK clk_s clk vpin vss ankerbit_pin
@@ -26,7 +27,7 @@ CWA1 a1 vss 2f
 CWA2 a2 vss 2f
 CWA3 a3 vss 2f
 
-* clock gate and registers, 22 on PCLK
+* Clock gate and 22 registers
 XPCLK pclk clk vdd vdd vss sg13g2_and2_1
 CWPCLK pclk vss 22f
 XRCE ce pclk ceq clamp vddp vss ankerbit_dff
@@ -56,7 +57,7 @@ CWAQ1 aq1 vss 4f
 CWAQ2 aq2 vss 4f
 CWAQ3 aq3 vss 4f
 
-* decoder, wordline drivers, control
+* Decoder, wordline drivers, control
 XDEC aq3 aq2 aq1 aq0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddp vss ankerbit_decoder
 XWL0 sel0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
 XWL1 sel1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
@@ -94,7 +95,7 @@ CWRDEN rden vss 9f
 CWWREN wren vss 9f
 XCTL pclk ceq weq pcb rden wren lat_en vddp vss ankerbit_ctrl
 
-* column, fifteen more cells a row, write driver, latches, isolation
+* Column, row loads, write driver, latches
 XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wbl wblb rbl pcb so vdd vddp vss ankerbit_column
@@ -170,7 +171,7 @@ CWQC qc vss 10f
 XISO q qc vdd vdd vss sg13g2_and2_1
 CQ q vss 5f
 
-* cells: row 0 and rows 1..14 hold 1, row 15 holds 0; RBL precharged
+* Cells and precharged RBL
 .ic v(xcol.q0)={vdd} v(xcol.qb0)=0 v(xcol.q1)={vdd} v(xcol.qb1)=0 v(xcol.q2)={vdd} v(xcol.qb2)=0 v(xcol.q3)={vdd} v(xcol.qb3)=0
 .ic v(xcol.q4)={vdd} v(xcol.qb4)=0 v(xcol.q5)={vdd} v(xcol.qb5)=0 v(xcol.q6)={vdd} v(xcol.qb6)=0 v(xcol.q7)={vdd} v(xcol.qb7)=0
 .ic v(xcol.q8)={vdd} v(xcol.qb8)=0 v(xcol.q9)={vdd} v(xcol.qb9)=0 v(xcol.q10)={vdd} v(xcol.qb10)=0 v(xcol.q11)={vdd} v(xcol.qb11)=0

@@ -1,15 +1,16 @@
-* ankerbit model bench: read stack and sense trip
-* One extracted cell with QB = 1 and RWL at VDDP gives the stack's current against RBL; the
-* sense inverter of an extracted column, RBL swept the same way, gives its trip (SO = RBL). A
-* second cell with RWL low gives the leakage of an unselected row that holds 0.
+* ankerbit model bench: read stack
+
+* Read stack against RBL
 VVDD  vdd  0 {vdd}
 VVDDP vddp 0 {vdd-0.05}
 VQ    qz   0 0
 VQB   qbz  0 {vdd}
 VRBL  rbls 0 {vdd-0.05}
 XCELL vss vddp vddp vddp rbls qz qbz vdd vss ankerbit_bitcell
+* Leakage of an unselected row
 VRBLL rbll 0 {vdd-0.05}
 XLEAK vss vss vddp vddp rbll qz qbz vdd vss ankerbit_bitcell
+* Sense trip on the same RBL
 ERBL  rblc 0 rbls 0 1
 XCOLS vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss

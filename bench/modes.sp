@@ -1,4 +1,4 @@
-ankerbit modes bench: power-down requests around accesses, writes before READY, Q held after a read
+ankerbit modes bench
 .include $ROOT/spice/ankerbit_column.spice
 .include $ROOT/spice/ankerbit_dff.spice
 .include $ROOT/spice/ankerbit_decoder.spice
@@ -8,12 +8,11 @@ ankerbit modes bench: power-down requests around accesses, writes before READY, 
 .include $ROOT/spice/ankerbit_latch.spice
 .include $ROOT/bench/pins.sp
 
-* Each load stands for the fifteen (or thirty) gates that the macro hangs on a net and this one-bit
-* slice lacks. The multiplier sits on the kit's own devices, never on a project subcircuit.
+* Loads of the missing fifteen bits
+* The multiplier sits on the kit's own devices, never on a project subcircuit.
 
-* fifteen more cells on one row: write pass gates (WBL side to Q = 0, WBLB side to QB = 1) and read
-* access devices (RD on) with their bitlines precharged; RWL and WWL metal across the fifteen cells
-* (2.83 um pitch, 0.2 fF/um)
+* Fifteen more cells a row
+* The wordline metal is estimated at 2.83 um a cell and 0.2 fF/um.
 .subckt modes_rowload WWL RWL VDD VDDP VSS
 XPGQ  VDDP WWL VSS VSS sg13_lv_nmos w=0.46u l=0.13u m=15
 XPGQB VDDP WWL VDD VSS sg13_lv_nmos w=0.46u l=0.13u m=15
@@ -22,8 +21,8 @@ CWW WWL VSS 8.5f
 CWR RWL VSS 8.5f
 .ends modes_rowload
 
-* clock pins of fifteen registers: local clock inverter and slave pull-down, with the inverter's own
-* load (about 3.0 um of gate a register)
+* Clock pins of fifteen registers
+* CCKB stands for the local inverter's own load, about 3.0 um of gate a register.
 .subckt modes_clkload CK VDDP VSS
 XCBN ckb CK VSS  VSS  sg13_lv_nmos w=0.45u l=0.13u m=15
 XCBP ckb CK VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
@@ -31,46 +30,47 @@ XS2N VSS CK VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u m=15
 CCKB ckb VSS 64f
 .ends modes_clkload
 
-* enable pins of fifteen output latches
+* LE pins of fifteen latches
 .subckt modes_leload LE VDDP VSS
 XLEN leb LE VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u m=15
 XLEP leb LE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u m=15
 XI2N VSS LE VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u m=15
 XK2P VDDP LE VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=15
-CLEB leb VSS 20f  $ leb of fifteen latches: XI2P and XK2N gates, XLEN and XLEP drains
+CLEB leb VSS 20f  $ leb gates and drains of fifteen latches
 .ends modes_leload
 
-* WREN pins of fifteen write drivers, two NAND2 inputs each
+* WREN pins of fifteen write drivers
 .subckt modes_wrenload WREN VDDP VSS
 XWP VDDP WREN VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u m=30
 XWN VSS  WREN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u m=30
 .ends modes_wrenload
 
-* reset gates of fifteen registers and fifteen latches on CLAMP
+* Reset gates on CLAMP
 .subckt modes_clampload CLAMP VSS
 XR VSS CLAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=30
 .ends modes_clampload
 
-* precharge gates of fifteen columns
+* Precharge gates of fifteen columns
 .subckt modes_pcbload PCB VDDP
 XPC VDDP PCB VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u m=15
 .ends modes_pcbload
 
-* header gates: trickle finger on SLEEP_T, twenty main fingers and their gate line on SLEEP_M
+* Header gates
 .subckt modes_sleepload SLEEP_T SLEEP_M VDD
 XMT VDD SLEEP_T VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMM VDD SLEEP_M VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
 CWSM SLEEP_M VDD 20f
 .ends modes_sleepload
 
-* supplies; VDDP is a source at the header's 50 mV drop, so the header is only a gate load here
+* Supplies
+* VDDP is a source at the header's drop, so the header is only a gate load here.
 VVDD  vdd  0 {vdd}
 VVDDP vddp 0 {vdd-0.05}
 VVSS  vss  0 0
 VPIN  vpin 0 {vdd}
 
-* Pin sources, 1 ns edges into the kit buffers of bench/pins.sp. CLK rises at 50 + 100k ns, and
-* every other pin changes at the CLK fall before its cycle, except PD:
+* Pin sources
+* CLK rises at 50 + 100k ns, and every pin but PD changes at the CLK fall before its cycle:
 *   k       CE WE  A   D  PD                                READY
 *   0, 1     1  1  5   0  falls at 20 ns                     0, writes refused (DR-8)
 *                  6   1
@@ -112,7 +112,7 @@ VD d_s 0 pwl(0n 0 99.5n 0 100.5n {vdd} 299.5n {vdd} 300.5n 0 399.5n 0 400.5n {vd
 + 1200.5n 0 1299.5n 0 1300.5n {vdd} 1399.5n {vdd} 1400.5n 0 1499.5n 0 1500.5n {vdd} 1599.5n {vdd}
 + 1600.5n 0)
 
-* pin drivers and pin wires
+* Pin drivers and wires
 XPCK clk_s clk vpin vss ankerbit_pin
 XPPD pd_s  pd  vpin vss ankerbit_pin
 XPCE ce_s  ce  vpin vss ankerbit_pin
@@ -132,17 +132,17 @@ CWA2  a2  vss 2f
 CWA3  a3  vss 2f
 CWD   d   vss 2f
 
-* sequencer; the other fifteen QC inputs rest at 0
+* Sequencer, other QC inputs at 0
 XSEQ clk pd qc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pclk sleep_t sleep_m clamp ready
 + q q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss ankerbit_seq
 XSLP sleep_t sleep_m vdd modes_sleepload
-* CLAMP runs along the wordline drivers, the registers and the latches (~100 um)
+* CLAMP wire, ~100 um
 XCLL clamp vss modes_clampload
 CWCLAMP clamp vss 20f
 CQ q vss 5f
 CREADY ready vss 5f
 
-* input registers
+* Input registers
 XRCE ce pclk ceq clamp vddp vss ankerbit_dff
 XRWE we pclk weq clamp vddp vss ankerbit_dff
 XRA0 a0 pclk aq0 clamp vddp vss ankerbit_dff wck=0.90u wsn=1.20u
@@ -159,7 +159,7 @@ CWAQ3 aq3 vss 4f
 CWCEQ ceq vss 2f
 CWWEQ weq vss 2f
 
-* decoder and wordline drivers
+* Decoder and wordline drivers
 XDEC aq3 aq2 aq1 aq0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddp vss ankerbit_decoder
 XWL0 sel0 rden wren clamp rwl0 wwl0 vddp vss ankerbit_wldrv
 XWL1 sel1 rden wren clamp rwl1 wwl1 vddp vss ankerbit_wldrv
@@ -194,14 +194,14 @@ CWSL13 sel13 vss 2f
 CWSL14 sel14 vss 2f
 CWSL15 sel15 vss 2f
 
-* control, with RDEN and WREN wires along the drivers and WREN's run along the write drivers
+* Control and enable wires
 XCTL pclk ceq weq pcb rden wren lat_en vddp vss ankerbit_ctrl
 CWRDEN rden vss 9f
 CWWREN wren vss 9f
 XWNL wren vddp vss modes_wrenload
 CWWREND wren vss 12f
 
-* column, its write driver, precharge loads and output latch
+* Column, write driver, latch
 XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wbl wblb rbl pcb so vdd vddp vss ankerbit_column
@@ -213,7 +213,7 @@ XLEL lat_en vddp vss modes_leload
 CWLE lat_en vss 14f
 CWQC qc vss 10f
 
-* the other fifteen cells of every row
+* Row loads
 XLD0 wwl0 rwl0 vdd vddp vss modes_rowload
 XLD1 wwl1 rwl1 vdd vddp vss modes_rowload
 XLD2 wwl2 rwl2 vdd vddp vss modes_rowload
@@ -263,21 +263,21 @@ CWWWL13 wwl13 vss 1f
 CWWWL14 wwl14 vss 1f
 CWWWL15 wwl15 vss 1f
 
-* set the supplies and pins at their t = 0 levels
+* Set supplies and pins at t = 0
 .ic v(vdd)={vdd} v(vddp)={vdd-0.05} v(vpin)={vdd} v(clk)=0 v(pd)={vdd} v(ce)={vdd} v(we)={vdd}
 .ic v(a0)={vdd} v(a1)=0 v(a2)={vdd} v(a3)=0 v(d)=0
 
-* start the sequencer powered down
+* Start the sequencer powered down
 .ic v(sleep_t)={vdd} v(xseq.asleep_n)=0 v(sleep_m)={vdd} v(clamp)={vdd} v(ready)=0 v(pclk)=0 v(q)=0
 
-* load the cells: row r holds r mod 2, rows 3 and 15 hold 0
+* Load the cells, row r holding r mod 2 and rows 3 and 15 holding 0
 .ic v(xcol.q0)=0 v(xcol.qb0)={vdd} v(xcol.q1)={vdd} v(xcol.qb1)=0 v(xcol.q2)=0 v(xcol.qb2)={vdd} v(xcol.q3)=0 v(xcol.qb3)={vdd}
 .ic v(xcol.q4)=0 v(xcol.qb4)={vdd} v(xcol.q5)={vdd} v(xcol.qb5)=0 v(xcol.q6)=0 v(xcol.qb6)={vdd} v(xcol.q7)={vdd} v(xcol.qb7)=0
 .ic v(xcol.q8)=0 v(xcol.qb8)={vdd} v(xcol.q9)={vdd} v(xcol.qb9)=0 v(xcol.q10)=0 v(xcol.qb10)={vdd} v(xcol.q11)={vdd} v(xcol.qb11)=0
 .ic v(xcol.q12)=0 v(xcol.qb12)={vdd} v(xcol.q13)={vdd} v(xcol.qb13)=0 v(xcol.q14)=0 v(xcol.qb14)={vdd} v(xcol.q15)=0 v(xcol.qb15)={vdd}
 
-* set the periphery as CLAMP holds it: registers reset (Q = 0) with the masters on the first
-* inputs (m = NOT D), drivers off, latch at QC = 0
+* Set the periphery as CLAMP holds it
+* The masters already hold the first inputs.
 .ic v(xrce.m)=0 v(xrce.mb)={vdd-0.05} v(xrce.s)={vdd-0.05} v(xrce.sb)=0 v(ceq)=0
 .ic v(xrwe.m)=0 v(xrwe.mb)={vdd-0.05} v(xrwe.s)={vdd-0.05} v(xrwe.sb)=0 v(weq)=0
 .ic v(xra0.m)=0 v(xra0.mb)={vdd-0.05} v(xra0.s)={vdd-0.05} v(xra0.sb)=0 v(aq0)=0
@@ -291,11 +291,9 @@ CWWWL15 wwl15 vss 1f
 .ic v(xwl12.rwlb)={vdd-0.05} v(xwl12.wwlb)={vdd-0.05} v(xwl13.rwlb)={vdd-0.05} v(xwl13.wwlb)={vdd-0.05} v(xwl14.rwlb)={vdd-0.05} v(xwl14.wwlb)={vdd-0.05} v(xwl15.rwlb)={vdd-0.05} v(xwl15.wwlb)={vdd-0.05}
 .ic v(xla.x)=0 v(xla.y)={vdd-0.05} v(qc)=0
 
-* Gear, 0.1 fF on every node, largest step 1 ns. Trap rang at the registers' inner clock
-* (ckd, 0.25 V from step to step) once the step grew after a CLK fall, and stopped at sf_cold
-* on 'timestep too small' (1104.86 ns); gear ran all five corners in the same time (81-87 s)
-* with 0 failed checks, the Q hold up to 0.34 ns shorter (design notes: modes bench under
-* trap). KLU was no faster here.
+* Options
+* Use gear, since trap rang at the registers' inner clock after a CLK fall and stopped at
+* sf_cold (design notes: modes bench under trap). KLU was no faster here.
 .option method=gear cshunt=1e-16
 .control
 save vdd vddp clk pd ready clamp pclk sleep_t sleep_m q lat_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6
