@@ -1,8 +1,4 @@
-"""Reading and measuring ngspice wrdata files, shared by the bench post scripts.
-
-A missing file, a short or unparsed line, or a time outside the run is an error: the caller
-exits non-zero (fail), never prints a default figure.
-"""
+"""Wrdata reading and measuring"""
 import math
 import os
 import sys
@@ -13,8 +9,14 @@ def fail(who, msg):
     sys.exit(1)
 
 
+def progress(who, message):
+    """One line of progress on stderr, which leaves the figures alone on stdout."""
+    print(f"{who}: {message}", file=sys.stderr, flush=True)
+
+
 def load(who, path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    # fail on any missing, short or unparsed line, never print a default
     if not os.path.exists(path):
         fail(who, f"{path} is missing")
     with open(path) as f:
@@ -93,8 +95,7 @@ def average(ts, ys, t0, t1):
 
 
 def cpu_seconds(run_dir, who="benchwave"):
-    """ngspice's analysis time of the run from run.log: the sum of its 'Total analysis time'
-    lines (one after each analysis), or None without the log. An unparsed time fails."""
+    """ngspice's analysis time from run.log, summed over its analyses, or None without the log."""
     log = os.path.join(run_dir, "run.log")
     if not os.path.exists(log):
         return None

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of bench colcore: cpu_s, ngspice's analysis time of the run, from run.log.
-
-The deck prints its own figures; this exits non-zero, printing nothing, when run.log holds no
-analysis time (the deck did not run to its end) or an ngspice error.
-"""
+"""colcore bench run time"""
 import os
 import re
 import sys
@@ -16,9 +12,11 @@ RUN = os.environ.get("SIGNOFF_DIR", ".")
 
 def main():
     log = os.path.join(RUN, "run.log")
+    bw.progress("colcore_post", f"reading {log}")
     if not os.path.exists(log):
         sys.exit("colcore_post: no run.log in " + RUN)
     text = open(log, errors="replace").read()
+    # Fail on an ngspice error, since the deck prints its own figures
     if re.search(r"^\s*(error|fatal)\b|timestep too small", text, re.I | re.M):
         sys.exit("colcore_post: ngspice reported an error; see " + log)
     cpu = bw.cpu_seconds(RUN)

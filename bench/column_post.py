@@ -1,61 +1,16 @@
 #!/usr/bin/env python3
-"""Figures of the column bench (bench/column.sp), read from what the deck wrote in its run folder.
-
-col_tran.txt: the 20-cycle transient, then, with the clock held high in cycle 20 (a read, so LE
-stays high and precharge off), slow ramps of RBL through a switch (up 2080-2230 ns, down
-2230-2380 ns) that give the trips of the same sense inverter and latch in the same run and sample.
-Every edge time is taken from the CLK pin (after its buffer): cycle k rises near 50 + 100k ns
-(access) and falls near 100 + 100k ns (sensing edge).
-Prints, as 'name = number':
-  write_fails      writes after which any of the sixteen cells (Q and QB) differs from the
-                   expected array, checked once WWL has fallen (below 10 % of VDDP), 1 ns before
-                   the next CLK rise, where a WWL still up counts as a failed write too (R3);
-                   plus the cycles, reads and writes alike, in which a wordline (WWL or RWL) of
-                   a row other than the one addressed rises above 10 % of VDDP, each cycle taken
-                   from its CLK rise to the next and the time from 1 ns to the first rise as one
-                   (R12)
-  stray_wl_mv      the highest level that such a wordline reaches in any cycle
-  coupled_wl_mv    the highest level of the addressed row's other line (its WWL in a read, its
-                   RWL in a write), lifted by its partner through the cells' coupling
-  write_ns         worst over the writes that flip their cell: the written row's WWL rising
-                   through VDDP/2 to the cell flipping (Q - QB changing sign); DR-12 asks
-                   <= 25 ns at sf_cold
-  write_pcb_ns     worst over the writes: CLK pin fall to PCB falling through VDDP/2 (precharge
-                   back on once WREN has fallen)
-  misreads         reads whose Q pin (after the isolation AND) differs from the written data,
-                   20 ns after LE has fallen (latch closed)
-  access_ns        worst over the reads: CLK rise to the last crossing of VDD/2 by Q in that cycle
-  access_read0_ns  the same for the read of 0 (Q falling from the 1 of the read-1, cycle 19)
-  access_read1_ns  the same for the read of 1 (Q rising from the cleared latch, cycle 2)
-  trip_mv          the sense inverter's trip (Vin = Vout): mean of the up- and down-ramp crossings
-  read1_margin_mv  RBL where LE falls (the latch closes) in the read-1, minus trip_mv (R4)
-  droop_mv         RBL when precharge turns off minus RBL where LE falls, read-1
-  latch_trip_mv    RBL level at which the latch's own input stage is at its trip (X = SO), mean of
-                   the two ramps: the read decision's real threshold, set beside trip_mv (R4)
-  latch_in_trip_mv the latch input stage's trip as an SO level (mean of the two ramps)
-  le_delay_ns      CLK pin fall to LE fall (50 %), read-1
-  order_faults     reads whose CLK-fall edges break the order: LE 50 % before RDEN 50 %,
-                   LE below 10 % before the read wordline leaves 90 %, precharge (PCB 50 %)
-                   only after LE, RDEN and WREN are below 50 %
-  sel_cover        least over the cycles with an address change (R11): (CKd - PCLK) over
-                   (new row's SEL settled - PCLK); PCLK crosses VDD/2, CKd VDDP/2, and SEL is
-                   settled at its last rise through 90 % of VDDP before the CLK fall
-  sel_gap_ns       least over the same cycles: the first of WREN or RDEN rising through 10 %
-                   of VDDP minus the old row's SEL falling through 10 % (its last such fall
-                   before the CLK fall); positive when the old select is gone first
-  cpu_s            ngspice analysis time of the run, from run.log
-Exits non-zero when a file is missing or unreadable, a required crossing is not found, run.log
-holds no analysis time, or Q makes no crossing in a read (the other figures are printed first).
-"""
+"""Column bench figures"""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchwave as bw  # noqa: E402
 
+WHO = "column_post"
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 ROWS = 16
-# the bench's sequence, as in bench/column.sp: (cycle, row, data)
+
+# Cycle, row and data of the deck's schedule
 WRITES = [(0, 14, 0), (1, 15, 1), (3, 15, 0)] + [(4 + r, r, 1 - r % 2) for r in range(15)]
 READS = [(2, 15, 1), (19, 15, 0)]
 READ1 = 2
@@ -102,7 +57,9 @@ def ramp_mean(t, vin, vout, ref):
 
 
 def select_timing(t, v, vdd, vddp, rise, fall):
-    """(sel_cover, sel_gap_ns) over the cycles whose registered row differs from the one before."""
+    """(sel_cover, sel_gap_ns) over the cycles whose registered row differs from the one before.
+    The cover is (CKd - PCLK) over (new SEL settled at 90 % - PCLK), and the gap the first enable
+    at 10 % minus the old SEL's fall through 10 %, positive when the old select is gone first."""
     row = {k: r for k, r, d in WRITES + READS}
     row[TRIP] = 15
     covers, gaps = [], []
@@ -131,12 +88,13 @@ def select_timing(t, v, vdd, vddp, rise, fall):
 
 
 def main():
+    bw.progress(WHO, f"reading {os.path.join(RUN, 'col_tran.txt')}")
     t, tr = load("col_tran.txt")
     v = lambda n: tr[f"v({n})"] if f"v({n})" in tr else fail(f"col_tran.txt has no v({n})")
     vdd = at(t, v("vdd"), 10e-9)
     vddp = at(t, v("vddp"), 10e-9)
     clk = v("clk")
-    # CLK pin edges, cycle by cycle (the pin is a buffer's output: its edges are measured)
+    # Take every edge from the CLK pin, behind its buffer
     rises = crossings(t, clk, vdd / 2, 0, t[-1], "rise")
     falls = crossings(t, clk, vdd / 2, 0, t[-1], "fall")
     if len(rises) != TRIP + 1 or len(falls) != TRIP:
@@ -144,7 +102,8 @@ def main():
     rise = lambda k: rises[k]
     fall = lambda k: falls[k]
 
-    # writes (R3): all sixteen cells, Q and QB, after WWL has fallen, before the next CLK rise
+    # Check all sixteen cells 1 ns before the next CLK rise
+    bw.progress(WHO, f"writes, {len(WRITES)} cycles")
     state = list(INIT)
     write_fails, write_t, write_pcb = 0, [], []
     for k, r, d in WRITES:
@@ -166,8 +125,8 @@ def main():
         if not ok:
             write_fails += 1
 
-    # stray wordlines (R12): both lines of every row but the addressed one, cycle by cycle,
-    # from the CLK rise to the next; the addressed row's other line apart (coupled_wl_mv)
+    # Count stray wordlines cycle by cycle, the addressed row's other line apart
+    bw.progress(WHO, "stray wordlines")
     enabled = {k: ("w", r) for k, r, d in WRITES}
     enabled.update({k: ("r", r) for k, r, d in READS})
     enabled[TRIP] = ("r", 15)
@@ -189,6 +148,8 @@ def main():
         if worst > 0.1 * vddp:
             write_fails += 1
 
+    # Judge Q 20 ns after LE falls, and take access to Q's last crossing in the cycle
+    bw.progress(WHO, f"reads, {len(READS)} cycles")
     misreads, access, le_fall = 0, {0: [], 1: []}, {}
     for k, r, d in READS:
         le_fall[k] = first(t, v("lat_en"), vddp / 2, fall(k) - 1e-9, fall(k) + 30e-9, "fall",
@@ -199,6 +160,7 @@ def main():
         c = crossings(t, v("q"), vdd / 2, rise(k), rise(k + 1))
         access[d].append(c[-1] - rise(k) if c else None)
 
+    # Check the order of the CLK-fall edges in each read
     order_faults = 0
     for k, r, d in READS:
         t0, t1 = fall(k) - 1e-9, fall(k) + 30e-9
@@ -211,12 +173,13 @@ def main():
         if not (le50 < rd50 and le10 < wl90 and pc50 > max(le50, rd50) and wren_low):
             order_faults += 1
 
-    # read-1: RBL where the latch closes (LE fall, R4), droop from precharge-off
+    # Take the read-1 margin where LE falls
     pcb_off = first(t, v("pcb"), vddp / 2, rise(READ1), fall(READ1), "rise", "PCB off, read-1")
     rbl_sense = at(t, v("rbl"), le_fall[READ1])
     droop = at(t, v("rbl"), pcb_off) - rbl_sense
 
-    # trips on the ramps of the last cycle: the clock must still be high and LE up
+    # Take the trips on the ramps of the last cycle
+    bw.progress(WHO, "trip ramps")
     if at(t, clk, RAMP_DOWN[1] - 1e-9) < vdd / 2 or at(t, v("lat_en"), RAMP_UP[0]) < vddp / 2:
         fail("the clock or LE is not held high through the trip ramps")
     trip = ramp_mean(t, v("rbl"), v("so"), v("rbl"))
@@ -227,6 +190,7 @@ def main():
     if latch_rbl is None or latch_so is None:
         fail("the latch input stage's Vin = Vout point was not found on both trip ramps")
 
+    bw.progress(WHO, "select timing")
     cover, gap = select_timing(t, v, vdd, vddp, rise, fall)
 
     print(f"write_fails = {write_fails}")
@@ -259,7 +223,7 @@ def main():
         fail("run.log holds no analysis time: no cpu_s")
     print(f"cpu_s = {cpu:.1f}")
 
-    # fail a read whose Q never crossed, once every other figure is out
+    # Fail a read whose Q never crossed, once every other figure is out
     missing = [f"read of {d}" for d in (0, 1) if edge[d] is None]
     if missing:
         fail(f"Q made no crossing in the {' and the '.join(missing)}; no access_ns")

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Checks the dffsh bench (bench/dffsh.sp) and gives the input windows.
-
-Every figure that the deck's reference runs and bisections print, for the data register (data_)
-and the address register (addr_), must be in run.log once, as a finite number. Prints, as
-'name = number':
-  data_setup_ns, data_hold_ns   the data register's window: the larger of its two data
-                                directions, for setup and for hold
-  addr_setup_ns, addr_hold_ns   the same for the address register
-  setup_ns, hold_ns             the pins' window: the larger of the two registers' figures
-  setup_addr, hold_addr         1 where the address register sets that figure, else 0
-  cpu_s                         ngspice analysis time of the run
-Exits non-zero when a figure is missing, repeated or unparsed, or when the deck reports a
-bisection that did not bracket its boundary.
-"""
+"""dffsh bench windows"""
 import math
 import os
 import re
@@ -33,11 +20,12 @@ def main():
     log = os.path.join(RUN, "run.log")
     if not os.path.exists(log):
         bw.fail(WHO, f"{log} is missing")
+    bw.progress(WHO, f"reading {log}")
     text = open(log, errors="replace").read()
     if "bracket not found" in text:
         bw.fail(WHO, "a bisection did not bracket its boundary (see run.log)")
 
-    # read every figure once
+    # Read every figure exactly once
     got = {}
     for name in NAMES:
         hits = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
@@ -51,7 +39,7 @@ def main():
         if not math.isfinite(got[name]):
             bw.fail(WHO, f"{name}: value {hits[0]!r} is not finite")
 
-    # each register's window, then the pins' window from the worse register
+    # Take each register's window, then the pins' window from the worse register
     window = {}
     for reg in REGISTERS:
         for side in ("setup", "hold"):

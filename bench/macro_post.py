@@ -1,33 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the macro bench (bench/macro.sp), from mac1.txt (phase 1) and mac2.txt (phase 2).
-
-Prints, as 'name = number':
-  errors        in both phases: reads carried out (READY = 1 at their CLK rise) with any Q pin
-                on the wrong side of VDD/2 20 ns after the sensing edge; words of the schedule
-                never read after READY; accesses dropped after the first carried-out one; plus
-                one for each phase whose first carried-out access is not right after READY
-  wake_ns       worst of the two wakes: PD falling to READY rising through VDD/2
-  wake_errors   the same count for phase 2 alone (the reads after the wake that carries data)
-  access_ns     worst read: CLK pin rising through VDD/2 to the last crossing of VDD/2 by any
-                Q pin in that cycle (the pins are driven through kit buffers, so the CLK pin's
-                own crossing is the reference, not the ideal source's)
-  inrush_ma     peak current drawn from VDD during either wake, from PD falling to READY
-                rising through VDD/2; the first access's edges come after READY and belong to
-                the read current, not to the wake
-  vddp_min_mv   lowest VDDP over every sample while READY = 1, from READY's rise after the wake
-                (R6: every access that the macro accepts, whatever VDDP does; a collapse lowers
-                it, no level filter)
-  wake_pc       charge drawn from VDD over the phase-1 wake (PD falling to READY rising), in pC
-  wake_peak_ua  the peak VDD current over the same phase-1 window, in uA (inrush_ma is the
-                worst of both wakes over the same windows)
-  vddp1_release_mv, vddp2_release_mv
-                VDDP at each PD release (the source's mid-edge: 151 ns in phase 1, 149 ns in
-                phase 2), and vddp_pd_mv, the deck's power-down level (phase 2's VDDP at t = 0)
-  vddp_start_mv how far VDDP at the releases lies from the state that each phase claims: phase 2
-                from the power-down level, phase 1 outside the range from 0 V (a collapsed supply)
-                to that level; the worse of the two
-  cpu_s         ngspice analysis time of the run
-"""
+"""Macro bench figures"""
 import os
 import sys
 
@@ -57,6 +29,7 @@ def pin_rise(t, clk, half, k):
 
 
 def phase(fname, sched, pd_fall):
+    bw.progress(WHO, f"reading {os.path.join(RUN, fname)}")
     t, w = bw.load(WHO, os.path.join(RUN, fname))
     need = ["v(clk)", "v(pd)", "v(ready)", "v(xdut.vddp)", "i(vvdd)", "v(xdut.rden)", "v(xdut.wren)"]
     need += [f"v(q{b})" for b in range(16)]
@@ -76,10 +49,12 @@ def phase(fname, sched, pd_fall):
         if not any(accepted.values()):
             bw.fail(WHO, f"{fname}: READY was 0 at every access")
         first = min(k for k in acc if accepted[k])
-        # the first carried-out access is in the cycle right after READY rose
+        # Expect the first carried-out access right after READY rose
         order_ok = bw.at(t, w["v(ready)"], rise(first - 1)) < half
-        # once READY is 1 it stays 1: an access dropped after the first is an error
+        # Count an access dropped after the first, since READY stays 1 once up
         errors += sum(1 for k in acc if k > first and not accepted[k])
+        # Judge every Q pin 20 ns after the sensing edge, and take access from the CLK pin's
+        # own rise to the last Q crossing
         read_ok = {}
         for k, (ce, we, row, data) in sched:
             if we or not accepted[k]:
@@ -96,14 +71,16 @@ def phase(fname, sched, pd_fall):
                     for c in bw.crossings(t, w[f"v(q{b})"], half, t_clk, t_clk + 100e-9)]
             if last:
                 access.append(max(last) - t_clk)
-        # every word that the schedule reads is read at least once after READY
+        # Count each scheduled word never read after READY
         rows_read = {row for k, (ce, we, row, data) in sched if ce and not we}
         errors += len(rows_read - set(read_ok))
+        # Take the wake's current from PD falling to READY rising, since the first access's
+        # edges belong to the read current
         i_vdd = [-i for i in w["i(vvdd)"]]
         wake_peak = max(bw.window(t, i_vdd, pd_fall * 1e-9, ready_up[0]))
         wake_q = bw.average(t, i_vdd, pd_fall * 1e-9, ready_up[0]) * wake
-        # every sample while READY is 1 from its rise after the wake (R6): no level filter, so a
-        # collapse shows; the samples before that rise belong to power-down
+        # Take VDDP over every sample while READY is 1 after the wake, with no level filter, so
+        # a collapse shows (R6)
         vp = w["v(xdut.vddp)"]
         vpw = [v for x, v, r in zip(t, vp, w["v(ready)"]) if x >= ready_up[0] and r > half]
         vddp_release = bw.at(t, vp, pd_fall * 1e-9)
@@ -114,8 +91,7 @@ def phase(fname, sched, pd_fall):
 
 
 def main():
-    # phase 2 starts VDDP at the pdcur level of this temperature and supply; -1 V means that the
-    # deck's table has none (bench/gen_macro.py, VDDP_PD)
+    # Phase 2 starts VDDP at the power-down level of this corner, and -1 V means the deck has none
     t2, w2 = bw.load(WHO, os.path.join(RUN, "mac2.txt"))
     if "v(xdut.vddp)" not in w2:
         bw.fail(WHO, "mac2.txt has no v(xdut.vddp)")
@@ -143,7 +119,7 @@ def main():
         bw.fail(WHO, "READY was never 1 in a phase: no vddp_min")
     print(f"vddp_min_mv = {min(vmins) * 1e3:.1f}")
 
-    # VDDP at the PD releases against the state of each phase
+    # Compare VDDP at each PD release with the state its phase claims
     v1, v2 = p1["vddp_release"], p2["vddp_release"]
     off1 = max(0.0, -v1, v1 - vddp_pd)
     off2 = abs(v2 - vddp_pd)

@@ -15,7 +15,7 @@ END = 1750e-9
 PERIOD = 100e-9
 FIRST_RISE = 50e-9
 
-# sequence of bench/modes.sp: CE, WE, row, D, READY at the CLK rise, case
+# Schedule of the deck (CE, WE, row, D, READY at the CLK rise, case)
 PLAN = [
     (1, 1, 5, 0, 0, "dr8"),
     (1, 1, 6, 1, 0, "dr8"),
@@ -40,7 +40,7 @@ INIT = [r % 2 for r in range(ROWS)]
 INIT[3] = INIT[15] = 0
 DR2_READ, DR2_END = 4, 7
 
-# PD rise against the CLK rise of its cycle: the window that makes the case (s)
+# Window of the PD rise against its cycle's CLK rise that makes the case (s)
 PD_WINDOW = {7: (-3e-9, 0.0), 10: (-3e-9, 0.0), 13: (3e-9, 10e-9)}
 
 COLUMNS = ["vdd", "clk", "pd", "ready", "clamp", "pclk", "sleep_t", "sleep_m", "q", "lat_en", "vddp"]
@@ -53,9 +53,10 @@ def fail(msg):
 
 
 def load():
+    bw.progress(WHO, f"reading {os.path.join(RUN, 'modes.txt')}")
     t, w = bw.load(WHO, os.path.join(RUN, "modes.txt"))
 
-    # reject missing, duplicated or non-numeric columns and a cut run
+    # Reject missing, duplicated or non-numeric columns and a cut run
     for name in COLUMNS:
         col = w.get(f"v({name})")
         if col is None:
@@ -85,7 +86,7 @@ def main():
         lo, hi = bisect.bisect_left(t, t0), bisect.bisect_right(t, t1)
         return min(v[name][lo:hi] + [at(name, t0), at(name, t1)])
 
-    # check the supplies against the corner
+    # Check the supplies against the corner
     vdd, vddp = at("vdd", 10e-9), at("vddp", 10e-9)
     nominal = float(os.environ.get("SIGNOFF_VDD", vdd))
     if abs(vdd - nominal) > 0.02 * nominal or vdd < 0.3:
@@ -94,7 +95,7 @@ def main():
         fail(f"VDDP is {vddp * 1e3:.0f} mV against VDD {vdd * 1e3:.0f} mV")
     half = vdd / 2
 
-    # take every edge from the CLK pin
+    # Take every edge from the CLK pin
     rises = bw.crossings(t, v["clk"], half, 0, t[-1], "rise")
     falls = bw.crossings(t, v["clk"], half, 0, t[-1], "fall")
     if len(rises) != len(PLAN) or len(falls) != len(PLAN):
@@ -129,14 +130,14 @@ def main():
         if ce and we and not ready:
             refused += 1
 
-        # PCLK: whole pulse for an accepted cycle, none otherwise
+        # PCLK, a whole pulse or none
         if ready and low("pclk", t0 + 5e-9, tf) < half:
             errors.append("PCLK fell before the CLK fall")
         if not ready and peak("pclk", t0, t1) > half:
             errors.append("PCLK rose while READY was low")
 
-        # PD cases: the request lands where the case needs it, and no power-down output moves
-        # before the CLK fall
+        # Check that the PD request lands in its window and no power-down output moves before
+        # the CLK fall
         if k in PD_WINDOW:
             offset = pd_offset[k] = pd_rise(k)
             lo, hi = PD_WINDOW[k]
@@ -147,7 +148,7 @@ def main():
                 if peak(name, t0, tf) > half:
                     errors.append(f"{name.upper()} rose before the CLK fall")
 
-        # wordlines: the accepted access's own, and only that one
+        # Wordlines, the access's own only
         own = f"rwl{row}" if read else f"wwl{row}" if write else None
         for name in [f"{kind}wl{r}" for kind in "rw" for r in range(ROWS)]:
             high = peak(name, t0, t1)
@@ -156,7 +157,7 @@ def main():
             if name != own and high > 0.1 * vddp:
                 errors.append(f"{name.upper()} rose to {high * 1e3:.0f} mV")
 
-        # latch enable and Q
+        # Latch enable and Q
         le_peak = peak("lat_en", t0, t1)
         if not read and le_peak > 0.1 * vddp:
             errors.append(f"LE rose to {le_peak * 1e3:.0f} mV outside a read")
@@ -167,7 +168,7 @@ def main():
         if not ready and peak("q", t0, t1) > half:
             errors.append("Q crossed VDD/2 while READY was low")
 
-        # cells 1 ns before the next CLK rise
+        # Cells 1 ns before the next CLK rise
         if write:
             expected[row] = d
         tc = t1 - 1e-9
@@ -185,14 +186,14 @@ def main():
               f"{'read' if read else 'write' if write else 'no access'}: {len(errors)} failed",
               file=sys.stderr)
 
-    # DR-2: Q stays low from the read of 0 to the access after the idle cycle
+    # Check that Q stays low from the read of 0 to the access after the idle cycle (DR-2)
     dr2_q = peak("q", falls[DR2_READ], rises[DR2_END])
     if dr2_q > half:
         print(f"{WHO}: DR-2: Q rose to {dr2_q * 1e3:.0f} mV after the read of 0", file=sys.stderr)
         failures["dr2"] += 1
     dr2_le = max(peak("lat_en", rises[k], rises[k + 1]) for k in range(DR2_READ + 1, DR2_END))
 
-    # Q after the sensing edge of the read that a PD request ends (case 2)
+    # Take Q's hold after the read that a PD request ends (case 2)
     read_q_low = bw.crossings(t, v["q"], half, falls[10], rises[11], "fall")
     if not read_q_low:
         fail("Q did not fall after the read of cycle 10")

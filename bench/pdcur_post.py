@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the pdcur bench (bench/pdcur.sp), from pd_tran.txt.
-
-The average VDD current is taken over 0.3-1 us (seven CLK periods, after the settling that
-follows the operating point), only if VDDP moves less than 0.2 mV/us over that window (DR-13);
-otherwise the script fails and prints no current.
-Prints: ipd_na, vddp_mv, vddp_slope_mv_per_us, q_clk_fc (charge drawn from VDD per CLK
-period above the current of the quiet middle of the CLK low phase), asleep_v, cpu_s.
-CLK (its source's mid-edges) rises at 50 + 100k ns and falls at 100k ns: the low phase of
-period k runs from 100k to 100k + 50 ns, and the quiet window is its middle 30 ns,
-100k + 10 to 100k + 40 ns, clear of the pin buffer's and the sequencer's edge currents (R6).
-"""
+"""pdcur bench figures"""
 import os
 import sys
 
@@ -18,10 +8,11 @@ import benchwave as bw  # noqa: E402
 
 WHO = "pdcur_post"
 RUN = os.environ.get("SIGNOFF_DIR", ".")
-T0, T1 = 0.3e-6, 1.0e-6
+T0, T1 = 0.3e-6, 1.0e-6        # seven CLK periods, after the settling that follows the operating point
 
 
 def main():
+    bw.progress(WHO, f"reading {os.path.join(RUN, 'pd_tran.txt')}")
     t, w = bw.load(WHO, os.path.join(RUN, "pd_tran.txt"))
     for n in ("v(clk)", "v(xdut.vddp)", "i(vvdd)", "v(xdut.sleep_t)"):
         if n not in w:
@@ -32,7 +23,8 @@ def main():
         slope = (vp1 - vp0) / ((T1 - T0 - 100e-9) * 1e6) * 1e3   # mV/us
         i_vdd = [-i for i in w["i(vvdd)"]]
         ipd = bw.average(t, i_vdd, T0, T1)
-        # quiet current: the middle 30 ns of each CLK low phase (100k + 10 .. 100k + 40 ns)
+        # Take the quiet current in the middle 30 ns of each CLK low phase, clear of the pin
+        # buffer's and the sequencer's edge currents, and q_clk as the charge above it
         quiet = []
         k = int(round(T0 / 100e-9))
         while k * 100e-9 + 40e-9 <= T1:
@@ -46,6 +38,7 @@ def main():
     print(f"vddp_mv = {vp1 * 1e3:.1f}")
     print(f"vddp_slope_mv_per_us = {slope:.4f}")
     print(f"asleep_v = {asleep:.3f}")
+    # Give no current unless VDDP has settled (DR-13)
     if abs(slope) >= 0.2:
         bw.fail(WHO, f"VDDP moves {slope:.3f} mV/us over {T0 * 1e6:g}-{T1 * 1e6:g} us (>= 0.2): "
                      "no settled power-down current")

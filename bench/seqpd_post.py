@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the seqpd bench (bench/seqpd.sp), from seqpd.txt.
-
-Times are taken at the pins (the kit buffers' outputs): t_k is the CLK pin's rise through VDD/2
-next to the nominal edge, and the CLK fall is the pin's next fall through VDD/2.
-For each event (PD rising near the CLK rise t_k): if READY was above VDD/2 at t_k, the access
-was accepted and must be carried out whole: PCLK must be above VDD/2 10 ns after t_k and stay there
-until the CLK fall (t_k + 50 ns), and CLAMP and SLEEP_M must stay below VDD/2 until that CLK fall.
-  accepted_cut  accepted accesses cut short (must be 0)
-  accepted      accepted accesses among the events (information)
-  q_hold_ns     time from the CLK pin's fall after PD rose (event 6, a read) to Q0 falling
-                through VDD/2: the hold time of Q after the sensing edge when PD rises
-  pd_offset_min_ns, pd_offset_max_ns  the least and largest PD-rise-to-CLK-rise offset of events
-                1-4 as seen at the pins (the nominal 3, 2, 1 and 0.3 ns before the edge)
-  cpu_s         ngspice analysis time
-"""
+"""seqpd bench figures"""
 import os
 import sys
 
@@ -22,11 +8,12 @@ import benchwave as bw  # noqa: E402
 
 WHO = "seqpd_post"
 RUN = os.environ.get("SIGNOFF_DIR", ".")
-# (PD rise, the CLK rise it is measured against), ns
+# PD rise and the CLK rise it is measured against (ns)
 EVENTS = [(647, 650), (1248, 1250), (1849, 1850), (2449.7, 2450), (3051, 3050), (3670, 3650)]
 
 
 def main():
+    bw.progress(WHO, f"reading {os.path.join(RUN, 'seqpd.txt')}")
     t, w = bw.load(WHO, os.path.join(RUN, "seqpd.txt"))
     for n in ("v(clk)", "v(pd)", "v(pclk)", "v(ready)", "v(clamp)", "v(sleep_m)", "v(q0)"):
         if n not in w:
@@ -42,7 +29,11 @@ def main():
         return c[0]
 
     try:
+        # Judge each event at its CLK pin edges
+        # An access that READY accepted must keep PCLK up and CLAMP and SLEEP_M low until the
+        # CLK fall.
         for pd_rise, tk in EVENTS:
+            bw.progress(WHO, f"event at {tk} ns")
             tr = pin_edge("v(clk)", (tk - 2) * 1e-9, "rise", "CLK")
             tf = pin_edge("v(clk)", tr + 45e-9, "fall", "CLK")
             if pd_rise < tk:
@@ -56,6 +47,7 @@ def main():
             main_off = bw.crossings(t, w["v(sleep_m)"], half, tr, tf, "rise")
             if pclk_low or clamp_up or main_off or bw.at(t, w["v(pclk)"], tr + 10e-9) < half:
                 cut += 1
+        # Take Q0's hold after the sensing edge of the last event's read
         tk = EVENTS[-1][1]
         tf = pin_edge("v(clk)", (tk + 45) * 1e-9, "fall", "CLK")
         qf = bw.crossings(t, w["v(q0)"], half, tf, tf + 100e-9, "fall")

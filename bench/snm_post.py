@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of bench snm: hold SNM from the butterfly, and the DC write margin.
-
-Reads snm.dat, which bench/snm.sp writes in the run folder ($SIGNOFF_DIR), and
-prints figures as "name = number":
-
-  snm_lobe1_mv     side of the largest square in the lobe of the Q = 0 state
-  snm_lobe2_mv     side of the largest square in the lobe of the Q = 1 state
-  hold_mv          the smaller of the two (Seevinck's hold SNM)
-  write_margin_mv  WBL voltage at which the cell flips from Q = 1, WWL at vdd - 50 mV
-                   (negative: the negative-bitline assist needed; not printed, with
-                   a note on stderr, if the cell does not flip by WBL = -0.1*vdd)
-
-Butterfly, in the (Q, QB) plane:
-  curve A  QB = fA(Q)   copy XA, Q forced   (the QB-side inverter)
-  curve B  Q  = fB(QB)  copy XB, QB forced  (the Q-side inverter)
-Both curves fall monotonically, so a square fits between them exactly when its
-diagonal, a line QB = Q + c of slope +1, runs from one curve to the other; its
-side is the Q-distance between the two crossings, d(c) = Q_A(c) - Q_B(c)
-(Seevinck's 45-degree rotation). d vanishes where the curves cross: at the two
-stable points and at the metastable one. The lobe above the metastable point
-(c larger: Q low, QB high) holds Q = 0, and there d > 0; the lobe below it holds
-Q = 1, and there d < 0. Each lobe's SNM is the largest |d| of its sign.
-
-Any missing, short or unparsable data, or an ngspice error in run.log, exits
-non-zero without printing a figure.
-"""
+"""snm bench figures"""
 import os
 import re
 import sys
@@ -45,8 +20,8 @@ def check_log(folder):
     path = os.path.join(folder, "run.log")
     if not os.path.exists(path):
         return
-    # lines that end or void an analysis; gmin and source stepping notes that
-    # recover are not errors, the data checks below catch a sweep cut short
+    # Ignore gmin and source stepping notes that recover, since the data checks catch a sweep
+    # cut short
     bad = re.compile(r"^\s*(error|fatal)\b|aborted|doanalyses|"
                      r"timestep too small|dc solution failed", re.I)
     with open(path, errors="replace") as f:
@@ -102,7 +77,13 @@ def interp(xs, ys, x):
 
 
 def butterfly(qa, qba, qbq, qbf):
-    """Side of the largest square in each lobe: (lobe Q=0, lobe Q=1), volts."""
+    """Side of the largest square in each lobe (lobe Q=0, lobe Q=1), in volts.
+
+    Curve A is QB = fA(Q) from copy XA, curve B is Q = fB(QB) from copy XB. A square fits
+    between them when its diagonal QB = Q + c runs from one curve to the other, and its side is
+    d(c) = Q_A(c) - Q_B(c) (Seevinck's 45-degree rotation). The Q = 0 lobe has d > 0, the Q = 1
+    lobe d < 0, and each lobe's SNM is the largest |d| of its sign.
+    """
     # curve A: points (qa, qba); c = QB - Q falls strictly along it as qa rises
     ca = [qb - q for q, qb in zip(qa, qba)]
     # curve B: points (qbq, qbf); c = QB - Q rises strictly as the forced qbf rises
@@ -118,10 +99,8 @@ def butterfly(qa, qba, qbq, qbf):
         fail("the two curves share almost no diagonal range (%.3f V)" % (hi - lo))
     cs = sorted(set([c for c in ca + cb if lo <= c <= hi] + [lo, hi]))
     d = [interp(ca, xa, c) - interp(cb, xb, c) for c in cs]
-    # The stable points sit at the very ends of the shared range (the rails), where d
-    # is zero to within the solver's tolerance, so the lobes are told apart by sign
-    # alone, not by counting crossings: beyond the stable points d only changes sign
-    # by microvolts, far below any lobe.
+    # Tell the lobes apart by sign alone, not by counting crossings, since d changes sign by
+    # microvolts near the stable points at the rails.
     ip = max(range(len(d)), key=lambda i: d[i])
     im = min(range(len(d)), key=lambda i: d[i])
     lobe0, lobe1 = max(d[ip], 0.0), max(-d[im], 0.0)
@@ -142,7 +121,7 @@ def write_margin(wbl, q, qb):
         if s1 <= 0 < s0:
             t = s0 / (s0 - s1)
             return wbl[i - 1] + t * (wbl[i] - wbl[i - 1])
-    # a design result, not a bench fault: the hold figures still stand
+    # Report a cell that is not written without failing, since the hold figures still stand
     print("snm_post: cell not written even with WBL at %.3f V: write_margin_mv is "
           "below %.1f and not printed" % (wbl[-1], 1e3 * wbl[-1]), file=sys.stderr)
     return None
@@ -150,12 +129,14 @@ def write_margin(wbl, q, qb):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    benchwave.progress("snm_post", f"reading {os.path.join(folder, 'snm.dat')}")
     check_log(folder)
     data = read_data(os.path.join(folder, "snm.dat"))
     vdd = data["v(qa)"][-1]
     env_vdd = os.environ.get("SIGNOFF_VDD")
     if env_vdd is not None and abs(float(env_vdd) - vdd) > 1e-3:
         fail("forced node reaches %.4f V, SIGNOFF_VDD is %s" % (vdd, env_vdd))
+    benchwave.progress("snm_post", "butterfly and write margin")
     lobe0, lobe1 = butterfly(data["v(qa)"], data["v(qba)"], data["v(qbq)"], data["v(qbf)"])
     wm = write_margin(data["v(wblw)"], data["v(qw)"], data["v(qbw)"])
     print("snm_lobe1_mv = %.2f" % (1e3 * lobe0))
