@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""ankerbit model bench: block simulations, fitted parameters, Icarus run of the model, and the
-transistor read path it is compared with, all at the corner that signoff runs it at.
-
-Decks (ngspice, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR):
-  bench/model_stack.sp   read stack current against RBL, sense trip, unselected-row leakage (.dc)
-  bench/model_blocks.sp  clock gate, registers, decoder, control, wordline driver, write, RBL
-                         capacitance, sense, latch on both data edges, isolation, EN flop,
-                         leakages (.tran)
-  bench/model_vddp.sp    periphery capacitance on VDDP, trickle current, power-down level (.tran)
-  bench/model_ref.sp     the transistor read: a column slice, a read of 1 and a read of 0
-Prints the access and its error on each data edge, the worse as access_err_pct, wake_ns,
-ipd_na, the fitted parameters and cpu_s. Exits non-zero when a simulation or a measurement
-fails.
-"""
+"""ankerbit model bench"""
 import os
 import re
 import resource
@@ -119,7 +106,7 @@ def stack(run, vdd):
     current = [-i for i in c["i(vrbl)"]]   # into RBL from the stack's side, positive
     if min(bw.at(rbl, current, x) for x in (trip, vddp)) <= 0:
         fail("model_stack: the read stack carries no current between the trip and VDDP")
-    # harmonic mean over the swing: t = C * integral(dV / I) = C * dV / i_read
+    # Take the harmonic mean over the swing, since t = C * integral(dV / I) = C * dV / i_read
     steps = 200
     integral = 0.0
     for k in range(steps):
@@ -154,12 +141,12 @@ def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
     p["t_wl_ns"] = (cross(t, c["v(rwl15)"], vddp / 2, t_rden, 50e-9, "rise", "RWL15") - t_rden) * 1e9
     p.update(mm.write_edge(t, c))
 
-    # C = I * t / dV, from the test current's start to the trip
+    # Take C = I * t / dV from the test current's start to the trip
     t_trip = cross(t, c["v(rbl6)"], trip, 10e-9, 60e-9, "fall", "RBL at the trip")
     p["c_rbl_ff"] = i_test * (t_trip - 10e-9) / (vddp - trip) * 1e15
 
-    # Read-0 edge: every node from the RBL trip on, since a latch with a low input trip can
-    # move QC before SO reaches VDDP/2
+    # Time the read-0 edge from the RBL trip on, since a latch with a low input trip can move
+    # QC before SO reaches VDDP/2
     t_so = cross(t, c["v(so6)"], vddp / 2, t_trip, 60e-9, "rise", "SO")
     t_qc = cross(t, c["v(qc6)"], vddp / 2, t_trip, 60e-9, "fall", "QC")
     t_q = cross(t, c["v(q6)"], vdd / 2, t_trip, 60e-9, "fall", "Q")
@@ -171,7 +158,7 @@ def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
     t_cke = cross(t, c["v(cke)"], vdd / 2, 45e-9, 55e-9, "fall", "CLK fall, EN flop")
     p["t_en_ns"] = (cross(t, c["v(readye)"], vdd / 2, t_cke, 60e-9, "fall", "READY") - t_cke) * 1e9
 
-    # leakages: 16 columns, one header, 16 wordline drivers' clamps, the sequencer
+    # Leakages of 16 columns, the header, 16 clamps and the sequencer
     p["i_array_na"] = -16 * mean(t, c["i(vvdda)"], 45e-9, 60e-9) * 1e9
     p["i_header_na"] = -mean(t, c["i(vvddh)"], 45e-9, 60e-9) * 1e9
     p["i_clamp_na"] = -mean(t, c["i(vcll)"], 45e-9, 60e-9) * 1e9
@@ -180,8 +167,8 @@ def blocks(run, vdd, trip, i_test, c_rwl_row, c_wwl_row):
 
 
 def vddp_load(run):
-    # Gear: trapezoidal integration rings in the sources' currents (+-0.7 nA every other step at
-    # slow_cold), far above the picoamperes of the levels
+    # Use gear, since trap rings in the sources' currents (+-0.7 nA at slow_cold), far above the
+    # picoamperes of the levels
     saves = ["v(vdd)", "v(vtrk)", "i(vtrk)"] + [f"i({n})" for n in mm.VDDP_COUNTS]
     t, c = ngspice(run, "model_vddp", "model_vddp.sp", f"tran 0.05n {mm.VDDP_END * 1e9:g}n 0 0.5n",
                    saves, {}, method="gear")
@@ -230,17 +217,19 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = run
 
     # Read the wordline and bitline metal from the extracted cells
+    print("model_fit: reading the extracted wiring", file=sys.stderr, flush=True)
     c_rwl_row = 15 * read_caps(netlist, "ankerbit_bitcell", "RWL")
     c_wwl_row = 15 * read_caps(netlist, "ankerbit_bitcell", "WWL")
     c_rbl_wire = read_caps(netlist, "ankerbit_column", "RBL")
 
+    print("model_fit: fitting the parameters", file=sys.stderr, flush=True)
     trip, i_read, i_trip, i_leak = stack(run, vdd)
     params = {"vdd_v": vdd, "vddp_drop_mv": DROP * 1e3, "v_trip_mv": trip * 1e3,
               "i_read_ua": i_read * 1e6, "i_leak_row_na": i_leak * 1e9}
     params.update(blocks(run, vdd, trip, i_trip, c_rwl_row, c_wwl_row))
     params.update(vddp_load(run))
 
-    # Take the register window from make dffsh's record, the pins' window of the datasheet
+    # Take the pins' window from make dffsh's record, as the datasheet does
     params.update(mm.register_window(os.path.join(ROOT, "results", "dffsh.md")))
     ref = reference(run, c_rwl_row, c_wwl_row)
     figures = model(run, params)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench measurements: block edges, VDDP figures, the reference read and the agreement"""
+"""Model bench measurements"""
 import os
 import re
 import sys
@@ -9,7 +9,7 @@ import benchwave as bw  # noqa: E402
 
 DROP = 0.05                    # VDDP below VDD in every deck, the header's drop
 
-# Counts of each VDDP block in the macro, and the steps of the VDDP deck
+# VDDP blocks' counts in the macro and the VDDP deck's steps
 VDDP_COUNTS = {"vslice": 16, "vrow": 16, "vreg": 18, "vrega": 4, "vlogic": 1, "vhdr": 1}
 VDDP_LEVELS = [(0.0, 10e-9), (0.008, 20e-9), (0.016, 30e-9), (0.032, 40e-9), (0.064, 50e-9)]
 VDDP_SETTLE = 4e-9             # average over the last 4 ns of each level
@@ -79,7 +79,7 @@ def vddp_figures(t, c):
     if t[-1] < VDDP_END * 0.999:
         fail(f"model_vddp: the run ends at {t[-1] * 1e9:.1f} ns, before {VDDP_END * 1e9:.0f} ns")
 
-    # Sink current of the periphery and source current of the header at each level
+    # Balance the header's source current against the periphery's sink at each level
     levels, balance = [], []
     for level, end in VDDP_LEVELS:
         measured = bw.average(t, c["v(vtrk)"], end - VDDP_SETTLE, end)
@@ -101,7 +101,7 @@ def vddp_figures(t, c):
              f"{levels[0] * 1e3:.0f} and {levels[-1] * 1e3:.0f} mV "
              f"(balance {', '.join(f'{x * 1e9:.3g}' for x in balance)} nA)")
 
-    # Charge drawn over the ramp and its settling: C = Q / dV
+    # Take C = Q / dV from the charge drawn over the ramp and its settling
     t0, t1 = VDDP_RAMP
     v0 = VDDP_LEVELS[-1][0]
     if abs(bw.at(t, c["v(vtrk)"], t1) - vfull) > 2e-3:
@@ -113,7 +113,7 @@ def vddp_figures(t, c):
     if c_vddp <= 0:
         fail(f"model_vddp: the periphery drew {charge * 1e15:.3g} fC over the ramp")
 
-    # Trickle current from the power-down level to VDD - 50 mV: I = dV / integral(dV / I)
+    # Take the trickle current from the power-down level to VDD - 50 mV as dV / integral(dV / I)
     points = [(lv, bw.average(t, c["i(vtrk)"], end - VDDP_SETTLE, end)) for lv, end in VDDP_LEVELS]
     for k in range(len(t)):
         if t0 < t[k] <= t1 and c["v(vtrk)"][k] > v0:
