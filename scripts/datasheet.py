@@ -97,7 +97,7 @@ def results_table(run):
                 if found:
                     text = f"{worst(row, found):g}"
                     if row.get("statistic") == "3sigma":
-                        # values.csv holds mean - 3 sigma and mean + 3 sigma, not samples
+                        # Show one figure, since values.csv holds mean - 3 sigma and mean + 3 sigma
                         side = "-" if "min" in row else "+"
                         text = (f"{worst(row, found):.1f} (mean {side} 3 sigma of "
                                 f"{row['samples']} samples)")
@@ -280,6 +280,8 @@ def main():
         print(f"{WHO}: plot doc/{name}", flush=True)
         plot(run, ROOT / "doc" / name)
 
+    # Fill the template
+    print(f"{WHO}: timing, window and power-down tables", flush=True)
     template = (ROOT / "doc" / "datasheet.in.md").read_text()
     for key in ("@RESULTS@", "@RUN@", "@WINDOW@", "@TIMING@", "@PDMADE@", "@PDTABLE@", "@VDDPPD@",
                 "@VDDPREL@"):

@@ -1,31 +1,5 @@
 #!/usr/bin/env python3
-"""Two IHP SG13G2 layout rules, measured by the project's own code on a drawn GDS.
-
-    python3 scripts/layout_rules.py GDS [TOPCELL]
-
-LU.b   every part of an N+ area outside a well (Activ outside NWell and outside pSD) lies within
-       20 um of a substrate tie (P+ Activ: Activ in pSD outside NWell, holding a Cont).
-       Figures: lu_b_max_um, the largest distance from any N+ point to its nearest tie, and
-       lu_b_violations, the N+ pieces with a point beyond 20 um.
-wide   the spacing beside wide lines, for a facing run longer than the rule's:
-         m1_e   Metal1, 0.22 um beside lines wider than 0.3 um, run above 1 um
-         m1_f   Metal1, 0.6 um where width and run pass 10 um
-         mn_e   Metal2..Metal5, 0.24 um beside lines wider than 0.39 um, run above 1 um
-         mn_f   Metal2..Metal5, 0.6 um where width and run pass 10 um
-         tm2_b  TopMetal2, 5 um beside lines wider than 5 um, run above 50 um
-       Figures: RULE_violations for each, and RULE_min_space_um, the smallest facing distance
-       beside a wide part over the run (searched up to twice the rule), where there is one.
-
-The top cell is flattened. Geometry is taken in the layout's database units. LU.b samples the
-N+ area on a 10 nm grid (its edges and corners included) and measures Euclidean distance to the
-ties' rectangles (trapezoids of non-Manhattan ties by their bounding boxes). The wide rules take
-the wide part of a line as what survives shrinking by half the width limit, and compare its
-edges with every facing Metal edge of the same layer (other shapes or a notch of the same one),
-with KLayout's projection metrics and minimum projection.
-
-Exit status: 0 when every rule holds, 1 on a violation, 2 when the GDS is missing or unreadable,
-or the top cell is not there or not unique (then no figure is printed).
-"""
+"""Latch-up and wide-metal rules of IHP SG13G2"""
 import os
 import sys
 
@@ -35,9 +9,11 @@ import klayout.db as db
 ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
+USAGE = "    python3 scripts/layout_rules.py GDS [TOPCELL]"
 LU_B_UM = 20.0
 STEP_UM = 0.01
-# (name, layers, width above, run above, space)
+
+# Spacing beside wide lines (name, layers, width above, run above, space)
 WIDE_RULES = [
     ("m1_e", ["Metal1"], 0.30, 1.0, 0.22),
     ("m1_f", ["Metal1"], 10.0, 10.0, 0.60),
@@ -88,6 +64,8 @@ def boxes_of(reg):
 
 
 def lu_b(layout, cell):
+    """LU.b: every N+ area outside a well lies within 20 um of a substrate tie (P+ Activ in
+    pSD outside NWell, holding a Cont)."""
     dbu = layout.dbu
     activ, nwell, psd, cont = (region(layout, cell, layer) for layer in (ACTIV, NWELL, PSD, CONT))
     nplus = (activ - nwell) - psd
@@ -101,6 +79,8 @@ def lu_b(layout, cell):
         notes.append(f"LU.b: {nplus.count()} N+ pieces and no substrate tie")
         figures["lu_b_violations"] = nplus.count()
         return figures, notes
+    # Sample the N+ area on a 10 nm grid, edges included, and measure to the ties' rectangles
+    # (a non-Manhattan tie by its bounding box)
     tie_boxes = boxes_of(ties)
     step = max(1, round(STEP_UM / dbu))
     worst, bad = 0.0, 0
@@ -124,6 +104,8 @@ def lu_b(layout, cell):
 
 
 def wide_rule(layout, cell, name, layers, width, run, space):
+    """Spacing beside the wide parts of a line over a facing run longer than the rule's,
+    against every facing edge of the same layer (another shape or a notch of the same one)."""
     dbu = layout.dbu
     half = int(round(width / 2 / dbu))
     violations, closest, notes, wide_any = 0, None, [], False
@@ -160,16 +142,19 @@ def wide_rule(layout, cell, name, layers, width, run, space):
 
 
 def main(argv):
+    # Exit 0 when every rule holds, 1 on a violation, 2 on an unreadable GDS or top cell
     if len(argv) not in (2, 3):
-        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         layout, cell = load(argv[1], argv[2] if len(argv) == 3 else None)
     except Unreadable as problem:
         print(f"layout_rules: FAIL: {problem}")
         return 2
+    print(f"layout_rules: LU.b on {cell.name}", file=sys.stderr, flush=True)
     figures, notes = lu_b(layout, cell)
     for rule in WIDE_RULES:
+        print(f"layout_rules: {rule[0]}", file=sys.stderr, flush=True)
         more, said = wide_rule(layout, cell, *rule)
         figures |= more
         notes += said

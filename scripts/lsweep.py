@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""make lsweep: the read-access length sweep that settles L_RA on the circuit's own figures.
-
-For each length L_RA (from the kit minimum upward), a scratch copy of the project under
-build/lsweep/L<L>/ gets the bitcell with only XRA's length changed (the committed bitcell holds
-no parameter: the layout's LVS reads it), and the same length on the read-access devices of the
-column bench's row load, and signoff runs there, each run in its own folder:
-  - bench/lsweep_stack.sp (a [[bench]] added to the scratch configuration only): the read
-    stack's on current at slow_cold (RWL = RBL = VDDP, QB = 1) and its off current, the RBL
-    leakage of one unselected row holding QB = 1, at fast_hot;
-  - the column bench (bench/column.sp): read1_margin_mv at fast_hot and access_ns at slow_cold.
-All at vdd = 0.7 V, as the locked rows. Writes results/lsweep.csv and doc/lsweep.png.
-The drawn cells hold one length, so the sweep simulates the schematics (--schematic) and puts
-the drawn core's wiring back as capacitors in the scratch column bench: the extracted column's
-bitline wiring (RBL 15.8 fF, WBL 19.8 fF, WBLB 21.0 fF: signoff run signoff/column.toml, pex)
-and the wordline metal of the column's own cell (WWL 0.65 fF, RWL 0.52 fF, 0.63 fF between
-them, from the extracted bitcell); the row load already carries that of the other fifteen.
-
-  python3 scripts/lsweep.py [-j 3] [--lengths 0.13,0.15,...]
-  python3 scripts/lsweep.py --collect     # only re-read the run folders, rewrite CSV and plot
-Exits non-zero when a run fails or a figure is missing (the CSV marks it), never with a default.
-"""
+"""Read-access length sweep"""
 import argparse
 import concurrent.futures as cf
 import csv
@@ -34,7 +14,8 @@ OUT = os.path.join(ROOT, "build", "lsweep")
 CSV = os.path.join(ROOT, "results", "lsweep.csv")
 PNG = os.path.join(ROOT, "doc", "lsweep.png")
 LENGTHS = [0.13, 0.15, 0.18, 0.20, 0.25, 0.30, 0.50, 1.0]
-# (bench, corner, figure names taken from that run)
+
+# Bench, corner and the figures taken from that run, all at vdd = 0.7 V
 RUNS = [("lsweep_stack", "slow_cold", ["ion_ua"]),
         ("lsweep_stack", "fast_hot", ["ioff_na"]),
         ("column", "fast_hot", ["read1_margin_mv", "droop_mv", "trip_mv", "misreads", "write_fails", "cpu_s"]),
@@ -52,14 +33,19 @@ def chosen():
 
 
 def scratch(length):
-    """A scratch project with the bitcell's XRA at this length; returns its root."""
+    """A scratch project with the bitcell's XRA at this length; returns its root.
+
+    The committed bitcell holds no parameter, since the layout's LVS reads it, so the length is
+    written into a copy. The sweep simulates the schematics, and the scratch column bench gets
+    the drawn core's wiring back as capacitors.
+    """
     proj = os.path.join(OUT, f"L{length:.2f}", "proj")
     if os.path.exists(proj):
         shutil.rmtree(proj)
     os.makedirs(os.path.join(proj, "build"))
     for d in ("signoff", "spice", "bench"):
         shutil.copytree(os.path.join(ROOT, d), os.path.join(proj, d))
-    # the configuration names the sequencer's routed netlist (make flow)
+    # Copy the sequencer's routed netlist, which the configuration names
     os.makedirs(os.path.join(proj, "build", "flow"))
     shutil.copy(os.path.join(ROOT, "build", "flow", "ankerbit_seq.spice"), os.path.join(proj, "build", "flow"))
     cell = os.path.join(proj, "spice", "ankerbit_bitcell.spice")
@@ -73,11 +59,13 @@ def scratch(length):
     text, n = XRA_LOAD.subn(lambda m: f"{m.group(1)}{length:.2f}u{m.group(3)}", text)
     if n != 1:
         sys.exit(f"lsweep: found {n} read-access lines in the row load of {bench}, expected one")
+    # Add the column's own cells' wordline metal (RWL 0.52 fF, WWL 0.65 fF) to the 1 fF wires
     text, n = re.subn(r"^(CWRWL\d+ \S+ vss) 1f$", r"\1 1.52f", text, flags=re.M)
     text, m = re.subn(r"^(CWWWL\d+ \S+ vss) 1f$", r"\1 1.65f", text, flags=re.M)
     if n + m != 32:
         sys.exit(f"lsweep: found {n + m} wordline wire capacitors in {bench}, expected 32")
-    wires = ("* drawn core's wiring, schematic sweep only (scripts/lsweep.py)\n"
+    # Add the extracted column's bitline wiring and 0.63 fF between each row's two wordlines
+    wires = ("* Drawn core's wiring, schematic sweep only\n"
              "CWRBL rbl vss 15.8f\nCWWBL wbl vss 19.8f\nCWWBLB wblb vss 21.0f\n"
              + "".join(f"CWRW{r} rwl{r} wwl{r} 0.63f\n" for r in range(16)))
     if "\n.control\n" not in text:
@@ -94,6 +82,7 @@ def run(length, bench, corner):
     out = os.path.join(OUT, f"L{length:.2f}", f"{bench}_{corner}")
     cmd = ["signoff", "sim", "signoff/ankerbit.toml", bench, "--corner", corner, "--samples", "0",
            "--at", "vdd=0.7", "-j", "1", "--schematic", "--out", out]
+    print(f"lsweep: L_RA {length:.2f} um, {bench} at {corner}", file=sys.stderr, flush=True)
     p = subprocess.run(cmd, cwd=proj, capture_output=True, text=True)
     with open(out + ".log", "w") as f:
         f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
@@ -185,11 +174,12 @@ def main():
     a = ap.parse_args()
     lengths = [float(x) for x in a.lengths.split(",")]
     if not a.collect:
+        print(f"lsweep: scratch projects under {OUT}", file=sys.stderr, flush=True)
         for L in lengths:
             scratch(L)
         jobs = [(L, b, c) for b, c, _ in RUNS for L in lengths
                 if not a.only or f"{b}_{c}" in a.only.split(",")]
-        # the long column runs first, so the pool ends on the short ones
+        # Start the long column runs first, so the pool ends on the short ones
         jobs.sort(key=lambda j: j[1] != "column")
         with cf.ThreadPoolExecutor(max_workers=a.j) as ex:
             for f in cf.as_completed([ex.submit(run, *j) for j in jobs]):
