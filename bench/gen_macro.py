@@ -208,8 +208,8 @@ VDDP_PD = {
     "fs": (1.3195, {("fs_hot", 0.7): 0.0108}),
     # slow_cold 0.7 V: from 15 and 35 mV, 4 ms, ends 27.10 and 27.46 mV (+0.00024, -0.00014 mV/us)
     "ss": (0.4939, {("slow_cold", 0.7): 0.0273}),
-    # stand-in, not measured yet: the lowest measured level
-    "sf": (0.8509, {("sf_cold", 0.7): 0.0108}),
+    # sf_cold 0.7 V: from 38 and 43 mV, 1 ms, ends 40.424 and 40.430 mV (+0.00002, -0.00002 mV/us)
+    "sf": (0.8509, {("sf_cold", 0.7): 0.0404}),
 }
 VDDP_PD_COMMENT = """* Power-down level of VDDP for phase 2 (the wake from a collapsed periphery supply): the level
 * that the pdcur deck settles at, at the same corner and supply (header and periphery leakage in
