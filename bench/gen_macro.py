@@ -206,8 +206,11 @@ VDDP_PD = {
     "tt": (1.2080, {("typ", 0.7): 0.0175, ("typ", 0.8): 0.01924}),
     "ff": (1.4310, {("fast_hot", 0.9): 0.0217}),
     "fs": (1.3195, {("fs_hot", 0.7): 0.0108}),
-    # slow_cold 0.7 V: from 15 and 35 mV, 4 ms, ends 27.10 and 27.46 mV (+0.00024, -0.00014 mV/us)
-    "ss": (0.4939, {("slow_cold", 0.7): 0.0273}),
+    # slow_cold 0.7 V: from 15 and 35 mV, 4 ms, ends 27.10 and 27.46 mV (+0.00024, -0.00014 mV/us).
+    # slow_cold 0.9 V: from 20 mV, and from 46 mV with the periphery held (it fell to 34 mV on
+    # release), 4 ms, ends 42.36 and 42.35 mV (+0.00033, +0.00036 mV/us); the level is the
+    # exponential extrapolation of their last 2 ms (42.6 mV, time constant about 1 ms)
+    "ss": (0.4939, {("slow_cold", 0.7): 0.0273, ("slow_cold", 0.9): 0.0426}),
     # sf_cold 0.7 V: from 38 and 43 mV, 1 ms, ends 40.424 and 40.430 mV (+0.00002, -0.00002 mV/us)
     "sf": (0.8509, {("sf_cold", 0.7): 0.0404}),
 }
