@@ -193,7 +193,7 @@ TMAX2 = "5n"
 # settles at (slope under 0.001 mV/us), on the read path of R20. The warm levels are the
 # average over 0.3-1 us with CLK running (signoff sim signoff/ankerbit.toml pdcur --corner C
 # --at vdd=V, commit 8683242; typ at 0.8 V: the operating point of the same run on commit
-# c5bdbf0). At ss and sf, 0 C the free operating point did not converge in 35 minutes and VDDP
+# c5bdbf0, to all its printed digits, so that the held start equals the free one). At ss and sf, 0 C the free operating point did not converge in 35 minutes and VDDP
 # relaxes over hundreds of microseconds, so those levels come from copies of the pdcur deck on
 # commit c5bdbf0 with CLK held low and VDDP held by .ic during the operating point, started
 # below and above the equilibrium and run until both slopes were under the criterion; the
@@ -203,7 +203,7 @@ TMAX2 = "5n"
 # process parameter sg13g2_lv_nmos_ctl (one value per section of cornerMOSlv.lib) and {vdd}.
 # process: (ctl of that section, {(corner, vdd): level})
 VDDP_PD = {
-    "tt": (1.2080, {("typ", 0.7): 0.0175, ("typ", 0.8): 0.01924}),
+    "tt": (1.2080, {("typ", 0.7): 0.0175, ("typ", 0.8): 0.0192373}),
     "ff": (1.4310, {("fast_hot", 0.9): 0.0217}),
     "fs": (1.3195, {("fs_hot", 0.7): 0.0108}),
     # slow_cold 0.7 V: from 15 and 35 mV, 4 ms, ends 27.10 and 27.46 mV (+0.00024, -0.00014 mV/us).
