@@ -192,13 +192,14 @@ TMAX2 = "5n"
 # VDDP in power-down, one level a process and supply, in V: the level that the pdcur deck
 # settles at (slope under 0.001 mV/us), on the read path of R20. The warm levels are the
 # average over 0.3-1 us with CLK running (signoff sim signoff/ankerbit.toml pdcur --corner C
-# --at vdd=V, commit 8683242; typ at 0.8 V: the operating point of the same run on commit
-# c5bdbf0, to all its printed digits, so that the held start equals the free one). At ss and sf, 0 C the free operating point did not converge in 35 minutes and VDDP
-# relaxes over hundreds of microseconds, so those levels come from copies of the pdcur deck on
-# commit c5bdbf0 with CLK held low and VDDP held by .ic during the operating point, started
-# below and above the equilibrium and run until both slopes were under the criterion; the
-# level is the point between the two ends that the slopes interpolate (design notes: the cold
-# power-down level of VDDP).
+# --at vdd=V, commit 8683242) or the operating point of the free deck (commit c5bdbf0), which
+# lies within 0.01 uV of it at typ, 0.8 V; typ at 0.8 V keeps all the printed digits, so that
+# the held start equals the free one. At ss and sf, 0 C the free operating point did not
+# converge in 35 minutes and VDDP relaxes over hundreds of microseconds, so those levels come
+# from copies of the pdcur deck on commit c5bdbf0 with CLK held low and the operating point
+# helped as the deck now does, started below and above the equilibrium and run until both
+# slopes were under the criterion; the level is the point between the two ends that the
+# slopes interpolate (design notes: the cold power-down level of VDDP).
 # ngspice has no temper in .param expressions, so the decks find the corner by the kit's own
 # process parameter sg13g2_lv_nmos_ctl (one value per section of cornerMOSlv.lib) and {vdd}.
 # process: (ctl of that section, {(corner, vdd): level})
@@ -207,12 +208,16 @@ VDDP_PD = {
     "ff": (1.4310, {("fast_hot", 0.9): 0.0217}),
     "fs": (1.3195, {("fs_hot", 0.7): 0.0108}),
     # slow_cold 0.7 V: from 15 and 35 mV, 4 ms, ends 27.10 and 27.46 mV (+0.00024, -0.00014 mV/us).
+    # slow_cold 0.8 V: from 31 mV, 4 ms, ends 34.26 mV (+0.00005 mV/us); a start at 39 mV found
+    # no operating point, so the level is the exponential extrapolation of the last 2 ms.
     # slow_cold 0.9 V: from 20 mV, and from 46 mV with the periphery held (it fell to 34 mV on
     # release), 4 ms, ends 42.36 and 42.35 mV (+0.00033, +0.00036 mV/us); the level is the
-    # exponential extrapolation of their last 2 ms (42.6 mV, time constant about 1 ms)
-    "ss": (0.4939, {("slow_cold", 0.7): 0.0273, ("slow_cold", 0.9): 0.0426}),
-    # sf_cold 0.7 V: from 38 and 43 mV, 1 ms, ends 40.424 and 40.430 mV (+0.00002, -0.00002 mV/us)
-    "sf": (0.8509, {("sf_cold", 0.7): 0.0404}),
+    # exponential extrapolation of their last 2 ms (time constant about 1 ms)
+    "ss": (0.4939, {("slow_cold", 0.7): 0.0273, ("slow_cold", 0.8): 0.0343,
+                    ("slow_cold", 0.9): 0.0426}),
+    # sf_cold 0.7 V: from 38 and 43 mV, 1 ms, ends 40.424 and 40.430 mV (+0.00002, -0.00002 mV/us).
+    # sf_cold 0.8 V: from 45 and 55 mV, 1 ms, ends 47.588 and 47.599 mV (+0.00003, -0.00007 mV/us)
+    "sf": (0.8509, {("sf_cold", 0.7): 0.0404, ("sf_cold", 0.8): 0.0476}),
 }
 VDDP_PD_COMMENT = """* Power-down level of VDDP for phase 2 (the wake from a collapsed periphery supply): the level
 * that the pdcur deck settles at, at the same corner and supply (header and periphery leakage in

@@ -1852,3 +1852,49 @@ commit 8683242, the average over 0.3 to 1 us, slope below 0.001 mV/us):
 The same runs give the power-down current at those corners: 5.04 nA at typ, 0.7 V, 507 nA at
 fast_hot, 0.9 V, and 80.2 nA at fs_hot, 0.7 V. The pd_current row holds typ at 0.8 V only
 (5.45 nA in CI).
+
+## The cold power-down level of VDDP and pdcur's operating point
+
+**Cause.** At ss and sf, 0 C the pdcur deck's free operating point did not converge in 35
+minutes (gmin stepping), so the table of power-down levels held a stand-in of 10.8 mV there and
+pdcur gave no figure at those corners. Holding VDDP alone by .ic did not help: a copy of the deck
+at slow_cold, 0.7 V (commit c5bdbf0, VDDP held at 10.8 mV) still failed dynamic gmin stepping
+and was stopped in true gmin stepping after 6.5 minutes, and holding the pins and the sequencer
+as well still went into gmin stepping. With the periphery nets held by .ic too the operating
+point converged in about a minute, but VDDP jumped at the release as the periphery relaxed:
+10.8 to 10.05 mV within 1 ns at slow_cold, and 30 to 20.8 mV within 10 us at sf_cold.
+
+**Fix.** The pdcur deck now holds the pins, the sequencer's outputs and VDDP by .ic during the
+operating point, VDDP at the level of the same table as the macro deck's phase 2, and only
+steers the sequencer and the periphery by .nodeset (periphery nets at half that level). The
+operating point then solves the periphery around the held VDDP, and VDDP leaves its start
+smoothly (30 mV to 29.994 mV in the first microsecond at slow_cold). A process and supply that
+the table lacks stops the deck before the transient, so pdcur_post.py fails the run. Because
+`make corners` runs pdcur at the supply of the pd_current row (0.8 V) and `make crossings` at
+0.7 and 0.9 V, the table now holds those supplies as well.
+
+**Cold levels.** The time constant was estimated first from two 60 us copies at slow_cold,
+0.7 V with CLK held low: VDDP rose at 0.025 mV/us from 15 mV and fell at 0.0049 mV/us from 30 mV,
+about 0.5 ms for the slope to change by its value. The brackets therefore ran 4 ms with a 20 us
+largest step at ss (40 to 80 s of analysis each) and 1 ms with 5 us at sf. Every run is a copy of
+the pdcur deck of commit c5bdbf0 with CLK held low and the operating point helped as above.
+
+| corner | supply | start below | end | start above | end | table |
+|---|---|---|---|---|---|---|
+| slow_cold | 0.7 V | 15 mV | 27.10 mV (+0.00024 mV/us) | 35 mV | 27.46 mV (-0.00014 mV/us) | 27.3 mV |
+| sf_cold | 0.7 V | 38 mV | 40.424 mV (+0.00002 mV/us) | 43 mV | 40.430 mV (-0.00002 mV/us) | 40.4 mV |
+| sf_cold | 0.8 V | 45 mV | 47.588 mV (+0.00003 mV/us) | 55 mV | 47.599 mV (-0.00007 mV/us) | 47.6 mV |
+| slow_cold | 0.8 V | 31 mV | 34.26 mV (+0.00005 mV/us) | (39 mV: no operating point) | | 34.3 mV |
+| slow_cold | 0.9 V | 20 mV | 42.36 mV (+0.00033 mV/us) | (46 mV: no operating point) | | 42.6 mV |
+
+Started above the equilibrium at ss, 0.8 and 0.9 V, the operating point went into gmin stepping
+with the periphery steered at half the level or at seeded random levels. Held by .ic instead, the
+periphery dragged VDDP from 46 mV down to 34 mV within 400 us at 0.9 V, and it then rose to
+42.35 mV at 4 ms, so both runs met from below. There the level is the exponential extrapolation
+of the last 2 ms of the run from below.
+
+CLK held low is the macro's own state before the release. At typ, 0.8 V the free operating point
+(CLK low) puts VDDP at 19.2373 mV, and the 1 us pdcur run from it (commit c5bdbf0) moves its
+average by less than 0.001 uV between 0.3-0.4 us and 0.9-1.0 us. The CLK-low copy started at
+15 mV approaches with a local time constant of 6 to 13 us, so the CLK-running level lies within
+about 0.01 uV of the CLK-low one.
