@@ -205,8 +205,8 @@ TMAX2 = "5n"
 # process: (ctl of that section, {(corner, vdd): level})
 VDDP_PD = {
     "tt": (1.2080, {("typ", 0.7): 0.0175, ("typ", 0.8): 0.0192373}),
-    "ff": (1.4310, {("fast_hot", 0.9): 0.0217}),
-    "fs": (1.3195, {("fs_hot", 0.7): 0.0108}),
+    "ff": (1.4310, {("fast_hot", 0.8): 0.0202, ("fast_hot", 0.9): 0.0217}),
+    "fs": (1.3195, {("fs_hot", 0.7): 0.0108, ("fs_hot", 0.8): 0.0117}),
     # slow_cold 0.7 V: from 15 and 35 mV, 4 ms, ends 27.10 and 27.46 mV (+0.00024, -0.00014 mV/us).
     # slow_cold 0.8 V: from 31 mV, 4 ms, ends 34.26 mV (+0.00005 mV/us); a start at 39 mV found
     # no operating point, so the level is the exponential extrapolation of the last 2 ms.
