@@ -1898,3 +1898,35 @@ CLK held low is the macro's own state before the release. At typ, 0.8 V the free
 average by less than 0.001 uV between 0.3-0.4 us and 0.9-1.0 us. The CLK-low copy started at
 15 mV approaches with a local time constant of 6 to 13 us, so the CLK-running level lies within
 about 0.01 uV of the CLK-low one.
+
+Under CLK the cold levels lie a little higher. In the pdcur runs below, VDDP starts at the table's
+level and rises at 0.00006 mV/us at slow_cold and 0.00105 mV/us at sf_cold (0.7 V), which with the
+time constants of the brackets (about 1.1 ms and 155 us) puts the CLK-running levels about 0.07
+and 0.16 mV above the table. That is far inside the 10 mV that the vddp_start row allows.
+
+**Runs of the mended deck.** `signoff sim signoff/ankerbit.toml pdcur --corner C --at vdd=V`:
+
+| corner | supply | commit | ipd_na | vddp_mv | slope (mV/us) | cpu_s |
+|---|---|---|---|---|---|---|
+| typ (before the change) | 0.8 V | c5bdbf0 | 5.45 | 19.2 | -0 | 227.2 |
+| typ | 0.8 V | 2392134 | 5.46 | 19.2 | -0 | 158.6 |
+| slow_cold | 0.7 V | e753711 | 0.13 | 27.3 | 0.0001 | 153.4 |
+| sf_cold | 0.7 V | 2392134 | 2.66 | 40.4 | 0.001 | 210 |
+| fast_hot (deck before the change) | 0.9 V | c5bdbf0 | 507.46 | 21.7 | 0.0001 | 343.3 |
+| slow_cold | 0.9 V | e753711 | none | | | |
+
+At typ the held start equals the free operating point (19.2373 mV) and the periphery is solved
+as before, so the first 0.4 us of the two runs agree to three digits. After that they take
+different time points (954 and 943), and single 100 ns periods scatter between 5.38 and 5.57 nA in
+either run, so the 0.3-1 us average moved from 5.4544 to 5.4623 nA (+0.15 %). A run with VDDP held
+2.7 uV higher (19.24 mV) read 5.4268 nA and a slope of -0.0005 mV/us, which is why the typ level
+keeps all its digits. The 1 us fast_hot run at 0.9 V ran through. The earlier stop at 1.45 us lay
+after the present end of the deck.
+
+At slow_cold, 0.9 V the operating point failed dynamic and true gmin stepping with VDDP held at
+42.6 mV and was still in source stepping after 17 minutes, so the run was stopped. This is the same
+failure as the scratch copies started at 39 mV (0.8 V) and 46 mV (0.9 V), while every ss start
+between 15 and 35 mV converged. The likely cause, not proven, is that at 0 C the periphery's
+latches gain above unity once VDDP nears 40 mV, so a latch steered to half the level starts near
+its metastable point. Steering the periphery to a resolved state, read from the end of a long CLK-low run at
+that corner, has not been tried yet.
