@@ -1924,7 +1924,10 @@ keeps all its digits. The 1 us fast_hot run at 0.9 V ran through. The earlier st
 after the present end of the deck.
 
 At slow_cold, 0.9 V the operating point failed dynamic and true gmin stepping with VDDP held at
-42.6 mV and was still in source stepping after 17 minutes, so the run was stopped. This is the same
+42.6 mV and was still in source stepping after 17 minutes, so the run was stopped. At slow_cold,
+0.8 V (commit 5e181ec, VDDP held at 34.3 mV) it failed dynamic gmin stepping as well and was
+stopped in true gmin stepping. The table has no level at fast_hot, 0.7 V yet (the free operating
+point was still in gmin stepping after 16 minutes), so pdcur stops there before its transient. This is the same
 failure as the scratch copies started at 39 mV (0.8 V) and 46 mV (0.9 V), while every ss start
 between 15 and 35 mV converged. The likely cause, not proven, is that at 0 C the periphery's
 latches gain above unity once VDDP nears 40 mV, so a latch steered to half the level starts near
