@@ -190,23 +190,35 @@ HEAD_INCLUDES = """.include $ROOT/spice/ankerbit.spice
 RELTOL = "1e-4"
 TMAX1 = "5n"
 TMAX2 = "5n"
-# VDDP in power-down, measured by the pdcur deck at each corner at its own supply: the average
-# over 0.3-1 us with CLK running, once VDDP has settled (slope under 0.001 mV/us), on the read
-# path of R20 (signoff sim signoff/ankerbit.toml pdcur --corner C --at vdd=V, commit 8683242).
-# The read path's wider devices sink more leakage, so the levels fell from those of the
-# earlier periphery (28.58 mV at typ, 0.8 V, against 19.2 mV now).
-# ngspice has no temper in .param expressions, so the deck finds its corner by the kit's own
+# VDDP in power-down, one level a process and supply, in V: the level that the pdcur deck
+# settles at (slope under 0.001 mV/us), on the read path of R20. The warm levels are the
+# average over 0.3-1 us with CLK running (signoff sim signoff/ankerbit.toml pdcur --corner C
+# --at vdd=V, commit 8683242) or the operating point of the free deck (commit c5bdbf0), which
+# lies within 0.01 uV of it at typ, 0.8 V; typ at 0.8 V keeps all the printed digits, so that
+# the held start equals the free one. At ss and sf, 0 C the free operating point did not
+# converge in 35 minutes and VDDP relaxes over hundreds of microseconds, so those levels come
+# from copies of the pdcur deck on commit c5bdbf0 with CLK held low and the operating point
+# helped as the deck now does, started below and above the equilibrium and run until both
+# slopes were under the criterion; the level is the point between the two ends that the
+# slopes interpolate (design notes: the cold power-down level of VDDP).
+# ngspice has no temper in .param expressions, so the decks find the corner by the kit's own
 # process parameter sg13g2_lv_nmos_ctl (one value per section of cornerMOSlv.lib) and {vdd}.
-# process: (ctl of that section, {corner: (vdd, level in V)})
+# process: (ctl of that section, {(corner, vdd): level})
 VDDP_PD = {
-    "tt": (1.2080, {"typ": (0.7, 0.0175)}),
-    "ff": (1.4310, {"fast_hot": (0.9, 0.0217)}),
-    "fs": (1.3195, {"fs_hot": (0.7, 0.0108)}),
-    # stand-ins, not measured: pdcur's operating point at ss and sf, 0 C did not converge in
-    # 35 minutes (gmin stepping, scratch runs); the lowest measured level stands in (the deeper
-    # collapse, the longer trickle charge) until those runs are made
-    "ss": (0.4939, {"slow_cold": (0.7, 0.0108)}),
-    "sf": (0.8509, {"sf_cold": (0.7, 0.0108)}),
+    "tt": (1.2080, {("typ", 0.7): 0.0175, ("typ", 0.8): 0.0192373}),
+    "ff": (1.4310, {("fast_hot", 0.8): 0.0202, ("fast_hot", 0.9): 0.0217}),
+    "fs": (1.3195, {("fs_hot", 0.7): 0.0108, ("fs_hot", 0.8): 0.0117}),
+    # slow_cold 0.7 V: from 15 and 35 mV, 4 ms, ends 27.10 and 27.46 mV (+0.00024, -0.00014 mV/us).
+    # slow_cold 0.8 V: from 31 mV, 4 ms, ends 34.26 mV (+0.00005 mV/us); a start at 39 mV found
+    # no operating point, so the level is the exponential extrapolation of the last 2 ms.
+    # slow_cold 0.9 V: from 20 mV, and from 46 mV with the periphery held (it fell to 34 mV on
+    # release), 4 ms, ends 42.36 and 42.35 mV (+0.00033, +0.00036 mV/us); the level is the
+    # exponential extrapolation of their last 2 ms (time constant about 1 ms)
+    "ss": (0.4939, {("slow_cold", 0.7): 0.0273, ("slow_cold", 0.8): 0.0343,
+                    ("slow_cold", 0.9): 0.0426}),
+    # sf_cold 0.7 V: from 38 and 43 mV, 1 ms, ends 40.424 and 40.430 mV (+0.00002, -0.00002 mV/us).
+    # sf_cold 0.8 V: from 45 and 55 mV, 1 ms, ends 47.588 and 47.599 mV (+0.00003, -0.00007 mV/us)
+    "sf": (0.8509, {("sf_cold", 0.7): 0.0404, ("sf_cold", 0.8): 0.0476}),
 }
 VDDP_PD_COMMENT = """* Power-down level of VDDP for phase 2 (the wake from a collapsed periphery supply): the level
 * that the pdcur deck settles at, at the same corner and supply (header and periphery leakage in
@@ -231,6 +243,12 @@ STEP_COMMENT = """* The run starts from an operating point that holds every node
 *     typ, slow_cold and sf_cold, and stopped at 3899.8 ns at fast_hot (a CLK fall, node
 *     xpclk.net1): fast_hot needs a smaller bound, not measured yet (design notes).
 * So reltol 1e-4 and a largest step of 5 ns."""
+PDCUR_LEVEL_COMMENT = """* Power-down level of VDDP, from the same table as the macro deck's phase 2 (bench/gen_macro.py,
+* VDDP_PD). A process and supply that it lacks give -1 V, and the deck then stops before the
+* transient and writes no waveform, so pdcur_post.py fails the run."""
+PDCUR_NODESET_COMMENT = """* Sequencer and periphery steered, not held: a periphery held by .ic jumps at its release and
+* drags VDDP (9 mV at sf_cold, 0.7 V), while a .nodeset leaves the periphery solved around the
+* held VDDP. Without the steering the operating point went into gmin stepping at ss, 0 C."""
 # pdcur: CLK runs for PD_END ns and the post script averages over PD_T0..PD_END. The average
 # over 0.3-1 us lies 1.3 % above that over 1-6 us of the former 6 us deck (design notes: run
 # time, fourth round); the early periods carry the settling after the operating point.
@@ -266,7 +284,7 @@ def pin_ics(names, level):
 def vddp_pd_expr():
     terms = []
     for proc, (ctl, rows) in sorted(VDDP_PD.items()):
-        for corner, (v, lvl) in sorted(rows.items()):
+        for (corner, v), lvl in sorted(rows.items()):
             terms.append(f"(abs(sg13g2_lv_nmos_ctl-{ctl})<1e-3 && abs(vdd-{v})<0.01) ? {lvl}")
     return "{" + " : ".join(terms) + " : -1}"
 
@@ -392,13 +410,15 @@ def pdcur_deck():
     L.append("ankerbit pdcur bench: power-down current with data retained, CLK running")
     L.append("* GENERATED by bench/gen_macro.py (edit that, then run it); do not edit by hand.")
     L.append(f"""* The whole macro with PD = 1 from the operating point: every cell held by .ic at seeded random
-* data while the operating point is found (never its metastable point), the sequencer's asleep
-* latch set. .nodeset is not enough: when the operating point needs gmin stepping, it can end
-* with every cell at q = qb = 0.39 V and 51 uA of crowbar current (design notes). The operating
-* point puts VDDP at the equilibrium of header and periphery leakage. CLK runs at 10 MHz for
-* {PD_END / 1000:g} us; bench/pdcur_post.py averages the VDD current over the last {(PD_END - PD_T0) / 1000:g} us, only if VDDP moves
-* less than 0.2 mV/us there, and prints ipd_na, vddp_mv, the slope and the charge per CLK
-* period above the quiet current (the middle of the CLK low phase).
+* data while the operating point is found (never its metastable point), the sequencer in its
+* power-down state. .nodeset is not enough for the cells: when the operating point needs gmin
+* stepping, it can end with every cell at q = qb = 0.39 V and 51 uA of crowbar current (design
+* notes). VDDP is held at its power-down level from the table below during the operating point
+* and released with the periphery solved around it: at ss and sf, 0 C the free operating point
+* did not converge in 35 minutes. CLK runs at 10 MHz for {PD_END / 1000:g} us; bench/pdcur_post.py
+* averages the VDD current over the last {(PD_END - PD_T0) / 1000:g} us, only if VDDP moves less than 0.2 mV/us there,
+* and prints ipd_na, vddp_mv, the slope and the charge per CLK period above the quiet current
+* (the middle of the CLK low phase).
 * Pins (R2): CLK, PD and every input through a kit buffer (ankerbit_pin_bare, bench/pins.sp) on
 * its own supply VPIN = {{vdd}}, fed with bare 1 ns ramps; VPIN's current is not the macro's.""")
     L.append(HEAD_INCLUDES.rstrip())
@@ -409,6 +429,9 @@ def pdcur_deck():
     h = EDGE / 2
     L.append(f"VCLK clk_s 0 pulse(0 {{vdd}} {50 - h:g}n {EDGE:g}n {EDGE:g}n {50 - EDGE:g}n 100n)")
     L.append("VPD pd_s 0 {vdd}")
+    L.append(PDCUR_LEVEL_COMMENT)
+    L.append(f".param vddp_pd={vddp_pd_expr()}")
+    L.append("VLEVEL level 0 {vddp_pd}")
     L.append("* inputs held low (a driven input lands on gates only)")
     names = ["clk", "pd", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(16)]
     for n in names[2:]:
@@ -424,11 +447,31 @@ def pdcur_deck():
             ns.append(f"v(xdut.xcol{c}.q{r})={{vdd*{d}}} v(xdut.xcol{c}.qb{r})={{vdd*{1-d}}}")
     for i in range(0, len(ns), 2):
         L.append(".ic " + " ".join(ns[i:i + 2]))
-    L.append(".nodeset v(xdut.sleep_t)={vdd} v(xdut.xseq.asleep_n)=0")
+
+    # pins, sequencer and VDDP held, periphery steered only
+    start = {n: "0" for n in names}
+    start["pd"] = "vdd"
+    ic = [f"v({n})={{{start[n]}}} v(xp{n}.net1)={{vdd-({start[n]})}}" for n in names]
+    ic += [f"v(xdut.rwl{r})=0 v(xdut.wwl{r})=0" for r in range(ROWS)]
+    ic.append("v(xdut.sleep_t)={vdd} v(xdut.sleep_m)={vdd} v(xdut.clamp)={vdd} v(xdut.xseq.asleep_n)=0")
+    ic.append("v(xdut.vddp)={vddp_pd}")
+    L.append("* pins at their levels, sequencer in power-down, VDDP at its power-down level")
+    for i in range(0, len(ic), 4):
+        L.append(".ic " + " ".join(ic[i:i + 4]))
+    seq = [f"v(xdut.xseq.{n})={{vdd}}" for n in SEQ_PD_HIGH] + [f"v(xdut.xseq.{n})=0" for n in SEQ_PD_LOW]
+    seq += [f"v({n})={{vddp_pd/2}}" for n in periphery_nets(subckts())]
+    L.append(PDCUR_NODESET_COMMENT)
+    for i in range(0, len(seq), 4):
+        L.append(".nodeset " + " ".join(seq[i:i + 4]))
     L.append(f"""* reltol 1e-5: at 1e-4 the sequencer alone read 2.44 nA against 1.95 nA at 1e-5 and 1e-6, with
 * a false current into the CLK source (design notes: power-down current accuracy)
 .option method=gear reltol=1e-5
 .control
+let level = @vlevel[dc]
+if level < 0
+  echo pdcur: no power-down level of VDDP in the table for this process and supply
+  quit
+end
 tran 1n {PD_END:g}n 0 {PD_TMAX}
 set wr_singlescale
 set wr_vecnames
