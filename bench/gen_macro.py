@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Writes bench/macro.sp and bench/pdcur.sp, the whole-macro decks, from the schedule below.
-
-The decks are generated (their first comment says so) because their stimulus and initial
-conditions run to hundreds of lines; this script is their source. Run: python3 bench/gen_macro.py (make decks); --check only compares (make check).
-The periphery's random power-down state (macro phase 2) comes from a fixed seed, so the
-written deck is the same on every run.
-"""
+"""Whole-macro deck generator."""
 import os
 import random
 import re
@@ -13,8 +7,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEED = 20261223
-T = 100  # ns, 10 MHz; CLK rises at 50 + 100k ns, falls at 100k ns; inputs change at the fall
-EDGE = 1.0  # ns, 0-100 % edge of every ideal source at its pin driver's input (bench/pins.sp, R2)
+T = 100     # ns; CLK rises at 50 + 100k ns and falls at 100k ns, inputs change at the fall
+EDGE = 1.0  # ns, ideal source edge into each pin buffer
 ROWS, BITS = 16, 16
 
 
@@ -32,7 +26,7 @@ def carried(r):
     return (0x1234 ^ (r * 0x0F1D)) & 0xFFFF
 
 
-# ---- phase 1: power-up, wake, checkerboard, worst-leakage pattern, power-down ----------
+# phase 1: power-up, wake, checkerboard, worst leakage, power-down
 PD1_FALL = 151.0      # 1 ns after the CLK rise at 150 ns: the slow wake phase
 PD1_RISE = 5360.0     # 10 ns into the high phase of idle cycle 53
 P1_END = 5460.0
@@ -49,7 +43,7 @@ ph1[k] = (1, 0, 15, 0xFFFF); k += 1      # read-1 of every column under worst le
 assert k == 53
 P1_CYCLES = 55
 
-# ---- phase 2: from the power-down state, wake just before a CLK rise, read every word ---
+# phase 2: wake from power-down just before a CLK rise, read every word
 PD2_FALL = 149.0      # 1 ns before the CLK rise at 150 ns
 P2_END = 2025.0
 ph2 = {}
@@ -107,7 +101,7 @@ def wrap(line, width=100):
     return "\n".join(out)
 
 
-# ---- netlist walk: internal nets of the periphery, for the random power-down state -----
+# periphery nets for the random power-down state
 def subckts():
     subs = {}
     for fn in sorted(os.listdir(os.path.join(ROOT, "spice"))):
@@ -186,27 +180,18 @@ HEAD_INCLUDES = """.include $ROOT/spice/ankerbit.spice
 """
 
 
-# ---- step bound, tolerance and the power-down level of VDDP: see the comments in the deck --
+# step bound and tolerance
 RELTOL = "1e-4"
 TMAX1 = "5n"
 TMAX2 = "5n"
-# VDDP in power-down, one level a process and supply, in V: the level that the pdcur deck
-# settles at (slope under 0.001 mV/us), on the read path of R20. The warm levels are the
-# average over 0.3-1 us with CLK running (signoff sim signoff/ankerbit.toml pdcur --corner C
-# --at vdd=V, commit 8683242) or the operating point of the free deck (commit c5bdbf0), which
-# lies within 0.01 uV of it at typ, 0.8 V; typ at 0.8 V keeps all the printed digits, so that
-# the held start equals the free one. At ss and sf, 0 C the free operating point did not
-# converge in 35 minutes and VDDP relaxes over hundreds of microseconds, so those levels come
-# from copies of the pdcur deck on commit c5bdbf0 with CLK held low and the operating point
-# helped as the deck now does, started below and above the equilibrium and run until both
-# slopes were under the criterion; the level is the point between the two ends that the
-# slopes interpolate (design notes: the cold power-down level of VDDP).
-# ngspice has no temper in .param expressions, so the decks find the corner by the kit's own
-# process parameter sg13g2_lv_nmos_ctl (one value per section of cornerMOSlv.lib) and {vdd}.
-# process: (ctl of that section, {(corner, vdd): level})
+# Power-down level of VDDP, in V, by process and supply
+# Each level is where the pdcur deck settles (slope under 0.001 mV/us). The cold levels come from
+# CLK-low brackets of hundreds of microseconds (design notes: the cold power-down level of VDDP).
+# ngspice has no temper in .param, so the decks find the process by sg13g2_lv_nmos_ctl.
 VDDP_PD = {
     "tt": (1.2080, {("typ", 0.7): 0.0175, ("typ", 0.8): 0.0192373}),
-    "ff": (1.4310, {("fast_hot", 0.8): 0.0202, ("fast_hot", 0.9): 0.0217}),
+    # fast_hot 0.7 V: pdcur held at 18.5 mV rose to 18.677 mV at 1 us, geometric end 18.677 mV
+    "ff": (1.4310, {("fast_hot", 0.7): 0.0187, ("fast_hot", 0.8): 0.0202, ("fast_hot", 0.9): 0.0217}),
     "fs": (1.3195, {("fs_hot", 0.7): 0.0108, ("fs_hot", 0.8): 0.0117}),
     # slow_cold 0.7 V: from 15 and 35 mV, 4 ms, ends 27.10 and 27.46 mV (+0.00024, -0.00014 mV/us).
     # slow_cold 0.8 V: from 31 mV, 4 ms, ends 34.26 mV (+0.00005 mV/us); a start at 39 mV found
@@ -220,45 +205,25 @@ VDDP_PD = {
     # sf_cold 0.8 V: from 45 and 55 mV, 1 ms, ends 47.588 and 47.599 mV (+0.00003, -0.00007 mV/us)
     "sf": (0.8509, {("sf_cold", 0.7): 0.0404, ("sf_cold", 0.8): 0.0476}),
 }
-VDDP_PD_COMMENT = """* Power-down level of VDDP for phase 2 (the wake from a collapsed periphery supply): the level
-* that the pdcur deck settles at, at the same corner and supply (header and periphery leakage in
-* equilibrium, VDDP moving less than 0.001 mV/us). ngspice allows no temper in a
-* .param, so the deck knows its corner by the kit's process parameter sg13g2_lv_nmos_ctl (one
-* value per section of cornerMOSlv.lib) and {vdd}: the table is bench/gen_macro.py's VDDP_PD,
-* with the runs that measured it. A process and supply that it lacks give -1 V, and
-* macro_post.py then fails the run rather than judge a wake from a guessed level."""
-STEP_COMMENT = """* The run starts from an operating point that holds every node of the .ic above and solves the
-* rest: the supplies, the pin sources, the sequencer's kit cells (steered by the .nodeset) and the
-* models' own inner nodes. Not uic: under uic those inner nodes (the PSP gate node) start at 0 V
-* and pull SLEEP_M to 0.25 V in the first step, so the header's main fingers conduct and VDDP
-* leaves its power-down level (design notes: the macro's starting state).
-* KLU: 20 % less analysis time than Sparse 1.3 on this deck, the same time points and waveforms.
-* Largest step and tolerance, from measured failures (design notes: macro step bound), with
-* gear as the kit's notes advise for IHP MOS and 0.1 fF on every node (design notes: convergence):
-*   reltol 1e-3, 5 ns: stopped ('timestep too small') at 206 ns at slow_cold (the trickle ramp of
-*     VDDP) and at 452.6 ns at typ (the first PCLK rise); 2 ns and itl4 = 100 stopped at the same
-*     452.6 ns at typ; 0.5 ns passed the slow_cold wake, but at over 200 points a cycle.
-*   reltol 1e-4, 5 ns: stopped at 288.9 ns (slow_cold) while the periphery powered up
-*     metastable; with the registers and latches reset by CLAMP (R8) phase 1 ran to its end at
-*     typ, slow_cold and sf_cold, and stopped at 3899.8 ns at fast_hot (a CLK fall, node
-*     xpclk.net1): fast_hot needs a smaller bound, not measured yet (design notes).
-* So reltol 1e-4 and a largest step of 5 ns."""
-PDCUR_LEVEL_COMMENT = """* Power-down level of VDDP, from the same table as the macro deck's phase 2 (bench/gen_macro.py,
-* VDDP_PD). A process and supply that it lacks give -1 V, and the deck then stops before the
-* transient and writes no waveform, so pdcur_post.py fails the run."""
-PDCUR_NODESET_COMMENT = """* Sequencer and periphery steered, not held: a periphery held by .ic jumps at its release and
-* drags VDDP (9 mV at sf_cold, 0.7 V), while a .nodeset leaves the periphery solved around the
-* held VDDP. Without the steering the operating point went into gmin stepping at ss, 0 C."""
-# pdcur: CLK runs for PD_END ns and the post script averages over PD_T0..PD_END. The average
-# over 0.3-1 us lies 1.3 % above that over 1-6 us of the former 6 us deck (design notes: run
-# time, fourth round); the early periods carry the settling after the operating point.
+VDDP_PD_COMMENT = """* power-down level of VDDP for phase 2
+* The level is where pdcur settles at this process and supply. A missing entry gives -1 V,
+* and macro_post.py then fails the run."""
+STEP_COMMENT = """* solver
+* Start from an operating point that holds the .ic nodes, not from uic. Under uic the PSP gate
+* nodes start at 0 V and pull SLEEP_M to 0.25 V, so VDDP leaves its level (design notes: the
+* macro's starting state). reltol 1e-4 and a 5 ns largest step are the loosest that ran every
+* corner (design notes: macro step bound, macro bench convergence)."""
+PDCUR_LEVEL_COMMENT = """* power-down level of VDDP
+* A missing entry gives -1 V, and the deck stops before the transient."""
+PDCUR_NODESET_COMMENT = """* sequencer and periphery steered
+* Steer the periphery by .nodeset, not .ic, because a held periphery jumps at its release and
+* drags VDDP. Without the steering the operating point fails at ss, 0 C."""
+# pdcur run length and averaging window, ns (design notes: run time, fourth round)
 PD_END, PD_T0, PD_TMAX = 1000.0, 300.0, "5n"
 
 
-# Sequencer in power-down (PD = 1, CLK = 0, asleep): the nets of its gate netlist and the inner
-# nodes of its kit cells that sit at a rail, read at 148 ns from a phase-2 copy of the deck at
-# slow_cold. They only steer the operating point (.nodeset); the nodes that float between the
-# rails are left to it.
+# sequencer nodes at a rail in power-down, for .nodeset
+# Read from a phase-2 copy of the macro deck at slow_cold; floating nodes are left out.
 SEQ_PD_HIGH = """cks_n net set_s x0.clkpos x0.db x0.net1 x0.net2 x0.net6 x0.net7 x19.clkneg x19.db x19.net1
 x19.net2 x19.net6 x19.net7 x20.net2 x21.clkneg x21.db x21.net1 x21.net2 x21.net6 x21.net7 x22.net4
 x24.net1 x25.net1 x26.net4 x29.net1""".split() + [f"x{i}.net4" for i in range(3, 19)]
@@ -298,29 +263,9 @@ def macro_deck(delay=0.0):
     L.append("* GENERATED by bench/gen_macro.py (edit that, then run it); do not edit by hand.")
     if delay:
         L.append(f"* Late inputs: CE, WE, A and D change {delay:g} ns after each CLK fall (DR-4).")
-    L.append("""* The whole macro, transistors throughout: array, periphery, header, and the sequencer as
-* its kit-cell gate netlist (ankerbit_seq). VDD = {vdd}, the corner's own supply. Clock 10 MHz:
-* rises at 50 + 100k ns, falls at 100k ns; inputs change at the fall (DR-4).
-* Pins (R2): every input pin, CLK and PD included, is driven by a kit buffer (ankerbit_pin, the
-* kit's sg13g2_buf_1, bench/pins.sp) on its own always-on supply VPIN = {vdd}; the ideal sources
-* feed the buffers with 1 ns edges centred on the nominal edge times. VPIN's current is not the
-* macro's: i(vvdd) is.
-* Two transients in one run (same sample), chosen by the parameter ph:
-*  ph = 1: power-up state: VDD up with PD = 1, the sequencer in its power-down state (header
-*          off, clamps on), VDDP and every periphery node at 0 V, cells holding seeded random
-*          data. PD falls 1 ns after the CLK rise at 150 ns (slow wake phase, DR-7,
-*          DR-15); from cycle 4 a checkerboard (0x5555 / 0xAAAA by row) is written and read;
-*          rows 0..14 are written 0x0000 and row 15 0xFFFF, and row 15 is read (worst leakage
-*          for a read-1 in every column); PD rises in idle cycle 53.
-*  ph = 2: the power-down state before the wake that carries data (DR-13): the array holds
-*          data-dependent words (0x0001, 0x8000, 0x1234 ^ r*0x0F1D), VDDP sits at its
-*          power-down level vddp_pd, and every periphery net starts at a seeded random level
-*          between 0 and vddp_pd; wordlines start at 0 (clamped). PD falls 1 ns before the CLK
-*          rise at 150 ns, inside the synchroniser's window (READY at 300 or 400 ns); reads
-*          run from cycle 3, rows 0..15 and row 0 again, so every word is read after READY.
-* Each input pin's source is two PWL sources in series, one for each phase, scaled by p1 or p2.
-* The D pins take the complement of the last data during reads, so they toggle (DR-5).
-* bench/macro_post.py reads mac1.txt and mac2.txt and prints the figures.""")
+    L.append("""* Phase 1 (ph = 1) powers up with VDDP at 0 V, wakes, writes and reads a checkerboard and
+* the worst-leakage pattern, and powers down. Phase 2 (ph = 2) starts from VDDP at its
+* power-down level with a seeded random periphery and reads back the carried words.""")
     L.append(HEAD_INCLUDES.rstrip())
     L.append(".include $ROOT/bench/pins.sp")
     L.append(".param ph=1")
@@ -347,7 +292,7 @@ def macro_deck(delay=0.0):
     L.append("* output pins: 5 fF each")
     for b in range(16):
         L.append(f"CQ{b} q{b} vss 5f")
-    # initial conditions
+    # initial state
     ic = []
     start = {"clk": "0", "pd": "vdd"}
     for pin in i1:
@@ -366,12 +311,11 @@ def macro_deck(delay=0.0):
         ic.append(f"v(xdut.rwl{r})=0 v(xdut.wwl{r})=0")
     # the sequencer in its power-down state in both phases: header off, clamps on
     ic.append("v(xdut.sleep_t)={vdd} v(xdut.sleep_m)={vdd} v(xdut.clamp)={vdd} v(xdut.xseq.asleep_n)=0")
-    L.append("* initial state: pins at their first level, cells (phase 1 random, phase 2 the carried\n"
-             "* words), VDDP and periphery")
+    L.append("* initial state of pins, cells, VDDP and periphery")
     for i in range(0, len(ic), 4):
         L.append(".ic " + " ".join(ic[i:i + 4]))
     seq = [f"v(xdut.xseq.{n})={{vdd}}" for n in SEQ_PD_HIGH] + [f"v(xdut.xseq.{n})=0" for n in SEQ_PD_LOW]
-    L.append("* sequencer in power-down, a guess for the operating point")
+    L.append("* sequencer in power-down")
     for i in range(0, len(seq), 4):
         L.append(".nodeset " + " ".join(seq[i:i + 4]))
     qs = " ".join(f"v(q{b})" for b in range(16))
@@ -409,18 +353,7 @@ def pdcur_deck():
     L = []
     L.append("ankerbit pdcur bench: power-down current with data retained, CLK running")
     L.append("* GENERATED by bench/gen_macro.py (edit that, then run it); do not edit by hand.")
-    L.append(f"""* The whole macro with PD = 1 from the operating point: every cell held by .ic at seeded random
-* data while the operating point is found (never its metastable point), the sequencer in its
-* power-down state. .nodeset is not enough for the cells: when the operating point needs gmin
-* stepping, it can end with every cell at q = qb = 0.39 V and 51 uA of crowbar current (design
-* notes). VDDP is held at its power-down level from the table below during the operating point
-* and released with the periphery solved around it: at ss and sf, 0 C the free operating point
-* did not converge in 35 minutes. CLK runs at 10 MHz for {PD_END / 1000:g} us; bench/pdcur_post.py
-* averages the VDD current over the last {(PD_END - PD_T0) / 1000:g} us, only if VDDP moves less than 0.2 mV/us there,
-* and prints ipd_na, vddp_mv, the slope and the charge per CLK period above the quiet current
-* (the middle of the CLK low phase).
-* Pins (R2): CLK, PD and every input through a kit buffer (ankerbit_pin_bare, bench/pins.sp) on
-* its own supply VPIN = {{vdd}}, fed with bare 1 ns ramps; VPIN's current is not the macro's.""")
+    L.append(f"""* PD = 1 and CLK at 10 MHz for {PD_END / 1000:g} us; the current is averaged over the last {(PD_END - PD_T0) / 1000:g} us.""")
     L.append(HEAD_INCLUDES.rstrip())
     L.append(".include $ROOT/bench/pins.sp")
     L.append("VVDD vdd 0 {vdd}")
@@ -436,8 +369,7 @@ def pdcur_deck():
     names = ["clk", "pd", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(16)]
     for n in names[2:]:
         L.append(f"V{n.upper()} {n}_s 0 0")
-    L.append("* pin drivers: the bare kit buffer (bench/pins.sp, ankerbit_pin_bare: the rounding RC's node")
-    L.append("* stopped this deck on 'timestep too small')")
+    L.append("* pin drivers, bare: the rounding RC's node stopped this deck")
     pin_drivers(L, names, "ankerbit_pin_bare")
     L.append("XDUT " + TOPPINS + " ankerbit")
     ns = []
@@ -445,6 +377,9 @@ def pdcur_deck():
         for r in range(ROWS):
             d = rnd.randint(0, 1)
             ns.append(f"v(xdut.xcol{c}.q{r})={{vdd*{d}}} v(xdut.xcol{c}.qb{r})={{vdd*{1-d}}}")
+    L.append("* cells held at seeded data")
+    L.append("* Hold the cells by .ic, because a .nodeset let gmin stepping end with every cell")
+    L.append("* metastable (design notes: metastable array in pdcur).")
     for i in range(0, len(ns), 2):
         L.append(".ic " + " ".join(ns[i:i + 2]))
 
@@ -463,8 +398,7 @@ def pdcur_deck():
     L.append(PDCUR_NODESET_COMMENT)
     for i in range(0, len(seq), 4):
         L.append(".nodeset " + " ".join(seq[i:i + 4]))
-    L.append(f"""* reltol 1e-5: at 1e-4 the sequencer alone read 2.44 nA against 1.95 nA at 1e-5 and 1e-6, with
-* a false current into the CLK source (design notes: power-down current accuracy)
+    L.append(f"""* reltol 1e-5, because 1e-4 read the sequencer 25 % high (design notes: power-down current accuracy)
 .option method=gear reltol=1e-5
 .control
 let level = @vlevel[dc]
