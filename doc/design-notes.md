@@ -385,7 +385,39 @@ periphery (`signoff sim signoff/ankerbit.toml pdcur --corner C --at vdd=V`, comm
 | slow_cold, sf_cold | 0.7 V | 15.65 | 10.8 (stand-in) | - |
 
 At ss and sf, 0 C the operating point did not converge in 35 minutes, so the lowest measured
-level stands in there (signoff/pending, vddp-pd-level).
+level stood in there until the next note.
+
+### The cold power-down level of VDDP
+
+At ss and sf, 0 C the pdcur deck's free operating point did not converge, and holding VDDP
+alone by .ic did not help. Holding the periphery as well converged, but the periphery jumped at
+its release and dragged VDDP (30 to 20.8 mV within 10 us at sf_cold). The pdcur deck now holds
+the pins, the sequencer's outputs and VDDP by .ic during the operating point, VDDP at the table's
+level, and steers the periphery by .nodeset at half that level. A process and supply missing
+from the table stop the deck before its transient.
+
+VDDP relaxes with a time constant of about 1 ms at slow_cold, so the cold levels come from
+copies of the pdcur deck with CLK held low (the macro's state before its release), started below
+and above the balance and run for 4 ms (ss) or 1 ms (sf) until both slopes were under
+0.001 mV/us (commit c5bdbf0, one ngspice thread each). CLK running sits 0.07 to 0.16 mV higher.
+
+| corner | supply | from below | from above | table |
+|---|---|---|---|---|
+| slow_cold | 0.7 V | 15 to 27.10 mV | 35 to 27.46 mV | 27.3 mV |
+| slow_cold | 0.8 V | 31 to 34.26 mV | no operating point | 34.3 mV (extrapolated) |
+| slow_cold | 0.9 V | 20 to 42.36 mV | no operating point | 42.6 mV (extrapolated) |
+| sf_cold | 0.7 V | 38 to 40.424 mV | 43 to 40.430 mV | 40.4 mV |
+| sf_cold | 0.8 V | 45 to 47.588 mV | 55 to 47.599 mV | 47.6 mV |
+| fast_hot | 0.7 V | 18.5 to 18.677 mV in 1 us (pdcur, CLK running) | | 18.7 mV |
+
+The cold levels lie above the warm ones because the header's off current falls faster with
+temperature than the periphery's. The mended deck gives 5.46 nA at typ, 0.8 V (5.45 nA free,
+commit 2392134), 0.13 nA at slow_cold and 2.66 nA at sf_cold, 0.7 V.
+
+At slow_cold, 0.8 and 0.9 V the operating point still fails (gmin stepping, then source stepping
+past 17 minutes) with VDDP held above about 38 mV, as did every bracket started there. A periphery
+latch steered to half the level may start near its metastable point once VDDP gives it gain
+(not proven). pdcur gives no figure there (signoff/pending, pdcur-cold-supply).
 
 ### Metastable array in pdcur
 
