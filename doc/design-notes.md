@@ -410,8 +410,8 @@ and above the balance and run for 4 ms (ss) or 1 ms (sf) until both slopes were 
 | sf_cold | 0.8 V | 45 to 47.588 mV | 55 to 47.599 mV | 47.6 mV |
 | fast_hot | 0.7 V | 18.5 to 18.677 mV in 1 us (pdcur, CLK running) | | 18.7 mV |
 
-The cold levels lie above the warm ones because the header's off current falls faster with
-temperature than the periphery's. The mended deck gives 5.46 nA at typ, 0.8 V (5.45 nA free,
+Why the cold levels lie above the warm ones was not traced. The mended deck gives 5.46 nA at
+typ, 0.8 V (5.45 nA free,
 commit 2392134), 0.13 nA at slow_cold and 2.66 nA at sf_cold, 0.7 V.
 
 At slow_cold, 0.8 and 0.9 V the operating point still fails (gmin stepping, then source stepping
