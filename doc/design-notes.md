@@ -411,8 +411,7 @@ and above the balance and run for 4 ms (ss) or 1 ms (sf) until both slopes were 
 | fast_hot | 0.7 V | 18.5 to 18.677 mV in 1 us (pdcur, CLK running) | | 18.7 mV |
 
 Why the cold levels lie above the warm ones was not traced. The mended deck gives 5.46 nA at
-typ, 0.8 V (5.45 nA free,
-commit 2392134), 0.13 nA at slow_cold and 2.66 nA at sf_cold, 0.7 V.
+typ, 0.8 V (5.45 nA free, commit 2392134), 0.13 nA at slow_cold and 2.66 nA at sf_cold, 0.7 V.
 
 At slow_cold, 0.8 and 0.9 V the operating point still fails (gmin stepping, then source stepping
 past 17 minutes) with VDDP held above about 38 mV, as did every bracket started there. A periphery
