@@ -141,21 +141,17 @@ so you must take an always-on budget from this table.
 
 ### Mismatch
 
-The mismatch rows of CI run 10 samples at fast_hot and slow_cold. make mc runs 50 samples of the
-column bench outside CI:
+The mismatch rows of CI run 10 samples at fast_hot and slow_cold. make mc runs 50 fixed-seed
+samples of the column bench at fast_hot, slow_cold and sf_cold outside CI (run [MC], every
+sample measured):
 
-| run | corner | samples measured | misreads | write failures | worst read-1 margin | worst access |
-|---|---|---|---|---|---|---|
-| M1 | sf_cold | 50 of 50 | 0 | 0 | 273.4 mV (sample 5) | 16.11 ns (sample 1) |
-| M | fast_hot | 49 of 50 | 0 | 0 | 226.9 mV | 7.73 ns |
-| M | slow_cold | 50 of 50 | 0 | 0 | 315.5 mV | 28.40 ns |
-| M | sf_cold | 50 of 50 | 0 | samples 9 and 19 | 276.9 mV | 15.89 ns |
+| corner | misreads | write failures | worst read-1 margin | worst access | slowest write | least select cover | least select gap |
+|---|---|---|---|---|---|---|---|
+| fast_hot | 0 | 0 | 261.7 mV (sample 22) | 6.15 ns (sample 1) | 0.46 ns | 1.621 (sample 46) | 0.832 ns (sample 29) |
+| slow_cold | 0 | 0 | 312.2 mV (sample 5) | 28.91 ns (sample 1) | 2.84 ns | 1.657 (sample 46) | 3.850 ns (sample 13) |
+| sf_cold | 0 | 0 | 273.8 mV (sample 5) | 15.31 ns (sample 1) | 1.80 ns | 1.629 (sample 46) | 1.704 ns (sample 46) |
 
-Run [M1] is on the final cell and select path, before the pin driver's 40 fF and the read path
-of R20. Its slowest write took 1.80 ns (sample 43) and its select cover was 1.626 at least. Run
-[M] is on the old cell, with L_RA = 0.25 um and 0.30 um pass gates. Its failed writes of a 1 at
-sf_cold (DR-12, R15) are fixed by wider pass gates (runs [W] and [M1]). Its fast_hot sample 48
-stopped on 'timestep too small'.
+results/mc.md lists every sample. The slowest sf_cold write is far inside DR-12's 25 ns.
 
 ## Set-up and use
 

@@ -776,3 +776,53 @@ tolerance that converges at every corner has been found (signoff/pending, ci-tim
   bitcell-area).
 
 ## Records
+
+The records of the final design were made outside CI, each on a clean clone, with one ngspice
+thread a run. Their commands and commits are in the README's table of runs.
+
+### Mismatch (make mc)
+
+All 150 samples at fast_hot, slow_cold and sf_cold ran and were measured, with no misread and
+no failed write (run [MC]). The slowest read is 28.91 ns in slow_cold sample 1, the same sample
+that sets mc_read_access in CI, and the least select cover is 1.621 at fast_hot. The fast_hot
+stops at xpck.ain of the old cell's run [M] did not recur.
+
+### Corners (make corners)
+
+Every bench ran at every corner (run [CO]). Two runs failed and one figure is not trusted:
+
+- The column at slow_cold and sf_cold, 0.6 V (the stretch row's supply, which the specification
+  sets at typical only) stops in its post script. LE (slow_cold) or PCB (sf_cold) does not fall
+  within the script's 31 ns window after the second read's CLK fall, so the bench cannot time
+  that read. The cause is not measured (signoff/pending, column-cold-0v6).
+- pdcur at slow_cold, 0.8 V fell back to a transient operating point after gmin and source
+  stepping failed, and VDDP started at 42.75 mV instead of the held 34.3 mV. Its 1.36 nA is not
+  an equilibrium figure (signoff/pending, pdcur-cold-supply).
+
+The macro started phase 2 within 1.93 mV (slow_cold) and 3.86 mV (sf_cold) of the new
+power-down levels, so the stand-ins are retired.
+
+### Crossings (make crossings)
+
+Each block's shortest bench ran at slow_cold and fast_hot, at 0.7 and 0.9 V, and with the
+passives' other extreme (ss with bcs, ff with wcs) (run [X]). The benches hold no kit resistor
+or capacitor, so the passive crossings repeat the figures of their transistor corners exactly.
+
+| bench | slow_cold 0.7 V | slow_cold 0.9 V | fast_hot 0.7 V | fast_hot 0.9 V |
+|---|---|---|---|---|
+| column: access, read-1 margin | 26.30 ns, 334.8 mV | 6.30 ns, 437.3 mV | 5.92 ns, 294.5 mV | 2.83 ns, 400.7 mV |
+| column: select cover, select gap | 1.826, 5.284 ns | 1.750, 1.064 ns | 1.737, 1.026 ns | 1.741, 0.464 ns |
+| pdcur: current, VDDP | 0.13 nA, 27.3 mV | CROSS_SC9 | 449 nA, 18.7 mV | 507 nA, 21.7 mV |
+| snm: hold SNM, write margin (nominal) | 313.2 mV, 116.2 mV | 408.3 mV, 235.0 mV | 279.8 mV, 212.4 mV | 346.5 mV, 340.5 mV |
+| seqpd: accesses cut, Q hold | 0, 5.81 ns | 0, 1.58 ns | 0, 1.60 ns | 0, 0.74 ns |
+| dffsh: pins' setup, hold | -1.311 ns, 2.656 ns | -0.504 ns, 0.935 ns | -0.377 ns, 0.831 ns | -0.202 ns, 0.422 ns |
+
+The column reads and writes correctly at every crossing, but at fast_hot, 0.9 V the old row's
+select falls only 0.464 ns before the first wordline enable rises, under the select_gap row's
+0.5 ns (a project row set at 0.7 V). The select cover there is 1.741, so the new row waits for
+its decoder. Why the gap shrinks at 0.9 V was not traced. It stays listed (signoff/pending,
+select-gap-0v9).
+
+The pdcur stop at fast_hot, 0.9 V of the earlier record (1.45 us, xpclk.net1) lay beyond the
+present 1 us deck, which runs through there.
+
