@@ -257,10 +257,10 @@ doc/column_layout.png shows the column.
 - The periphery (registers, decoder, wordline drivers, control, write drivers, latches and
   header) is not drawn. Its wiring is estimated in the column bench and absent in the macro
   bench.
-- make mc was rerun at sf_cold alone on the final cell and select path (run [M1]). fast_hot and
-  slow_cold are not rerun on this design, and one fast_hot sample of run [M] stops on
-  'timestep too small' (signoff/pending, make-mc).
-- make corners and make crossings were not recorded on this state (signoff/pending).
+- The records of runs [MC], [CO], [X] and [LA] list three open cases. The column bench stops at
+  slow_cold and sf_cold at 0.6 V, below the specification's range. pdcur has no trusted figure
+  at slow_cold above 0.7 V. The select gap is 0.464 ns at fast_hot, 0.9 V, under the project's
+  0.5 ns row, with every read and write correct (signoff/pending).
 - The routed sequencer has no LVS. The stock flow's `make lvs` exited 0 after writing only
   "LVS not supported on this platform" into its lvsdb, and signoff's LVS is not asked of the
   logic. The benches simulate its routed netlist as kit-cell SPICE, and the flow's check
@@ -304,10 +304,14 @@ the design notes (run time, fourth round).
 | C3 | `.ci/run`, before the read path of R20 | clean clone of commit 68f3611 | 3,039 s, 19,968 s |
 | C2 | `.ci/run`, before the select path's repair | clean clone of commit 48cdd87 | 2,364 s, 15,189 s |
 | C1 | `.ci/run` | clean clone of commit fab9b81 | 3,467 s, 22,109 s |
+| MC | make mc's script, `scripts/mc.py --samples 50 --corners fast_hot,slow_cold,sf_cold -j 6` (results/mc.md) | clean clone of commit c5bdbf0, 2026-12-26, collected on 33265b7 | |
+| CO | make corners (results/corners.md) | clean clone of commit 33265b7, 2026-12-26, alone on the machine | |
+| X | make crossings, `JOBS=6 scripts/records.py crossings` (results/crossings.md) | clean clone of commit 33265b7, 2026-12-26, beside run [LA] | |
+| LA | make late (results/late_inputs.md) | clean clone of commit 33265b7, 2026-12-26, beside run [X] | |
 | MO | make model (results/model.csv) | clean clone of commit 69b3631, 2026-12-26 | |
 | S | make dffsh (results/dffsh.md) | clean clone of commit 69b3631, 2026-12-26 | |
 | L | make lsweep (`scripts/lsweep.py -j 4`), every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit 216e605, 2026-12-25 | |
-| M1 | `scripts/mc.py --samples 50 --corners sf_cold -j 5`, make mc's script at sf_cold (results/mc.md) | clean clone of commit bae041e, 2026-12-25 | |
+| M1 | `scripts/mc.py --samples 50 --corners sf_cold -j 5`, make mc's script at sf_cold (in the history of results/mc.md) | clean clone of commit bae041e, 2026-12-25 | |
 | W | `scripts/mc.py --samples 50 --corners sf_cold -j 3` on the 0.46 um pass gates | working tree of commit 4325222, documents changed only | |
 | M | make mc, 50 samples at fast_hot, slow_cold and sf_cold (in the history of results/mc.md) | clean clone of commit 08741e9 | |
 

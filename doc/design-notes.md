@@ -826,3 +826,9 @@ select-gap-0v9).
 The pdcur stop at fast_hot, 0.9 V of the earlier record (1.45 us, xpclk.net1) lay beyond the
 present 1 us deck, which runs through there.
 
+
+### Read-access length (make lsweep)
+
+make lsweep was not rerun. Run [L] was made on the present read path of R20, and since then the
+netlists, the column bench and the sweep's deck have changed only in comments and title lines,
+and the drawn cell's GDS is unchanged (KLayout comparison). Its rule keeps L_RA = 0.18 um.
