@@ -92,8 +92,8 @@ Review of the plan (DR-1 to DR-15)
    * - DR-12
      - sf_cold writes with mismatch never simulated
      - make mc runs sf_cold too. Run [M] found a failed write of 1 in 2 of 50 samples. With the
-       0.46 um pass gates (R15) runs [W] and [M1] wrote every cell in 50 of 50 samples
-       (design notes: write margin at sf_cold)
+       0.46 um pass gates (R15) runs [W], [M1] and [MC] wrote every cell in 50 of 50 samples,
+       the slowest in 1.80 ns in run [MC] (design notes: write margin at sf_cold)
      - handled
    * - DR-13
      - wake from a charged VDDP, and pdcur on a moving VDDP
@@ -224,8 +224,10 @@ R17 stays open while CI is over its aim, under the item of signoff/pending named
        select_gap (at least 0.5 ns) at every corner, mc_select_cover and mc_select_gap in the
        mismatch samples. sf_cold mismatch fixed by wider address registers, run [M1] (design
        notes: under mismatch at sf_cold). Step error cut by trtol = 1 (design notes: column
-       step error at fast_hot)
-     - handled
+       step error at fast_hot). Run [MC] holds both in 150 samples. Run [X] gives a select
+       gap of 0.464 ns at fast_hot, 0.9 V, with every read and write correct (pending:
+       select-gap-0v9)
+     - handled at 0.7 V, open at fast_hot, 0.9 V
    * - R12
      - the column's write check cannot see a write into the previously addressed row
      - CI, column bench alternates data on consecutive rows and counts any other row's
