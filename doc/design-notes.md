@@ -812,7 +812,7 @@ or capacitor, so the passive crossings repeat the figures of their transistor co
 |---|---|---|---|---|
 | column: access, read-1 margin | 26.30 ns, 334.8 mV | 6.30 ns, 437.3 mV | 5.92 ns, 294.5 mV | 2.83 ns, 400.7 mV |
 | column: select cover, select gap | 1.826, 5.284 ns | 1.750, 1.064 ns | 1.737, 1.026 ns | 1.741, 0.464 ns |
-| pdcur: current, VDDP | 0.13 nA, 27.3 mV | CROSS_SC9 | 449 nA, 18.7 mV | 507 nA, 21.7 mV |
+| pdcur: current, VDDP | 0.13 nA, 27.3 mV | no figure: the operating point ran past the 20-minute limit | 449 nA, 18.7 mV | 507 nA, 21.7 mV |
 | snm: hold SNM, write margin (nominal) | 313.2 mV, 116.2 mV | 408.3 mV, 235.0 mV | 279.8 mV, 212.4 mV | 346.5 mV, 340.5 mV |
 | seqpd: accesses cut, Q hold | 0, 5.81 ns | 0, 1.58 ns | 0, 1.60 ns | 0, 0.74 ns |
 | dffsh: pins' setup, hold | -1.311 ns, 2.656 ns | -0.504 ns, 0.935 ns | -0.377 ns, 0.831 ns | -0.202 ns, 0.422 ns |
