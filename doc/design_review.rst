@@ -45,9 +45,10 @@ Review of the plan (DR-1 to DR-15)
      - no input window at the registers
      - every bench drives CE, WE, A and D at the CLK fall through a kit buffer (R2). make dffsh
        bisects a data and an address register under their macro loads at slow_cold and
-       fast_hot (results/dffsh.md, R23). The macro with inputs at CLK fall + 20 ns is not run
-       (pending: macro-late-inputs)
-     - sweep done, second half open
+       fast_hot (results/dffsh.md, R23). make late runs the macro with CE, WE, A and D at
+       CLK fall + 20 ns at slow_cold and fast_hot: 0 errors and 0 wake errors at both, as with
+       the inputs at the CLK fall in run [CO] (run [LA], results/late_inputs.md)
+     - handled
    * - DR-5
      - write bitlines swing during a read
      - the write driver holds WBL = WBLB = 1 while WREN = 0. CI, column bench toggles D at both

@@ -827,6 +827,14 @@ The pdcur stop at fast_hot, 0.9 V of the earlier record (1.45 us, xpclk.net1) la
 present 1 us deck, which runs through there.
 
 
+### Late inputs (make late)
+
+DR-4 asks that the macro's errors stay unchanged with the inputs changing 20 ns after the CLK
+fall. make late writes a copy of the macro deck with CE, WE, A and D moved 20 ns later and runs
+it at slow_cold and fast_hot (run [LA]). Both read every word correctly (0 errors, 0 wake errors),
+as the macro of run [CO] does with the inputs at the fall. The access times (19.31 and 2.59 ns)
+and wake times (256.36 and 250.19 ns) are those of run [CO] within 0.02 ns.
+
 ### Read-access length (make lsweep)
 
 make lsweep was not rerun. Run [L] was made on the present read path of R20, and since then the
