@@ -188,7 +188,9 @@ Each of the other targets writes its record with the command and commit that mad
     make dffsh      # register setup and hold                  -> results/dffsh.md
     make mc         # 50 mismatch samples at fast_hot, slow_cold, sf_cold -> results/mc.md
     make corners    # every bench at every corner              -> results/corners.md
-    make crossings  # each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V
+    make crossings  # each block's shortest bench at slow/cold and fast/hot, 0.7 and 0.9 V,
+                    # and against the passives' other extreme -> results/crossings.md
+    make late       # the macro with inputs 20 ns after the CLK fall -> results/late_inputs.md
     make layout     # drawn bitcell and column (build/layout/*.gds, doc/column_layout.png)
     make pex        # DRC, LVS, extraction and the row of each drawn block
 
@@ -209,7 +211,8 @@ Drive CE, WE, A and D at the CLK fall. Their window at the pins is that of the w
 and an address register, each under its load in the macro (run [S], slow_cold and fast_hot
 only). The setup is 0 ns, measured -0.20 ns at fast_hot on an address register, whose clock
 comes through the PCLK gate later than the pin. The hold is 2.7 ns, measured 2.66 ns at
-slow_cold on a data register.
+slow_cold on a data register. The whole macro was also run with the inputs changing 20 ns after
+the CLK fall, at slow_cold and fast_hot, and read every word correctly (run [LA]).
 
 Before t_acc a bit can pulse high. The output latch opens while RBL is still precharged, so a 0
 read after a 0 may rise and fall again. If PD rises during or after a read, Q is cleared a flop
