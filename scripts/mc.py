@@ -81,6 +81,7 @@ def collect(corners, note=""):
         folders = sorted(glob.glob(os.path.join(OUT, "*", "spec", "column", f"{corner}_vdd_0.7_sample_*")),
                          key=lambda f: int(f.rsplit("_", 1)[1]))
         meas, failed = [], []
+        print(f"mc: collecting {len(folders)} samples at {corner}", file=sys.stderr, flush=True)
         for f in folders:
             n = int(f.rsplit("_", 1)[1])
             fig, why = figures(f)
