@@ -74,9 +74,11 @@ carried out. Q is 0 until the first read after a wake.
 @TIMING@
 
 The setup and hold figures are those of the worse register at each corner. The address
-registers set the setup and the data register sets the hold. Each access waits for the
-slowest of the sixteen columns, so a die sits further out than the worst of ten mismatch
-samples of one column.
+registers set the setup and the data register sets the hold. The whole macro also reads every
+word correctly with the inputs changing 20 ns after the CLK fall, at slow_cold and fast_hot
+(make late, results/late_inputs.md). Each access waits for the slowest of the sixteen columns,
+so a die sits further out than the worst of ten mismatch samples of one column. In 50 samples
+of one column at slow_cold the slowest read took 28.91 ns (make mc, results/mc.md).
 
 ## Operating range
 
@@ -159,5 +161,11 @@ The drawn column (make layout).
   benches simulate its routed netlist as kit-cell SPICE.
 - The periphery is not drawn, so its wiring is estimated in the column bench and absent in the
   macro bench.
+- Three cases of the corner and crossing records stay open. The column bench cannot time a
+  read at slow_cold and sf_cold at 0.6 V, below the operating range. The power-down current
+  has no trusted figure at slow_cold above 0.7 V, where the bench finds no operating point.
+  At fast_hot, 0.9 V the old row's select falls 0.464 ns before the wordline enables rise,
+  under the 0.5 ns that the design keeps, with every read and write correct
+  (results/corners.md, results/crossings.md).
 - The kit's Liberty covers about 1.2 V only. The flow's slack is taken there, and the
   sequencer's timing at 0.7 to 0.9 V comes from its transistor benches.
