@@ -58,7 +58,7 @@ sequencer from its routed kit-cell netlist. The run column names a key of the ta
 | mc_write_fails | 0 | 0 in 20 samples | column bench | CI |
 | mc_read1_margin | >= 30 mV | 266.1 mV (fast_hot sample 5) | column bench | CI |
 | hold_snm (0.7 V) | >= 120 mV | 278.07 mV (fs_hot) | snm bench, extracted cell | CI |
-| pd_current (typ, 0.8 V) | <= 100 nA | 5.45 nA (VDDP rests at 19.2 mV) | pdcur bench, whole macro | CI |
+| pd_current (typ, 0.8 V) | <= 100 nA | 5.46 nA (VDDP rests at 19.2 mV) | pdcur bench, whole macro | CI |
 | model_agreement (the worse of the two data edges) | <= 15 % | 6.33 % (fast_hot, read of 1) | model bench, model against the transistor read | CI |
 | logic_bench | 0 | 0 failures in 1,246 checks | Icarus, RTL and routed netlist around the model | CI |
 | logic_reset | 0 | 0 unknown outputs in 38 checks | Icarus, RTL and routed netlist | CI |
@@ -66,7 +66,7 @@ sequencer from its routed kit-cell netlist. The run column names a key of the ta
 | flow_setup_slow, flow_hold_slow | >= 0 ns | 0.7835 ns, 0.1350 ns | flow reports, slow Liberty, 5 % derate | CI |
 | flow_setup_fast, flow_hold_fast | >= 0 ns | 0.9127 ns, 0.0558 ns | flow reports, fast Liberty, 5 % derate | CI |
 | read_0v6 (stretch, typ 0.6 V) | 0 | 0 misreads (access 28.73 ns) | column bench | CI |
-| vddp_start (project, R19) | <= 10 mV | 3.30 mV (fast_hot) | macro bench | CI |
+| vddp_start (project, R19) | <= 10 mV | 3.86 mV (sf_cold) | macro bench | CI |
 | edge_order (project, DR-3) | 0 | 0 at all five | column bench | CI |
 | column_writes (project, R12) | 0 | 0 at all five (stray wordline at most 23.2 mV, slow_cold, 1.1 ns into the run as the periphery leaves its initial state) | column bench | CI |
 | select_cover (project, R11) | >= 1.5 | 1.737 (fast_hot) | column bench | CI |
@@ -103,14 +103,14 @@ Other figures of run [CI]:
 
 | figure | value | source |
 |---|---|---|
-| macro access, CLK pin to the last Q change | 19.31 ns (slow_cold), 2.59 ns (fast_hot) | macro bench |
+| macro access, CLK pin to the last Q change | 19.30 ns (slow_cold), 2.59 ns (fast_hot) | macro bench |
 | Q hold after the CLK fall that clears Q | 0.74 ns at least (fast_hot), 5.81 ns (slow_cold) | seqpd bench |
 | inrush current at wake, PD fall to READY | 2.016 mA (fast_hot), over the architecture's budget of 2 mA (signoff/pending, wake-inrush) | macro bench |
 | least VDDP while READY = 1, at 0.7 V | 652.9 mV (fs_hot, VDD - 47.1 mV) | macro bench |
 | least VDDP while READY = 1, at fast_hot, 0.9 V | 827.6 mV (VDD - 72.4 mV), over the header's 50 mV peak budget (signoff/pending, header-drop) | macro bench |
-| VDDP at the PD release in phase 2 (power-down level of the deck's table) | 9.8-18.4 mV (10.8-21.7 mV) | macro bench |
+| VDDP at the PD release in phase 2 (power-down level of the deck's table) | 9.8 to 36.5 mV (10.8 to 40.4 mV) | macro bench |
 | phase-1 wake from a collapsed VDDP, current peak and charge | 379.4 uA (fs_hot) and 2.16 pC (fast_hot) at most | macro bench |
-| power-down charge per CLK period | 0.001 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
+| power-down charge per CLK period | 0.002 fC (typ, 0.8 V), budget 0.2 fC | pdcur bench |
 | sense trip at 0.7 V | 295.4 mV (fs_hot) to 361.1 mV (sf_cold) | column bench |
 | write of a cell | 1.86 ns (slow_cold), 1.08 ns (sf_cold) | column bench |
 | cell write margin (DC), nominal | 100.0 mV (sf_cold) | snm bench |
@@ -273,39 +273,39 @@ doc/column_layout.png shows the column.
 
 ## Run time
 
-Run [CI] took 2,848 s of wall time (47.5 minutes) on 8 cores, on an otherwise idle machine, and
-18,824 s of CPU time in all (user and system time of every process, as `/usr/bin/time -v`
+Run [CI] took 2,930 s of wall time (48.8 minutes) on 8 cores, on an otherwise idle machine, and
+19,483 s of CPU time in all (user and system time of every process, as `/usr/bin/time -v`
 measured it). That is over the specification's aim of 30 minutes (signoff/pending, ci-time).
 Each bench's analysis time in run [CI], as it prints cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
 |---|---|---|---|
-| macro | 5 corners | 2,155-2,351 | 11,217 |
-| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 137-184 | 4,098 |
-| model | 5 | 82-239 | 807 |
-| modes | 5 | 69-82 | 373 |
-| pdcur | 1 | 236 | 236 |
-| seqpd | 5 | 9-12 | 51 |
-| snm | 255 (5 corners, 50 samples at each) | under 1 | 101 |
-| logic, reset, flow | 3 | under 5 | 0 |
-| bitcell and column configurations | 10 | under 5 | 22 |
-| faults: column | 10 | 131-148 | 1,382 |
-| faults: modes | 5 | 61-75 | 339 |
-| all benches | | | 18,626 |
+| macro | 5 corners | 2,192 to 2,405 | 11,460 |
+| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 144 to 173 | 4,254 |
+| model | 5 | 90 to 237 | 825 |
+| modes | 5 | 73 to 81 | 390 |
+| pdcur | 1 | 185 | 185 |
+| seqpd | 5 | 9 to 10 | 47 |
+| snm | 255 (5 corners, 50 samples at each) | under 1 | 99 |
+| logic, reset, flow | 3 | under 1 | 0 |
+| bitcell and column configurations | 10 | under 5 | 21 |
+| faults: column | 10 | 132 to 160 | 1,482 |
+| faults: modes | 5 | 74 to 89 | 395 |
+| all benches | | | 19,159 |
 
-The spec check took 2,364 s, set by the five macro runs side by side (36 to 39 minutes each),
-and the planted faults 424 s. A run's cpu_s moves with what runs beside it (the same pdcur deck
-printed 504 s in one earlier CI run and 226 s in the next). The levers measured so far are in
-the design notes (run time, fourth round).
+The spec check took 2,419 s, set by the five macro runs side by side, and the planted faults
+450 s. A run's cpu_s moves with what runs beside it (the same pdcur deck printed 504 s in one
+earlier CI run and 226 s in the next). The levers measured so far are in the design notes (run
+time, fourth round).
 
 ## Runs
 
 | run | command | commit | wall time, CPU time |
 |---|---|---|---|
-| CI | `.ci/run` (`make check`), every row above | clean clone of commit 3cd52fa, 2026-12-26 | 2,848 s, 18,824 s |
+| CI | `.ci/run` (`make check`), every row above | clean clone of commit 269d6f0, 2026-12-26 | 2,930 s, 19,483 s |
+| C5 | `.ci/run`, before the style pass and the macro deck's new power-down levels | clean clone of commit 3cd52fa, 2026-12-26 | 2,848 s, 18,824 s |
 | C4 | `.ci/run`, missed vddp_start at fast_hot (design notes: power-down level of VDDP after the read-path change) | clean clone of commit ca83851 | 3,002 s, 19,712 s |
 | C3 | `.ci/run`, before the read path of R20 | clean clone of commit 68f3611 | 3,039 s, 19,968 s |
-| C2 | `.ci/run`, before the select path's repair | clean clone of commit 48cdd87 | 2,364 s, 15,189 s |
 | C1 | `.ci/run` | clean clone of commit fab9b81 | 3,467 s, 22,109 s |
 | MC | make mc's script, `scripts/mc.py --samples 50 --corners fast_hot,slow_cold,sf_cold -j 6` (results/mc.md) | clean clone of commit c5bdbf0, 2026-12-26, collected on 33265b7 | |
 | CO | make corners (results/corners.md) | clean clone of commit 33265b7, 2026-12-26, alone on the machine | |

@@ -824,7 +824,10 @@ its decoder. Why the gap shrinks at 0.9 V was not traced. It stays listed (signo
 select-gap-0v9).
 
 The pdcur stop at fast_hot, 0.9 V of the earlier record (1.45 us, xpclk.net1) lay beyond the
-present 1 us deck, which runs through there.
+present 1 us deck, which runs through there. A copy of the present deck run to 2 us at that
+crossing (scratch run of the `signoff sim` folder of commit 269d6f0, one ngspice thread, 336 s)
+also ran through, with VDDP between 21.73 and 21.76 mV and 507.4 nA from 0.4 to 2 us, so the
+stop does not recur where it was met.
 
 
 ### Late inputs (make late)
