@@ -186,7 +186,8 @@ TMAX1 = "5n"
 TMAX2 = "5n"
 # Power-down level of VDDP, in V, by process and supply
 # Each level is where the pdcur deck settles (slope under 0.001 mV/us). The cold levels come from
-# CLK-low brackets of hundreds of microseconds (design notes: the cold power-down level of VDDP).
+# CLK-low brackets of 1 to 4 ms on copies of the pdcur deck of commit c5bdbf0 (design notes: the
+# cold power-down level of VDDP).
 # ngspice has no temper in .param, so the decks find the process by sg13g2_lv_nmos_ctl.
 VDDP_PD = {
     "tt": (1.2080, {("typ", 0.7): 0.0175, ("typ", 0.8): 0.0192373}),

@@ -313,7 +313,7 @@ time, fourth round).
 | LA | make late (results/late_inputs.md) | clean clone of commit 33265b7, 2026-12-26, beside run [X] | |
 | MO | make model (results/model.csv) | clean clone of commit 69b3631, 2026-12-26 | |
 | S | make dffsh (results/dffsh.md) | clean clone of commit 69b3631, 2026-12-26 | |
-| L | make lsweep (`scripts/lsweep.py -j 4`), every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit 216e605, 2026-12-25 | |
+| L | make lsweep (`scripts/lsweep.py -j 8`), every length (results/lsweep.csv, doc/lsweep.png) | clean clone of commit 7db46bd, 2026-12-26, alone on the machine | 357 s, 2,525 s |
 | M1 | `scripts/mc.py --samples 50 --corners sf_cold -j 5`, make mc's script at sf_cold (in the history of results/mc.md) | clean clone of commit bae041e, 2026-12-25 | |
 | W | `scripts/mc.py --samples 50 --corners sf_cold -j 3` on the 0.46 um pass gates | working tree of commit 4325222, documents changed only | |
 | M | make mc, 50 samples at fast_hot, slow_cold and sf_cold (in the history of results/mc.md) | clean clone of commit 08741e9 | |

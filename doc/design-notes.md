@@ -306,8 +306,7 @@ make lsweep runs a scratch copy of the project for each length of XRA, with the 
 changed alongside. It measures the read stack's on current (slow_cold), one unselected row's
 RBL leakage (fast_hot), and the column bench's read-1 margin (fast_hot) and access (slow_cold),
 all at 0.7 V. The drawn cells hold one length, so the sweep simulates the schematic cell and
-puts the drawn column's wiring back as capacitors. Run [L] takes its stack currents from the
-sweep before it, since the cell is unchanged:
+puts the drawn column's wiring back as capacitors. Run [L]:
 
 | L_RA (um) | 0.13 | 0.15 | 0.18 | 0.20 | 0.25 | 0.30 | 0.50 | 1.0 |
 |---|---|---|---|---|---|---|---|---|
@@ -840,6 +839,7 @@ and wake times (256.36 and 250.19 ns) are those of run [CO] within 0.02 ns.
 
 ### Read-access length (make lsweep)
 
-make lsweep was not rerun. Run [L] was made on the present read path of R20, and since then the
-netlists, the column bench and the sweep's deck have changed only in comments and title lines,
-and the drawn cell's GDS is unchanged (KLayout comparison). Its rule keeps L_RA = 0.18 um.
+make lsweep ran again on the final design, every length with its plot (run [L]). Every figure
+equals that of the sweep on commit 216e605, the first on the read path of R20, and the rule
+again picks L_RA = 0.18 um, the length that the cell holds. The script now writes its commit
+and the rule's pick into results/lsweep.csv, and fails when the pick and the cell differ.
