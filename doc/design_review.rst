@@ -261,8 +261,8 @@ R17 stays open while CI is over its aim, under the item of signoff/pending named
    * - R17
      - CI far over its 30-minute aim
      - levers measured side by side (design notes: run time, fourth round). The README gives
-       each bench's cpu_s and the wall time of runs [C1] to [C5] and [CI]. Run [CI] took 48.8
-       minutes and 19,483 s of CPU time (pending: ci-time)
+       each bench's cpu_s and the wall time of runs [C1] to [C6] and [CI]. Run [CI] took 47.7
+       minutes and 18,727 s of CPU time (pending: ci-time)
      - open
    * - R18
      - the length-sweep record holds one length of eight
