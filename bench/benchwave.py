@@ -94,6 +94,19 @@ def average(ts, ys, t0, t1):
     return acc / (t1 - t0)
 
 
+def operating_point(run_dir, who="benchwave"):
+    """Fail a run whose operating point fell back to a transient one"""
+    # ngspice starts a transient operating point when gmin and source stepping fail, and goes
+    # on without an error, so latches and held nodes start wherever that transient ended.
+    log = os.path.join(run_dir, "run.log")
+    if not os.path.exists(log):
+        fail(who, f"{log} is missing: the operating point cannot be checked")
+    with open(log, errors="replace") as f:
+        for n, line in enumerate(f, 1):
+            if "Transient op started" in line:
+                fail(who, f"{log}:{n}: the operating point fell back to a transient one")
+
+
 def cpu_seconds(run_dir, who="benchwave"):
     """ngspice's analysis time from run.log, summed over its analyses, or None without the log."""
     log = os.path.join(run_dir, "run.log")

@@ -15,6 +15,7 @@ def main():
     bw.progress("colcore_post", f"reading {log}")
     if not os.path.exists(log):
         sys.exit("colcore_post: no run.log in " + RUN)
+    bw.operating_point(RUN, "colcore_post")
     text = open(log, errors="replace").read()
     # Fail on an ngspice error, since the deck prints its own figures
     if re.search(r"^\s*(error|fatal)\b|timestep too small", text, re.I | re.M):

@@ -88,6 +88,7 @@ def select_timing(t, v, vdd, vddp, rise, fall):
 
 
 def main():
+    bw.operating_point(RUN, WHO)
     bw.progress(WHO, f"reading {os.path.join(RUN, 'col_tran.txt')}")
     t, tr = load("col_tran.txt")
     v = lambda n: tr[f"v({n})"] if f"v({n})" in tr else fail(f"col_tran.txt has no v({n})")

@@ -20,6 +20,7 @@ def main():
     log = os.path.join(RUN, "run.log")
     if not os.path.exists(log):
         bw.fail(WHO, f"{log} is missing")
+    bw.operating_point(RUN, WHO)
     bw.progress(WHO, f"reading {log}")
     text = open(log, errors="replace").read()
     if "bracket not found" in text:

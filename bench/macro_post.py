@@ -91,6 +91,7 @@ def phase(fname, sched, pd_fall):
 
 
 def main():
+    bw.operating_point(RUN, WHO)
     # Phase 2 starts VDDP at the power-down level of this corner, and -1 V means the deck has none
     t2, w2 = bw.load(WHO, os.path.join(RUN, "mac2.txt"))
     if "v(xdut.vddp)" not in w2:

@@ -73,7 +73,9 @@ def ngspice(run, name, body, analysis, saves, params, method="trap"):
     with open(log, "w") as out:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=run, stdout=out, stderr=subprocess.STDOUT)
     text = open(log).read()
-    if rc != 0 or re.search(r"(?i)timestep too small|simulation\(s\) aborted|error:", text):
+    # Fail a transient operating point too, which ngspice starts without an error
+    failed = r"(?i)timestep too small|simulation\(s\) aborted|error:|transient op started"
+    if rc != 0 or re.search(failed, text):
         fail(f"{name}: ngspice failed (exit {rc}), see {log}")
     return bw.load("model_fit", os.path.join(run, data))
 

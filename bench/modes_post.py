@@ -73,6 +73,7 @@ def load():
 
 
 def main():
+    bw.operating_point(RUN, WHO)
     t, v = load()
 
     def at(name, x):

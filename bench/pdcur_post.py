@@ -12,6 +12,7 @@ T0, T1 = 0.3e-6, 1.0e-6        # seven CLK periods, after the settling that foll
 
 
 def main():
+    bw.operating_point(RUN, WHO)
     bw.progress(WHO, f"reading {os.path.join(RUN, 'pd_tran.txt')}")
     t, w = bw.load(WHO, os.path.join(RUN, "pd_tran.txt"))
     for n in ("v(clk)", "v(xdut.vddp)", "i(vvdd)", "v(xdut.sleep_t)"):

@@ -13,6 +13,7 @@ EVENTS = [(647, 650), (1248, 1250), (1849, 1850), (2449.7, 2450), (3051, 3050), 
 
 
 def main():
+    bw.operating_point(RUN, WHO)
     bw.progress(WHO, f"reading {os.path.join(RUN, 'seqpd.txt')}")
     t, w = bw.load(WHO, os.path.join(RUN, "seqpd.txt"))
     for n in ("v(clk)", "v(pd)", "v(pclk)", "v(ready)", "v(clamp)", "v(sleep_m)", "v(q0)"):

@@ -317,3 +317,23 @@ Fourth review (R20 to R23)
        2 ns after. Phase 1 at fast_hot peaks at 0.334 mA against 0.550 mA in the old window
        (design notes: wake inrush window)
      - handled
+
+Review of the records (R24)
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - R
+     - failing case, in short
+     - test or run that shows it handled
+     - state
+   * - R24
+     - a bench whose operating point fell back to a transient one still prints its figures
+       (pdcur at slow_cold, 0.8 V printed 1.36 nA in run [CO])
+     - every transient bench's post script and the model bench fail on ngspice's
+       "Transient op started". make post-test, tests/cases/post/\*/transient_op (seven
+       cases, each must fail). CI's runs hold no such line. The slow_cold pdcur figures above
+       0.7 V stay open (pending: pdcur-cold-supply)
+     - handled

@@ -417,6 +417,16 @@ past 17 minutes) with VDDP held above about 38 mV, as did every bracket started 
 latch steered to half the level may start near its metastable point once VDDP gives it gain
 (not proven). pdcur gives no figure there (signoff/pending, pdcur-cold-supply).
 
+### Figures from a transient operating point
+
+pdcur at slow_cold, 0.8 V printed 1.36 nA in run [CO], although gmin and source stepping had
+failed and ngspice had found the operating point by a transient. That transient let VDDP start
+at 42.75 mV instead of the held 34.3 mV, so the figure was not an equilibrium one. ngspice
+reports the fallback only as a note, and no post script read it. bench/benchwave.py now fails
+a run whose log shows "Transient op started", every transient bench's post script calls it
+first, and the model bench fails such a block run. The post-script tests hold one such case
+for each of the seven scripts.
+
 ### Metastable array in pdcur
 
 The pdcur deck stopped at 253 ns on 'timestep too small' (typ, 0.8 V, commit 3f47bd7). Its
@@ -827,7 +837,6 @@ present 1 us deck, which runs through there. A copy of the present deck run to 2
 crossing (scratch run of the `signoff sim` folder of commit 269d6f0, one ngspice thread, 336 s)
 also ran through, with VDDP between 21.73 and 21.76 mV and 507.4 nA from 0.4 to 2 us, so the
 stop does not recur where it was met.
-
 
 ### Late inputs (make late)
 
