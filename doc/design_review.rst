@@ -254,7 +254,7 @@ R17 stays open while CI is over its aim, under the item of signoff/pending named
      - handled
    * - R16
      - the post scripts and benchwave.py have no tests
-     - make post-test (also in make check): 153 cases with known figures, worst-first and
+     - make post-test (also in make check): 160 cases with known figures, worst-first and
        worst-last orders, and missing, short and garbled inputs that must fail. Faults found
        are fixed or listed in tests/cases/post/misses.txt
      - handled

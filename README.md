@@ -173,7 +173,7 @@ listed in signoff/pending, the list of what is not met or not built yet, which `
 prints.
 
 The post scripts' tests (`make post-test`) run every bench post script and bench/benchwave.py
-on 153 small synthetic waveform files with known figures, and on missing, short and garbled
+on 160 small synthetic waveform files with known figures, and on missing, short and garbled
 files that must fail. If you change a post script or a deck's schedule, rerun
 tests/cases/post/make_cases.py, which writes the cases. A case that shows a known fault is
 listed in tests/cases/post/misses.txt and does not fail the run.
