@@ -261,8 +261,8 @@ R17 stays open while CI is over its aim, under the item of signoff/pending named
    * - R17
      - CI far over its 30-minute aim
      - levers measured side by side (design notes: run time, fourth round). The README gives
-       each bench's cpu_s and the wall time of runs [C1] to [C6] and [CI]. Run [CI] took 47.7
-       minutes and 18,727 s of CPU time (pending: ci-time)
+       each bench's cpu_s and the wall time of runs [C1] to [C7] and [CI]. Run [CI] took 47.4
+       minutes and 18,686 s of CPU time (pending: ci-time)
      - open
    * - R18
      - the length-sweep record holds one length of eight
@@ -334,6 +334,6 @@ Review of the records (R24)
        (pdcur at slow_cold, 0.8 V printed 1.36 nA in run [CO])
      - every transient bench's post script and the model bench fail on ngspice's
        "Transient op started". make post-test, tests/cases/post/\*/transient_op (seven
-       cases, each must fail). CI's runs hold no such line. The slow_cold pdcur figures above
+       cases, each must fail). Run [CI] holds no such line and gives every figure of run [C7]. The slow_cold pdcur figures above
        0.7 V stay open (pending: pdcur-cold-supply)
      - handled

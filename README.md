@@ -273,36 +273,37 @@ doc/column_layout.png shows the column.
 
 ## Run time
 
-Run [CI] took 2,863 s of wall time (47.7 minutes) on 8 cores, on an otherwise idle machine, and
-18,727 s of CPU time in all (user and system time of every process, as `/usr/bin/time -v`
+Run [CI] took 2,845 s of wall time (47.4 minutes) on 8 cores, on an otherwise idle machine, and
+18,686 s of CPU time in all (user and system time of every process, as `/usr/bin/time -v`
 measured it). That is over the specification's aim of 30 minutes (signoff/pending, ci-time).
 Each bench's analysis time in run [CI], as it prints cpu_s:
 
 | bench | runs | cpu_s a run | cpu_s in all |
 |---|---|---|---|
-| macro | 5 corners | 2,116 to 2,334 | 11,079 |
-| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 133 to 174 | 3,981 |
-| model | 5 | 84 to 225 | 790 |
-| modes | 5 | 69 to 78 | 372 |
-| pdcur | 1 | 156 | 156 |
-| seqpd | 5 | 9 to 11 | 50 |
-| snm | 255 (5 corners, 50 samples at each) | under 1 | 99 |
+| macro | 5 corners | 2,128 to 2,355 | 11,108 |
+| column | 26 (5 corners, typ 0.6 V, 20 mismatch samples) | 140 to 186 | 4,052 |
+| model | 5 | 84 to 240 | 817 |
+| modes | 5 | 67 to 80 | 359 |
+| pdcur | 1 | 172 | 172 |
+| seqpd | 5 | 10 to 12 | 54 |
+| snm | 255 (5 corners, 50 samples at each) | under 1 | 93 |
 | logic, reset, flow | 3 | under 1 | 0 |
-| bitcell and column configurations | 10 | under 5 | 21 |
-| faults: column | 10 | 137 to 153 | 1,467 |
-| faults: modes | 5 | 72 to 83 | 377 |
-| all benches | | | 18,393 |
+| bitcell and column configurations | 10 | under 5 | 20 |
+| faults: column | 10 | 133 to 143 | 1,371 |
+| faults: modes | 5 | 65 to 76 | 354 |
+| all benches | | | 18,398 |
 
-The spec check took 2,348 s, set by the five macro runs side by side, and the planted faults
-448 s. A run's cpu_s moves with what runs beside it (the same pdcur deck printed 185 s in run
-[C6] and 156 s in run [CI]). The levers measured so far are in the design notes (run time,
-fourth round).
+The spec check took 2,368 s, set by the five macro runs side by side, and the planted faults
+419 s. A run's cpu_s moves with what runs beside it (the same pdcur deck printed 185 s in run
+[C6], 156 s in run [C7] and 172 s in run [CI]). The levers measured so far are in the design
+notes (run time, fourth round).
 
 ## Runs
 
 | run | command | commit | wall time, CPU time |
 |---|---|---|---|
-| CI | `.ci/run` (`make check`), every row above | clean clone of commit 7621cf5, 2026-12-26 | 2,863 s, 18,727 s |
+| CI | `.ci/run` (`make check`), every row above | clean clone of commit 6e5a175, 2026-12-26 | 2,845 s, 18,686 s |
+| C7 | `.ci/run`, every figure equal to run [CI], before the post scripts failed a transient operating point (R24) | clean clone of commit 7621cf5, 2026-12-26 | 2,863 s, 18,727 s |
 | C6 | `.ci/run`, every figure equal to run [CI] | clean clone of commit 269d6f0, 2026-12-26 | 2,930 s, 19,483 s |
 | C5 | `.ci/run`, before the style pass and the macro deck's new power-down levels | clean clone of commit 3cd52fa, 2026-12-26 | 2,848 s, 18,824 s |
 | C4 | `.ci/run`, missed vddp_start at fast_hot (design notes: power-down level of VDDP after the read-path change) | clean clone of commit ca83851 | 3,002 s, 19,712 s |
